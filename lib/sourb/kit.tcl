@@ -1,0 +1,51 @@
+# Kit descriptions
+
+namespace eval sourb {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable build [file join $root build]
+}
+
+namespace eval sourb::kit {}
+
+# Read kits/NAME.tcl in a safe interpreter and return its dictionary
+proc sourb::kit::load {name} {
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        error "kit name '$name' is not a plain word"
+    }
+    set file [file join $sourb::root kits $name.tcl]
+    if {![file exists $file]} {
+        set known [lmap path [lsort [glob -nocomplain -directory [file join $sourb::root kits] *.tcl]] {
+            file rootname [file tail $path]
+        }]
+        error "unknown kit '$name': no kits/$name.tcl (known: [join $known {, }])"
+    }
+    set interp [interp create -safe]
+    try {
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        $interp eval $text
+        set kit [$interp eval {set kit}]
+    } on error {message} {
+        error "kits/$name.tcl: $message"
+    } finally {
+        interp delete $interp
+    }
+    if {[dict get $kit name] ne $name} {
+        error "kits/$name.tcl names itself '[dict get $kit name]'"
+    }
+    return $kit
+}
+
+# Expand $PDK_ROOT and other environment references in a kit path
+proc sourb::kit::path {text} {
+    regsub -all {\$([A-Z_]+)} $text {$::env(\1)} text
+    return [subst -nocommands -nobackslashes $text]
+}
+
+# Return the build folder of a kit, made if missing
+proc sourb::kit::build {name args} {
+    set folder [file join $sourb::build $name {*}$args]
+    file mkdir $folder
+    return $folder
+}

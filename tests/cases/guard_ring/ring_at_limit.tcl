@@ -1,0 +1,7 @@
+# Ring at the limit
+
+# Place one unit
+getcell pnp_unit child 0 0 parent [um 0] [um 0]
+
+# Draw the ring 2.000 um from it
+guard_ring::draw -2.0 -2.0 9.2 9.2 0.6

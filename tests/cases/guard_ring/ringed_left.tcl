@@ -1,0 +1,8 @@
+# Two groups, the left one ringed
+
+# Place two units 12.8 um apart
+getcell pnp_unit child 0 0 parent [um 0] [um 0]
+getcell pnp_unit child 0 0 parent [um 20.0] [um 0]
+
+# Draw a ring around the left unit only
+guard_ring::draw -1.0 -1.0 8.2 8.2 0.6

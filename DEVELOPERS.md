@@ -1,0 +1,41 @@
+# Working on SOURB
+
+## Repository
+
+| path | content |
+| --- | --- |
+| bin/sourb | the command |
+| lib/sourb/ | the Tcl package: kit loading, tile plan, layout step, netlist writer, own checks |
+| kits/ | one Tcl file per kit: model files, device names, unit-cell interface, sizing input |
+| layout/sky130/ | Magic Tcl leaf cells and the tiler |
+| rules/ | the project's own KLayout DRC runsets |
+| cells/KIT/ | generated netlists, committed |
+| signoff/ | configurations, the locked limits and the pending list |
+| tests/ | tcltest files; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere, tests/faults/ the fault patches |
+| doc/ | user guide and the design review table |
+
+Each step writes its results to build/KIT/ and the next step reads them, so a step can be rerun alone. Nothing under build/ is committed.
+
+## Layout
+
+A leaf cell is one Magic Tcl file of explicit `box` and `paint` commands. No kit layout is copied and Magic's device generators are not used. The tile plan carries every position, wire, via and port label in um on the 0.005 um grid, so the tiler only paints what the plan lists. The same plan will drive the KLayout placement on SG13G2.
+
+Magic loads a stale .mag from its working folder in place of a new cell, so `bin/sourb layout` empties build/KIT/mag/ before every run. Magic also exits 0 after a Tcl error, so the layout step looks for the tiler's closing line and its output files.
+
+## Tests
+
+`make test` runs every tests/*.test file in its own tclsh and ends with the line `N passed, N failed`. Scratch files go to build/test/. Every own check has cases just past each limit, unequal values in both orders where it picks a worst, and a missing or garbled input, which must fail.
+
+A case that fails stays in and gets a `miss:` row in signoff/pending. It is never replaced by one that passes.
+
+## Faults
+
+A fault is a patch in tests/faults/ whose first lines say that it is a deliberate test bug, added with the part it tests. It has a `[[fault]]` entry in the signoff configuration. Signoff plants it in a copy of the project and expects the named check or command to fail, so a patch that no longer applies shows up as a fault not caught.
+
+## Pending list
+
+signoff/pending is a narrowing of the locked list. Add a row for every figure that is not met and for every cell, bench or fault that is not built, and remove a row only when its item passes. Start a row's reason with `tool:` when `signoff` itself is wrong or cannot serve the design.
+
+## Rules of the house
+
+Put no `m=` on an own subcircuit, because ngspice can drop it silently; repeat the instance. Compile nothing with `-march=native`. Run ngspice with one thread per run and fixed seeds.

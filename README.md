@@ -1,0 +1,83 @@
+# SOURB
+
+SOURB (Sizing Of Unit-cell Reference Bandgaps) sizes a curvature-corrected, current-mode CMOS bandgap reference from equations, writes its netlists and testbenches, and tiles its layout from leaf cells drawn in Magic Tcl. The core is a Banba-style current-mode reference with Malcovati-style curvature correction and a nominal output of 0.600 V, after "Smart voltage measurement systems and bandgap references" (G.C.M. Meijer), sections 2 to 5. The tool serves SKY130 now and SG13G2 later.
+
+## What is built
+
+The first central cell of the SKY130 reference is the PNP array. It holds 25 units of sky130_fd_pr__pnp_05v5_W3p40L3p40 on a 7.2 um pitch, each with its own n-tap base ring and p-tap collector ring:
+
+| position | device | emitter net |
+| --- | --- | --- |
+| centre of the inner 3 x 3 | Q1, one unit | e1 |
+| other 8 of the inner 3 x 3 | Q2, eight units in parallel | e2 |
+| middle of the bottom edge | Q3, one unit | e3 |
+| the other 15 positions | dummies, emitter tied to base and collector | vss |
+
+Base and collector of every unit are at vss. A closed substrate tap ring (tap, local interconnect and metal1) surrounds the array 1.0 um from its edge. The emitters reach three metal3 buses below the ring through metal2 tracks that run over every column.
+
+| port | layer | function |
+| --- | --- | --- |
+| e1 | metal3 | emitter of Q1 |
+| e2 | metal3 | emitters of Q2 |
+| e3 | metal3 | emitter of Q3 |
+| vss | metal1 | bases, collectors, dummies and guard ring |
+
+The rest of the reference (resistor string, amplifier, mirrors, trim, start-up and the top cell `bandgap`) is not built yet. Every part that is missing is listed in signoff/pending.
+
+## Tools
+
+You need these tools on PATH:
+
+| tool | use |
+| --- | --- |
+| tclsh 8.6 with tcllib | the tool and its tests |
+| Magic 8.3 | leaf cells, tiling, extraction |
+| netgen | LVS |
+| KLayout 0.30 | the kit's DRC and the project's own rules |
+| ngspice 45 | simulation |
+| xschem | symbols (later steps) |
+| OpenVAF | the Verilog-A view (later steps) |
+| `signoff` | the project's sign-off command |
+
+The SKY130 kit must be installed under `$PDK_ROOT` (sky130A).
+
+## Set-up
+
+Build every netlist and layout for SKY130 and run the project's own layout checks:
+
+    make
+
+Run the tests:
+
+    make test
+
+Then judge the block:
+
+    signoff run signoff/bandgap_sky130.toml
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because the rows of the specification that need the whole reference are still open.
+
+## Commands
+
+| command | result |
+| --- | --- |
+| `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
+| `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
+| `bin/sourb netlist sky130` | cells/sky130/pnp_array.spice, the schematic that LVS compares |
+| `bin/sourb centroid PLAN` | fails unless Q1 and Q2 share their centroid within one 0.005 um grid step |
+| `make check-guard-ring` | fails unless every PNP group lies in a closed substrate tap ring |
+
+The schematic in cells/sky130/ is generated and committed. The layout is built from source and never committed.
+
+## Status
+
+The figures below come from `signoff run signoff/bandgap_sky130.toml` on this commit:
+
+| check | pnp_array |
+| --- | --- |
+| drc (kit KLayout deck and Magic full rules) | pass |
+| lvs (25 devices, 4 ports) | pass |
+| pex | pass |
+| fault guard_ring_missing | caught |
+
+Every specification row (tc, tc_mismatch, accuracy, idd, line, psrr, startup) is open, because no bench and no top cell exist yet. The open items are in signoff/pending, which CI prints after every run. The findings of the design review and the test that covers each are in doc/design_review.rst.
