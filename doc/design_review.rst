@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below gives the case that fails, its severity, the fix taken or the reason for none, and the test or run that covers it. Where the covering test belongs to a later step of the order of work, the row names that step and the pending row that holds the item until the test exists. A finding is closed only when its covering test runs in CI.
+The findings below come from the design review of the plan, made before any design work. Each finding gives the case that fails, its severity, the fix taken or the reason for none, and the test or run that covers it. Where the covering test belongs to a later step of the order of work, the row names that step and the pending row that holds the item until the test exists. A finding is closed only when its covering test runs in CI.
 
 Step numbers follow the order of work: 1 PNP array and SKY130 signoff, 2 paper figures and device fit, 3 gm/ID tables, sizing and schematic benches, 4 amplifier, trim and start-up, 5 remaining leaf cells, whole layout and extraction, 6 views and datasheet, 7 SG13G2.
 

@@ -8,9 +8,7 @@ set magicrc [sourb::kit::path [dict get $kit magicrc]]
 
 # Magic prelude and closing lines around each case script
 set prelude {
-    proc um {value} {
-        format %.3fum $value
-    }
+    source [file join $root layout sky130 paint.tcl]
     source [file join $root layout sky130 pnp_unit.tcl]
     source [file join $root layout sky130 guard_ring.tcl]
     drc off

@@ -33,19 +33,19 @@ proc pnp_unit::draw {unit} {
 
     # Draw the base tap ring
     set width [dict get $unit base_width]
-    pnp_unit::ring $b0 $b1 $width nsubdiff
-    pnp_unit::ring $b0 $b1 $width locali
+    paint::ring nsubdiff $b0 $b0 $b1 $b1 $width
+    paint::ring locali $b0 $b0 $b1 $b1 $width
     set inset [expr {($width - 0.17) / 2.0}]
-    pnp_unit::ring [expr {$b0 + $inset}] [expr {$b1 - $inset}] 0.17 nsc
+    paint::ring nsc [expr {$b0 + $inset}] [expr {$b0 + $inset}] [expr {$b1 - $inset}] [expr {$b1 - $inset}] 0.17
 
     # Draw the collector tap ring with its metal
     set outer 0.45
-    pnp_unit::ring 0 $pitch $outer psubdiff
-    pnp_unit::ring 0 $pitch $outer locali
-    pnp_unit::ring 0 $pitch $outer metal1
+    paint::ring psubdiff 0 0 $pitch $pitch $outer
+    paint::ring locali 0 0 $pitch $pitch $outer
+    paint::ring metal1 0 0 $pitch $pitch $outer
     set inset [expr {($outer - 0.17) / 2.0}]
-    pnp_unit::ring $inset [expr {$pitch - $inset}] 0.17 psc
-    pnp_unit::ring $inset [expr {$pitch - $inset}] 0.17 viali
+    paint::ring psc $inset $inset [expr {$pitch - $inset}] [expr {$pitch - $inset}] 0.17
+    paint::ring viali $inset $inset [expr {$pitch - $inset}] [expr {$pitch - $inset}] 0.17
 
     # Join base to collector at the middle of each side
     set strap 0.6
@@ -58,19 +58,5 @@ proc pnp_unit::draw {unit} {
             $low [expr {$pitch - $b0}] $high [expr {$pitch - $outer}]] {
         box values [um $x0] [um $y0] [um $x1] [um $y1]
         paint locali
-    }
-}
-
-# Paint a square ring of the given width between two corners
-proc pnp_unit::ring {low high width layer} {
-    set inner_low [expr {$low + $width}]
-    set inner_high [expr {$high - $width}]
-    foreach {x0 y0 x1 y1} [list \
-            $low $low $high $inner_low \
-            $low $inner_high $high $high \
-            $low $inner_low $inner_low $inner_high \
-            $inner_high $inner_low $high $inner_high] {
-        box values [um $x0] [um $y0] [um $x1] [um $y1]
-        paint $layer
     }
 }

@@ -4,12 +4,9 @@
 # the folder for the .mag and .gds files, which must start empty, so that no
 # stale cell is loaded in place of a new one.
 set here [file dirname [file normalize [info script]]]
+source [file join $here paint.tcl]
 source [file join $here pnp_unit.tcl]
 source [file join $here guard_ring.tcl]
-
-proc um {value} {
-    format %.3fum $value
-}
 
 # Read the plan
 set handle [open $env(SOURB_PLAN)]

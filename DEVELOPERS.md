@@ -20,6 +20,8 @@ Each step writes its results to build/KIT/ and the next step reads them, so a st
 
 A leaf cell is one Magic Tcl file of explicit `box` and `paint` commands. No kit layout is copied and Magic's device generators are not used. The tile plan carries every position, wire, via and port label in um on the 0.005 um grid, so the tiler only paints what the plan lists. The same plan will drive the KLayout placement on SG13G2.
 
+The guard ring rule (rules/sky130_guard_ring.drc) looks for a hole in the ring material (p-tap, local interconnect and metal1 together) that contains each device group and lies within 2.0 um of it. A guard ring must therefore stand apart from the devices' own taps and join them in metal only, because a ring joined to the collector taps on all three layers has no such hole and fails. The rule recognizes PNP units by their PNPID marker. Matched MOS groups are not recognized yet; they join the rule with the matched pair cell.
+
 Magic loads a stale .mag from its working folder in place of a new cell, so `bin/sourb layout` empties build/KIT/mag/ before every run. Magic also exits 0 after a Tcl error, so the layout step looks for the tiler's closing line and its output files.
 
 ## Tests
