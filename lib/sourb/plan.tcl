@@ -144,7 +144,7 @@ proc sourb::plan::array {kit} {
     }
 
     # Span each bus over all columns
-    set bus_left [expr {$ring_bottom}]
+    set bus_left $ring_bottom
     set bus_right [expr {$width - $ring_bottom}]
     dict for {net span} $buses {
         lassign $span bus_bottom bus_top
