@@ -11,8 +11,7 @@ proc guard_ring::draw {x0 y0 x1 y1 width} {
     }
 
     # Contact the tap to local interconnect and metal1 along the middle
-    set inset [expr {($width - 0.17) / 2.0}]
-    set outer [expr {$inset + 0.17}]
+    set outer [expr {($width + 0.17) / 2.0}]
     foreach layer {psc viali} {
         paint::ring $layer [expr {$x0 - $outer}] [expr {$y0 - $outer}] \
             [expr {$x1 + $outer}] [expr {$y1 + $outer}] 0.17
