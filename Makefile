@@ -6,9 +6,15 @@ KLAYOUT ?= klayout
 SOURB = $(TCLSH) bin/sourb
 BUILD = build/$(KIT)
 
-.PHONY: all plan layout netlist check check-centroid check-guard-ring test signoff clean
+.PHONY: all paper fit plan layout netlist check check-centroid check-guard-ring test signoff clean
 
-all: netlist layout check
+all: paper fit netlist layout check
+
+paper:
+	$(SOURB) paper
+
+fit:
+	$(SOURB) fit $(KIT)
 
 plan:
 	$(SOURB) plan $(KIT)

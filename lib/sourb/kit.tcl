@@ -39,8 +39,16 @@ proc sourb::kit::load {name} {
 
 # Expand $PDK_ROOT and other environment references in a kit path
 proc sourb::kit::path {text} {
-    regsub -all {\$([A-Z_]+)} $text {$::env(\1)} text
-    return [subst -nocommands -nobackslashes $text]
+    set result ""
+    while {[regexp -indices {\$([A-Z_]+)} $text whole name]} {
+        set variable [string range $text {*}$name]
+        if {![info exists ::env($variable)]} {
+            error "environment variable $variable is not set, and '$text' needs it"
+        }
+        append result [string range $text 0 [lindex $whole 0]-1] $::env($variable)
+        set text [string range $text [lindex $whole 1]+1 end]
+    }
+    return $result$text
 }
 
 # Return the build folder of a kit, made if missing

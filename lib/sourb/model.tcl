@@ -1,0 +1,61 @@
+# Junction model
+
+namespace eval sourb::model {
+    # Boltzmann constant over the elementary charge, exact since the 2019 SI
+    variable kq [expr {1.380649e-23 / 1.602176634e-19}]
+}
+
+# Return k/q of a parameter set, exact unless the set carries its own
+proc sourb::model::kq {params} {
+    if {[dict exists $params kq]} {
+        return [dict get $params kq]
+    }
+    return $sourb::model::kq
+}
+
+# Check that a parameter set holds every value that the model needs
+proc sourb::model::require {params names} {
+    foreach name $names {
+        if {![dict exists $params $name]} {
+            error "model parameter '$name' is missing"
+        }
+        set value [dict get $params $name]
+        if {![string is double -strict $value] || $value != $value} {
+            error "model parameter '$name' = '$value' is not a number"
+        }
+    }
+}
+
+# Return the 0 K intercept of the tangent at Tr, Vg0 + (eta - m) k Tr/q
+proc sourb::model::intercept {params} {
+    require $params {vg0 eta m tr}
+    dict with params {}
+    return [expr {$vg0 + ($eta - $m) * [kq $params] * $tr}]
+}
+
+# Return the slope lambda = -dVBE/dT of the tangent at Tr, eq. (11)
+proc sourb::model::slope {params} {
+    require $params {tr vbe_tr}
+    dict with params {}
+    return [expr {([intercept $params] - $vbe_tr) / $tr}]
+}
+
+# Return the part of VBE(T) that the tangent at Tr leaves, the last term of eq. (10)
+proc sourb::model::curvature {params temp} {
+    require $params {eta m tr}
+    if {$temp <= 0} {
+        error "temperature $temp K is not above 0 K"
+    }
+    dict with params {}
+    return [expr {($eta - $m) * [kq $params] * ($temp - $tr - $temp * log($temp / $tr))}]
+}
+
+# Return VBE at an absolute temperature, eq. (10) with the collector current in T^m
+proc sourb::model::vbe {params temp} {
+    return [expr {[intercept $params] - [slope $params] * $temp + [curvature $params $temp]}]
+}
+
+# Return the absolute temperature of a Celsius value
+proc sourb::model::kelvin {celsius} {
+    return [expr {$celsius + 273.15}]
+}
