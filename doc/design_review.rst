@@ -26,7 +26,7 @@ First review
      - Cancelling the slope of VBE1 alone gives A1 = 10.40 instead of 10.01, and leaving out the resistors' tc1 moves the 0 K point by 11 to 18 mV, so the trimmed TC is 29 ppm/K on SKY130 and 51 ppm/K on SG13G2.
      - high
      - A1 is solved for zero slope of the whole branch expression with the kit's resistor coefficients, and R_OUT is set from the resulting 0 K point. The device fit records tc1 and tc2 of each resistor width.
-     - Steps 2 and 3. Open in ``sourb:fit:sky130``, ``sourb:size:ptat_gain``, ``sourb:accept:prediction_sky130`` and ``bandgap_sky130:spec:tc``.
+     - Step 2 records tc1 and tc2 of every res_xhigh_po and rhigh width in build/KIT/fit.tcl (``bin/sourb fit``, the ``resistor-*`` cases of tests/fit.test, figures in doc/device_fit.md). The A1 expression belongs to step 3 and is open in ``sourb:size:ptat_gain``, ``sourb:accept:prediction_sky130`` and ``bandgap_sky130:spec:tc``.
    * - DR-3
      - MP1 and MP2 drain at VBE1 and MP3 at 0.600 V, so the output current moves by (gds/ID)(VBE1 - Vref), about 20 ppm/K per 0.01 per volt after trim.
      - high

@@ -20,7 +20,7 @@ proc sourb::model::require {params names} {
             error "model parameter '$name' is missing"
         }
         set value [dict get $params $name]
-        if {![string is double -strict $value] || $value != $value} {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
             error "model parameter '$name' = '$value' is not a number"
         }
     }
@@ -47,7 +47,7 @@ proc sourb::model::curvature {params temp} {
         error "temperature $temp K is not above 0 K"
     }
     dict with params {}
-    return [expr {($eta - $m) * [kq $params] * ($temp - $tr - $temp * log($temp / $tr))}]
+    return [expr {($eta - $m) * [kq $params] * ($temp - $tr - $temp * log(double($temp) / $tr))}]
 }
 
 # Return VBE at an absolute temperature, eq. (10) with the collector current in T^m

@@ -68,7 +68,7 @@ proc sourb::spice::run {folder deck patterns {init {}}} {
 proc sourb::spice::parse {text patterns source} {
     set values [dict create]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\b} $line] || [regexp {simulation\(s\) aborted} $line]} {
+        if {[regexp -nocase {^\s*error\y} $line] || [regexp {simulation\(s\) aborted} $line]} {
             error "ngspice reported an error in $source: [string trim $line]"
         }
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$} $line -> name value]} {

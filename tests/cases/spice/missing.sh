@@ -1,0 +1,3 @@
+#!/bin/sh
+# Fake ngspice printing missing.out
+cat "${0%.sh}.out"

@@ -1,0 +1,3 @@
+#!/bin/sh
+# Fake ngspice printing nan.out
+cat "${0%.sh}.out"

@@ -5,16 +5,20 @@
 | path | content |
 | --- | --- |
 | bin/sourb | the command |
-| lib/sourb/ | the Tcl package: kit loading, tile plan, layout step, netlist writer, own checks |
-| kits/ | one Tcl file per kit: model files, device names, unit-cell interface, sizing input |
+| lib/sourb/ | the Tcl package: kit loading, junction model, paper figures, ngspice runner, device fit, tile plan, layout step, netlist writer, own checks |
+| kits/ | one Tcl file per kit: model files, device names, fit decks and card values, unit-cell interface, sizing input |
 | layout/sky130/ | Magic Tcl leaf cells and the tiler |
 | rules/ | the project's own KLayout DRC runsets |
 | cells/KIT/ | generated netlists, committed |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere, tests/faults/ the fault patches |
-| doc/ | user guide and the design review table |
+| doc/ | user guide, the device fit report and the design review table |
 
 Each step writes its results to build/KIT/ and the next step reads them, so a step can be rerun alone. Nothing under build/ is committed.
+
+## Simulation
+
+sourb::spice::run writes each deck with its own .spiceinit into a fresh run folder and runs `ngspice -b` there with one thread. It reads only `name = value` lines and fails on a non-zero exit, on any line that starts with `Error`, on a line that says the simulation was aborted, and on a missing, repeated, garbled or non-finite value, because ngspice exits 0 after many errors. A deck that prints a sweep prints one scalar per point (for example `value_12 = ...`) from a `while` loop in its control block, so no column format has to be parsed. SOURB_NGSPICE names another ngspice program.
 
 ## Layout
 

@@ -22,6 +22,8 @@ Base and collector of every unit are at vss. A closed substrate tap ring (tap, l
 | e3 | metal3 | emitter of Q3 |
 | vss | metal1 | bases, collectors, dummies and guard ring |
 
+The first step of the tool reproduces the junction model of the reference paper to its printed digits and reduces each kit's junction to Vg0 and eta, with the temperature coefficients of the kit's high-resistance poly at each width. The figures and the method are in doc/device_fit.md.
+
 The rest of the reference (resistor string, amplifier, mirrors, trim, start-up and the top cell `bandgap`) is not built yet. Every part that is missing is listed in signoff/pending.
 
 ## Tools
@@ -39,11 +41,11 @@ You need these tools on PATH:
 | OpenVAF | the Verilog-A view (later steps) |
 | `signoff` | the project's sign-off command |
 
-The SKY130 kit must be installed under `$PDK_ROOT` (sky130A).
+The SKY130 and SG13G2 kits must be installed under `$PDK_ROOT` (sky130A and ihp-sg13g2).
 
 ## Set-up
 
-Build every netlist and layout for SKY130 and run the project's own layout checks:
+Recompute the paper figures, fit the SKY130 devices, build every netlist and layout for SKY130 and run the project's own layout checks:
 
     make
 
@@ -61,6 +63,9 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 
 | command | result |
 | --- | --- |
+| `bin/sourb paper` | recomputes the model figures of section 2 of the reference paper, and fails unless they agree with the printed digits; needs no kit |
+| `bin/sourb fit sky130` | build/sky130/fit.tcl, Vg0 and eta of the PNP and tc1 and tc2 of each res_xhigh_po width |
+| `bin/sourb fit sg13g2` | build/sg13g2/fit.tcl, Vg0 and eta of npn13G2 and tc1 and tc2 of each rhigh width |
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
 | `bin/sourb netlist sky130` | cells/sky130/pnp_array.spice, the schematic that LVS compares |

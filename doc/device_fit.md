@@ -1,0 +1,70 @@
+# Device fit
+
+The sizing step reads two numbers for each kit's junction, the extrapolated bandgap Vg0 and the saturation-current exponent eta, and the temperature coefficients of each resistor width. `bin/sourb fit KIT` measures them in ngspice and writes them to build/KIT/fit.tcl. Before any kit is read, `bin/sourb paper` recomputes the model of "Smart voltage measurement systems and bandgap references" (section 2) to the paper's printed digits, so you can trust the model that the fit uses.
+
+## Paper figures
+
+`bin/sourb paper` evaluates eq. (10) and (11) with Vg0 = 1156 mV, eta = 4, Tr = 300 K and VBE(Tr) = 700 mV for the three collector currents of section 2, and the figures of section 3.2 and of examples 1 and 3 of section 4. The paper rounds kT/q to 26 mV at 300 K, so the verdict uses that value and a figure agrees when it lies within half a unit of the paper's last digit. The column with the exact constant (25.852 mV) is printed beside it. The figures below come from `bin/sourb paper` at commit 667ff21.
+
+| figure | kT/q = 26 mV | exact kT/q | paper | verdict |
+| --- | --- | --- | --- | --- |
+| intercept at 0 K, m = 1 (V) | 1.23400 | 1.23356 | 1.234 | agrees |
+| slope at Tr, m = 1 (mV/K) | 1.78000 | 1.77852 | 1.780 | agrees |
+| intercept at 0 K, m = 0 (V) | 1.26000 | 1.25941 | 1.260 | agrees |
+| slope at Tr, m = 0 (mV/K) | 1.86667 | 1.86469 | 1.867 | agrees |
+| intercept at 0 K, m = -1 (V) | 1.28600 | 1.28526 | 1.286 | agrees |
+| slope at Tr, m = -1 (mV/K) | 1.95333 | 1.95087 | 1.953 | agrees |
+| (eta - 1)/eta at eta = 3.5 | 0.71429 | 0.71429 | 0.7143 | agrees |
+| worst-case deviation, A = 15 (mV) | 27.500 | 27.500 | 27.5 | agrees |
+| worst-case TC, example 1 (ppm/K) | 74.28 | 74.31 | 74 | compared only |
+| TC of a 0.2% A2 error, example 3 (ppm/K) | 6.67 | 6.67 | 7 | compared only |
+
+The TC of example 1 is the worst-case deviation over the m = 1 intercept and 300 K, a rotation about the 0 K point. The command fails when any figure marked "agrees" above disagrees.
+
+## Method
+
+The junction is swept from -40 to 125 C in 5 C steps with a current proportional to T^m about 27 C, for m = 0 and m = 1, at 1 uA. On SKY130 the current is forced into the emitter of sky130_fd_pr__pnp_05v5_W3p40L3p40 with base and collector grounded, in the continuous models that signoff loads (libs.tech/combined, corner tt). On SG13G2 it is forced into npn13G2 with its base tied to the collector (cornerHBT.lib, hbt_typ). The model
+
+    VBE(T) = Vg0 (1 - T/Tr) + VBE(Tr) T/Tr - (eta - m) (kT/q) ln(T/Tr)
+
+is linear in Vg0, VBE(Tr) and eta, so each sweep is fitted by linear least squares with Tr = 300.15 K. The fit fails when the two values of eta differ by more than 0.3 or when a residue exceeds 1 mV. The sizing takes the mean of the two fits.
+
+Each fit is held against two further sources. The three-point calculation solves the same model exactly through the points at -40, 40 and 120 C by Cramer's rule, which shares no code with the least-squares fit, and must agree within 0.02 V and 0.3. The model card's energy gap and IS exponent must agree within 0.05 V and 1.0 on SKY130. The two need not agree closely, because eg and xti describe IS(T) alone, while the fit also sees the base current (the emitter current is forced) and the card's temperature coefficients of NF (tnf1 and tnf2). On SG13G2 the npn13G2 card also scales NF by 1 + tnf (T - tnom) with tnf = 1.5e-4/K, a term that eq. (10) lacks and that adds about 1.6 to the apparent eta, so the card's ea and xis are printed and not compared, and the three-point calculation is the second source.
+
+Each resistor width is swept over the same grid at 0.1 V and fitted to R(T) = R27 (1 + tc1 dT + tc2 dT^2) about 27 C. tc1 and tc2 must lie within 20% of the card. On SKY130 the micro-binned sky130_fd_pr__res_xhigh_po__base is used, at L = 100 um, because ngspice applies its tc1 and tc2 and the sizing is made for them. The continuous res_xhigh_po that signoff simulates stays flat over temperature in ngspice (71.63 kOhm at -40 C and 71.61 kOhm at 125 C for 2.85 um by 100 um); both sets are compared in a later step. On SG13G2 rhigh is swept at L = 20 um in cornerRES.lib, res_typ.
+
+## Junction figures
+
+The figures come from `bin/sourb fit sky130` and `bin/sourb fit sg13g2` at commit 667ff21 with ngspice-45. The SKY130 kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The SG13G2 kit is ihp-sg13g2 whose changelog heading reads [Unreleased] 2024-10-14.
+
+| kit | m | Vg0 (V) | eta | VBE(27 C) (V) | largest residue (mV) | three-point Vg0, eta | card Vg0, eta |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| SKY130 | 0 | 1.1094 | 5.639 | 0.6796 | 0.049 | 1.1087, 5.663 | 1.125, 5.0 (agrees) |
+| SKY130 | 1 | 1.1098 | 5.608 | 0.6796 | 0.042 | 1.1092, 5.628 | 1.125, 5.0 (agrees) |
+| SG13G2 | 0 | 0.9809 | 4.145 | 0.6654 | 0.070 | 0.9815, 4.131 | 1.056, 2.30 (compared only) |
+| SG13G2 | 1 | 0.9838 | 4.007 | 0.6654 | 0.061 | 0.9843, 3.995 | 1.056, 2.30 (compared only) |
+
+The sizing values are Vg0 = 1.1096 V and eta = 5.624 on SKY130, and Vg0 = 0.9824 V and eta = 4.076 on SG13G2.
+
+## Resistor figures
+
+| kit | device | W (um) | R27 (kOhm) | tc1 (ppm/K) | tc2 (ppm/K^2) |
+| --- | --- | --- | --- | --- | --- |
+| SKY130 | res_xhigh_po, L = 100 um | 0.35 | 571.959 | -1468.5 | 2.697 |
+| SKY130 | res_xhigh_po, L = 100 um | 0.69 | 290.229 | -1468.0 | 2.696 |
+| SKY130 | res_xhigh_po, L = 100 um | 1.41 | 142.062 | -1467.6 | 2.696 |
+| SKY130 | res_xhigh_po, L = 100 um | 2.85 | 70.300 | -1467.3 | 2.695 |
+| SKY130 | res_xhigh_po, L = 100 um | 5.73 | 34.978 | -1466.8 | 2.694 |
+| SG13G2 | rhigh, L = 20 um | 0.5 | 65.082 | -2300.0 | 2.100 |
+| SG13G2 | rhigh, L = 20 um | 1.0 | 29.725 | -2300.0 | 2.100 |
+| SG13G2 | rhigh, L = 20 um | 2.0 | 14.247 | -2300.0 | 2.100 |
+
+The card states tc1 = -1470 ppm/K and tc2 = 2.7 ppm/K^2 for the body of res_xhigh_po, and tc1 = -2300 ppm/K and tc2 = 2.1 ppm/K^2 for rhigh. The small shift on SKY130 comes from the contact resistance, which the card gives no temperature coefficient.
+
+## Running it
+
+    bin/sourb paper
+    bin/sourb fit sky130
+    bin/sourb fit sg13g2
+
+Each deck runs in its own folder under build/KIT/fit/ with one ngspice thread. The SKY130 fit takes about 18 s, most of it loading the models, and the SG13G2 fit well under a second. The runner fails on a missing ngspice, a non-zero exit, an error line in the printout, and a missing, garbled or non-finite value.

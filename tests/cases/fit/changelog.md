@@ -1,0 +1,9 @@
+# Changelog
+
+All notable changes are listed here.
+
+## [Unreleased]
+
+### Added
+
+- Bipolar models

@@ -1,0 +1,7 @@
+# Changelog
+
+All notable changes are listed here.
+
+### Added
+
+- Bipolar models
