@@ -21,7 +21,7 @@ dict set kit fit {
     junction {xq e e 0 0 npn13G2}
     current 1e-6
     card {eg 1.056 xti 2.30}
-    card_note {NF varies with temperature on the npn13G2 card (tnf 1.5e-4/K), which adds about 1.6 to the apparent eta}
+    card_note {NF varies with temperature on the npn13G2 card (tnf 1.5e-4/K), which by a first-order estimate adds about 1.6 to the apparent eta}
     resistor_models {{.lib "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib" res_typ}}
     resistor {xr a 0 0 rhigh w=@w@u l=@l@u}
     widths {0.5 1.0 2.0}

@@ -26,12 +26,7 @@ namespace eval sourb::fit {
 
 # Read a table of `celsius value` lines, skipping blank and # lines
 proc sourb::fit::read_table {file} {
-    if {![file exists $file]} {
-        error "table $file is missing"
-    }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
+    set text [sourb::text $file table]
     set table {}
     set number 0
     foreach line [split $text \n] {
@@ -85,23 +80,25 @@ proc sourb::fit::solve {rows values} {
     return [list $coefficients $residue]
 }
 
+# Return the row of VBE(T) = Vg0 (1 - T/Tr) + VBE(Tr) T/Tr - (eta - m) (kT/q) ln(T/Tr)
+proc sourb::fit::basis {celsius kq} {
+    variable reference
+    set tr [sourb::model::kelvin $reference]
+    set temp [sourb::model::kelvin $celsius]
+    return [list [expr {1 - $temp / $tr}] [expr {$temp / $tr}] [expr {-$kq * $temp * log($temp / $tr)}]]
+}
+
 # Fit Vg0, VBE(Tr) and eta to a VBE(T) table taken at a current in T^m
 proc sourb::fit::junction {table m {kq ""}} {
-    variable reference
     check_grid $table "VBE sweep at m = $m"
     if {$kq eq ""} {
         set kq $sourb::model::kq
     }
-    set tr [sourb::model::kelvin $reference]
-
-    # Basis of VBE(T) = Vg0 (1 - T/Tr) + VBE(Tr) T/Tr - (eta - m) (kT/q) ln(T/Tr)
     set rows {}
     set values {}
     foreach point $table {
         lassign $point celsius vbe
-        set temp [sourb::model::kelvin $celsius]
-        lappend rows [list [expr {1 - $temp / $tr}] [expr {$temp / $tr}] \
-            [expr {-$kq * $temp * log($temp / $tr)}]]
+        lappend rows [basis $celsius $kq]
         lappend values $vbe
     }
     lassign [solve $rows $values] coefficients residue
@@ -260,13 +257,11 @@ proc sourb::fit::sweep {kit folder deck} {
 }
 
 # Solve the junction model through three points of a sweep by Cramer's rule, as a hand
-# calculation that shares no code with the least-squares fit
+# calculation that shares no solver with the least-squares fit
 proc sourb::fit::three_points {table m {kq ""} {points {-40 40 120}}} {
-    variable reference
     if {$kq eq ""} {
         set kq $sourb::model::kq
     }
-    set tr [sourb::model::kelvin $reference]
     set rows {}
     set values {}
     foreach celsius $points {
@@ -274,8 +269,7 @@ proc sourb::fit::three_points {table m {kq ""} {points {-40 40 120}}} {
         if {$found < 0} {
             error "the sweep at m = $m has no point at $celsius C"
         }
-        set temp [sourb::model::kelvin $celsius]
-        lappend rows [list [expr {1 - $temp / $tr}] [expr {$temp / $tr}] [expr {-$kq * $temp * log($temp / $tr)}]]
+        lappend rows [basis $celsius $kq]
         lappend values [lindex $table $found 1]
     }
     set det [determinant $rows]
@@ -315,12 +309,7 @@ proc sourb::fit::hand {fit hand} {
 proc sourb::fit::version {kit} {
     lassign [dict get $kit fit version] kind file
     set file [sourb::kit::path $file]
-    if {![file exists $file]} {
-        error "kit version file $file is missing"
-    }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
+    set text [sourb::text $file "kit version file"]
     switch -- $kind {
         nodeinfo {
             package require json

@@ -7,6 +7,17 @@ namespace eval sourb {
 
 namespace eval sourb::kit {}
 
+# Return the text of a file, or fail naming what it should have held
+proc sourb::text {file what} {
+    if {![file exists $file]} {
+        error "$what $file is missing"
+    }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Read kits/NAME.tcl in a safe interpreter and return its dictionary
 proc sourb::kit::load {name} {
     if {![regexp {^[a-z0-9_]+$} $name]} {

@@ -194,12 +194,7 @@ proc sourb::plan::write {plan file command} {
 
 # Read a plan file and check that it holds what the tiler needs
 proc sourb::plan::read {file} {
-    if {![file exists $file]} {
-        error "plan $file is missing"
-    }
-    set handle [open $file]
-    set text [::read $handle]
-    close $handle
+    set text [sourb::text $file plan]
     regsub -all -line {^\s*#.*$} $text {} text
     if {[catch {dict size $text}]} {
         error "plan $file is not a Tcl dictionary"

@@ -61,7 +61,7 @@ proc sourb::spice::run {folder deck patterns {init {}}} {
         }
         error "ngspice could not run on $deck_file: $message"
     }
-    return [parse [read_file $output_file] $patterns $output_file]
+    return [parse [sourb::text $output_file "ngspice output file"] $patterns $output_file]
 }
 
 # Read the figures out of an ngspice printout and fail on any error line
@@ -104,14 +104,4 @@ proc sourb::spice::write {file text} {
     set handle [open $file w]
     puts -nonewline $handle $text
     close $handle
-}
-
-proc sourb::spice::read_file {file} {
-    if {![file exists $file]} {
-        error "ngspice wrote no output file $file"
-    }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    return $text
 }
