@@ -31,7 +31,7 @@ is linear in Vg0, VBE(Tr) and eta, so each sweep is fitted by linear least squar
 
 Each fit is held against two further sources. The three-point calculation solves the same model exactly through the points at -40, 40 and 120 C by Cramer's rule, which shares no solver with the least-squares fit, and must agree within 0.02 V and 0.3. The model card's energy gap and IS exponent must agree within 0.05 V and 1.0 on SKY130. The two need not agree closely, because eg and xti describe IS(T) alone, while the fit also sees the base current (the emitter current is forced) and the card's temperature coefficients of NF (tnf1 and tnf2). On SG13G2 the npn13G2 card also scales NF by 1 + tnf (T - tnom) with tnf = 1.5e-4/K, a term that eq. (10) lacks and that adds about 1.6 to the apparent eta by a first-order estimate (2 tnf times the slope of VBE times Tr over k/q), so the card's ea and xis are printed and not compared, and the three-point calculation is the second source.
 
-Each resistor width is swept over the same grid at 0.1 V and fitted to R(T) = R27 (1 + tc1 dT + tc2 dT^2) about 27 C. tc1 and tc2 must lie within 20% of the card. On SKY130 the micro-binned sky130_fd_pr__res_xhigh_po__base is used, at L = 100 um, because ngspice applies its tc1 and tc2 and the sizing is made for them. The continuous res_xhigh_po that signoff simulates stays flat over temperature in ngspice (71.63 kOhm at -40 C and 71.61 kOhm at 125 C for 2.85 um by 100 um); both sets are compared in a later step. On SG13G2 rhigh is swept at L = 20 um in cornerRES.lib, res_typ.
+Each resistor width is swept over the same grid at 0.1 V and fitted to R(T) = R27 (1 + tc1 dT + tc2 dT^2) about 27 C. tc1 and tc2 must lie within 20% of the card. On SKY130 the micro-binned sky130_fd_pr__res_xhigh_po__base is used, at L = 100 um, because ngspice applies its tc1 and tc2 and the sizing is made for them. The continuous res_xhigh_po that signoff simulates does not follow its tc in ngspice, a known issue of the SKY130 PDK, and both sets are measured in a later step. On SG13G2 rhigh is swept at L = 20 um in cornerRES.lib, res_typ.
 
 ## Junction figures
 
