@@ -113,7 +113,7 @@ foreach {label text expected} {
     garbled 1.2.3 0 empty {} 0 pair {1 2} 0 hex 0x10 0
 } {
     test spice-finite-$label "'$text' gives $expected" -body {
-        sourb::spice::finite $text
+        sourb::finite $text
     } -result $expected
 }
 

@@ -35,8 +35,8 @@ proc sourb::fit::read_table {file} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 2 || ![sourb::spice::finite [lindex $line 0]]
-                || ![sourb::spice::finite [lindex $line 1]]} {
+        if {[llength $line] != 2 || ![sourb::finite [lindex $line 0]]
+                || ![sourb::finite [lindex $line 1]]} {
             error "$file:$number: '$line' is not a pair of numbers"
         }
         lappend table $line
@@ -57,7 +57,7 @@ proc sourb::fit::check_grid {table what} {
     foreach point $table {
         lassign $point celsius value
         foreach text [list $celsius $value] {
-            if {![sourb::spice::finite $text]} {
+            if {![sourb::finite $text]} {
                 error "$what holds '$text', which is not a finite number"
             }
         }
@@ -113,7 +113,7 @@ proc sourb::fit::judge {fits} {
     set reasons {}
     foreach fit $fits {
         foreach name {m vg0 eta residue} {
-            if {![dict exists $fit $name] || ![sourb::spice::finite [dict get $fit $name]]} {
+            if {![dict exists $fit $name] || ![sourb::finite [dict get $fit $name]]} {
                 error "fit figure '$name' is missing or not a number in {$fit}"
             }
         }
@@ -139,7 +139,7 @@ proc sourb::fit::card {fit card} {
     variable card_eta
     set reasons {}
     foreach {name key limit} [list vg0 eg $card_vg0 eta xti $card_eta] {
-        if {![dict exists $card $key] || ![sourb::spice::finite [dict get $card $key]]} {
+        if {![dict exists $card $key] || ![sourb::finite [dict get $card $key]]} {
             error "model card value '$key' is missing or not a number"
         }
         set difference [expr {[dict get $fit $name] - [dict get $card $key]}]
@@ -181,7 +181,7 @@ proc sourb::fit::card_tc {fit card} {
             error "resistor card value '$name' is missing"
         }
         set expected [dict get $card $name]
-        if {![sourb::spice::finite $expected] || $expected == 0} {
+        if {![sourb::finite $expected] || $expected == 0} {
             error "resistor card $name '$expected' is not a non-zero number"
         }
         set ratio [expr {[dict get $fit $name] / $expected}]
@@ -412,6 +412,6 @@ proc sourb::fit::run {kit line} {
         lappend lines [list dict set fit resistors $width $fit]
     }
     set output [file join [sourb::kit::build $name] fit.tcl]
-    sourb::spice::write $output [join $lines \n]\n
+    sourb::write $output [join $lines \n]\n
     return "$report\nfit: [file join build $name fit.tcl]"
 }

@@ -18,6 +18,21 @@ proc sourb::text {file what} {
     return $text
 }
 
+# Write a text into a file as it stands
+proc sourb::write {file text} {
+    set handle [open $file w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Return 1 for a finite decimal number, 0 for nan, inf or anything garbled
+proc sourb::finite {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) < 1e300}]
+}
+
 # Read kits/NAME.tcl in a safe interpreter and return its dictionary
 proc sourb::kit::load {name} {
     if {![regexp {^[a-z0-9_]+$} $name]} {

@@ -20,7 +20,7 @@ proc sourb::model::require {params names} {
             error "model parameter '$name' is missing"
         }
         set value [dict get $params $name]
-        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+        if {![sourb::finite $value]} {
             error "model parameter '$name' = '$value' is not a number"
         }
     }

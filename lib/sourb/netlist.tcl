@@ -25,8 +25,6 @@ proc sourb::netlist::write {kit command} {
     set folder [file join $sourb::root cells [dict get $kit name]]
     file mkdir $folder
     set file [file join $folder pnp_array.spice]
-    set handle [open $file w]
-    puts -nonewline $handle [array $kit $command]
-    close $handle
+    sourb::write $file [array $kit $command]
     return [list $file]
 }

@@ -9,9 +9,9 @@ namespace eval sourb::paper {
     variable calibration {dvbe 20.0 dptat 0.5 gain 15.0 eta 3.5 a2_error_ppm 2000.0}
 }
 
-# Check a decimal number and return it, so that nan, inf and garbled text fail
+# Check a finite decimal number and return it, so that nan, inf and garbled text fail
 proc sourb::paper::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+    if {![sourb::finite $text]} {
         error "$what '$text' is not a decimal number"
     }
     return $text

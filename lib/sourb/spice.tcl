@@ -12,14 +12,6 @@ proc sourb::spice::program {} {
     return [lindex $found 0]
 }
 
-# Return 1 for a finite decimal number, 0 for nan, inf or anything garbled
-proc sourb::spice::finite {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) < 1e300}]
-}
-
 # Write a deck and its .spiceinit into a fresh run folder, run ngspice -b there and
 # return the dictionary of its printed `name = value` lines whose names match a pattern
 proc sourb::spice::run {folder deck patterns {init {}}} {
@@ -28,10 +20,10 @@ proc sourb::spice::run {folder deck patterns {init {}}} {
     file mkdir $folder
     set deck_file [file join $folder deck.sp]
     set output_file [file join $folder output.txt]
-    write $deck_file $deck
+    sourb::write $deck_file $deck
 
     # Keep one thread per run, since the runs share the machine's cores
-    write [file join $folder .spiceinit] [join [concat $init [list "set num_threads=1"]] \n]\n
+    sourb::write [file join $folder .spiceinit] [join [concat $init [list "set num_threads=1"]] \n]\n
 
     # Run in the folder so that ngspice reads its .spiceinit, with HOME pointing there too
     set here [pwd]
@@ -81,7 +73,7 @@ proc sourb::spice::parse {text patterns source} {
         if {!$wanted} {
             continue
         }
-        if {![finite $value]} {
+        if {![sourb::finite $value]} {
             error "ngspice printed $name = '$value' in $source, which is not a finite number"
         }
         if {[dict exists $values $name]} {
@@ -98,10 +90,4 @@ proc sourb::spice::parse {text patterns source} {
         }
     }
     return $values
-}
-
-proc sourb::spice::write {file text} {
-    set handle [open $file w]
-    puts -nonewline $handle $text
-    close $handle
 }
