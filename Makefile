@@ -5,16 +5,20 @@ TCLSH ?= tclsh
 KLAYOUT ?= klayout
 SOURB = $(TCLSH) bin/sourb
 BUILD = build/$(KIT)
+GENERATED = $(wildcard $(BUILD)/cells/*.spice)
 
-.PHONY: all paper fit plan layout netlist check check-centroid check-guard-ring test signoff clean
+.PHONY: all paper fit gmid plan layout netlist check check-centroid check-guard-ring test signoff commit-generated clean
 
-all: paper fit netlist layout check
+all: paper fit gmid netlist layout check
 
 paper:
 	$(SOURB) paper
 
 fit:
 	$(SOURB) fit $(KIT)
+
+gmid:
+	$(SOURB) gmid $(KIT)
 
 plan:
 	$(SOURB) plan $(KIT)
@@ -39,6 +43,12 @@ test:
 
 signoff: all
 	signoff run signoff/bandgap_$(KIT).toml
+
+# Copy the built netlists into cells/KIT/ for a commit, never run by all or CI
+commit-generated:
+	@test -n "$(GENERATED)" || { echo "commit-generated: no netlists in $(BUILD)/cells/, run make netlist first" >&2; exit 1; }
+	mkdir -p cells/$(KIT)
+	cp $(GENERATED) cells/$(KIT)/
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ First review
      - MP1 and MP2 drain at VBE1 and MP3 at 0.600 V, so the output current moves by (gds/ID)(VBE1 - Vref), about 20 ppm/K per 0.01 per volt after trim.
      - high
      - Every mirror branch is cascoded on SKY130. SG13G2 uses long L with gds/ID under 0.003 per volt. The tool adds the remaining term to A1 and to the TC prediction.
-     - Steps 3 and 4. Open in ``sourb:gmid:sky130``, ``sourb:size:amplifier`` and ``sourb:accept:prediction_sky130``.
+     - In part: the gds/ID tables at five corners of ``bin/sourb gmid sky130``. The cascodes and the remaining term are open in ``sourb:size:amplifier`` and ``sourb:accept:prediction_sky130``.
    * - DR-4
      - The 40-sample TC row needs about 3.2 sigma. With sigma(Vos) of 0.5 mV only 11% of seed sets pass, and a 0.35 um res_xhigh_po gives 0.97% in R_OUT/R1, which is 32 ppm/K.
      - high
@@ -92,3 +92,83 @@ The second review read the plan and the specification and simulated nothing.
      - high
      - The startup bench and the start-up study fail any run whose DC value lies outside 10% of 0.600 V. Nothing was simulated for this case, because neither the core nor the bench exists yet.
      - Step 4. The rule stands in the reasons of ``sourb:bench:startup`` and ``sourb:size:startup`` until the bench and the study exist.
+
+Third review
+------------
+
+The third review covers the mirror areas, the output scale, the acceptance comparison, the fault plumbing and the model sets. Its figures for DR-12 to DR-16 and DR-18 to DR-22 are hand calculations from the plan. DR-17, DR-23 and DR-24 rest on one-device ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - A SKY130 pfet at 2 uA and gm/ID of 8 has W/L of about 1.1 to 2.1, so the 1,300 um2 of MP1 and MP2 needs L of 25 to 34 um. Tables that end at L = 8 um give only 70 to 135 um2 at gm/ID of 8, and the budget check fails near 75 ppm/K.
+     - high
+     - The tables reach 60 um. The continuous MOS models bin L only up to 20.2 um, so every L above 20 um is a series stack of 20 um units with one W, and Vdsat of a stack is that of its top unit plus the top unit's source voltage.
+     - In full: ``gmid-budget-reached`` and ``gmid-budget-short`` of tests/gmid.test, and the budget lines of ``bin/sourb gmid sky130`` (L of 34.0, 25.3 and 26.9 um for the three mirror areas in doc/device_tables_sky130.md).
+   * - DR-13
+     - With a 20 kOhm unit, R1 rounds from 27.5 to 28 units and R_OUT from 13.9 to 14, so A2 is 0.73% high and the trim leaves about 27 ppm/K at tt.
+     - high
+     - The unit counts of R1 and R_OUT are chosen together as the best rational approximation of A2, and the sizing fails above 0.05% of A2 error. The A2 error, the curvature residue and half a trim step join the mismatch sum.
+     - Sizing step. Open in ``sourb:size:curvature`` and ``sourb:size:ptat_gain``.
+   * - DR-14
+     - The tempco bench printed no 0 K intercept, so acceptance failed on a missing value, and a prediction with an exact trim differed from a bench on one of 32 codes by up to a factor of 2 in TC.
+     - medium
+     - The bench prints intercept_v, and the prediction is made at the code that the bench chose.
+     - Open in ``sourb:bench:tempco`` and ``sourb:accept:prediction_sky130``.
+   * - DR-15
+     - Only cells were compared with their committed copies, so a changed bench writer could land unseen, and a copy target inside ``make all`` would compare each file with itself.
+     - medium
+     - ``[[rebuilt]]`` compares the committed copies with the built files, and the copy target ``make commit-generated`` is run by neither ``make`` nor CI.
+     - In part: ``[[rebuilt]]`` of signoff/bandgap_sky130.toml holds cells/sky130/*.spice equal to build/sky130/cells/*.spice in every ``signoff run``, and ``netlist-write-build`` of tests/plan.test shows that the netlist step writes into build/sky130/cells/ only. The benches join when they exist (``sourb:bench:tempco``).
+   * - DR-16
+     - The emitter-ratio, input-device and trim faults were planned for a step after their parts.
+     - medium
+     - Each fault comes with the part it tests, and the trim fault's command is the rotation study with both deviations of example 1 in the same sense.
+     - Open in ``sourb:fault:emitter_ratio_one``, ``sourb:fault:input_device_half_width`` and ``sourb:fault:trim_on_output_scale``.
+   * - DR-17
+     - At 125 C the common mode is about 0.48 V, and a standard nfet_01v8 pair leaves its source within 0.06 V of ground, so the tail has no headroom. A pfet_01v8_lvt pair would need its source above the 1.62 V supply at ss and -40 C.
+     - high
+     - The SKY130 input pair is nfet_01v8_lvt, whose gm/ID tables and mismatch are measured beside the other devices. The sizing prints the tail margin at every corner and fails below zero.
+     - In part: the nfet_01v8_lvt tables at five corners and its Monte Carlo in ``bin/sourb gmid sky130``. The margin check is open in ``sourb:size:amplifier``.
+   * - DR-18
+     - Signoff simulated the committed netlist while a fault's build rewrote only build/sky130/, so faults on the generator could never be caught.
+     - high
+     - Every ``[[cell]]`` schematic points at build/sky130/cells/, and a fault's build reruns the generator steps that its patch touches.
+     - In part: the ``[[cell]]`` schematics of signoff/bandgap_sky130.toml name build/sky130/cells/. The faults on the generator are open in ``sourb:fault:emitter_ratio_one`` and ``sourb:fault:input_device_half_width``.
+   * - DR-19
+     - The emitter-ratio and input-device faults target the 40-sample accuracy row, about 20 minutes of CI on 2 cores for the pair.
+     - medium
+     - Not changed, because the specification names those rows. The cost is measured with the CI stages.
+     - Open until the faults exist.
+   * - DR-20
+     - The planned mismatch terms and fixed terms add to about 56 ppm/K, so the sizing step would stop the build.
+     - high
+     - The fixed terms are taken first and the remainder over 3.3 sigma is shared among the mismatch terms, from which the areas follow. The area is printed against the stretch row.
+     - Sizing step. Open in ``sourb:size:amplifier``.
+   * - DR-21
+     - Acceptance compared an intercept of R1 I that no bench prints.
+     - medium
+     - Acceptance compares intercept_v and tc_ppm and prints the R1 I intercept as a prediction only.
+     - Open in ``sourb:accept:prediction_sky130``.
+   * - DR-22
+     - One step held the whole core netlist, the switch checks, the 32-code bench, three faults and a recorded signoff run.
+     - medium
+     - The work is split into two steps, each fault with its part, and the compensation capacitor is sized from the settling bandwidth and the phase margin.
+     - Planning only. The steps are open in ``sourb:size:trim`` and ``sourb:bench:trim_sweep``.
+   * - DR-23
+     - The tool's decks loaded the micro-binned models under libs.tech/ngspice while signoff simulates the continuous set under libs.tech/combined, so tables, mismatch and fit would describe other models than the ones judged.
+     - high
+     - Every MOS and PNP deck of the tool loads the section of the corner from libs.tech/combined/sky130.lib.spice, written out as its .param and .include lines, with the same .spiceinit settings as signoff. The finding expected the continuous models to take any size. They bin L only up to 20.2 um, so long devices are stacks (DR-12).
+     - In full: ``kit-section-*`` and ``kit-sky130-*`` of tests/kit.test, ``fit-junction-deck-models`` of tests/fit.test and ``gmid-deck-stack`` of tests/gmid.test. The fit figures moved slightly with the hsa behaviour, as doc/device_fit.md records.
+   * - DR-24
+     - ngspice applies no tc1 or tc2 to the continuous res_xhigh_po body, so under signoff it is flat over temperature, against -1470 ppm/K in the micro-binned set and -2470 ppm/K stated by the continuous card.
+     - high
+     - The fit keeps all three sets. The sizing uses -1470 ppm/K, and the predictions are made with each set and compared with their own simulations.
+     - In part: ``fit-run-sky130-resistors``, ``fit-stated-*`` and ``fit-move-tc*`` of tests/fit.test, and the three resistor tables of doc/device_fit.md. The predictions are open in ``sourb:accept:prediction_sky130``.

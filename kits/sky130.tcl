@@ -3,7 +3,14 @@
 dict set kit name sky130
 dict set kit pdk sky130A
 dict set kit magicrc {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
-dict set kit models {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+dict set kit limits signoff/bandgap_sky130.limits.toml
+
+# Simulation models, the continuous set under libs.tech/combined that signoff loads
+dict set kit spice {
+    family sky130
+    library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
+    init {{set ngbehavior=hsa} {set ng_nomodcheck} {set norefvalue} {set numdgt=10}}
+}
 
 # Layout grid and wiring layers
 dict set kit grid 0.005
@@ -49,13 +56,12 @@ dict set kit design {
 
 # Device fit
 # The PNP is swept in the continuous models that signoff loads. The resistors are swept in
-# the micro-binned res_xhigh_po, whose tc1 and tc2 ngspice applies and the sizing uses.
+# the micro-binned res_xhigh_po, whose tc1 and tc2 ngspice applies and the sizing uses, and
+# in the continuous one, which ngspice leaves flat over temperature.
 # The card figures are eg and xti of the PNP in continuous/models_bjt.spice and tc1 and tc2 of
 # sky130_fd_pr__res_xhigh_po__base.
 dict set kit fit {
     version {nodeinfo $PDK_ROOT/sky130A/.config/nodeinfo.json}
-    init {}
-    models {{.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt}}
     junction {xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40}
     current 1e-6
     card {eg 1.125 xti 5.0}
@@ -66,7 +72,89 @@ dict set kit fit {
         {.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po__base.model.spice"}
     }
     resistor {xr a 0 0 sky130_fd_pr__res_xhigh_po__base w=@w@ l=@l@}
+    flat {xr a 0 0 sky130_fd_pr__res_xhigh_po w=@w@ l=@l@}
+    stated {
+        file {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice}
+        subcircuit sky130_fd_pr__res_xhigh_po
+        model resbody
+    }
     widths {0.35 0.69 1.41 2.85 5.73}
     length 100
     resistor_card {tc1 -1.47e-3 tc2 2.7e-6}
+}
+
+# gm/ID tables
+# The continuous MOS models bin L only up to 20.2 um, so a longer L is a series stack
+# of 20 um units with the same W.
+dict set kit gmid {
+    width 4
+    unit 20
+    lengths {0.5 1 2 4 8 15 20 40 60}
+    vgs {0 1.8 0.005}
+    vds {0.2 0.9}
+    step 0.01
+    devices {
+        nfet_01v8 {model sky130_fd_pr__nfet_01v8 type n}
+        nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt type n}
+        pfet_01v8 {model sky130_fd_pr__pfet_01v8 type p}
+    }
+}
+
+# Mirror areas of the mismatch budget, each to be reached at gm/ID of 8 or less
+dict set kit budget {
+    mp1_mp2 {device pfet_01v8 current 2e-6 gmid 8 area 1300 vds 0.9 corner tt}
+    mp3 {device pfet_01v8 current 2e-6 gmid 8 area 700 vds 0.9 corner tt}
+    load {device pfet_01v8 current 1.5e-6 gmid 8 area 600 vds 0.9 corner tt}
+}
+
+# Mismatch Monte Carlo
+# The models draw each AGAUSS mismatch term once per instance when ngspice reads the deck,
+# so one deck of many pairs gives that many samples. A run's seed is the seed below plus its
+# place in the job list. The constants are single-device figures in V um (MOS) and in
+# fractions of R times um (resistor body) or times sqrt(um) (resistor head).
+dict set kit mismatch {
+    seed 1301
+    samples 200
+    file {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice}
+    devices {
+        nfet_01v8 {
+            model sky130_fd_pr__nfet_01v8
+            type n
+            sizes {{4 4} {8 8}}
+            current 1e-6
+            parameter sw_mm_vth0_sky130_fd_pr__nfet_01v8
+        }
+        nfet_01v8_lvt {
+            model sky130_fd_pr__nfet_01v8_lvt
+            type n
+            sizes {{4 4} {8 8}}
+            current 1e-6
+            parameter sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt
+        }
+        pfet_01v8 {
+            model sky130_fd_pr__pfet_01v8
+            type p
+            sizes {{4 4} {8 8}}
+            current 1e-6
+            parameter sw_mm_vth0_sky130_fd_pr__pfet_01v8
+        }
+        res_xhigh_po_w0p35 {
+            model sky130_fd_pr__res_xhigh_po
+            type r
+            sizes {{0.35 20} {0.35 80}}
+            current 1e-6
+            parameter sw_mm_sky130_fd_pr__res_xhigh_po
+            head sw_mm_sky130_fd_pr__res_generic_po_head
+            nodes {t1 t2}
+        }
+        res_xhigh_po_w2p85 {
+            model sky130_fd_pr__res_xhigh_po
+            type r
+            sizes {{2.85 20} {2.85 80}}
+            current 1e-5
+            parameter sw_mm_sky130_fd_pr__res_xhigh_po
+            head sw_mm_sky130_fd_pr__res_generic_po_head
+            nodes {t1 t2}
+        }
+    }
 }

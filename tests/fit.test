@@ -299,7 +299,7 @@ proc fake_sweep {name} {
     set saved [array get ::env SOURB_NGSPICE]
     set ::env(SOURB_NGSPICE) [file join $::cases spice $name.sh]
     try {
-        sourb::fit::sweep {name nokit fit {init {}}} $::sweep "* sweep\n"
+        sourb::fit::sweep {name nokit spice {init {}}} $::sweep "* sweep\n"
     } finally {
         unset ::env(SOURB_NGSPICE)
         array set ::env $saved
@@ -313,6 +313,42 @@ test fit-sweep {a fake ngspice sweep gives its table of celsius and value} -body
 test fit-sweep-gap {a sweep without one of its values fails} -body {
     failure {fake_sweep sweep_gap}
 } -match glob -result {ngspice printed no value_1 in */sweep}
+
+# Read the coefficients that a model card states
+set stated [file join $cases fit stated.spice]
+
+test fit-stated-card {the card of res_case, not of the subcircuit before it, gives its three terms} -body {
+    sourb::fit::stated_card $stated res_case resbody
+} -result {tc1 -1.47e-3-5e-7*sheet tc2 2.7e-6 tnom 25}
+
+test fit-stated-no-tnom {a card without tnom fails} -body {
+    failure {sourb::fit::stated_card $stated res_no_tnom resbody}
+} -match glob -result {the .model resbody card in * states no tnom}
+
+test fit-stated-no-subcircuit {a subcircuit the file lacks fails} -body {
+    failure {sourb::fit::stated_card $stated res_none resbody}
+} -match glob -result {* has no subcircuit res_none}
+
+test fit-stated-no-model {a model the subcircuit lacks fails} -body {
+    failure {sourb::fit::stated_card $stated res_case reslead}
+} -match glob -result {subcircuit res_case of * has no .model reslead r}
+
+test fit-stated-missing {a missing model file fails} -body {
+    failure {sourb::fit::stated_card [file join $cases fit none.spice] res_case resbody}
+} -match glob -result {resistor model file */none.spice is missing}
+
+# Move tc1 -2470 ppm/K and tc2 2.7 ppm/K^2 from 25 C to 27 C by hand:
+# R27/R25 = 1 - 2 x 2470e-6 + 4 x 2.7e-6 = 0.9950708, tc1 = (-2470e-6 + 2 x 2 x 2.7e-6) / 0.9950708
+# = -2471.38 ppm/K and tc2 = 2.7e-6 / 0.9950708 = 2.7134 ppm/K^2
+test fit-move-tc {tc1 -2470 ppm/K and tc2 2.7 ppm/K^2 about 25 C give -2471.38 and 2.7134 about 27 C} -body {
+    set moved [sourb::fit::move_tc -2470e-6 2.7e-6 25]
+    list [format %.2f [expr {1e6 * [dict get $moved tc1]}]] [format %.4f [expr {1e6 * [dict get $moved tc2]}]]
+} -result {-2471.38 2.7134}
+
+test fit-move-tc-same {coefficients stated about 27 C stay as they are} -body {
+    set moved [sourb::fit::move_tc -1e-3 2e-6 27.0]
+    list [expr {[dict get $moved tc1] == -1e-3}] [expr {[dict get $moved tc2] == 2e-6}]
+} -result {1 1}
 
 # Fit both kits end to end
 foreach {name vg0_range eta_range} {
@@ -336,6 +372,25 @@ foreach {name vg0_range eta_range} {
             [expr {[dict get $junction m0 residue] < 1e-3}] [expr {[dict get $junction m1 residue] < 1e-3}]
     } -result [list "fit: build/$name/fit.tcl" $name 1 1 1 1]
 }
+
+# The run above wrote both resistor sets and the stated coefficients of SKY130
+test fit-run-sky130-resistors {SKY130 keeps the micro-binned tc1 near -1470 ppm/K, the flat set under 10 ppm/K and the stated -2471 ppm/K} -body {
+    set written [read_fit [file join $sourb::build sky130 fit.tcl]]
+    set binned [dict get $written resistors 2.85 tc1]
+    set flat [dict get $written flat 2.85 tc1]
+    set stated [dict get $written stated tc1]
+    puts [format "fit: tc1 at 2.85 um %.1f ppm/K micro-binned, %.1f ppm/K flat, %.1f ppm/K stated" \
+        [expr {1e6 * $binned}] [expr {1e6 * $flat}] [expr {1e6 * $stated}]]
+    list [expr {abs($binned + 1470e-6) < 20e-6}] [expr {abs($flat) < 10e-6}] [expr {abs($stated + 2471.4e-6) < 1e-6}] \
+        [lsort -real [dict keys [dict get $written flat]]]
+} -result {1 1 1 {0.35 0.69 1.41 2.85 5.73}}
+
+test fit-junction-deck-models {the SKY130 junction deck loads the files of the tt corner and no .lib} -body {
+    set kit [sourb::kit::load sky130]
+    set deck [sourb::fit::junction_deck $kit 0]
+    set expected [sourb::kit::models $kit [sourb::kit::named $kit tt]]
+    list [expr {[lrange [split $deck \n] 1 [llength $expected]] eq $expected}] [regexp -line {^\.lib} $deck]
+} -result {1 0}
 
 removeDirectory sweep
 removeDirectory build

@@ -83,4 +83,44 @@ foreach temp {0 -1 0.0} {
     } -result "temperature $temp K is not above 0 K"
 }
 
+# Box-method TC on a 0.600 V output from -40 C to 125 C
+test model-box-max-first {a 0.99 mV spread with the maximum first gives 0.99e-3 / (0.600 x 165) x 1e6 = 10.0 ppm/K} -body {
+    set value [sourb::model::box {{-40 0.60050} {27 0.60099} {85 0.60020} {125 0.60000}} 0.600]
+    list [near $value 10.0 1e-9] [format %.2f $value]
+} -result {1 10.00}
+
+test model-box-min-first {a 0.99 mV spread with the minimum first gives the same 10.0 ppm/K} -body {
+    set value [sourb::model::box {{-40 0.60000} {27 0.60030} {85 0.60099} {125 0.60060}} 0.600]
+    list [near $value 10.0 1e-9] [format %.2f $value]
+} -result {1 10.00}
+
+test model-box-descending {the curve in descending temperature order gives the same 10.0 ppm/K} -body {
+    set value [sourb::model::box {{125 0.60000} {85 0.60020} {27 0.60099} {-40 0.60050}} 0.600]
+    list [near $value 10.0 1e-9] [format %.2f $value]
+} -result {1 10.00}
+
+test model-box-flat {a flat curve gives 0 ppm/K} -body {
+    sourb::model::box {{-40 0.6} {27 0.6} {125 0.6}} 0.600
+} -result 0.0
+
+foreach {label curve pattern} {
+    empty {} {the curve is empty}
+    one-point {{27 0.6}} {*one point*spans no temperature}
+    not-pair {{-40 0.6} {27 0.6 1} {125 0.6}} {point '27 0.6 1' is not a pair*}
+    nan {{-40 0.6} {27 nan} {125 0.6}} {value 'nan' at 27 C is not a finite number}
+    garbled {{-40 0.6} {27 0.6.1} {125 0.6}} {value '0.6.1' at 27 C is not a finite number}
+    inf-temperature {{-40 0.6} {inf 0.6}} {temperature 'inf' is not a finite number}
+    repeated {{-40 0.6} {27 0.6} {27.0 0.61}} {temperature 27.0 C appears more than once*}
+} {
+    test model-box-$label "a box TC of the curve '$curve' fails" -body {
+        failure {sourb::model::box $curve 0.600}
+    } -match glob -result $pattern
+}
+
+foreach nominal {0 0.0 -0.6 nan abc} {
+    test model-box-nominal-$nominal "a box TC on a nominal of '$nominal' fails" -body {
+        failure {sourb::model::box {{-40 0.6} {125 0.601}} $nominal}
+    } -match glob -result "nominal output '$nominal' is not a finite positive number"
+}
+
 cleanupTests

@@ -138,9 +138,121 @@ test spice-spiceinit {the .spiceinit of a run without init lines holds set num_t
     read_text [file join $run .spiceinit]
 } -result "set num_threads=1\n"
 
+# Run job lists through GNU parallel with the fake ngspice that obeys its deck
+set batch [makeDirectory batch]
+
+# Prepare one run folder per deck text and run them as one job list
+proc batch_with {decks {program ""}} {
+    if {$program eq ""} {
+        set program [fake by_deck]
+    }
+    set folders {}
+    set index 0
+    foreach deck $decks {
+        set folder run$index
+        sourb::spice::prepare [file join $::batch $folder] "* SOURB batch test\n$deck\n" {}
+        lappend folders $folder
+        incr index
+    }
+    set saved [expr {[info exists ::env(SOURB_NGSPICE)] ? [list $::env(SOURB_NGSPICE)] : {}}]
+    set ::env(SOURB_NGSPICE) $program
+    try {
+        sourb::spice::batch $::batch $folders test
+    } finally {
+        if {[llength $saved]} {
+            set ::env(SOURB_NGSPICE) [lindex $saved 0]
+        } else {
+            unset -nocomplain ::env(SOURB_NGSPICE)
+        }
+    }
+    return $folders
+}
+
+test spice-batch {three jobs run through parallel and each prints its own value} -body {
+    puts "spice: running a job list of three fake decks"
+    set folders [batch_with {{* say value = 1} {* say value = 2} {* say value = 3}}]
+    lmap folder $folders {dict get [sourb::spice::figures [file join $batch $folder] value] value}
+} -result {1 2 3}
+
+test spice-batch-list {the job list holds one line per run folder, in order} -body {
+    batch_with {{* say value = 1} {* say value = 2}}
+    lmap line [split [string trim [read_text [file join $batch test.jobs]]] \n] {lindex $line 1}
+} -result {run0 run1}
+
+test spice-batch-sshlogin {the options of SOURB_PARALLEL reach parallel: a job list run through the ssh login ':' (this host) in the same folder} -body {
+    set env(SOURB_PARALLEL) "--sshlogin : --workdir ."
+    try {
+        set folders [batch_with {{* say value = 4} {* say value = 5}}]
+    } finally {
+        unset env(SOURB_PARALLEL)
+    }
+    list [lmap folder $folders {dict get [sourb::spice::figures [file join $batch $folder] value] value}] \
+        [lsort -unique [lmap line [lrange [split [string trim [read_text [file join $batch test.joblog]]] \n] 1 end] {lindex [split $line \t] 1}]]
+} -result {{4 5} :}
+
+test spice-batch-bad-option {an option that parallel refuses fails the list} -body {
+    set env(SOURB_PARALLEL) "--no-such-option"
+    try {
+        failure {batch_with {{* say value = 4}}}
+    } finally {
+        unset env(SOURB_PARALLEL)
+    }
+} -match glob -result {GNU parallel wrote no job log for */test.jobs: *}
+
+test spice-batch-failure {a failing job fails the list and names its deck and status} -body {
+    failure {batch_with {{* say value = 1} {* exit 3} {* say value = 3}}}
+} -match glob -result {1 of 3 ngspice jobs in */test.jobs failed: */batch/run1/deck.sp (exit 3, signal 0)}
+
+test spice-batch-two-failures {two failing jobs are both named} -body {
+    failure {batch_with {{* exit 2} {* say value = 2} {* exit 4}}}
+} -match glob -result {2 of 3 ngspice jobs in * failed: */run0/deck.sp (exit 2, signal 0); */run2/deck.sp (exit 4, signal 0)}
+
+test spice-batch-empty {an empty job list fails} -body {
+    failure {sourb::spice::batch $batch {} test}
+} -result {the job list test is empty}
+
+test spice-batch-no-deck {a run folder without a deck fails before parallel starts} -body {
+    file mkdir [file join $batch bare]
+    failure {sourb::spice::batch $batch {bare} test}
+} -match glob -result {run folder bare of test holds no deck.sp}
+
+test spice-batch-absolute {a run folder given as an absolute path fails} -body {
+    failure {sourb::spice::batch $batch [list [file join $batch run0]] test}
+} -match glob -result {run folder '/*' is not a plain relative path}
+
+test spice-batch-no-parallel {a missing GNU parallel fails by name} -setup {
+    set saved $env(PATH)
+    set env(PATH) [makeDirectory empty]
+    array unset ::auto_execs
+} -body {
+    failure {batch_with {{* say value = 1}}}
+} -cleanup {
+    set env(PATH) $saved
+    array unset ::auto_execs
+    removeDirectory empty
+} -result {GNU parallel is missing: 'parallel' is not on PATH (Debian package parallel)}
+
+test spice-batch-real {two real ngspice decks run as one job list give 0.75 V} -body {
+    puts "spice: running ngspice twice through parallel"
+    foreach folder {real0 real1} {
+        sourb::spice::prepare [file join $batch $folder] $divider {}
+    }
+    set saved [array get env SOURB_NGSPICE]
+    unset -nocomplain env(SOURB_NGSPICE)
+    try {
+        sourb::spice::batch $batch {real0 real1} real
+    } finally {
+        array set env $saved
+    }
+    lmap folder {real0 real1} {
+        expr {abs([dict get [sourb::spice::figures [file join $batch $folder] divider] divider] - 0.75) <= 1e-6}
+    }
+} -result {1 1}
+
 test spice-environment {SOURB_NGSPICE is the same after the runs as before them} -body {
     expr {[info exists env(SOURB_NGSPICE)] ? $env(SOURB_NGSPICE) : "unset"}
 } -result $before
 
+removeDirectory batch
 removeDirectory run
 cleanupTests

@@ -221,7 +221,7 @@ proc sourb::fit::printout {expression} {
 proc sourb::fit::junction_deck {kit m} {
     variable reference
     set lines [list "* SOURB junction sweep, [dict get $kit name], m = $m"]
-    lappend lines {*}[lines $kit models]
+    lappend lines {*}[sourb::kit::models $kit [sourb::kit::named $kit tt]]
     lappend lines ".param i0 = [dict get $kit fit current]" ".param m = $m"
     lappend lines "* the current is injected into node e and scales as T^m about $reference C"
     lappend lines "bm 0 e i = {i0} * pow((temper + 273.15) / [sourb::model::kelvin $reference], {m})"
@@ -230,19 +230,75 @@ proc sourb::fit::junction_deck {kit m} {
     return [join $lines \n]\n
 }
 
-# Return the deck of one resistor sweep at a width in um
-proc sourb::fit::resistor_deck {kit width} {
-    set lines [list "* SOURB resistor sweep, [dict get $kit name], w = $width um"]
-    lappend lines {*}[lines $kit resistor_models]
+# Return the deck of one resistor sweep at a width in um, in the resistor model set
+# that the sizing uses, or with flat set in the models that signoff loads
+proc sourb::fit::resistor_deck {kit width {flat 0}} {
+    if {$flat} {
+        set lines [list "* SOURB resistor sweep in the models that signoff loads, [dict get $kit name], w = $width um"]
+        lappend lines {*}[sourb::kit::models $kit [sourb::kit::named $kit tt]]
+        set instance [dict get $kit fit flat]
+    } else {
+        set lines [list "* SOURB resistor sweep, [dict get $kit name], w = $width um"]
+        lappend lines {*}[lines $kit resistor_models]
+        set instance [dict get $kit fit resistor]
+    }
     lappend lines "vr a 0 dc 0.1"
-    lappend lines [string map [list @w@ $width @l@ [dict get $kit fit length]] [dict get $kit fit resistor]]
+    lappend lines [string map [list @w@ $width @l@ [dict get $kit fit length]] $instance]
     lappend lines [printout "-0.1 / i(vr)"] ".end"
     return [join $lines \n]\n
 }
 
+# Return the tc1, tc2 and tnom expressions of the .model card that a kit subcircuit states
+proc sourb::fit::stated_card {file subcircuit model} {
+    set text [sourb::text $file "resistor model file"]
+    if {![regexp -line -indices "^\\.subckt\\s+$subcircuit\\s" $text start]} {
+        error "$file has no subcircuit $subcircuit"
+    }
+    set body [string range $text [lindex $start 0] end]
+    if {![regexp -line -indices {^\.ends} $body stop]} {
+        error "subcircuit $subcircuit of $file has no .ends"
+    }
+    set body [string range $body 0 [lindex $stop 0]]
+    if {![regexp -line "^\\.model\\s+$model\\s+r\\s+(.*)\$" $body -> card]} {
+        error "subcircuit $subcircuit of $file has no .model $model r"
+    }
+    set terms [dict create]
+    foreach name {tc1 tc2 tnom} {
+        if {![regexp "$name\\s*=\\s*(\\{\[^\}\]*\\}|\\S+)" $card -> value]} {
+            error "the .model $model card in $file states no $name"
+        }
+        dict set terms $name [string trim $value "{}"]
+    }
+    return $terms
+}
+
+# Return the deck that evaluates the stated tc1, tc2 and tnom with the kit's own parameters
+proc sourb::fit::stated_deck {kit terms} {
+    set lines [list "* SOURB resistor coefficients stated by the continuous model, [dict get $kit name]"]
+    lappend lines {*}[sourb::kit::models $kit [sourb::kit::named $kit tt]]
+    foreach name {tc1 tc2 tnom} {
+        lappend lines "v$name $name 0 dc {[dict get $terms $name]}"
+        lappend lines "r$name $name 0 1meg"
+    }
+    lappend lines ".control" "set numdgt=10" "op"
+    foreach name {tc1 tc2 tnom} {
+        lappend lines "let stated_$name = v($name)" "print stated_$name"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Move tc1 and tc2 stated about tnom to the reference temperature
+proc sourb::fit::move_tc {tc1 tc2 tnom} {
+    variable reference
+    set delta [expr {$reference - $tnom}]
+    set scale [expr {1 + $tc1 * $delta + $tc2 * $delta * $delta}]
+    return [dict create tc1 [expr {($tc1 + 2 * $tc2 * $delta) / $scale}] tc2 [expr {$tc2 / $scale}]]
+}
+
 # Run a sweep deck and return its table of celsius and value
 proc sourb::fit::sweep {kit folder deck} {
-    set values [sourb::spice::run $folder $deck {celsius_* value_*} [lines $kit init]]
+    set values [sourb::spice::run $folder $deck {celsius_* value_*} [sourb::kit::init $kit]]
     set table {}
     set count [llength [dict keys $values celsius_*]]
     for {set point 0} {$point < $count} {incr point} {
@@ -391,6 +447,33 @@ proc sourb::fit::run {kit line} {
             [expr {[llength $reasons] ? "disagrees" : "agrees"}]]
     }
 
+    # Fit the same widths in the models that signoff loads, which ngspice keeps flat
+    set flat {}
+    if {[dict exists $kit fit flat]} {
+        lappend report "resistors in the models that signoff loads:"
+        foreach width [dict get $kit fit widths] {
+            set what "resistor sweep at w = $width um in the models that signoff loads"
+            set table [sweep $kit [file join $folder flat_w$width] [resistor_deck $kit $width 1]]
+            set fit [resistor $table $what]
+            dict set flat $width [dict merge $fit [list length $length]]
+            lappend report [format "%-8s %12.3f %12.1f %12.3f" $width [expr {1e-3 * [dict get $fit r27]}] \
+                [expr {1e6 * [dict get $fit tc1]}] [expr {1e6 * [dict get $fit tc2]}]]
+        }
+    }
+
+    # Evaluate the coefficients that the continuous model states and ngspice does not apply
+    set stated {}
+    if {[dict exists $kit fit stated]} {
+        set source [dict get $kit fit stated]
+        set terms [stated_card [sourb::kit::path [dict get $source file]] [dict get $source subcircuit] [dict get $source model]]
+        set values [sourb::spice::run [file join $folder stated] [stated_deck $kit $terms] {stated_*} [sourb::kit::init $kit]]
+        lassign [lmap term {tc1 tc2 tnom} {dict get $values stated_$term}] tc1 tc2 tnom
+        set stated [dict merge [dict create tnom $tnom tc1_tnom $tc1 tc2_tnom $tc2] [move_tc $tc1 $tc2 $tnom]]
+        lappend report [format "stated by the continuous model, not applied by ngspice: tc1 %.1f ppm/K, tc2 %.3f ppm/K^2 about %s C (%.1f and %.3f about %g C)" \
+            [expr {1e6 * [dict get $stated tc1]}] [expr {1e6 * [dict get $stated tc2]}] $sourb::fit::reference \
+            [expr {1e6 * $tc1}] [expr {1e6 * $tc2}] $tnom]
+    }
+
     # Keep the mean of the two junction fits for sizing
     set vg0 [expr {([dict get [lindex $fits 0] vg0] + [dict get [lindex $fits 1] vg0]) / 2}]
     set eta [expr {([dict get [lindex $fits 0] eta] + [dict get [lindex $fits 1] eta]) / 2}]
@@ -410,6 +493,12 @@ proc sourb::fit::run {kit line} {
     }
     dict for {width fit} $resistors {
         lappend lines [list dict set fit resistors $width $fit]
+    }
+    dict for {width fit} $flat {
+        lappend lines [list dict set fit flat $width $fit]
+    }
+    if {[dict size $stated]} {
+        lappend lines [list dict set fit stated $stated]
     }
     set output [file join [sourb::kit::build $name] fit.tcl]
     sourb::write $output [join $lines \n]\n

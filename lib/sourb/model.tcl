@@ -59,3 +59,42 @@ proc sourb::model::vbe {params temp} {
 proc sourb::model::kelvin {celsius} {
     return [expr {$celsius + 273.15}]
 }
+
+# Return the box-method TC in ppm/K of a curve of {celsius value} pairs around a nominal output
+proc sourb::model::box {curve nominal} {
+    if {![sourb::finite $nominal] || $nominal <= 0} {
+        error "nominal output '$nominal' is not a finite positive number"
+    }
+    if {[llength $curve] == 0} {
+        error "the curve is empty"
+    }
+
+    # Check every point and collect the temperatures
+    set seen {}
+    foreach point $curve {
+        if {[llength $point] != 2} {
+            error "point '$point' is not a pair of temperature and value"
+        }
+        lassign $point celsius value
+        if {![sourb::finite $celsius]} {
+            error "temperature '$celsius' is not a finite number"
+        }
+        if {![sourb::finite $value]} {
+            error "value '$value' at $celsius C is not a finite number"
+        }
+        if {[dict exists $seen [expr {double($celsius)}]]} {
+            error "temperature $celsius C appears more than once in the curve"
+        }
+        dict set seen [expr {double($celsius)}] $value
+    }
+    if {[dict size $seen] < 2} {
+        error "the curve has one point and spans no temperature"
+    }
+
+    # Take the spreads of value and temperature
+    set temps [lsort -real [dict keys $seen]]
+    set values [lsort -real [dict values $seen]]
+    set span [expr {[lindex $temps end] - [lindex $temps 0]}]
+    set spread [expr {[lindex $values end] - [lindex $values 0]}]
+    return [expr {$spread / ($nominal * $span) * 1e6}]
+}

@@ -20,10 +20,9 @@ proc sourb::netlist::array {kit command} {
     return [join $lines \n]\n
 }
 
-# Write every cell netlist of a kit into cells/KIT/
+# Write every cell netlist of a kit into build/KIT/cells/
 proc sourb::netlist::write {kit command} {
-    set folder [file join $sourb::root cells [dict get $kit name]]
-    file mkdir $folder
+    set folder [sourb::kit::build [dict get $kit name] cells]
     set file [file join $folder pnp_array.spice]
     sourb::write $file [array $kit $command]
     return [list $file]

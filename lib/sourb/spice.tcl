@@ -12,18 +12,29 @@ proc sourb::spice::program {} {
     return [lindex $found 0]
 }
 
+# Write a deck and its .spiceinit into a fresh run folder
+proc sourb::spice::prepare {folder deck {init {}}} {
+    file delete -force $folder
+    file mkdir $folder
+    sourb::write [file join $folder deck.sp] $deck
+
+    # Keep one thread per run, since the runs share the machine's cores
+    sourb::write [file join $folder .spiceinit] [join [concat $init [list "set num_threads=1"]] \n]\n
+}
+
+# Return the figures that a finished run folder printed
+proc sourb::spice::figures {folder patterns} {
+    set output_file [file join $folder output.txt]
+    return [parse [sourb::text $output_file "ngspice output file"] $patterns $output_file]
+}
+
 # Write a deck and its .spiceinit into a fresh run folder, run ngspice -b there and
 # return the dictionary of its printed `name = value` lines whose names match a pattern
 proc sourb::spice::run {folder deck patterns {init {}}} {
     set program [program]
-    file delete -force $folder
-    file mkdir $folder
+    prepare $folder $deck $init
     set deck_file [file join $folder deck.sp]
     set output_file [file join $folder output.txt]
-    sourb::write $deck_file $deck
-
-    # Keep one thread per run, since the runs share the machine's cores
-    sourb::write [file join $folder .spiceinit] [join [concat $init [list "set num_threads=1"]] \n]\n
 
     # Run in the folder so that ngspice reads its .spiceinit, with HOME pointing there too
     set here [pwd]
@@ -53,7 +64,78 @@ proc sourb::spice::run {folder deck patterns {init {}}} {
         }
         error "ngspice could not run on $deck_file: $message"
     }
-    return [parse [sourb::text $output_file "ngspice output file"] $patterns $output_file]
+    return [figures $folder $patterns]
+}
+
+# Return the job line that runs one prepared folder, relative to the job list's folder
+proc sourb::spice::job {folder} {
+    set name [expr {[info exists ::env(SOURB_NGSPICE)] ? $::env(SOURB_NGSPICE) : "ngspice"}]
+    return "cd $folder && HOME=\$PWD OMP_NUM_THREADS=1 $name -b deck.sp > output.txt 2>&1"
+}
+
+# Run every prepared folder of a job list through GNU parallel, one job a core unless
+# SOURB_JOBS says otherwise, with the options of SOURB_PARALLEL added (for example
+# --sshloginfile), and fail naming the deck of every job that failed
+proc sourb::spice::batch {base folders name} {
+    program
+    if {[auto_execok parallel] eq ""} {
+        error "GNU parallel is missing: 'parallel' is not on PATH (Debian package parallel)"
+    }
+    if {![llength $folders]} {
+        error "the job list $name is empty"
+    }
+    foreach folder $folders {
+        if {![regexp {^[A-Za-z0-9_.][A-Za-z0-9_./-]*$} $folder]} {
+            error "run folder '$folder' is not a plain relative path"
+        }
+        if {![file exists [file join $base $folder deck.sp]]} {
+            error "run folder $folder of $name holds no deck.sp"
+        }
+    }
+    set list_file [file join $base $name.jobs]
+    set log_file [file join $base $name.joblog]
+    sourb::write $list_file [join [lmap folder $folders {job $folder}] \n]\n
+    file delete $log_file
+    set jobs [expr {[info exists ::env(SOURB_JOBS)] ? $::env(SOURB_JOBS) : "100%"}]
+    set options [expr {[info exists ::env(SOURB_PARALLEL)] ? [regexp -all -inline {\S+} $::env(SOURB_PARALLEL)] : {}}]
+
+    # Let parallel count failures in the job log, and read them from there
+    set here [pwd]
+    try {
+        cd $base
+        catch {exec parallel --jobs $jobs --halt never --joblog [file tail $log_file] {*}$options \
+            :::: [file tail $list_file] 2>@1} message
+    } finally {
+        cd $here
+    }
+    if {![file exists $log_file]} {
+        error "GNU parallel wrote no job log for $list_file: $message"
+    }
+    set finished {}
+    set failed {}
+    foreach line [lrange [split [string trim [sourb::text $log_file "job log"]] \n] 1 end] {
+        set fields [split $line \t]
+        if {[llength $fields] < 9} {
+            error "$log_file has an unreadable line '$line'"
+        }
+        lassign [lrange $fields 6 8] status signal command
+        if {![regexp {^cd (\S+) &&} $command -> folder]} {
+            error "$log_file has a job '$command' that is not from the list"
+        }
+        dict set finished $folder 1
+        if {$status != 0 || $signal != 0} {
+            lappend failed "[file join $base $folder deck.sp] (exit $status, signal $signal)"
+        }
+    }
+    foreach folder $folders {
+        if {![dict exists $finished $folder]} {
+            lappend failed "[file join $base $folder deck.sp] (never run)"
+        }
+    }
+    if {[llength $failed]} {
+        error "[llength $failed] of [llength $folders] ngspice jobs in $list_file failed: [join $failed {; }]"
+    }
+    return $list_file
 }
 
 # Read the figures out of an ngspice printout and fail on any error line

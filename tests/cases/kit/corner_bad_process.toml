@@ -1,0 +1,5 @@
+[[corner]]
+name = "tt"
+process = "typical"
+vdd = 1.8
+temp = 27

@@ -1,0 +1,250 @@
+# gm/ID tables
+
+source [file join [file dirname [info script]] common.tcl]
+
+set kit [sourb::kit::load sky130]
+set settings [sourb::gmid::settings $kit]
+set tt [sourb::kit::named $kit tt]
+set work [makeDirectory work]
+
+# Return the drain current of a long-channel device, interpolating weak and strong
+# inversion, with a linear VDS term: n 1.3, VT 0.5 V, beta 100 uA/V2
+proc model {vgs vds} {
+    set thermal 0.025852
+    set n 1.3
+    set x [expr {($vgs - 0.5) / (2 * $n * $thermal)}]
+    set soft [expr {$x > 30 ? $x : log(1 + exp($x))}]
+    return [expr {2 * $n * 1e-4 * $thermal ** 2 * $soft ** 2 * (1 + 0.05 * $vds)}]
+}
+
+# Write the six sweeps of a run folder in wrdata form from the model above
+proc synthetic {folder {points ""}} {
+    file mkdir $folder
+    set grid [sourb::gmid::grid $::settings]
+    if {$points ne ""} {
+        set grid [lrange $grid 0 $points-1]
+    }
+    set index 0
+    foreach vds [sourb::gmid::drains $::settings] {
+        set lines [list " v-sweep i(vs) v(s) @m.x0.msky130_fd_pr__nfet_01v8\[vdsat\]"]
+        foreach vgs $grid {
+            lappend lines [format " %.10e %.10e %.10e %.10e" $vgs [model $vgs $vds] 0.0 0.1]
+        }
+        sourb::write [file join $folder sweep$index.dat] [join $lines \n]\n
+        incr index
+    }
+}
+
+# Return the header of a table of the synthetic device
+proc header {{length 1}} {
+    dict create command test device nfet_01v8 model sky130_fd_pr__nfet_01v8 width 4 length $length \
+        stack 1 corner tt process tt temp 27 vgs [dict get $::settings vgs] vds [dict get $::settings vds]
+}
+
+# Write a table of the synthetic device, edited by a script on its rows, and return its file
+proc synthetic_table {name {edit {}}} {
+    set run [file join $::work $name]
+    synthetic $run
+    set rows [sourb::gmid::rows $::settings $run 4]
+    if {$edit ne ""} {
+        set rows [lmap row $rows {apply [list row $edit] $row}]
+    }
+    set file [file join $::work $name.tab]
+    sourb::gmid::write $file [header] $rows
+    return $file
+}
+
+# Replace a table's text by a script on its text
+proc edit_table {file name script} {
+    set text [apply [list text $script] [sourb::text $file table]]
+    set copy [file join $::work $name.tab]
+    sourb::write $copy $text
+    return $copy
+}
+
+# Run the sweeps of some devices at one corner through the job list and return their tables
+proc real_tables {device lengths corner name} {
+    set base [file join $::work $name]
+    set folders {}
+    foreach length $lengths {
+        set folder [sourb::gmid::name $device $length [dict get $corner name]]
+        sourb::spice::prepare [file join $base $folder] \
+            [sourb::gmid::deck $::kit $device $length $corner] [sourb::kit::init $::kit]
+        lappend folders $folder
+    }
+    sourb::spice::batch $base $folders $name
+    set tables [dict create]
+    foreach length $lengths folder $folders {
+        set header [dict merge [header $length] [dict create device $device \
+            stack [sourb::gmid::stack $::settings $length] corner [dict get $corner name] temp [dict get $corner temp]]]
+        set file [file join $base $folder.tab]
+        sourb::gmid::write $file $header [sourb::gmid::rows $::settings [file join $base $folder] 4]
+        dict set tables $file [sourb::gmid::read $file]
+    }
+    return $tables
+}
+
+# Units and names
+test gmid-stack "L beyond the 20 um unit is a whole stack of units" -body {
+    list [sourb::gmid::stack $settings 8] [sourb::gmid::stack $settings 20] \
+        [sourb::gmid::stack $settings 40] [sourb::gmid::stack $settings 60] \
+        [failure {sourb::gmid::stack $settings 30}]
+} -result {1 1 2 3 {L = 30 um is longer than the 20 um unit and not a whole number of units}}
+
+test gmid-lengths "the kit's L range starts at 0.5 um and reaches 40 um or more" -body {
+    set lengths [dict get $settings lengths]
+    list [lindex $lengths 0] [expr {[lindex $lengths end] >= 40}]
+} -result {0.5 1}
+
+test gmid-deck-stack "a 40 um pfet deck stacks two 20 um units at negative bias, with the corner's models" -body {
+    set deck [sourb::gmid::deck $kit pfet_01v8 40 [sourb::kit::named $kit ss_cold_lowv]]
+    list [regexp -all -line {^x[01] \S+ g \S+ 0 sky130_fd_pr__pfet_01v8 w=4 l=20$} $deck] \
+        [regexp -line {^\.temp -40$} $deck] [regexp -line {^\.lib} $deck] \
+        [regexp {parameters_fet_ss\.spice} $deck] [regexp -all {wrdata} $deck] \
+        [regexp -line {^alter vd dc = -0\.9$} $deck] [regexp -line {^dc vg 0 -1\.8 -0\.005$} $deck]
+} -result {2 1 0 1 6 1 1}
+
+test gmid-jobs "the job list holds every device, L and corner once" -body {
+    set jobs [sourb::gmid::jobs $kit]
+    set folders [lmap job $jobs {lindex $job 0}]
+    list [llength $jobs] [llength [lsort -unique $folders]] [lindex $folders 0]
+} -result {135 135 gmid/run/nfet_01v8_l0.5_tt}
+
+# Derivatives against the synthetic device
+test gmid-rows-hand "gm/ID, gds/ID and Vdsat of a synthetic sweep match the hand values" -body {
+    set run [file join $work hand]
+    synthetic $run
+    set rows [sourb::gmid::rows $settings $run 4]
+
+    # Deep weak inversion: gm/ID tends to 1/(n UT), gds/ID is 0.05/(1 + 0.05 VDS)
+    set weak [lsearch -inline -exact -index 1 -real $rows 0.2]
+    set strong [lsearch -inline -exact -index 1 -real $rows 1.5]
+    set weak_hand [expr {1 / (1.3 * 0.025852)}]
+    set strong_hand [expr {2 / (1.5 - 0.5) * (1 - exp(-(1.5 - 0.5) / (2 * 1.3 * 0.025852)))}]
+    list [expr {abs([lindex $weak 3] / $weak_hand - 1) < 0.005}] \
+        [expr {abs([lindex $strong 3] / $strong_hand - 1) < 0.005}] \
+        [expr {abs([lindex $strong 4] - 0.05 / 1.01) < 1e-4}] \
+        [expr {abs([lindex $strong 2] - [model 1.5 0.2] / 4) < 1e-12}] [lindex $strong 5]
+} -result {1 1 1 1 0.1}
+
+test gmid-second-pass "the synthetic table agrees with its second source at both VDS" -body {
+    set table [sourb::gmid::read [synthetic_table good]]
+    set figures [sourb::gmid::second $table 0.9]
+    list [dict get [sourb::gmid::second $table 0.2] problems] [dict get $figures problems] \
+        [expr {abs([dict get $figures n] - 1.3) < 0.03}]
+} -result {{} {} 1}
+
+test gmid-second-double "a gm/ID column written twice too large disagrees with the slope of ln ID" -body {
+    set table [sourb::gmid::read [synthetic_table double {lset row 3 [expr {2 * [lindex $row 3]}]; set row}]]
+    set problems [dict get [sourb::gmid::second $table 0.9] problems]
+    list [llength $problems] [regexp {from the slope of ln ID} [lindex $problems 0]]
+} -result {2 1}
+
+test gmid-second-half "a gm/ID column written half too small disagrees in weak inversion" -body {
+    set table [sourb::gmid::read [synthetic_table half {lset row 3 [expr {0.5 * [lindex $row 3]}]; set row}]]
+    set problems [dict get [sourb::gmid::second $table 0.2] problems]
+    regexp {1/\(n UT\)} [lindex $problems end]
+} -result 1
+
+test gmid-swapped "a table written with VGS and ID/W swapped fails on its grid" -body {
+    set file [synthetic_table swapped {lassign $row vds vgs id_w; lset row 1 $id_w; lset row 2 $vgs; set row}]
+    failure {sourb::gmid::read $file}
+} -match glob -result {*swapped.tab has no positive ID/W at VGS 0.0000 V, VDS = 0.2 V}
+
+test gmid-swapped-second "rows with VGS and ID/W swapped disagree with the second source" -body {
+    set table [sourb::gmid::read [synthetic_table base]]
+    set sweeps [dict get $table sweeps]
+    dict for {vds rows} $sweeps {
+        dict set sweeps $vds [lmap row $rows {lassign $row vds vgs id_w; lreplace $row 1 2 $id_w $vgs}]
+    }
+    dict set table sweeps $sweeps
+    set problems [dict get [sourb::gmid::second $table 0.9] problems]
+    list [llength $problems] [regexp {from the slope of ln ID} [lindex $problems 0]] [regexp {outside 1 to 2} [lindex $problems 1]]
+} -result {2 1 1}
+
+# Broken inputs
+test gmid-missing "a missing table fails naming it" -body {
+    failure {sourb::gmid::read [file join $work nothing.tab]}
+} -match glob -result {gm/ID table */nothing.tab is missing}
+
+test gmid-garbled "a garbled number fails with its line" -body {
+    set file [edit_table [synthetic_table base] garbled {regsub {\n0\.900 0\.5000 \S+} $text "\n0.900 0.5000 1.2e-6x"}]
+    failure {sourb::gmid::read $file}
+} -match glob -result {*garbled.tab:*: '1.2e-6x' is not a finite number}
+
+test gmid-truncated-table "a table missing its last rows fails on the count of its grid" -body {
+    set file [edit_table [synthetic_table base] truncated {join [lrange [split $text \n] 0 end-11] \n}]
+    failure {sourb::gmid::read $file}
+} -match glob -result {*truncated.tab holds 351 points at VDS = 0.9 V, not the 361 of its VGS grid}
+
+test gmid-no-header "a table without its corner line fails" -body {
+    set file [edit_table [synthetic_table base] headless {regsub {# corner: tt\n} $text ""}]
+    failure {sourb::gmid::read $file}
+} -match glob -result {*headless.tab has no 'corner' line in its header}
+
+test gmid-truncated-sweep "a sweep that stopped early fails naming its file" -body {
+    set run [file join $work short]
+    synthetic $run 200
+    failure {sourb::gmid::rows $settings $run 4}
+} -match glob -result {*short/sweep0.dat holds 200 points, not the 361 of the VGS grid}
+
+test gmid-missing-sweep "a run folder without its sweeps fails" -body {
+    set run [file join $work empty]
+    file mkdir $run
+    failure {sourb::gmid::rows $settings $run 4}
+} -match glob -result {sweep file */empty/sweep0.dat is missing}
+
+test gmid-nokit "the kit name nokit fails, and so does a kit without a gmid section" -body {
+    list [failure {sourb::kit::load nokit}] \
+        [failure {sourb::gmid::settings [dict create name nokit]}]
+} -match glob -result {{unknown kit 'nokit': no kits/nokit.tcl*} {kit nokit has no gmid section}}
+
+# Peak and target
+test gmid-peak-order "the gm/ID peak is found whether it comes first or last" -body {
+    set rising {{0.9 0.1 1e-9 20} {0.9 0.2 1e-9 25} {0.9 0.3 1e-9 30}}
+    set falling [lreverse $rising]
+    list [sourb::gmid::peak $rising] [sourb::gmid::peak $falling] \
+        [failure {sourb::gmid::peak {{0.9 0.1 1e-15 40}}}]
+} -result {2 0 {no row reaches ID/W of 1e-12 A/um}}
+
+test gmid-target-unreached "a gm/ID above the table's peak fails" -body {
+    set table [sourb::gmid::read [synthetic_table base]]
+    failure {sourb::gmid::at $table 0.9 40}
+} -match glob -result {*never reaches gm/ID = 40 /V at VDS = 0.9 V}
+
+# The kit's own devices
+test gmid-model-gm "gm/ID of an nfet_01v8 table agrees within 1% with the model's own gm and id at one point" -body {
+    set tables [real_tables nfet_01v8 1 $tt second]
+    set table [lindex [dict values $tables] 0]
+    set row [lsearch -inline -exact -index 1 -real [sourb::gmid::sweep $table 0.9] 0.6]
+    set deck [join [list "* SOURB gm/ID second source" {*}[sourb::kit::models $kit $tt] ".temp 27" \
+        "vg g 0 0.6" "vd d 0 0.9" "x0 d g 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1" \
+        ".control" "op" "let model_gm_id = @m.x0.msky130_fd_pr__nfet_01v8\[gm\] / @m.x0.msky130_fd_pr__nfet_01v8\[id\]" \
+        "print model_gm_id" "quit" ".endc" ".end"] \n]\n
+    set values [sourb::spice::run [file join $work model] $deck model_gm_id [sourb::kit::init $kit]]
+    set ratio [expr {[lindex $row 3] / [dict get $values model_gm_id]}]
+    expr {abs($ratio - 1) < 0.01 ? "agrees" : "table [lindex $row 3] against model [dict get $values model_gm_id]"}
+} -result agrees
+
+test gmid-budget-reached "the pfet tables at tt reach every mirror area of the budget at gm/ID of 8 (DR-12)" -body {
+    set tables [real_tables pfet_01v8 [dict get $settings lengths] $tt budget]
+    lassign [sourb::gmid::reach $kit $tables] lines short
+    puts [join $lines \n]
+    list [llength $lines] $short
+} -result {3 {}}
+
+test gmid-budget-short "pfet tables that stop at L = 8 um fall short of the mirror areas" -body {
+    set tables [real_tables pfet_01v8 {0.5 1 2 4 8} $tt short]
+    lassign [sourb::gmid::reach $kit $tables] lines short
+    list [llength $short] [regexp {mp1_mp2 needs 1300 um2 at gm/ID 8 and 2 uA, but the pfet_01v8 tables stop at L = 8 um} [lindex $short 0]]
+} -result {3 1}
+
+test gmid-failed-job "a sweep whose model is unknown fails the job list naming its deck" -body {
+    set base [file join $work failing]
+    set deck [string map {sky130_fd_pr__nfet_01v8 nokit_nfet} [sourb::gmid::deck $kit nfet_01v8 1 $tt]]
+    sourb::spice::prepare [file join $base bad] $deck [sourb::kit::init $kit]
+    set message [failure {sourb::spice::batch $base bad failing}]
+    list [regexp {1 of 1 ngspice jobs} $message] [regexp {failing/bad/deck.sp} $message]
+} -result {1 1}
+
+cleanupTests

@@ -9,12 +9,16 @@
 | kits/ | one Tcl file per kit: model files, device names, fit decks and card values, unit-cell interface, sizing input |
 | layout/sky130/ | Magic Tcl leaf cells and the tiler |
 | rules/ | the project's own KLayout DRC runsets |
-| cells/KIT/ | generated netlists, committed |
+| cells/KIT/ | committed copies of build/KIT/cells/, made by `make commit-generated` and compared by signoff's [[rebuilt]] check |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere, tests/faults/ the fault patches |
 | doc/ | user guide, the device fit report and the design review table |
 
 Each step writes its results to build/KIT/ and the next step reads them, so a step can be rerun alone. Nothing under build/ is committed.
+
+## Generated files
+
+The tool writes generated files only into build/KIT/, and signoff judges those built files. To commit them, run `make commit-generated`, which copies build/KIT/cells/*.spice into cells/KIT/ and is never run by `make all` or CI.
 
 ## Simulation
 

@@ -24,6 +24,8 @@ Base and collector of every unit are at vss. A closed substrate tap ring (tap, l
 
 The first step of the tool reproduces the junction model of the reference paper to its printed digits and reduces each kit's junction to Vg0 and eta, with the temperature coefficients of the kit's high-resistance poly at each width. The figures and the method are in doc/device_fit.md.
 
+The device step extracts gm/ID tables of the SKY130 MOS devices from the kit's own models and measures the kit's mismatch by a fixed-seed Monte Carlo, for the sizing step that follows. Its figures are in doc/device_tables_sky130.md.
+
 The rest of the reference (resistor string, amplifier, mirrors, trim, start-up and the top cell `bandgap`) is not built yet. Every part that is missing is listed in signoff/pending.
 
 ## Tools
@@ -37,6 +39,7 @@ You need these tools on PATH:
 | netgen | LVS |
 | KLayout 0.30 | the kit's DRC and the project's own rules |
 | ngspice 45 | simulation |
+| GNU parallel | runs the device sweeps, one ngspice thread a job (Debian package parallel) |
 | xschem | symbols (later steps) |
 | OpenVAF | the Verilog-A view (later steps) |
 | `signoff` | the project's sign-off command |
@@ -45,7 +48,7 @@ The SKY130 and SG13G2 kits must be installed under `$PDK_ROOT` (sky130A and ihp-
 
 ## Set-up
 
-Recompute the paper figures, fit the SKY130 devices, build every netlist and layout for SKY130 and run the project's own layout checks:
+Recompute the paper figures, fit the SKY130 devices, extract their gm/ID tables and mismatch, build every netlist and layout for SKY130 and run the project's own layout checks:
 
     make
 
@@ -66,13 +69,23 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb paper` | recomputes the model figures of section 2 of the reference paper, and fails unless they agree with the printed digits; needs no kit |
 | `bin/sourb fit sky130` | build/sky130/fit.tcl, Vg0 and eta of the PNP and tc1 and tc2 of each res_xhigh_po width |
 | `bin/sourb fit sg13g2` | build/sg13g2/fit.tcl, Vg0 and eta of npn13G2 and tc1 and tc2 of each rhigh width |
+| `bin/sourb gmid sky130` | build/sky130/gmid/*.tab, one gm/ID table per device, L and corner, and build/sky130/mismatch.tcl, the Pelgrom coefficients from the Monte Carlo |
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
-| `bin/sourb netlist sky130` | cells/sky130/pnp_array.spice, the schematic that LVS compares |
+| `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice, the schematic that LVS compares |
+| `make commit-generated` | copies the generated schematics from build/sky130/cells/ into cells/sky130/ for a commit |
 | `bin/sourb centroid PLAN` | fails unless Q1 and Q2 share their centroid within one 0.005 um grid step |
 | `make check-guard-ring` | fails unless every PNP group lies in a closed substrate tap ring |
 
-The schematic in cells/sky130/ is generated and committed. The layout is built from source and never committed.
+The tool writes generated files into build/KIT/ only, and signoff judges those. The committed copies in cells/sky130/ are refreshed by `make commit-generated`, which neither `make` nor CI runs, and signoff fails when they differ from the built ones. The layout is built from source and never committed.
+
+## Device sweeps on several hosts
+
+The gm/ID sweeps and the Monte Carlo runs of `bin/sourb gmid` form one job list, build/KIT/devices.jobs, that GNU parallel runs with one job a core. SOURB_JOBS sets another number of jobs, and SOURB_PARALLEL adds options to parallel. To spread the list over several hosts that share the working tree at the same path and have ngspice, GNU parallel and the kit installed, list the hosts in a file, one `user@host` a line (`8/user@host` limits a host to 8 jobs, and `:` is the local host), and run:
+
+    SOURB_PARALLEL="--sshloginfile $PWD/hosts --workdir ." bin/sourb gmid sky130
+
+The path of the hosts file must be absolute, because parallel starts in build/KIT/. Each job changes into its own run folder there, so the folders must be visible to every host. This form has been run here only with a hosts file that names the local host (`3/:`).
 
 ## Status
 
