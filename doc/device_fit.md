@@ -31,35 +31,56 @@ is linear in Vg0, VBE(Tr) and eta, so each sweep is fitted by linear least squar
 
 Each fit is held against two further sources. The three-point calculation solves the same model exactly through the points at -40, 40 and 120 C by Cramer's rule, which shares no solver with the least-squares fit, and must agree within 0.02 V and 0.3. The model card's energy gap and IS exponent must agree within 0.05 V and 1.0 on SKY130. The two need not agree closely, because eg and xti describe IS(T) alone, while the fit also sees the base current (the emitter current is forced) and the card's temperature coefficients of NF (tnf1 and tnf2). On SG13G2 the npn13G2 card also scales NF by 1 + tnf (T - tnom) with tnf = 1.5e-4/K, a term that eq. (10) lacks and that adds about 1.6 to the apparent eta by a first-order estimate (2 tnf times the slope of VBE times Tr over k/q), so the card's ea and xis are printed and not compared, and the three-point calculation is the second source.
 
-Each resistor width is swept over the same grid at 0.1 V and fitted to R(T) = R27 (1 + tc1 dT + tc2 dT^2) about 27 C. tc1 and tc2 must lie within 20% of the card. On SKY130 the micro-binned sky130_fd_pr__res_xhigh_po__base is used, at L = 100 um, because ngspice applies its tc1 and tc2 and the sizing is made for them. The continuous res_xhigh_po that signoff simulates does not follow its tc in ngspice, a known issue of the SKY130 PDK, and both sets are measured in a later step. On SG13G2 rhigh is swept at L = 20 um in cornerRES.lib, res_typ.
+Each resistor width is swept over the same grid at 0.1 V and fitted to R(T) = R27 (1 + tc1 dT + tc2 dT^2) about 27 C. tc1 and tc2 must lie within 20% of the card. On SG13G2 rhigh is swept at L = 20 um in cornerRES.lib, res_typ.
+
+On SKY130 the resistor is measured in three ways, and every figure is kept in build/sky130/fit.tcl:
+
+| set | model | what it gives |
+| --- | --- | --- |
+| micro-binned | sky130_fd_pr__res_xhigh_po__base under libs.tech/ngspice and libs.ref | tc1 and tc2 that ngspice applies, which the sizing uses |
+| flat | sky130_fd_pr__res_xhigh_po of the continuous set that signoff loads | the resistance that signoff simulates, which ngspice keeps flat over temperature |
+| stated | the .model resbody card inside that subcircuit | tc1 and tc2 that the continuous model states and ngspice does not apply, evaluated by ngspice with the kit's own parameters and moved from the card's tnom of 25 C to 27 C |
+
+The continuous body is a resistance written as an expression of node voltages, and ngspice applies no .model tc1 or tc2 to such a resistor. The flat figures are therefore the ones that a signoff run sees, and the sizing step must predict both.
+
+## Model files
+
+Every deck of the tool loads the models through the same lines that signoff's header writes for the corner. On SKY130 that is the section of libs.tech/combined/sky130.lib.spice named by the process corner, written out as its .param and .include lines with whole paths, and the .spiceinit sets ngbehavior=hsa, ng_nomodcheck, norefvalue and numdgt=10 as signoff does. Only the micro-binned resistor deck loads other files, because it measures the other set on purpose.
+
+Loading the same section with `.lib` or with its includes gives identical VBE. The hsa behaviour does not, and it moves the SKY130 fit: VBE at 125 C moves by 26 uV, Vg0 by 0.1 mV and eta by 0.006 against the figures of commit 667ff21, which ran without it. The SG13G2 figures did not change.
 
 ## Junction figures
 
-The figures come from `bin/sourb fit sky130` and `bin/sourb fit sg13g2` at commit 667ff21 with ngspice-45. The SKY130 kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The SG13G2 kit is ihp-sg13g2 whose changelog heading reads [Unreleased] 2024-10-14.
+The SKY130 figures come from `bin/sourb fit sky130` at commit 513b3f5 and the SG13G2 figures from `bin/sourb fit sg13g2` at the same commit, both with ngspice-45. The SKY130 kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The SG13G2 kit is ihp-sg13g2 whose changelog heading reads [Unreleased] 2024-10-14.
 
 | kit | m | Vg0 (V) | eta | VBE(27 C) (V) | largest residue (mV) | three-point Vg0, eta | card Vg0, eta |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| SKY130 | 0 | 1.1094 | 5.639 | 0.6796 | 0.049 | 1.1087, 5.663 | 1.125, 5.0 (agrees) |
-| SKY130 | 1 | 1.1098 | 5.608 | 0.6796 | 0.042 | 1.1092, 5.628 | 1.125, 5.0 (agrees) |
+| SKY130 | 0 | 1.1095 | 5.632 | 0.6796 | 0.003 | 1.1095, 5.631 | 1.125, 5.0 (agrees) |
+| SKY130 | 1 | 1.1099 | 5.602 | 0.6796 | 0.002 | 1.1099, 5.602 | 1.125, 5.0 (agrees) |
 | SG13G2 | 0 | 0.9809 | 4.145 | 0.6654 | 0.070 | 0.9815, 4.131 | 1.056, 2.30 (compared only) |
 | SG13G2 | 1 | 0.9838 | 4.007 | 0.6654 | 0.061 | 0.9843, 3.995 | 1.056, 2.30 (compared only) |
 
-The sizing values are Vg0 = 1.1096 V and eta = 5.624 on SKY130, and Vg0 = 0.9824 V and eta = 4.076 on SG13G2.
+The sizing values are Vg0 = 1.1097 V and eta = 5.617 on SKY130, and Vg0 = 0.9824 V and eta = 4.076 on SG13G2.
 
 ## Resistor figures
 
 | kit | device | W (um) | R27 (kOhm) | tc1 (ppm/K) | tc2 (ppm/K^2) |
 | --- | --- | --- | --- | --- | --- |
-| SKY130 | res_xhigh_po, L = 100 um | 0.35 | 571.959 | -1468.5 | 2.697 |
-| SKY130 | res_xhigh_po, L = 100 um | 0.69 | 290.229 | -1468.0 | 2.696 |
-| SKY130 | res_xhigh_po, L = 100 um | 1.41 | 142.062 | -1467.6 | 2.696 |
-| SKY130 | res_xhigh_po, L = 100 um | 2.85 | 70.300 | -1467.3 | 2.695 |
-| SKY130 | res_xhigh_po, L = 100 um | 5.73 | 34.978 | -1466.8 | 2.694 |
+| SKY130 | res_xhigh_po__base, L = 100 um | 0.35 | 571.959 | -1468.5 | 2.697 |
+| SKY130 | res_xhigh_po__base, L = 100 um | 0.69 | 290.229 | -1468.0 | 2.696 |
+| SKY130 | res_xhigh_po__base, L = 100 um | 1.41 | 142.062 | -1467.6 | 2.696 |
+| SKY130 | res_xhigh_po__base, L = 100 um | 2.85 | 70.300 | -1467.3 | 2.695 |
+| SKY130 | res_xhigh_po__base, L = 100 um | 5.73 | 34.978 | -1466.8 | 2.694 |
+| SKY130 | res_xhigh_po (continuous, flat), L = 100 um | 0.35 | 737.381 | -0.1 | -0.004 |
+| SKY130 | res_xhigh_po (continuous, flat), L = 100 um | 0.69 | 315.455 | -0.3 | -0.008 |
+| SKY130 | res_xhigh_po (continuous, flat), L = 100 um | 1.41 | 147.759 | -0.4 | -0.012 |
+| SKY130 | res_xhigh_po (continuous, flat), L = 100 um | 2.85 | 71.629 | -0.6 | -0.016 |
+| SKY130 | res_xhigh_po (continuous, flat), L = 100 um | 5.73 | 35.281 | -0.7 | -0.020 |
 | SG13G2 | rhigh, L = 20 um | 0.5 | 65.082 | -2300.0 | 2.100 |
 | SG13G2 | rhigh, L = 20 um | 1.0 | 29.725 | -2300.0 | 2.100 |
 | SG13G2 | rhigh, L = 20 um | 2.0 | 14.247 | -2300.0 | 2.100 |
 
-The card states tc1 = -1470 ppm/K and tc2 = 2.7 ppm/K^2 for the body of res_xhigh_po, and tc1 = -2300 ppm/K and tc2 = 2.1 ppm/K^2 for rhigh. The small shift on SKY130 comes from the contact resistance, which the card gives no temperature coefficient.
+The micro-binned card states tc1 = -1470 ppm/K and tc2 = 2.7 ppm/K^2 for the body of res_xhigh_po, and the rhigh card tc1 = -2300 ppm/K and tc2 = 2.1 ppm/K^2. The small shift on SKY130 comes from the contact resistance, which the card gives no temperature coefficient. The continuous card states tc1 = -2470 ppm/K and tc2 = 2.7 ppm/K^2 about 25 C at the kit's 2,000 Ohm per square, which is -2471.4 ppm/K and 2.713 ppm/K^2 about 27 C. The flat set also differs in value (71.629 against 70.300 kOhm at 2.85 um), because the two sets describe the head and the width offset differently.
 
 ## Running it
 
@@ -67,4 +88,4 @@ The card states tc1 = -1470 ppm/K and tc2 = 2.7 ppm/K^2 for the body of res_xhig
     bin/sourb fit sky130
     bin/sourb fit sg13g2
 
-Each deck runs in its own folder under build/KIT/fit/ with one ngspice thread. The SKY130 fit takes about 18 s, most of it loading the models, and the SG13G2 fit well under a second. The runner fails on a missing ngspice, a non-zero exit, an error line in the printout, and a missing, garbled or non-finite value.
+Each deck runs in its own folder under build/KIT/fit/ with one ngspice thread. The SKY130 fit took 9.5 s in the run above, and the SG13G2 fit about a second. The runner fails on a missing ngspice, a non-zero exit, an error line in the printout, and a missing, garbled or non-finite value.

@@ -1,0 +1,99 @@
+# Device tables on SKY130
+
+The sizing step picks every transistor's W, L and fingers from gm/ID tables and every matched area from Pelgrom coefficients. `bin/sourb gmid sky130` makes both from the kit's own models, so you size with the figures that the sign-off simulation will see rather than with numbers from a paper or a data sheet. This page shows what the tables hold, how far you can trust them, and the mismatch that the kit's models give.
+
+Every figure here comes from `bin/sourb gmid sky130` at commit 513b3f5, run with SOURB_JOBS=4 and ngspice-45, on sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The step ran 145 decks (135 sweeps and 10 Monte Carlo runs) in one GNU parallel job list in 8.5 s on this machine.
+
+## What you get
+
+build/sky130/gmid/ holds one table per device, L and corner: DEVICE_lL_CORNER.tab, for sky130_fd_pr__nfet_01v8, nfet_01v8_lvt (the input pair) and pfet_01v8, at W = 4 um and L of 0.5, 1, 2, 4, 8, 15, 20, 40 and 60 um, at tt 27 C and at the five corners of the specification. Each row gives |VDS|, |VGS|, ID/W, gm/ID, gds/ID and Vdsat. VGS runs from 0 to 1.8 V in 5 mV steps at |VDS| of 0.2 and 0.9 V. Lengths above 20 um are stacks of equal units of at most 20 um in series, as the layout will draw them; for a stack, Vdsat is that of the top unit plus its source voltage. The sizing step reads the tables without ngspice.
+
+build/sky130/mismatch.tcl holds the Pelgrom coefficient of each device, measured by a fixed-seed Monte Carlo, with the constant that the kit's model file states beside it.
+
+## gm/ID against ID/W
+
+ID/W in A/um at |VDS| = 0.9 V, tt, 27 C, read from the tables at the gm/ID given:
+
+| device | L (um) | gm/ID 5 | 8 | 10 | 15 | 20 | 25 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 0.5 | 3.124e-05 | 1.362e-05 | 8.632e-06 | 2.909e-06 | 6.871e-07 | 1.161e-08 |
+| nfet_01v8 | 60 | 2.889e-07 | 1.127e-07 | 6.782e-08 | 2.080e-08 | 4.812e-09 | 1.974e-10 |
+| nfet_01v8_lvt | 0.5 | 3.302e-05 | 1.455e-05 | 9.349e-06 | 3.301e-06 | 8.784e-07 | 4.495e-08 |
+| nfet_01v8_lvt | 60 | 3.096e-07 | 1.149e-07 | 6.800e-08 | 2.127e-08 | 6.250e-09 | 1.240e-09 |
+| pfet_01v8 | 0.5 | 9.432e-06 | 3.689e-06 | 2.181e-06 | 5.279e-07 | 3.426e-09 | 4.389e-10 |
+| pfet_01v8 | 60 | 8.107e-08 | 2.842e-08 | 1.552e-08 | 2.311e-09 | 4.101e-11 | 5.126e-12 |
+
+Read it as a designer would: at 1 uA, an lvt input device at gm/ID of 20 needs W of about 1.1 um at L = 0.5 um and about 160 um at L = 60 um, so the pair's matching area, not its current, sets its size. The pfet's ID/W falls by more than two decades between gm/ID of 15 and 20, although its peak lies near 30 /V: a PMOS device held at gm/ID of 20 would sit at a few nA/um, where the tables are least certain. Keep PMOS devices at gm/ID of 15 or less, as the plan's mirrors at 8 already are.
+
+## The second source for gm/ID
+
+gm/ID in a table comes from the derivative that ngspice prints. The tool checks it against two figures of the same sweep that use no derivative from ngspice: the slope of ln ID over VGS between two grid points (at the grid point nearest gm/ID of 10), and 1/(n UT) in deep weak inversion, with n read from the subthreshold slope over a decade of current centred on the peak of gm/ID. The check passes within 2% for the slope and 3% for weak inversion, and fails on a table at twice or half the true gm/ID and on a table written with VGS and ID swapped (tests second-double, second-half and swapped-second).
+
+| device | L (um) | VGS (V) | gm/ID table | slope of ln ID | weak-inversion table | 1/(n UT) | n |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 0.5 | 0.800 | 9.893 | 9.892 | 26.996 | 26.914 | 1.436 |
+| nfet_01v8_lvt | 0.5 | 0.690 | 9.940 | 9.939 | 28.325 | 28.174 | 1.372 |
+| pfet_01v8 | 0.5 | 1.125 | 10.011 | 10.011 | 30.411 | 30.298 | 1.276 |
+
+The test model-gm also holds one table point against the gm and ID that an ngspice operating point of the same device prints, within 1%.
+
+## The length that the budget needs
+
+The plan's mismatch budget gives each mirror an area, to be reached at gm/ID of 8 or less. The tool finds the length at which a W that carries the branch current at gm/ID of 8 has that area, and fails when the tables stop short of it (DR-12 of the design review):
+
+| item | device | I (uA) | area (um2) | L needed (um) | area at L = 60 um (um2) | verdict |
+| --- | --- | --- | --- | --- | --- | --- |
+| mp1_mp2 | pfet_01v8 | 2.00 | 1300 | 34.0 | 4222 | reached |
+| mp3 | pfet_01v8 | 2.00 | 700 | 25.3 | 4222 | reached |
+| load | pfet_01v8 | 1.50 | 600 | 26.9 | 3167 | reached |
+
+Each needs a stack of two units of at most 20 um.
+
+## Mismatch
+
+Each run is one ngspice deck of 200 pairs, with the models of section tt_mm (the kit's mismatch switch on, as signoff loads it for a mismatch sample) and the seed written in the deck (1301 to 1310, one per run). The models draw each mismatch term once per instance when ngspice reads the deck, so 200 pairs give 200 samples. A MOS pair is two diode-connected devices at 1 uA, and its figure is the sigma of the VGS difference. A resistor pair is two res_xhigh_po segments, and its figure is the sigma of their resistance ratio minus 1.
+
+The coefficient is sigma times sqrt(W L). The stated pair coefficient is sqrt(2) times the single-device constant that models_global.spice of the continuous set states (the kit's comment reads "Matching Constant * sqrt(2/dimension)"); for the resistor it also carries the two heads, each with its own constant over sqrt(W), weighted by their share of R.
+
+| device | W x L (um) | sigma | measured coefficient | stated constant | stated pair coefficient | ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 4 x 4 | 1.042 mV | 4.167 mV um | 3.356 mV um | 4.746 mV um | 0.878 |
+| nfet_01v8 | 8 x 8 | 0.615 mV | 4.918 mV um | 3.356 mV um | 4.746 mV um | 1.036 |
+| nfet_01v8_lvt | 4 x 4 | 1.943 mV | 7.772 mV um | 5.456 mV um | 7.716 mV um | 1.007 |
+| nfet_01v8_lvt | 8 x 8 | 0.952 mV | 7.616 mV um | 5.456 mV um | 7.716 mV um | 0.987 |
+| pfet_01v8 | 4 x 4 | 2.263 mV | 9.051 mV um | 5.856 mV um | 8.282 mV um | 1.093 |
+| pfet_01v8 | 8 x 8 | 1.041 mV | 8.327 mV um | 5.856 mV um | 8.282 mV um | 1.006 |
+| res_xhigh_po | 0.35 x 20 | 2.435% | 6.443 % um | 4.640 % um | 6.551 % um | 0.984 |
+| res_xhigh_po | 0.35 x 80 | 1.199% | 6.346 % um | 4.640 % um | 6.560 % um | 0.967 |
+| res_xhigh_po | 2.85 x 20 | 0.817% | 6.171 % um | 4.640 % um | 6.523 % um | 0.946 |
+| res_xhigh_po | 2.85 x 80 | 0.449% | 6.784 % um | 4.640 % um | 6.553 % um | 1.035 |
+
+Two checks use the statistical error of 200 samples. The standard error of ln sigma of normal data is 1/sqrt(2 (n - 1)) = 0.050. Each run's ln(measured / stated) must lie within 3 of those, 0.150. The area scaling compares ln(sigma at the second size / sigma at the first) with ln(sqrt(area ratio)); the difference of two independent logs has sqrt(2) times the error, so the bound is 3 x 0.071 = 0.213. Every run and every device passed both.
+
+| device | ln(sigma ratio) measured | area scaling | bound |
+| --- | --- | --- | --- |
+| nfet_01v8 | -0.528 | -0.693 | 0.213 |
+| nfet_01v8_lvt | -0.714 | -0.693 | 0.213 |
+| pfet_01v8 | -0.777 | -0.693 | 0.213 |
+| res_xhigh_po at 0.35 um | -0.708 | -0.693 | 0.213 |
+| res_xhigh_po at 2.85 um | -0.599 | -0.693 | 0.213 |
+
+The nfet_01v8 run at 4 x 4 um drew low: ln 0.878 = -0.130 is 2.6 standard errors below the stated figure, and the model's delvto expression multiplies the mismatch term by size factors that come to 1.037 at 4 x 4 um and 0.996 at 8 x 8 um, which the stated figure leaves out, so the draw is 3.3 standard errors below what the model applies. Six further seeds (2001 to 2006) of the same deck, run once outside the tool and not kept, gave ratios of 1.000 to 1.126 with a mean of 1.055, so the model is not at fault: seed 1301 drew low. The seed stays as it is, because moving it to a better draw would choose the result. The sizing therefore reads the greatest of the two measured coefficients and the stated one (avt_sizing_mv_um and ar_sizing_pct_um in build/sky130/mismatch.tcl), which for these runs are:
+
+| device | sizing coefficient |
+| --- | --- |
+| nfet_01v8 | 4.918 mV um (measured at 8 x 8 um) |
+| nfet_01v8_lvt | 7.772 mV um (measured at 4 x 4 um) |
+| pfet_01v8 | 9.051 mV um (measured at 4 x 4 um) |
+| res_xhigh_po at 0.35 um | 6.551 % um (stated) |
+| res_xhigh_po at 2.85 um | 6.784 % um (measured at 2.85 x 80 um) |
+
+## What the tables do not cover
+
+- Every sweep holds the source at the bulk (VSB = 0). A cascode device or the upper unit of a stack sits above its bulk; the stack's Vdsat carries its source voltage, but no table gives gm/ID with body effect.
+- One width, 4 um. The sizing scales ID with W, which leaves out narrow-width effects below 4 um per finger.
+- Mismatch is measured at tt 27 C only, as the kit's mismatch models are written for the typical corner.
+
+## Tests
+
+tests/gmid.test and tests/mismatch.test run under `make test`. They cover the second source (a table at the true gm/ID passes, at twice or half fails), a table with VGS and ID swapped, a missing, garbled or truncated table, a truncated or missing sweep, the kit name nokit, the budget reached and a table that stops at L = 8 um failing it, a failed job named by its deck, the sigma, pair and resistor formulas against hand calculations, the scaling and stated bounds just inside and just past on both sides, a missing, garbled or short run, and one short ngspice run in which a fixed seed repeats its draw and another seed does not.
