@@ -373,29 +373,25 @@ proc sourb::mismatch::reduce {kit base line} {
         # run of 200 pairs may draw a sigma some standard errors low
         set pelgrom_sizing [tcl::mathfunc::max $pelgrom $pelgrom_second $pelgrom_stated]
         if {[dict get $reference type] eq "r"} {
-            dict set entry sigma_pct [list [expr {100 * [dict get $reference sigma]}] [expr {100 * [dict get $second sigma]}]]
-            dict set entry ar_pct_um [expr {100 * $pelgrom}]
-            dict set entry ar_pct_um_second [expr {100 * $pelgrom_second}]
-            dict set entry stated_pct_um [expr {100 * [dict get $reference constant]}]
-            dict set entry stated_pair_pct_um [expr {100 * $pelgrom_stated}]
-            dict set entry ar_sizing_pct_um [expr {100 * $pelgrom_sizing}]
-            dict set entry parameter [dict get $reference parameter]
+            set scale 100.0
+            set unit "% um"
+            set keys {sigma_pct ar_pct_um ar_pct_um_second stated_pct_um stated_pair_pct_um ar_sizing_pct_um}
             dict set entry head_share [list [dict get $reference head_share] [dict get $second head_share]]
             dict set entry head_stated_pct_sqrt_um [expr {100 * [dict get $reference head_constant]}]
             dict set entry head_parameter [dict get $reference head]
         } else {
+            set scale 1e3
+            set unit "mV um"
+            set keys {sigma_mv avt_mv_um avt_mv_um_second stated_mv_um stated_pair_mv_um avt_sizing_mv_um}
             dict set entry vgs [list [dict get $reference mean] [dict get $second mean]]
-            dict set entry sigma_mv [list [expr {1e3 * [dict get $reference sigma]}] [expr {1e3 * [dict get $second sigma]}]]
-            dict set entry avt_mv_um [expr {1e3 * $pelgrom}]
-            dict set entry avt_mv_um_second [expr {1e3 * $pelgrom_second}]
-            dict set entry stated_mv_um [expr {1e3 * [dict get $reference constant]}]
-            dict set entry stated_pair_mv_um [expr {1e3 * $pelgrom_stated}]
-            dict set entry avt_sizing_mv_um [expr {1e3 * $pelgrom_sizing}]
-            dict set entry parameter [dict get $reference parameter]
         }
+        dict set entry [lindex $keys 0] [list [expr {$scale * [dict get $reference sigma]}] [expr {$scale * [dict get $second sigma]}]]
+        foreach key [lrange $keys 1 end] value [list $pelgrom $pelgrom_second [dict get $reference constant] \
+                $pelgrom_stated $pelgrom_sizing] {
+            dict set entry $key [expr {$scale * $value}]
+        }
+        dict set entry parameter [dict get $reference parameter]
         dict set entry ratio [expr {[dict get $reference sigma] / [dict get $reference expected]}]
-        set scale [expr {[dict get $reference type] eq "r" ? 100.0 : 1e3}]
-        set unit [expr {[dict get $reference type] eq "r" ? "% um" : "mV um"}]
         lappend report [format "sizing coefficient %s: %.3f %s, the greatest of %.3f and %.3f measured and %.3f stated" \
             $device [expr {$scale * $pelgrom_sizing}] $unit [expr {$scale * $pelgrom}] [expr {$scale * $pelgrom_second}] \
             [expr {$scale * $pelgrom_stated}]]
