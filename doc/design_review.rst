@@ -136,7 +136,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - At 125 C the common mode is about 0.48 V, and a standard nfet_01v8 pair leaves its source within 0.06 V of ground, so the tail has no headroom. A pfet_01v8_lvt pair would need its source above the 1.62 V supply at ss and -40 C.
      - high
      - The SKY130 input pair is nfet_01v8_lvt, whose gm/ID tables and mismatch are measured beside the other devices. The sizing prints the tail margin at every corner and fails below zero.
-     - In part: the nfet_01v8_lvt tables at five corners and its Monte Carlo in ``bin/sourb gmid sky130``. The margin check is open in ``sourb:size:amplifier``.
+     - In part: the nfet_01v8_lvt tables at five corners and its Monte Carlo in ``bin/sourb gmid sky130`` (doc/device_tables_sky130.md), and ``ngspice-repeat`` of tests/mismatch.test, which runs the lvt pair deck. The margin check is open in ``sourb:size:amplifier``.
    * - DR-18
      - Signoff simulated the committed netlist while a fault's build rewrote only build/sky130/, so faults on the generator could never be caught.
      - high
@@ -166,7 +166,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - The tool's decks loaded the micro-binned models under libs.tech/ngspice while signoff simulates the continuous set under libs.tech/combined, so tables, mismatch and fit would describe other models than the ones judged.
      - high
      - Every MOS and PNP deck of the tool loads the section of the corner from libs.tech/combined/sky130.lib.spice, written out as its .param and .include lines, with the same .spiceinit settings as signoff. The finding expected the continuous models to take any size. They bin L only up to 20.2 um, so long devices are stacks (DR-12).
-     - In full: ``kit-section-*`` and ``kit-sky130-*`` of tests/kit.test, ``fit-junction-deck-models`` of tests/fit.test and ``gmid-deck-stack`` of tests/gmid.test. The fit figures moved slightly with the hsa behaviour, as doc/device_fit.md records.
+     - In full: ``kit-section-*`` and ``kit-sky130-*`` of tests/kit.test, ``fit-junction-deck-models`` of tests/fit.test, ``gmid-deck-stack`` of tests/gmid.test and ``deck-seed-pairs`` of tests/mismatch.test (the mismatch decks load section tt_mm as signoff does for a sample). The fit figures moved slightly with the hsa behaviour, as doc/device_fit.md records.
    * - DR-24
      - ngspice applies no tc1 or tc2 to the continuous res_xhigh_po body, so under signoff it is flat over temperature, against -1470 ppm/K in the micro-binned set and -2470 ppm/K stated by the continuous card.
      - high

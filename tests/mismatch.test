@@ -165,9 +165,11 @@ test jobs-kit {ten runs, each in its own folder with its own seed} -body {
 test deck-seed-pairs {a deck draws 200 pairs from the kit's mismatch section with its seed written} -body {
     set run [lindex [sourb::mismatch::runs $kit] 0]
     set deck [sourb::mismatch::deck $kit $run]
-    list [regexp -all -line {^\.option seed=1301$} $deck] [regexp -all -line {^\.param MC_MM_SWITCH=1$} $deck] \
+    set section [join [sourb::kit::models $kit [sourb::kit::named $kit tt] 1] \n]
+    list [expr {[string first \n$section\n $deck] > 0}] \
+        [regexp -all -line {^\.option seed=1301$} $deck] [regexp -all -line {^\.param MC_MM_SWITCH=1$} $deck] \
         [regexp -all -line {^xa_\d+ } $deck] [regexp -all -line {^xb_\d+ } $deck] [regexp -all -line {^print a_\d+ b_\d+$} $deck]
-} -result {1 1 200 200 200}
+} -result {1 1 1 200 200 200}
 
 test deck-resistor {a resistor deck prints the head share of its first segment} -body {
     set run [lindex [sourb::mismatch::runs $kit] end]
