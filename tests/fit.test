@@ -337,7 +337,7 @@ test fit-stated-missing {a missing model file fails} -body {
     failure {sourb::fit::stated_card [file join $cases fit none.spice] res_case resbody}
 } -match glob -result {resistor model file */none.spice is missing}
 
-# Move tc1 -2470 ppm/K and tc2 2.7 ppm/K^2 from 25 C to 27 C by hand:
+# Moving tc1 -2470 ppm/K and tc2 2.7 ppm/K^2 from 25 C to 27 C, worked out in full:
 # R27/R25 = 1 - 2 x 2470e-6 + 4 x 2.7e-6 = 0.9950708, tc1 = (-2470e-6 + 2 x 2 x 2.7e-6) / 0.9950708
 # = -2471.38 ppm/K and tc2 = 2.7e-6 / 0.9950708 = 2.7134 ppm/K^2
 test fit-move-tc {tc1 -2470 ppm/K and tc2 2.7 ppm/K^2 about 25 C give -2471.38 and 2.7134 about 27 C} -body {

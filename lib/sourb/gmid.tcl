@@ -261,8 +261,7 @@ proc sourb::gmid::read {file} {
     }
 
     # Check the grid of every VDS
-    lassign [dict get $header vgs] first last step
-    set count [expr {round(($last - $first) / $step) + 1}]
+    set grid [grid [dict create vgs [dict get $header vgs]]]
     set sweeps [dict create]
     foreach vds [dict get $header vds] {
         dict set sweeps $vds {}
@@ -276,19 +275,16 @@ proc sourb::gmid::read {file} {
         dict lappend sweeps $key $row
     }
     dict for {vds sweep} $sweeps {
-        if {[llength $sweep] != $count} {
-            error "$file holds [llength $sweep] points at VDS = $vds V, not the $count of its VGS grid"
+        if {[llength $sweep] != [llength $grid]} {
+            error "$file holds [llength $sweep] points at VDS = $vds V, not the [llength $grid] of its VGS grid"
         }
-        set index 0
-        foreach row $sweep {
-            set wanted [expr {$first + $index * $step}]
+        foreach row $sweep wanted $grid {
             if {abs([lindex $row 1] - $wanted) > 1e-6} {
                 error "$file has VGS [lindex $row 1] V at VDS = $vds V where $wanted V belongs"
             }
             if {[lindex $row 2] <= 0} {
                 error "$file has no positive ID/W at VGS [lindex $row 1] V, VDS = $vds V"
             }
-            incr index
         }
     }
     return [dict create header $header sweeps $sweeps file $file]

@@ -218,13 +218,13 @@ proc sourb::kit::models {kit corner {mismatch 0}} {
     switch -- [dict get $spice family] {
         sky130 {
             set file [path [dict get $spice library]]
-            set lines [section $file $process[expr {$mismatch ? "_mm" : ""}]]
-            set text [join $lines \n]
+            set name $process[expr {$mismatch ? "_mm" : ""}]
+            set text [join [section $file $name] \n]
 
             # Swap the passive corner in, since the kit pairs it with typical devices only
             if {[dict get $corner res] ne "typ"} {
                 if {[string first res_nom $text] < 0} {
-                    error "section $process of $file names no passive corner to replace"
+                    error "section $name of $file names no passive corner to replace"
                 }
                 set res [dict get $corner res]
                 set cap [dict get $corner cap]

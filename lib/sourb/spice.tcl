@@ -2,9 +2,14 @@
 
 namespace eval sourb::spice {}
 
-# Return the ngspice program, SOURB_NGSPICE if set, or fail when it cannot be found
+# Return the name of the ngspice program, SOURB_NGSPICE if set
+proc sourb::spice::name {} {
+    return [expr {[info exists ::env(SOURB_NGSPICE)] ? $::env(SOURB_NGSPICE) : "ngspice"}]
+}
+
+# Return the ngspice program, or fail when it cannot be found
 proc sourb::spice::program {} {
-    set name [expr {[info exists ::env(SOURB_NGSPICE)] ? $::env(SOURB_NGSPICE) : "ngspice"}]
+    set name [name]
     set found [auto_execok $name]
     if {$found eq ""} {
         error "ngspice is missing: '$name' is not an executable on PATH"
@@ -28,34 +33,22 @@ proc sourb::spice::figures {folder patterns} {
     return [parse [sourb::text $output_file "ngspice output file"] $patterns $output_file]
 }
 
-# Write a deck and its .spiceinit into a fresh run folder, run ngspice -b there and
-# return the dictionary of its printed `name = value` lines whose names match a pattern
+# Write a deck and its .spiceinit into a fresh run folder, run ngspice -b there as one
+# job of a list would run, and return the dictionary of its printed `name = value` lines
+# whose names match a pattern
 proc sourb::spice::run {folder deck patterns {init {}}} {
-    set program [program]
+    program
     prepare $folder $deck $init
     set deck_file [file join $folder deck.sp]
     set output_file [file join $folder output.txt]
 
-    # Run in the folder so that ngspice reads its .spiceinit, with HOME pointing there too
+    # Run in the folder so that ngspice reads its .spiceinit
     set here [pwd]
-    set saved {}
-    foreach name {OMP_NUM_THREADS HOME} {
-        if {[info exists ::env($name)]} {dict set saved $name $::env($name)}
-    }
     try {
         cd $folder
-        set ::env(OMP_NUM_THREADS) 1
-        set ::env(HOME) [pwd]
-        set status [catch {exec $program -b deck.sp >& output.txt} message options]
+        set status [catch {exec /bin/sh -c [job .]} message options]
     } finally {
         cd $here
-        foreach name {OMP_NUM_THREADS HOME} {
-            if {[dict exists $saved $name]} {
-                set ::env($name) [dict get $saved $name]
-            } else {
-                unset -nocomplain ::env($name)
-            }
-        }
     }
     if {$status} {
         set code [dict get $options -errorcode]
@@ -67,10 +60,10 @@ proc sourb::spice::run {folder deck patterns {init {}}} {
     return [figures $folder $patterns]
 }
 
-# Return the job line that runs one prepared folder, relative to the job list's folder
+# Return the shell line that runs one prepared folder, relative to the job list's folder,
+# with HOME in the folder and one thread
 proc sourb::spice::job {folder} {
-    set name [expr {[info exists ::env(SOURB_NGSPICE)] ? $::env(SOURB_NGSPICE) : "ngspice"}]
-    return "cd $folder && HOME=\$PWD OMP_NUM_THREADS=1 $name -b deck.sp > output.txt 2>&1"
+    return "cd $folder && HOME=\$PWD OMP_NUM_THREADS=1 [name] -b deck.sp > output.txt 2>&1"
 }
 
 # Run every prepared folder of a job list through GNU parallel, one job a core unless
