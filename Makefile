@@ -7,9 +7,9 @@ SOURB = $(TCLSH) bin/sourb
 BUILD = build/$(KIT)
 GENERATED = $(wildcard $(BUILD)/cells/*.spice)
 
-.PHONY: all paper fit gmid plan layout netlist check check-centroid check-guard-ring test signoff commit-generated clean
+.PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring test signoff commit-generated clean
 
-all: paper fit gmid netlist layout check
+all: paper fit gmid size netlist layout check
 
 paper:
 	$(SOURB) paper
@@ -19,6 +19,9 @@ fit:
 
 gmid:
 	$(SOURB) gmid $(KIT)
+
+size:
+	$(SOURB) size $(KIT)
 
 plan:
 	$(SOURB) plan $(KIT)

@@ -54,6 +54,53 @@ dict set kit design {
     emitter_ratio 8
 }
 
+# Sizing
+# R1 may move within the window of the branch current so that whole units of R1 and R_OUT
+# give A2. R_PTAT, R1, R4 and R_OUT are counted in units of the 2.85 um width, whose
+# resistance at 27 C differs by 0.4% between the continuous and the micro-binned sets, so
+# that A1 holds in both. The trim shunts use the narrow unit to keep their area small.
+# The corner shifts widen the trim range beside the mismatch. An ngspice operating point of
+# the continuous models at 27 C moves VBE of pnp_05v5_W3p40L3p40 at 1 uA by +4.1 mV at ss
+# and -4.8 mV at ff against tt, and every res_xhigh_po width by +15.0% (high) and -15.0% (low).
+# The amplifier is a folded cascode, since the core mirror's gate sits only 0.24 V above VSS
+# at 1.62 V, ss and -40 C, too low for the drain of an NMOS input pair. Its input pair stays
+# in weak inversion and every mirror and current source in strong inversion.
+# Cox is epsrox times e0 over toxe of each device's card in the continuous models.
+dict set kit size {
+    current 1.6e-6
+    window 0.15
+    units {body {2.85 5} trim {0.35 10}}
+    resistor_mismatch res_xhigh_po_w2p85
+    a2_error 5e-4
+    tc_limit 50
+    sigma 3.3
+    bits 5
+    corners {
+        vbe {tt 0.0 ss 0.0041 ff -0.0048}
+        res {typ 1.0 high 1.150 low 0.850}
+    }
+    settle {time 20e-6 band 0.01 margin 1.1}
+    phase_margin 45
+    amplifier {reference 4 tail 16 fold 2}
+    devices {
+        input {device nfet_01v8_lvt ratio 80 gmid 25 least 20 vds 0.9}
+        source {device pfet_01v8 gmid 7.5 most 8 vds 0.2}
+        fold {device pfet_01v8 gmid 12 length 1 vds 0.9}
+        load {device nfet_01v8 gmid 7.5 most 8 vds 0.2}
+        mirror {device pfet_01v8 gmid 7 most 8 vds 0.2}
+        cascode {device pfet_01v8 gmid 12 length 1 vds 0.9}
+        diode {device pfet_01v8 vds 0.9}
+        bias {device nfet_01v8 gmid 18 length 4 vds 0.2}
+    }
+    spare 4
+    finger 5
+    width_grid 0.01
+    length_grid 0.05
+    saturation 0.1
+    cox {pfet_01v8 8.16e-3 nfet_01v8 8.33e-3 nfet_01v8_lvt 8.33e-3}
+    capacitor {device sky130_fd_pr__cap_mim_m3_1 density 2e-3 minimum 1e-12}
+}
+
 # Device fit
 # The PNP is swept in the continuous models that signoff loads. The resistors are swept in
 # the micro-binned res_xhigh_po, whose tc1 and tc2 ngspice applies and the sizing uses, and
@@ -80,6 +127,7 @@ dict set kit fit {
     }
     widths {0.35 0.69 1.41 2.85 5.73}
     length 100
+    units {{2.85 5} {0.35 10}}
     resistor_card {tc1 -1.47e-3 tc2 2.7e-6}
 }
 
@@ -89,7 +137,7 @@ dict set kit fit {
 dict set kit gmid {
     width 4
     unit 20
-    lengths {0.5 1 2 4 8 15 20 40 60}
+    lengths {0.5 1 2 4 8 15 20 40 60 80 100}
     vgs {0 1.8 0.005}
     vds {0.2 0.9}
     step 0.01

@@ -385,6 +385,29 @@ test fit-run-sky130-resistors {SKY130 keeps the micro-binned tc1 near -1470 ppm/
         [lsort -real [dict keys [dict get $written flat]]]
 } -result {1 1 1 {0.35 0.69 1.41 2.85 5.73}}
 
+# The units that the sizing counts, against the 100 um sweep scaled to their length
+test fit-run-sky130-units {SKY130 writes each sizing unit in both sets, within 5% of the 100 um sweep scaled to its length} -body {
+    set written [read_fit [file join $sourb::build sky130 fit.tcl]]
+    set result {}
+    foreach unit {{2.85 5} {0.35 10}} {
+        lassign $unit width length
+        foreach {set long} {micro resistors flat flat} {
+            set scaled [expr {[dict get $written $long $width r27] * $length / 100.0}]
+            set ratio [expr {[dict get $written units $unit $set r27] / $scaled}]
+            puts [format "fit: unit %s x %s um %s %.1f Ohm, %.3f of the scaled 100 um sweep" $width $length $set \
+                [dict get $written units $unit $set r27] $ratio]
+            lappend result [expr {$ratio > 0.95 && $ratio < 1.05}]
+        }
+    }
+    set result
+} -result {1 1 1 1}
+
+test fit-resistor-deck-length {a resistor deck takes the length it is given, else the fit length} -body {
+    set kit [sourb::kit::load sky130]
+    list [regexp -line {^xr a 0 0 sky130_fd_pr__res_xhigh_po__base w=2.85 l=5$} [sourb::fit::resistor_deck $kit 2.85 0 5]] \
+        [regexp -line {l=100$} [sourb::fit::resistor_deck $kit 2.85 1]]
+} -result {1 1}
+
 test fit-junction-deck-models {the SKY130 junction deck loads the files of the tt corner and no .lib} -body {
     set kit [sourb::kit::load sky130]
     set deck [sourb::fit::junction_deck $kit 0]

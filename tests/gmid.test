@@ -108,7 +108,7 @@ test gmid-jobs "the job list holds every device, L and corner once" -body {
     set jobs [sourb::gmid::jobs $kit]
     set folders [lmap job $jobs {lindex $job 0}]
     list [llength $jobs] [llength [lsort -unique $folders]] [lindex $folders 0]
-} -result {135 135 gmid/run/nfet_01v8_l0.5_tt}
+} -result {165 165 gmid/run/nfet_01v8_l0.5_tt}
 
 # Derivatives against the synthetic device
 test gmid-rows-hand "gm/ID, gds/ID and Vdsat of a synthetic sweep match the hand values" -body {

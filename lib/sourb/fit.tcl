@@ -231,8 +231,12 @@ proc sourb::fit::junction_deck {kit m} {
 }
 
 # Return the deck of one resistor sweep at a width in um, in the resistor model set
-# that the sizing uses, or with flat set in the models that signoff loads
-proc sourb::fit::resistor_deck {kit width {flat 0}} {
+# that the sizing uses, or with flat set in the models that signoff loads, at the kit's
+# fit length unless a length is given
+proc sourb::fit::resistor_deck {kit width {flat 0} {length ""}} {
+    if {$length eq ""} {
+        set length [dict get $kit fit length]
+    }
     if {$flat} {
         set lines [list "* SOURB resistor sweep in the models that signoff loads, [dict get $kit name], w = $width um"]
         lappend lines {*}[sourb::kit::models $kit [sourb::kit::named $kit tt]]
@@ -243,7 +247,7 @@ proc sourb::fit::resistor_deck {kit width {flat 0}} {
         set instance [dict get $kit fit resistor]
     }
     lappend lines "vr a 0 dc 0.1"
-    lappend lines [string map [list @w@ $width @l@ [dict get $kit fit length]] $instance]
+    lappend lines [string map [list @w@ $width @l@ $length] $instance]
     lappend lines [printout "-0.1 / i(vr)"] ".end"
     return [join $lines \n]\n
 }
@@ -461,6 +465,31 @@ proc sourb::fit::run {kit line} {
         }
     }
 
+    # Sweep the resistor units that the sizing counts, in both sets
+    set units {}
+    if {[dict exists $kit fit units]} {
+        lappend report "resistor units (micro-binned, then the models that signoff loads):"
+        foreach unit [dict get $kit fit units] {
+            lassign $unit width length
+            set entry {}
+            foreach {set flag} {micro 0 flat 1} {
+                if {$flag && ![dict exists $kit fit flat]} {
+                    continue
+                }
+                set what "resistor unit $width x $length um ($set)"
+                set table [sweep $kit [file join $folder unit_${set}_w${width}_l$length] \
+                    [resistor_deck $kit $width $flag $length]]
+                dict set entry $set [resistor $table $what]
+            }
+            dict set units [list $width $length] $entry
+            lappend report [format "%-8s %-6s %s" $width $length [join [lmap set [dict keys $entry] {
+                set fit [dict get $entry $set]
+                format "%s %.4f kOhm %.1f ppm/K %.3f ppm/K^2" $set [expr {1e-3 * [dict get $fit r27]}] \
+                    [expr {1e6 * [dict get $fit tc1]}] [expr {1e6 * [dict get $fit tc2]}]
+            }] ", "]]
+        }
+    }
+
     # Evaluate the coefficients that the continuous model states and ngspice does not apply
     set stated {}
     if {[dict exists $kit fit stated]} {
@@ -496,6 +525,9 @@ proc sourb::fit::run {kit line} {
     }
     dict for {width fit} $flat {
         lappend lines [list dict set fit flat $width $fit]
+    }
+    dict for {unit entry} $units {
+        lappend lines [list dict set fit units $unit $entry]
     }
     if {[dict size $stated]} {
         lappend lines [list dict set fit stated $stated]

@@ -1,0 +1,372 @@
+# Sizing step
+
+source [file join [file dirname [info script]] common.tcl]
+
+set junction [sourb::core::junction 1.1097 5.617 0.6796 1e-6]
+set kq $sourb::model::kq
+set tr $sourb::core::tr
+
+# Return a core design of 600 kOhm R1 with every resistor at one tc1 and tc2, the R4 branch
+# open unless a ratio R1/R4 is given, and no gds term unless one is given
+proc core {{tc1 0.0} {tc2 0.0} {rho open} {lambda 0.0}} {
+    set r1 600e3
+    set design [dict create n 8 junction $::junction lambda $lambda \
+        r1a [list $r1 $tc1 $tc2] r1b [list $r1 $tc1 $tc2] rout [list 320e3 $tc1 $tc2] \
+        ptat [list [list 66e3 $tc1 $tc2]]]
+    if {$rho eq "open"} {
+        dict set design r4a open
+        dict set design r4b open
+    } else {
+        dict set design r4a [list [expr {$r1 / $rho}] $tc1 $tc2]
+        dict set design r4b [list [expr {$r1 / $rho}] $tc1 $tc2]
+    }
+    return [sourb::core::complete $design]
+}
+
+# Return VBE1 and dVBE1/dT at 27 C by eq. (11) for Q1 at the PTAT current of a design, m = 1
+proc vbe_hand {design} {
+    set n [dict get $design n]
+    set current [expr {$::kq * $::tr * log($n) * [sourb::core::conductance $design]}]
+    set vbe [expr {0.6796 + $::kq * $::tr * log($current / 1e-6)}]
+    return [list $vbe [expr {($vbe - 1.1097 - (5.617 - 1) * $::kq * $::tr) / $::tr}]]
+}
+
+# Return -dVBE1/dT / ((k/q) ln N)
+proc closed_form {design} {
+    return [expr {-[lindex [vbe_hand $design] 1] / ($::kq * log([dict get $design n]))}]
+}
+
+# A1 against the closed form with no R4 and no resistor tc
+test size-a1-closed-form "A1 for zero slope with no R4 and no tc is -(dVBE1/dT)/((k/q) ln N)" -body {
+    set design [sourb::core::level [core]]
+    set a1 [sourb::core::a1 $design]
+    set hand [closed_form $design]
+    list [expr {abs($a1 / $hand - 1) < 1e-4}] [format %.3f $a1]
+} -result {1 10.257}
+
+# A1 against a change of tc1 (DR-2): Q1's current exponent becomes 1 - Tr tc1, and Q1's
+# current follows A1, so A1 moves by Tr tc1 / (ln N + 1/A1)
+proc tc1_hand {tc1 a1} {
+    return [expr {$::tr * $tc1 / (log(8) + 1.0 / $a1)}]
+}
+
+test size-a1-tc1 "A1 falls by Tr x 1470 ppm/K / (ln 8 + 1/A1) = 0.203 when every resistor takes tc1 of -1470 ppm/K" -body {
+    set flat [sourb::core::a1 [sourb::core::level [core]]]
+    set tilted [sourb::core::a1 [sourb::core::level [core -1.47e-3]]]
+    set hand [tc1_hand -1.47e-3 $flat]
+    list [expr {abs(($tilted - $flat) / $hand - 1) < 0.01}] [format %.3f [expr {$tilted - $flat}]] [format %.3f $hand]
+} -result {1 -0.203 -0.203}
+
+test size-a1-tc1-sign "A1 rises when tc1 is positive, the other sense" -body {
+    set flat [sourb::core::a1 [sourb::core::level [core]]]
+    set tilted [sourb::core::a1 [sourb::core::level [core 1.0e-3]]]
+    expr {abs(($tilted - $flat) / [tc1_hand 1.0e-3 $flat] - 1) < 0.01}
+} -result 1
+
+# The gds term (DR-3): after a trim at 27 C the output tilts by
+# lambda Vref (dVBE1/dT - (VBE1 - Vref)/Tr)
+test size-gds-term "gds/ID of 0.01 /V tilts the trimmed curve by the hand figure of 21 ppm/K" -body {
+    set plain [sourb::core::trim [sourb::core::level [core]] 0.6]
+    set loaded [sourb::core::trim [dict replace $plain lambda 0.01] 0.6]
+    set tc [sourb::core::difference $loaded $plain 0.6]
+    lassign [vbe_hand $plain] va slope
+    set hand [expr {0.01 * abs($slope - ($va - 0.6) / $::tr) * 1e6}]
+    list [expr {abs($tc / $hand - 1) < 0.1}] [format %.1f $hand]
+} -result {1 21.0}
+
+# The printed hand check: the slope with the R4 branch open and no tc
+test size-hand-slope "the predicted slope at 27 C agrees with A2 (dVBE1/dT + A1 (k/q) ln N)" -body {
+    set design [core]
+    set model [sourb::core::slope $design]
+    set hand [sourb::size::hand_slope $design]
+    list [expr {abs($model / $hand - 1) < 1e-3}] [expr {$hand < 0}]
+} -result {1 1}
+
+test size-hand-slope-sign "a hand slope of the opposite sign or twice the size is told apart" -body {
+    set design [core]
+    set model [sourb::core::slope $design]
+    set hand [sourb::size::hand_slope $design]
+    list [expr {abs($model / -$hand - 1) < 0.02}] [expr {abs($model / (2 * $hand) - 1) < 0.02}]
+} -result {0 0}
+
+# The textbook R1/R4 cancels the curvature at 27 C once Q3's bias dwarfs the R4 currents
+test size-textbook "with Q3 biased at 40 times the branch current the textbook R1/R4 leaves under 3% of the curvature" -body {
+    set open [sourb::core::level [dict replace [core] e41 39.0]]
+    set probe [sourb::core::level [dict replace [core 0.0 0.0 4.6] e41 39.0]]
+    set m1 [sourb::core::exponent $probe iq1]
+    set m3 [sourb::core::exponent $probe iq3]
+    set rho [sourb::size::textbook 5.617 $m1 $m3]
+    set cancelled [sourb::core::level [dict replace [core 0.0 0.0 $rho] e41 39.0]]
+    set bend {}
+    foreach design [list $open $cancelled] {
+        set values [lmap celsius {22 27 32} {sourb::core::value $design $celsius r1i}]
+        lappend bend [expr {([lindex $values 0] - 2 * [lindex $values 1] + [lindex $values 2]) / 25.0}]
+    }
+    expr {abs([lindex $bend 1] / [lindex $bend 0]) < 0.03}
+} -result 1
+
+test size-textbook-exponents "the textbook ratio fails when Q3's exponent is not below Q1's" -body {
+    failure {sourb::size::textbook 5.617 0.5 0.6}
+} -match glob -result {*cannot cancel the ln T terms}
+
+# The emitter ratio (DR-8)
+foreach n {1 0 -8} {
+    test size-ratio-$n "N = $n is rejected as a garbled input" -body {
+        failure {sourb::size::ratio $n}
+    } -match glob -result "emitter ratio N = $n leaves no PTAT voltage*garbled*"
+}
+
+test size-ratio-words "a word for N is rejected" -body {
+    failure {sourb::size::ratio eight}
+} -result {emitter ratio N = 'eight' is not a whole number}
+
+test size-offset-error "1 mV is 1.86% of (kT/q) ln 8 and 1.22% of (kT/q) ln 24 at 27 C" -body {
+    list [format %.2f [expr {100 * [sourb::size::offset_error 8]}]] [format %.2f [expr {100 * [sourb::size::offset_error 24]}]]
+} -result {1.86 1.22}
+
+test size-design-n-one "a core design with N = 1 fails before any solve" -body {
+    failure {sourb::core::complete [dict replace [core] n 1]}
+} -match glob -result {emitter ratio N = 1 is not a number above 1}
+
+# The A2 error (DR-13)
+test size-a2-under "A2 0.049% off passes" -body {
+    set wanted [expr {104.0 / 184 / 1.00049}]
+    format %.5f [expr {100 * [sourb::size::a2_check $wanted 104 184 5e-4]}]
+} -result 0.04900
+
+test size-a2-past "A2 0.051% off fails" -body {
+    set wanted [expr {104.0 / 184 / 1.00051}]
+    failure {sourb::size::a2_check $wanted 104 184 5e-4}
+} -match glob -result {A2 = 104/184 = 0.565217 is 0.0510% off*more than 0.050%}
+
+test size-a2-past-low "A2 0.051% low fails as well" -body {
+    set wanted [expr {104.0 / 184 / 0.99949}]
+    failure {sourb::size::a2_check $wanted 104 184 5e-4}
+} -match glob -result {*-0.0510% off*}
+
+# The TC budget (DR-4, DR-20): fixed 7 plus 3.3 times the root sum of squares
+proc terms_for {total} {
+    set rss [expr {($total - 7.0) / 3.3}]
+    return [dict create vos [expr {$rss * 0.8}] e21 [expr {$rss * 0.6}]]
+}
+
+test size-budget-under "a budget of 49.99 ppm/K passes" -body {
+    set result [sourb::size::budget {a2 0.5 residue 5.0 half_step 1.5} [terms_for 49.99] 50 3.3]
+    format %.2f [dict get $result total]
+} -result 49.99
+
+test size-budget-past "a budget of 50.01 ppm/K fails" -body {
+    failure {sourb::size::budget {a2 0.5 residue 5.0 half_step 1.5} [terms_for 50.01] 50 3.3}
+} -match glob -result {the TC budget is 50.01 ppm/K*more than 50 ppm/K*}
+
+test size-budget-no-room "fixed terms of 50 ppm/K leave no room" -body {
+    failure {sourb::size::budget {a2 0.5 residue 45.0 half_step 4.5} {} 50 3.3}
+} -match glob -result {the fixed terms*sum to 50.00 ppm/K and leave no room under 50 ppm/K}
+
+test size-budget-largest-first "the largest term is found when it comes first" -body {
+    dict get [sourb::size::budget {a2 1} {e21 4.0 vos 3.0 rout 2.0} 50 3.3] largest
+} -result e21
+
+test size-budget-largest-last "the largest term is found when it comes last" -body {
+    dict get [sourb::size::budget {a2 1} {rout 2.0 vos 3.0 e21 4.0} 50 3.3] largest
+} -result e21
+
+test size-budget-garbled "a garbled term fails" -body {
+    failure {sourb::size::budget {a2 1} {vos nan} 50 3.3}
+} -result {mismatch TC term vos 'nan' is not a number of 0 or more}
+
+# The allocation of the room
+test size-allocate "the shared areas fill the room exactly, larger coefficients taking more area" -body {
+    set variables {input {400.0 2} mirror {450.0 3.2}}
+    set areas [sourb::size::allocate $variables 8.0]
+    set sum 0.0
+    dict for {name entry} $variables {
+        lassign $entry coefficient weight
+        set sum [expr {$sum + $coefficient ** 2 / [dict get $areas $name]}]
+    }
+    list [format %.6f [expr {sqrt($sum)}]] [expr {[dict get $areas mirror] / [dict get $areas input] < 450.0 / 400.0}]
+} -result {8.000000 1}
+
+test size-allocate-fixed "a fixed area takes its term out of the room first" -body {
+    set variables {input {400.0 2} mirror {450.0 3.2}}
+    set areas [sourb::size::allocate $variables 8.0 {mirror 4000.0}]
+    set term [expr {400.0 ** 2 / [dict get $areas input] + 450.0 ** 2 / 4000.0}]
+    format %.6f [expr {sqrt($term)}]
+} -result 8.000000
+
+test size-allocate-full "a fixed area that fills the room fails" -body {
+    failure {sourb::size::allocate {input {400.0 2} mirror {450.0 3.2}} 8.0 {mirror 3000.0}}
+} -match glob -result {the fixed areas (mirror 3000 um2) fill the room of 8.00 ppm/K per sigma}
+
+# The trim
+test size-shunts "the trim reaches its range each way with the mid-code on the exact conductance" -body {
+    set units {body {3626.0 0 0} trim {73546.2 0 0}}
+    set trim [sourb::size::shunts $units 13.7e-6 0.035 5]
+    list [expr {[dict get $trim low] <= -0.035}] [expr {[dict get $trim high] >= 0.035}] \
+        [expr {abs([dict get $trim mid_error]) < [dict get $trim step] / 2}] \
+        [expr {[dict get $trim step] < 0.035 / 15 * 1.05}]
+} -result {1 1 1 1}
+
+test size-shunts-range "a trim range outside 0 to 0.5 fails" -body {
+    failure {sourb::size::shunts {body {3626.0 0 0} trim {73546.2 0 0}} 13.7e-6 0.6 5}
+} -result {trim range 0.6 is not between 0 and 0.5}
+
+test size-members "code 16 of a 5-bit trim switches in only the top shunt" -body {
+    set units {body {1000.0 0 0} trim {5000.0 0 0}}
+    set members [sourb::size::members $units {ptat 20 fixed 0 msb 3 bits 5} 16]
+    lmap member $members {lindex $member 0}
+} -result {20000.0 15000.0}
+
+test size-members-lsb "code 1 switches in the bottom shunt, 16 times the top one's units" -body {
+    set units {body {1000.0 0 0} trim {5000.0 0 0}}
+    set members [sourb::size::members $units {ptat 20 fixed 7 msb 3 bits 5} 1]
+    lmap member $members {lindex $member 0}
+} -result {20000.0 35000.0 240000.0}
+
+# The margins (DR-17)
+proc state {va vgs_input sat_bias} {
+    set points {}
+    foreach role {mirror cascode diode bias input source source_diode fold load} {
+        dict set points $role {vgs 0.5 vdsat 0.05}
+    }
+    dict set points input vgs $vgs_input
+    dict set points bias vdsat $sat_bias
+    dict set points mirror vgs 1.2
+    dict set points diode vgs 1.4
+    dict set points cascode vgs 1.1
+    dict set points fold vgs 1.1
+    return [dict create vdd 1.62 temp 125 points $points \
+        solution [dict create va $va vb $va v3 [expr {$va + 0.02}] vref 0.6]]
+}
+
+test size-tail-above "the tail margin 1 mV above zero at 125 C, held against 4 kT/q" -body {
+    set floor [expr {4 * $::kq * 398.15}]
+    set margins [sourb::amplifier::margin_set [state [expr {0.30 + $floor + 0.001}] 0.30 0.05]]
+    format %.4f [dict get $margins tail]
+} -result 0.0010
+
+test size-tail-below "the tail margin 1 mV below zero fails and is named" -body {
+    set floor [expr {4 * $::kq * 398.15}]
+    set margins [sourb::amplifier::margin_set [state [expr {0.30 + $floor - 0.001}] 0.30 0.05]]
+    failure {sourb::amplifier::worst [dict create ff_hot_lowv $margins]}
+} -match glob -result {VDS falls below the saturation voltage: tail at ff_hot_lowv -1.0 mV}
+
+test size-tail-vdsat "the model's Vdsat is used where it is above 4 kT/q" -body {
+    set margins [sourb::amplifier::margin_set [state 0.60 0.30 0.20]]
+    format %.3f [dict get $margins tail]
+} -result 0.100
+
+test size-margin-just-above "a margin of +0.1 mV passes" -body {
+    sourb::amplifier::worst {tt {mirror 0.2 tail 0.0001}}
+} -result {tt tail 0.0001}
+
+test size-margin-just-below "a margin of -0.1 mV fails" -body {
+    failure {sourb::amplifier::worst {tt {mirror 0.2 tail -0.0001}}}
+} -result {VDS falls below the saturation voltage: tail at tt -0.1 mV}
+
+test size-worst-first "the worst corner is found when it comes first" -body {
+    sourb::amplifier::worst {ss_cold_lowv {input 0.05 tail 0.3} tt {input 0.2 tail 0.2}}
+} -result {ss_cold_lowv input 0.05}
+
+test size-worst-last "the worst corner is found when it comes last" -body {
+    sourb::amplifier::worst {tt {input 0.2 tail 0.2} ss_cold_lowv {input 0.05 tail 0.3}}
+} -result {ss_cold_lowv input 0.05}
+
+test size-worst-garbled "a garbled margin fails" -body {
+    failure {sourb::amplifier::worst {tt {input abc}}}
+} -result {margin input at tt 'abc' is not a number}
+
+# The inversion levels
+test size-inversion-input "an input pair at gm/ID 19.99 fails and at 20.01 passes" -body {
+    set settings {devices {input {device nfet_01v8_lvt vds 0.9 least 20}}}
+    list [failure {sourb::amplifier::inversion $settings {input {gm_id 19.99}}}] \
+        [failure {sourb::amplifier::inversion $settings {input {gm_id 20.01}}}]
+} -result {{the inversion levels fail: input at gm/ID 19.99 /V is under 20} {no error}}
+
+test size-inversion-mirror "a mirror at gm/ID 8.01 fails and at 7.99 passes" -body {
+    set settings {devices {mirror {device pfet_01v8 vds 0.2 most 8}}}
+    list [failure {sourb::amplifier::inversion $settings {mirror {gm_id 8.01}}}] \
+        [failure {sourb::amplifier::inversion $settings {mirror {gm_id 7.99}}}]
+} -result {{the inversion levels fail: mirror at gm/ID 8.01 /V is over 8} {no error}}
+
+# The loop estimate against a hand figure
+test size-loop-hand "with no node capacitance and a far mirror pole, unity gain is gm gm (rB - rA) / (2 pi C)" -body {
+    set loop {gain 1e-9 node_a 24e3 node_b 50e3 pole 1e12 node_capacitance 0.0 balance 0.0}
+    set result [sourb::amplifier::margin $loop 50e-12]
+    set hand [expr {1e-9 * 26e3 / (2 * acos(-1) * 50e-12)}]
+    list [expr {abs([dict get $result unity] / $hand - 1) < 1e-3}] [format %.1f [dict get $result phase]]
+} -result {1 90.0}
+
+test size-loop-balance "a capacitor that balances node A's time constant leaves node B's pole alone" -body {
+    set loop {gain 1e-9 node_a 25e3 node_b 50e3 pole 1e12 node_capacitance 20e-12 balance 20e-12}
+    set result [sourb::amplifier::margin $loop 50e-12]
+    set omega [expr {2 * acos(-1) * [dict get $result unity]}]
+    expr {abs([dict get $result phase] - (90 - atan($omega * 50e3 * 20e-12) * 180 / acos(-1))) < 0.05}
+} -result 1
+
+test size-loop-check "a unity gain under the settling bandwidth fails" -body {
+    failure {sourb::amplifier::loop_check {tt {unity 30e3 phase 60}} 36.6e3 45}
+} -result {the loop fails: tt: unity gain 30.0 kHz under the 36.6 kHz that settling needs}
+
+test size-loop-phase "a phase margin under 45 degrees fails" -body {
+    failure {sourb::amplifier::loop_check {tt {unity 50e3 phase 44.9}} 36.6e3 45}
+} -result {the loop fails: tt: phase margin 44.9 degrees under 45}
+
+# The layout rounding of sizes
+test size-stack "L of 34 um becomes two units of 17 um, and 3.01 um rounds up to 3.05" -body {
+    set settings {unit 20 length_grid 0.05}
+    list [sourb::transistor::stack $settings 34] [sourb::transistor::stack $settings 3.01]
+} -result {{34.0 2 17.0} {3.05 1 3.05}}
+
+test size-fingers "41 um becomes ten fingers of 4.1 um, and a multiple of six is kept" -body {
+    set settings {finger 5 width_grid 0.01}
+    list [sourb::transistor::fingers $settings 41] [sourb::transistor::fingers $settings 41 6]
+} -result {{41.0 10 4.1} {41.04 12 3.42}}
+
+test size-bracket "an L outside the tables fails" -body {
+    failure {sourb::transistor::bracket {0.5 1 2 100} 120}
+} -result {L = 120 um lies outside the tables' lengths 0.5 to 100 um}
+
+# Missing and garbled inputs
+test size-nokit "the kit name nokit fails naming the kits there are" -body {
+    failure {sourb::kit::load nokit}
+} -match glob -result {unknown kit 'nokit': no kits/nokit.tcl (known: *sky130*)}
+
+test size-nokit-command "bin/sourb size nokit exits with the same error" -body {
+    set status [catch {exec [info nameofexecutable] [file join $root bin sourb] size nokit} message]
+    list $status [string match "*unknown kit 'nokit'*" $message]
+} -result {1 1}
+
+test size-missing-fit "a build folder with no fit file fails naming it" -body {
+    set saved $sourb::build
+    set sourb::build [makeDirectory empty]
+    try {
+        failure {sourb::size::inputs [sourb::kit::load sky130]}
+    } finally {
+        set sourb::build $saved
+    }
+} -match glob -result {fit file */empty/sky130/fit.tcl is missing}
+
+test size-garbled-fit "a fit file that does not read fails" -body {
+    set saved $sourb::build
+    set folder [makeDirectory garbled]
+    file mkdir [file join $folder sky130]
+    sourb::write [file join $folder sky130 fit.tcl] "dict set fit vg0 \{1.1\n"
+    set sourb::build $folder
+    try {
+        failure {sourb::size::inputs [sourb::kit::load sky130]}
+    } finally {
+        set sourb::build $saved
+    }
+} -match glob -result {fit file */garbled/sky130/fit.tcl does not read: *}
+
+test size-garbled-table "a gm/ID table with a garbled field fails naming its line" -body {
+    sourb::transistor::forget
+    failure {sourb::gmid::read [file join $cases size garbled.tab]}
+} -match glob -result {*garbled.tab:14: '1.2e-12x' is not a finite number}
+
+test size-missing-coefficient "a device with no mismatch coefficient fails" -body {
+    failure {sourb::size::coefficient {kit sky130 mismatch {}} pfet_01v8}
+} -result {mismatch file has no pfet_01v8: run bin/sourb gmid sky130}
+
+cleanupTests

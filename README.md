@@ -70,6 +70,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb fit sky130` | build/sky130/fit.tcl, Vg0 and eta of the PNP and tc1 and tc2 of each res_xhigh_po width |
 | `bin/sourb fit sg13g2` | build/sg13g2/fit.tcl, Vg0 and eta of npn13G2 and tc1 and tc2 of each rhigh width |
 | `bin/sourb gmid sky130` | build/sky130/gmid/*.tab, one gm/ID table per device, L and corner, and build/sky130/mismatch.tcl, the Pelgrom coefficients from the Monte Carlo |
+| `bin/sourb size sky130` | build/sky130/size.tcl, every value of the core, trim, amplifier and mirrors, the margins at the five corners, the TC budget and the predicted curve; fails when A2 is off by more than 0.05%, the budget passes 50 ppm/K, a margin falls below zero or the loop misses its bandwidth or phase margin |
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
 | `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice, the schematic that LVS compares |
