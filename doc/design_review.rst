@@ -26,17 +26,17 @@ First review
      - Cancelling the slope of VBE1 alone gives A1 = 10.40 instead of 10.01, and leaving out the resistors' tc1 moves the 0 K point by 11 to 18 mV, so the trimmed TC is 29 ppm/K on SKY130 and 51 ppm/K on SG13G2.
      - high
      - A1 is solved for zero slope of the whole branch expression with the kit's resistor coefficients, and R_OUT is set from the resulting 0 K point. The device fit records tc1 and tc2 of each resistor width.
-     - Step 2 records tc1 and tc2 of every res_xhigh_po and rhigh width in build/KIT/fit.tcl (``bin/sourb fit``, the ``resistor-*`` cases of tests/fit.test, figures in doc/device_fit.md). The A1 expression belongs to step 3 and is open in ``sourb:size:ptat_gain``, ``sourb:accept:prediction_sky130`` and ``bandgap_sky130:spec:tc``.
+     - In part on SKY130: ``bin/sourb size sky130`` solves A1 for zero slope of the whole branch expression with each unit's tc1 and tc2, Q1's current through R_PTAT(T) and the gds term, and sets R_OUT from it (doc/sizing_sky130.md). ``size-a1-closed-form``, ``size-a1-tc1`` and ``size-a1-tc1-sign`` of tests/size.test hold A1 against the closed form and against a change of tc1, and step 2 records tc1 and tc2 of every width (tests/fit.test, doc/device_fit.md). The comparison with a simulation is open in ``sourb:accept:prediction_sky130`` and ``bandgap_sky130:spec:tc``, and SG13G2 in ``bandgap_sg13g2:*``.
    * - DR-3
      - MP1 and MP2 drain at VBE1 and MP3 at 0.600 V, so the output current moves by (gds/ID)(VBE1 - Vref), about 20 ppm/K per 0.01 per volt after trim.
      - high
      - Every mirror branch is cascoded on SKY130. SG13G2 uses long L with gds/ID under 0.003 per volt. The tool adds the remaining term to A1 and to the TC prediction.
-     - In part: the gds/ID tables at five corners of ``bin/sourb gmid sky130``. The cascodes and the remaining term are open in ``sourb:size:amplifier`` and ``sourb:accept:prediction_sky130``.
+     - In part: every SKY130 mirror branch is cascoded in ``bin/sourb size sky130``, which adds the remaining term (0.00278 per volt) to A1 and to the prediction, and ``size-gds-term`` of tests/size.test holds the tilt of 0.01 per volt against the hand figure. The comparison with a simulation is open in ``sourb:accept:prediction_sky130``, and SG13G2 in ``bandgap_sg13g2:*``.
    * - DR-4
      - The 40-sample TC row needs about 3.2 sigma. With sigma(Vos) of 0.5 mV only 11% of seed sets pass, and a 0.35 um res_xhigh_po gives 0.97% in R_OUT/R1, which is 32 ppm/K.
      - high
      - The budget of the plan (sigma(Vos) 0.19 mV, MP1/MP2 0.11%, MP3/MP1 0.15%, R_OUT/R1 0.15%). The tool prints the sum per sigma before it writes a netlist.
-     - Steps 3 to 5. Open in ``sourb:size:amplifier``, ``sourb:bench:montecarlo``, ``sourb:cell:sky130_resistor_string``, ``sourb:cell:sky130_matched_pair`` and ``bandgap_sky130:spec:tc_mismatch``.
+     - In part: ``bin/sourb size sky130`` prints the budget term by term and derives each matched area from the measured coefficients (49.77 ppm/K at 3.3 sigma in doc/sizing_sky130.md, with an R1A to R1B term that the plan's table lacks), and ``size-budget-*`` of tests/size.test cover the sum. The simulated Monte Carlo is open in ``sourb:bench:montecarlo``, ``sourb:cell:sky130_resistor_string``, ``sourb:cell:sky130_matched_pair`` and ``bandgap_sky130:spec:tc_mismatch``.
    * - DR-5
      - Switches in series with R_PTAT vary by two orders of magnitude over the corners, so with a 20 um switch the MSB segment halves at -40 C and the TC at ss_cold_lowv is about 180 ppm/K.
      - high
@@ -56,7 +56,7 @@ First review
      - With N = 1 in the sizing input, ln N = 0 and R_PTAT rounds to zero units, so the build stops and signoff counts the crash as no catch.
      - medium
      - The fault will patch the netlist writer and the array wiring after sizing, so one Q2 unit stays connected and seven become dummies. The tile plan keeps each unit's role apart from its geometry, and the role decides the emitter net, so the patch changes roles only. An emitter ratio of 1 or less, or one that does not fill an odd square block around Q1, is rejected as a garbled input.
-     - The rejection is covered now by the ``roles-ratio-*`` cases of tests/plan.test. The fault belongs to step 4 and is open in ``sourb:fault:emitter_ratio_one`` and ``sourb:size:emitter_ratio``.
+     - The rejection is covered by the ``roles-ratio-*`` cases of tests/plan.test and by ``size-ratio-*`` and ``size-design-n-one`` of tests/size.test, and ``bin/sourb size`` prints the offset-referred error of N = 8 and N = 24. The fault belongs to step 4 and is open in ``sourb:fault:emitter_ratio_one``.
    * - DR-9
      - A constant 20 mV source in series with the emitter is no rotation about 0 K, so the trim rotation study fails the clean design and passes the fault.
      - medium
@@ -110,13 +110,13 @@ The third review covers the mirror areas, the output scale, the acceptance compa
    * - DR-12
      - A SKY130 pfet at 2 uA and gm/ID of 8 has W/L of about 1.1 to 2.1, so the 1,300 um2 of MP1 and MP2 needs L of 25 to 34 um. Tables that end at L = 8 um give only 70 to 135 um2 at gm/ID of 8, and the budget check fails near 75 ppm/K.
      - high
-     - The tables reach 60 um. The continuous MOS models bin L only up to 20.2 um, so every L above 20 um is a series stack of 20 um units with one W, and Vdsat of a stack is that of its top unit plus the top unit's source voltage.
+     - The tables reach 100 um. The continuous MOS models bin L only up to 20.2 um, so every L above 20 um is a series stack of 20 um units with one W, and Vdsat of a stack is that of its top unit plus the top unit's source voltage.
      - In full: ``gmid-budget-reached`` and ``gmid-budget-short`` of tests/gmid.test, and the budget lines of ``bin/sourb gmid sky130`` (L of 34.0, 25.3 and 26.9 um for the three mirror areas in doc/device_tables_sky130.md).
    * - DR-13
      - With a 20 kOhm unit, R1 rounds from 27.5 to 28 units and R_OUT from 13.9 to 14, so A2 is 0.73% high and the trim leaves about 27 ppm/K at tt.
      - high
      - The unit counts of R1 and R_OUT are chosen together as the best rational approximation of A2, and the sizing fails above 0.05% of A2 error. The A2 error, the curvature residue and half a trim step join the mismatch sum.
-     - Sizing step. Open in ``sourb:size:curvature`` and ``sourb:size:ptat_gain``.
+     - In part: ``bin/sourb size sky130`` chooses R1 and R_OUT together (104/184, -0.010%) and adds the A2 error, the curvature residue and half a trim step to the budget, and ``size-a2-under``, ``size-a2-past`` and ``size-a2-past-low`` of tests/size.test put the error either side of 0.05%. The simulated TC is open in ``bandgap_sky130:spec:tc``.
    * - DR-14
      - The tempco bench printed no 0 K intercept, so acceptance failed on a missing value, and a prediction with an exact trim differed from a bench on one of 32 codes by up to a factor of 2 in TC.
      - medium
@@ -136,7 +136,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - At 125 C the common mode is about 0.48 V, and a standard nfet_01v8 pair leaves its source within 0.06 V of ground, so the tail has no headroom. A pfet_01v8_lvt pair would need its source above the 1.62 V supply at ss and -40 C.
      - high
      - The SKY130 input pair is nfet_01v8_lvt, whose gm/ID tables and mismatch are measured beside the other devices. The sizing prints the tail margin at every corner and fails below zero.
-     - In part: the nfet_01v8_lvt tables at five corners and its Monte Carlo in ``bin/sourb gmid sky130`` (doc/device_tables_sky130.md), and ``ngspice-repeat`` of tests/mismatch.test, which runs the lvt pair deck. The margin check is open in ``sourb:size:amplifier``.
+     - In part: ``bin/sourb size sky130`` prints the tail margin at every corner and fails below zero (least 55.2 mV at ss_reslow_hot_highv, without the pair's body effect, in doc/sizing_sky130.md), and ``size-tail-above``, ``size-tail-below`` and ``size-tail-vdsat`` of tests/size.test put it either side of zero. The simulated margin is open in ``sourb:bench:tempco``.
    * - DR-18
      - Signoff simulated the committed netlist while a fault's build rewrote only build/sky130/, so faults on the generator could never be caught.
      - high
@@ -151,7 +151,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - The planned mismatch terms and fixed terms add to about 56 ppm/K, so the sizing step would stop the build.
      - high
      - The fixed terms are taken first and the remainder over 3.3 sigma is shared among the mismatch terms, from which the areas follow. The area is printed against the stretch row.
-     - Sizing step. Open in ``sourb:size:amplifier``.
+     - In full: ``bin/sourb size sky130`` takes the fixed terms first and derives the areas from the room, and fails only when the fixed terms leave no room or the drawn sizes pass 50 ppm/K. ``size-budget-no-room`` and ``size-allocate*`` of tests/size.test cover it, and the area of 58,069 um2 is printed against the stretch row.
    * - DR-21
      - Acceptance compared an intercept of R1 I that no bench prints.
      - medium
@@ -172,3 +172,39 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - high
      - The fit keeps all three sets. The sizing uses -1470 ppm/K, and the predictions are made with each set and compared with their own simulations.
      - In part: ``fit-run-sky130-resistors``, ``fit-stated-*`` and ``fit-move-tc*`` of tests/fit.test, and the three resistor tables of doc/device_fit.md. The predictions are open in ``sourb:accept:prediction_sky130``.
+
+Findings of the SKY130 sizing
+-----------------------------
+
+The sizing step of SKY130 (``bin/sourb size sky130`` at commit cc5d890) found these cases in the plan. Each rests on the tool's own equations, its gm/ID tables and its measured mismatch, and nothing of the core was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - The plan's five-transistor OTA drives the core mirror gate, which sits at 0.24 V at 1.62 V, ss and -40 C, while the source of the lvt input pair sits near 0.30 V there. The input pair's drain lies below its source, by 53 mV of margin in a sizing with that OTA.
+     - high
+     - The amplifier is the folded cascode of Figure 14(b) of the reference paper (section 5.2), whose input drains sit near VDD and whose NMOS mirror drives the gate.
+     - The ``input``, ``source``, ``fold_*`` and ``load_out`` margins of ``bin/sourb size sky130`` at five corners (doc/sizing_sky130.md), and ``size-margin-*`` and ``size-worst-*`` of tests/size.test. The simulated amplifier is open in ``sourb:bench:tempco``.
+   * - S-2
+     - The textbook R1/R4 = (eta - m1)/(m1 - m3) leaves 7.74 ppm/K after an exact trim, because the R4 currents take 15 to 21% of Q3's bias and make it more PTAT as R4 falls.
+     - medium
+     - The step starts from the textbook ratio and takes the R1/R4 where the trimmed curve is flattest (6.99, 5.08 ppm/K).
+     - ``size-textbook`` of tests/size.test shows the textbook ratio holds once Q3's bias dwarfs the R4 currents. The simulated curvature is open in ``sourb:accept:prediction_sky130``.
+   * - S-3
+     - A difference between R1A and R1B splits the current between Q1 and Q2 as an offset does, at 48 ppm/K per %, and the plan's budget had no such term. The measured Pelgrom coefficients are also larger than the plan's, so the areas reach 58,069 um2 against the 40,000 um2 stretch row.
+     - medium
+     - The budget holds R1A to R1B and R4A to R4B beside the plan's terms, and the area is printed against the stretch row, which gates nothing.
+     - The budget lines of ``bin/sourb size sky130``. The simulated Monte Carlo is open in ``sourb:bench:montecarlo``.
+   * - S-4
+     - The mirror areas that the budget asks for put over 100 pF on the mirror gate, and the unity-gain frequency falls to 13 kHz at hot corners, under the 36.6 kHz that settling in 20 us needs. The input gates on node B, whose impedance is twice node A's, cost up to 15 degrees of phase margin.
+     - high
+     - The mirror area is capped where the slowest corner reaches 40.3 kHz, the other terms take the rest of the room, and a capacitor from node A to VSS balances the two nodes' time constants.
+     - ``size-loop-*`` of tests/size.test and the loop lines of ``bin/sourb size sky130``. The loop bench is open in ``bandgap_sky130:spec:startup`` and ``sourb:bench:startup``.
+

@@ -1,6 +1,6 @@
 # Device fit
 
-The sizing step reads two numbers for each kit's junction, the extrapolated bandgap Vg0 and the saturation-current exponent eta, and the temperature coefficients of each resistor width. `bin/sourb fit KIT` measures them in ngspice and writes them to build/KIT/fit.tcl. Before any kit is read, `bin/sourb paper` recomputes the model of "Smart voltage measurement systems and bandgap references" (section 2) to the paper's printed digits, so you can trust the model that the fit uses.
+The sizing step reads two numbers for each kit's junction, the extrapolated bandgap Vg0 and the saturation-current exponent eta, and the resistance and temperature coefficients of the resistors that it counts. `bin/sourb fit KIT` measures them in ngspice and writes them to build/KIT/fit.tcl. Before any kit is read, `bin/sourb paper` recomputes the model of "Smart voltage measurement systems and bandgap references" (section 2) to the paper's printed digits, so you can trust the model that the fit uses.
 
 ## Paper figures
 
@@ -81,6 +81,19 @@ The sizing values are Vg0 = 1.1097 V and eta = 5.617 on SKY130, and Vg0 = 0.9824
 | SG13G2 | rhigh, L = 20 um | 2.0 | 14.247 | -2300.0 | 2.100 |
 
 The micro-binned card states tc1 = -1470 ppm/K and tc2 = 2.7 ppm/K^2 for the body of res_xhigh_po, and the rhigh card tc1 = -2300 ppm/K and tc2 = 2.1 ppm/K^2. The small shift on SKY130 comes from the contact resistance, which the card gives no temperature coefficient. The continuous card states tc1 = -2470 ppm/K and tc2 = 2.7 ppm/K^2 about 25 C at the kit's 2,000 Ohm per square, which is -2471.4 ppm/K and 2.713 ppm/K^2 about 27 C. The flat set also differs in value (71.629 against 70.300 kOhm at 2.85 um), because the two sets describe the head and the width offset differently.
+
+### Resistor units on SKY130
+
+The sizing counts every resistor in whole units of res_xhigh_po. R1, R4, R_OUT and R_PTAT are built from the 2.85 x 5 um body unit, and the trim shunts from the 0.35 x 10 um trim unit. `bin/sourb fit sky130` sweeps both units in the micro-binned and the flat set over the same grid and writes them to build/sky130/fit.tcl as `dict set fit units {W L} {micro {...} flat {...}}`. The figures below come from `bin/sourb fit sky130` at commit cc5d890 with ngspice-45 on the SKY130 kit named above. The same run repeats the width figures above to the last digit.
+
+| W (um) | L (um) | set | R27 (kOhm) | tc1 (ppm/K) | tc2 (ppm/K^2) |
+| --- | --- | --- | --- | --- | --- |
+| 2.85 | 5 | micro-binned | 3.6396 | -1417.0 | 2.603 |
+| 2.85 | 5 | flat | 3.6260 | -11.9 | -0.321 |
+| 0.35 | 10 | micro-binned | 57.7247 | -1455.0 | 2.673 |
+| 0.35 | 10 | flat | 73.5462 | -1.5 | -0.040 |
+
+The sizing reads the units rather than the 100 um figures, because the layout repeats each unit as a whole segment and a resistor therefore takes the resistance at 27 C and the tc of that segment, heads included. The heads carry no temperature coefficient and weigh more in a short segment, which is why the body unit's micro-binned tc1 is -1417.0 ppm/K against -1467.3 ppm/K at 2.85 x 100 um. The sizing takes R27 from the flat set and tc1 and tc2 from the micro-binned set.
 
 ## Running it
 

@@ -2,11 +2,11 @@
 
 The sizing step picks every transistor's W, L and fingers from gm/ID tables and every matched area from Pelgrom coefficients. `bin/sourb gmid sky130` makes both from the kit's own models, so you size with the figures that the sign-off simulation will see rather than with numbers from a paper or a data sheet. This page shows what the tables hold, how far you can trust them, and the mismatch that the kit's models give.
 
-Every figure here comes from `bin/sourb gmid sky130` at commit 513b3f5, run with SOURB_JOBS=4 and ngspice-45, on sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The step ran 145 decks (135 sweeps and 10 Monte Carlo runs) in one GNU parallel job list in 8.5 s on this machine.
+Every figure here comes from `bin/sourb gmid sky130` at commit cc5d890, run with SOURB_JOBS=6 and ngspice-45, on sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The step ran 175 decks (165 sweeps and 10 Monte Carlo runs) in one GNU parallel job list in 8.3 s on this machine and wrote 165 tables. The L = 0.5 um rows, the second-source check and the mismatch figures are the same as those of commit 513b3f5, which stopped at L = 60 um.
 
 ## What you get
 
-build/sky130/gmid/ holds one table per device, L and corner: DEVICE_lL_CORNER.tab, for sky130_fd_pr__nfet_01v8, nfet_01v8_lvt (the input pair) and pfet_01v8, at W = 4 um and L of 0.5, 1, 2, 4, 8, 15, 20, 40 and 60 um, at tt 27 C and at the five corners of the specification. Each row gives |VDS|, |VGS|, ID/W, gm/ID, gds/ID and Vdsat. VGS runs from 0 to 1.8 V in 5 mV steps at |VDS| of 0.2 and 0.9 V. Lengths above 20 um are stacks of equal units of at most 20 um in series, as the layout will draw them; for a stack, Vdsat is that of the top unit plus its source voltage. The sizing step reads the tables without ngspice.
+build/sky130/gmid/ holds one table per device, L and corner: DEVICE_lL_CORNER.tab, for sky130_fd_pr__nfet_01v8, nfet_01v8_lvt (the input pair) and pfet_01v8, at W = 4 um and L of 0.5, 1, 2, 4, 8, 15, 20, 40, 60, 80 and 100 um, at tt 27 C and at the five corners of the specification. Each row gives |VDS|, |VGS|, ID/W, gm/ID, gds/ID and Vdsat. VGS runs from 0 to 1.8 V in 5 mV steps at |VDS| of 0.2 and 0.9 V. Lengths above 20 um are stacks of equal units of at most 20 um in series, as the layout will draw them; for a stack, Vdsat is that of the top unit plus its source voltage. The sizing step reads the tables without ngspice. The tables reach 100 um so that they bracket the mirrors and the load of the sized design, which come out much longer than the budget below asks.
 
 build/sky130/mismatch.tcl holds the Pelgrom coefficient of each device, measured by a fixed-seed Monte Carlo, with the constant that the kit's model file states beside it.
 
@@ -17,13 +17,13 @@ ID/W in A/um at |VDS| = 0.9 V, tt, 27 C, read from the tables at the gm/ID given
 | device | L (um) | gm/ID 5 | 8 | 10 | 15 | 20 | 25 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | nfet_01v8 | 0.5 | 3.124e-05 | 1.362e-05 | 8.632e-06 | 2.909e-06 | 6.871e-07 | 1.161e-08 |
-| nfet_01v8 | 60 | 2.889e-07 | 1.127e-07 | 6.782e-08 | 2.080e-08 | 4.812e-09 | 1.974e-10 |
+| nfet_01v8 | 100 | 1.727e-07 | 6.588e-08 | 3.915e-08 | 1.169e-08 | 2.674e-09 | 1.319e-10 |
 | nfet_01v8_lvt | 0.5 | 3.302e-05 | 1.455e-05 | 9.349e-06 | 3.301e-06 | 8.784e-07 | 4.495e-08 |
-| nfet_01v8_lvt | 60 | 3.096e-07 | 1.149e-07 | 6.800e-08 | 2.127e-08 | 6.250e-09 | 1.240e-09 |
+| nfet_01v8_lvt | 100 | 1.859e-07 | 6.800e-08 | 3.990e-08 | 1.232e-08 | 3.647e-09 | 7.692e-10 |
 | pfet_01v8 | 0.5 | 9.432e-06 | 3.689e-06 | 2.181e-06 | 5.279e-07 | 3.426e-09 | 4.389e-10 |
-| pfet_01v8 | 60 | 8.107e-08 | 2.842e-08 | 1.552e-08 | 2.311e-09 | 4.101e-11 | 5.126e-12 |
+| pfet_01v8 | 100 | 4.798e-08 | 1.643e-08 | 8.803e-09 | 1.116e-09 | 3.027e-11 | 3.770e-12 |
 
-Read it as a designer would: at 1 uA, an lvt input device at gm/ID of 20 needs W of about 1.1 um at L = 0.5 um and about 160 um at L = 60 um, so the pair's matching area, not its current, sets its size. The pfet's ID/W falls by more than two decades between gm/ID of 15 and 20, although its peak lies near 30 /V: a PMOS device held at gm/ID of 20 would sit at a few nA/um, where the tables are least certain. Keep PMOS devices at gm/ID of 15 or less, as the plan's mirrors at 8 already are.
+Read it as a designer would: at 1 uA, an lvt input device at gm/ID of 20 needs W of about 1.1 um at L = 0.5 um and about 270 um at L = 100 um, so the pair's matching area, not its current, sets its size. The pfet's ID/W falls by more than two decades between gm/ID of 15 and 20, although its peak lies near 30 /V: a PMOS device held at gm/ID of 20 would sit at a few nA/um, where the tables are least certain. Keep PMOS devices at gm/ID of 15 or less, as the plan's mirrors at 8 already are.
 
 ## The second source for gm/ID
 
@@ -41,11 +41,11 @@ The test model-gm also holds one table point against the gm and ID that an ngspi
 
 The plan's mismatch budget gives each mirror an area, to be reached at gm/ID of 8 or less. The tool finds the length at which a W that carries the branch current at gm/ID of 8 has that area, and fails when the tables stop short of it (DR-12 of the design review):
 
-| item | device | I (uA) | area (um2) | L needed (um) | area at L = 60 um (um2) | verdict |
+| item | device | I (uA) | area (um2) | L needed (um) | area at L = 100 um (um2) | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| mp1_mp2 | pfet_01v8 | 2.00 | 1300 | 34.0 | 4222 | reached |
-| mp3 | pfet_01v8 | 2.00 | 700 | 25.3 | 4222 | reached |
-| load | pfet_01v8 | 1.50 | 600 | 26.9 | 3167 | reached |
+| mp1_mp2 | pfet_01v8 | 2.00 | 1300 | 34.0 | 12171 | reached |
+| mp3 | pfet_01v8 | 2.00 | 700 | 25.3 | 12171 | reached |
+| load | pfet_01v8 | 1.50 | 600 | 26.9 | 9128 | reached |
 
 Each needs a stack of two units of at most 20 um.
 
