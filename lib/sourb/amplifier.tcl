@@ -27,11 +27,7 @@ proc sourb::amplifier::role {settings name} {
         error "the sizing input has no device role $name"
     }
     set role [dict get $settings devices $name]
-    foreach key {device vds} {
-        if {![dict exists $role $key]} {
-            error "device role $name has no $key"
-        }
-    }
+    sourb::need $role {device vds} "device role $name"
     return $role
 }
 

@@ -25,6 +25,15 @@ proc sourb::write {file text} {
     close $handle
 }
 
+# Fail unless a dictionary holds every key, naming what it is
+proc sourb::need {value keys what} {
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            error "$what has no $key"
+        }
+    }
+}
+
 # Return 1 for a finite decimal number, 0 for nan, inf or anything garbled
 proc sourb::finite {text} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {

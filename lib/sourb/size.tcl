@@ -101,11 +101,7 @@ proc sourb::size::units {inputs set} {
             error "fit file has no resistor unit $unit for $role: run bin/sourb fit [dict get $inputs kit]"
         }
         set entry [dict get $fit units $unit]
-        foreach key {micro flat} {
-            if {![dict exists $entry $key]} {
-                error "fit file has no $key sweep of resistor unit $unit"
-            }
-        }
+        sourb::need $entry {micro flat} "the fit of resistor unit $unit"
         set flat [dict get $entry flat r27]
         switch -- $set {
             sizing {set tc [list [dict get $entry micro tc1] [dict get $entry micro tc2]]}

@@ -5,7 +5,7 @@
 | path | content |
 | --- | --- |
 | bin/sourb | the command |
-| lib/sourb/ | the Tcl package: kit loading, junction model, paper figures, ngspice runner, device fit, tile plan, layout step, netlist writer, own checks |
+| lib/sourb/ | the Tcl package: kit loading, junction model, paper figures, ngspice runner, device fit, gm/ID tables and mismatch, core equations (core.tcl), sizing from the tables (transistor.tcl, amplifier.tcl, size.tcl), tile plan, layout step, netlist writer, own checks |
 | kits/ | one Tcl file per kit: model files, device names, fit decks and card values, unit-cell interface, sizing input |
 | layout/sky130/ | Magic Tcl leaf cells and the tiler |
 | rules/ | the project's own KLayout DRC runsets |
@@ -23,6 +23,12 @@ The tool writes generated files only into build/KIT/, and signoff judges those b
 ## Simulation
 
 sourb::spice::run writes each deck with its own .spiceinit into a fresh run folder and runs `ngspice -b` there with one thread. It reads only `name = value` lines and fails on a non-zero exit, on any line that starts with `Error`, on a line that says the simulation was aborted, and on a missing, repeated, garbled or non-finite value, because ngspice exits 0 after many errors. A deck that prints a sweep prints one scalar per point (for example `value_12 = ...`) from a `while` loop in its control block, so no column format has to be parsed. SOURB_NGSPICE names another ngspice program.
+
+## Sizing
+
+sourb::core solves the branch equations at one temperature with a secant on Q1's current, a Newton step for Q2's and a damped Newton step for Q3's VBE, so every figure of the prediction, the budget and the margins comes from one solver. A design is a dictionary of resistors as {R27 tc1 tc2}, the PTAT members in parallel with a scale, the mismatch terms (vos, e21, e31, e41) and the gds term. sourb::core::level scales the PTAT conductance for zero slope at 27 C and sourb::core::trim for the nominal output, which is an exact trim of A1.
+
+sourb::transistor reads the gm/ID tables once per run and interpolates a length between two table lengths at the same ID/W times L, in ln L. Change a kit's gm/ID lengths and the sizing reads the new tables on its next run.
 
 ## Layout
 
