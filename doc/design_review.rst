@@ -31,7 +31,7 @@ First review
      - MP1 and MP2 drain at VBE1 and MP3 at 0.600 V, so the output current moves by (gds/ID)(VBE1 - Vref), about 20 ppm/K per 0.01 per volt after trim.
      - high
      - Every mirror branch is cascoded on SKY130. SG13G2 uses long L with gds/ID under 0.003 per volt. The tool adds the remaining term to A1 and to the TC prediction.
-     - In part: every SKY130 mirror branch is cascoded in ``bin/sourb size sky130``, which adds the remaining term (0.00278 per volt) to A1 and to the prediction, and ``size-gds-term`` of tests/size.test holds the tilt of 0.01 per volt against the hand figure. The comparison with a simulation is open in ``sourb:accept:prediction_sky130``, and SG13G2 in ``bandgap_sg13g2:*``.
+     - In part: every SKY130 mirror branch is cascoded in ``bin/sourb size sky130``, which adds the remaining term (0.00278 per volt) to A1 and to the prediction, and ``size-gds-term`` of tests/size.test holds the tilt of 0.01 per volt against its closed form. The comparison with a simulation is open in ``sourb:accept:prediction_sky130``, and SG13G2 in ``bandgap_sg13g2:*``.
    * - DR-4
      - The 40-sample TC row needs about 3.2 sigma. With sigma(Vos) of 0.5 mV only 11% of seed sets pass, and a 0.35 um res_xhigh_po gives 0.97% in R_OUT/R1, which is 32 ppm/K.
      - high

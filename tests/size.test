@@ -65,7 +65,7 @@ test size-a1-tc1-sign "A1 rises when tc1 is positive, the other sense" -body {
 
 # The gds term (DR-3): after a trim at 27 C the output tilts by
 # lambda Vref (dVBE1/dT - (VBE1 - Vref)/Tr)
-test size-gds-term "gds/ID of 0.01 /V tilts the trimmed curve by the hand figure of 21 ppm/K" -body {
+test size-gds-term "gds/ID of 0.01 /V tilts the trimmed curve by the closed-form figure of 21 ppm/K" -body {
     set plain [sourb::core::trim [sourb::core::level [core]] 0.6]
     set loaded [sourb::core::trim [dict replace $plain lambda 0.01] 0.6]
     set tc [sourb::core::difference $loaded $plain 0.6]
@@ -74,7 +74,7 @@ test size-gds-term "gds/ID of 0.01 /V tilts the trimmed curve by the hand figure
     list [expr {abs($tc / $hand - 1) < 0.1}] [format %.1f $hand]
 } -result {1 21.0}
 
-# The printed hand check: the slope with the R4 branch open and no tc
+# The printed closed-form check: the slope with the R4 branch open and no tc
 test size-hand-slope "the predicted slope at 27 C agrees with A2 (dVBE1/dT + A1 (k/q) ln N)" -body {
     set design [core]
     set model [sourb::core::slope $design]
@@ -82,7 +82,7 @@ test size-hand-slope "the predicted slope at 27 C agrees with A2 (dVBE1/dT + A1 
     list [expr {abs($model / $hand - 1) < 1e-3}] [expr {$hand < 0}]
 } -result {1 1}
 
-test size-hand-slope-sign "a hand slope of the opposite sign or twice the size is told apart" -body {
+test size-hand-slope-sign "a closed-form slope of the opposite sign or twice the size is told apart" -body {
     set design [core]
     set model [sourb::core::slope $design]
     set hand [sourb::size::hand_slope $design]
@@ -289,7 +289,7 @@ test size-inversion-mirror "a mirror at gm/ID 8.01 fails and at 7.99 passes" -bo
         [failure {sourb::amplifier::inversion $settings {mirror {gm_id 7.99}}}]
 } -result {{the inversion levels fail: mirror at gm/ID 8.01 /V is over 8} {no error}}
 
-# The loop estimate against a hand figure
+# The loop estimate against a closed-form figure
 test size-loop-hand "with no node capacitance and a far mirror pole, unity gain is gm gm (rB - rA) / (2 pi C)" -body {
     set loop {gain 1e-9 node_a 24e3 node_b 50e3 pole 1e12 node_capacitance 0.0 balance 0.0}
     set result [sourb::amplifier::margin $loop 50e-12]

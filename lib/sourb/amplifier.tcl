@@ -138,14 +138,7 @@ proc sourb::amplifier::corner {tables settings devices design corner} {
             error "the sizing input states no $key shift for corner [dict get $corner name] ($value)"
         }
     }
-    set factor [dict get $shifts res $res]
-    foreach key {r1a r1b r4a r4b rout} {
-        set design [sourb::size::stretch $design $key $factor]
-    }
-    dict set design ptat [lmap member [dict get $design ptat] {
-        lreplace $member 0 0 [expr {[lindex $member 0] * $factor}]
-    }]
-    dict set design shift [dict get $shifts vbe $process]
+    set design [sourb::size::shifted $design [dict get $shifts res $res] [dict get $shifts vbe $process]]
     set solution [sourb::core::solve $design [dict get $corner temp]]
     set flows [currents $settings [dict get $solution gate]]
     set name [dict get $corner name]

@@ -25,6 +25,17 @@ proc sourb::write {file text} {
     close $handle
 }
 
+# Evaluate a script of `dict set NAME ...` lines in a safe interpreter and return NAME
+proc sourb::evaluate {text name} {
+    set interp [interp create -safe]
+    try {
+        $interp eval $text
+        return [$interp eval [list set $name]]
+    } finally {
+        interp delete $interp
+    }
+}
+
 # Fail unless a dictionary holds every key, naming what it is
 proc sourb::need {value keys what} {
     foreach key $keys {
@@ -54,17 +65,8 @@ proc sourb::kit::load {name} {
         }]
         error "unknown kit '$name': no kits/$name.tcl (known: [join $known {, }])"
     }
-    set interp [interp create -safe]
-    try {
-        set handle [open $file]
-        set text [read $handle]
-        close $handle
-        $interp eval $text
-        set kit [$interp eval {set kit}]
-    } on error {message} {
-        error "kits/$name.tcl: $message"
-    } finally {
-        interp delete $interp
+    if {[catch {sourb::evaluate [sourb::text $file kit] kit} kit]} {
+        error "kits/$name.tcl: $kit"
     }
     if {[dict get $kit name] ne $name} {
         error "kits/$name.tcl names itself '[dict get $kit name]'"

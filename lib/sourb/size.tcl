@@ -49,14 +49,8 @@ proc sourb::size::ratio {n} {
 # Read a generated file of `dict set NAME ...` lines in a safe interpreter
 proc sourb::size::load {file name what} {
     set text [sourb::text $file $what]
-    set interp [interp create -safe]
-    try {
-        $interp eval $text
-        set value [$interp eval [list set $name]]
-    } on error {message} {
-        error "$what $file does not read: $message"
-    } finally {
-        interp delete $interp
+    if {[catch {sourb::evaluate $text $name} value]} {
+        error "$what $file does not read: $value"
     }
     return $value
 }
@@ -407,15 +401,16 @@ proc sourb::size::quantize {inputs core lambda} {
         set wanted [expr {[output $design $nominal] / ($count * $body)}]
         set out [expr {round($wanted * $count)}]
         set error [expr {double($out) / $count / $wanted - 1}]
-        lappend candidates [dict create r1 $count r4 [dict get $counts r4] rout $out wanted $wanted error $error \
-            conductance [sourb::core::conductance $design] window [list $first $last] \
-            distance [expr {abs($count * $body / $r1 - 1)}]]
+        lappend candidates [list [expr {abs($count * $body / $r1 - 1)}] \
+            [dict create r1 $count r4 [dict get $counts r4] rout $out wanted $wanted error $error \
+            conductance [sourb::core::conductance $design] window [list $first $last]]]
     }
     if {![llength $candidates]} {
         error "no whole number of units of [format %.1f $body] Ohm lies within the window of R1"
     }
     set best ""
-    foreach candidate [lsort -real -index end $candidates] {
+    set candidates [lmap pair [lsort -real -index 0 $candidates] {lindex $pair 1}]
+    foreach candidate $candidates {
         if {abs([dict get $candidate error]) <= $limit / 2} {
             set best $candidate
             break
@@ -455,17 +450,17 @@ proc sourb::size::shunts {units conductance range bits} {
     dict set counts mid_error [expr {($low + $mid * $step) / $conductance - 1}]
     dict set counts low [expr {$low / $conductance - 1}]
     dict set counts high [expr {($low + $top * $step) / $conductance - 1}]
-    dict set counts multiples [lmap bit [lsort -integer -decreasing [iota $bits]] {
-        expr {($msb << ($bits - 1 - $bit)) * $trim / ($ptat * $body)}
+    dict set counts multiples [lmap units [shunt_units $msb $bits] {
+        expr {$units * $trim / ($ptat * $body)}
     }]
     return $counts
 }
 
-# Return 0 to count - 1
-proc sourb::size::iota {count} {
+# Return the trim units of each shunt from the top bit down, twice as many each bit lower
+proc sourb::size::shunt_units {msb bits} {
     set list {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend list $index
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend list [expr {$msb << $bit}]
     }
     return $list
 }
@@ -507,6 +502,19 @@ proc sourb::size::fixed_tc {design nominal term size} {
     return [sourb::core::difference $changed $trimmed $nominal]
 }
 
+# Return a design at a corner: every resistor scaled by the corner's factor and every VBE
+# moved by its shift
+proc sourb::size::shifted {design factor shift} {
+    foreach key {r1a r1b r4a r4b rout} {
+        set design [stretch $design $key $factor]
+    }
+    dict set design ptat [lmap member [dict get $design ptat] {
+        lreplace $member 0 0 [expr {[lindex $member 0] * $factor}]
+    }]
+    dict set design shift $shift
+    return $design
+}
+
 # Return the largest relative change of Vref at 27 C over every pairing of the stated
 # junction and resistor shifts of the corners, untrimmed
 proc sourb::size::corner_spread {design corners} {
@@ -514,14 +522,7 @@ proc sourb::size::corner_spread {design corners} {
     set largest 0.0
     dict for {process shift} [dict get $corners vbe] {
         dict for {res factor} [dict get $corners res] {
-            set changed $design
-            foreach key {r1a r1b r4a r4b rout} {
-                set changed [stretch $changed $key $factor]
-            }
-            dict set changed ptat [lmap member [dict get $changed ptat] {
-                lreplace $member 0 0 [expr {[lindex $member 0] * $factor}]
-            }]
-            dict set changed shift $shift
+            set changed [shifted $design $factor $shift]
             set change [expr {abs([sourb::core::value $changed 27.0] / $base - 1)}]
             set largest [expr {max($largest, $change)}]
         }
@@ -737,8 +738,8 @@ proc sourb::size::predict {design nominal} {
     return $result
 }
 
-# Return the slope of Vref at 27 C by hand with the R4 branch open, no resistor tc and no
-# gds term: A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1
+# Return the slope of Vref at 27 C in closed form for a design with the R4 branch open, no
+# resistor tc and no gds term: A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1
 proc sourb::size::hand_slope {design} {
     set junction [dict get $design junction]
     set kq [dict get $junction kq]
@@ -905,7 +906,7 @@ proc sourb::size::run {kit line} {
         [expr {[dict get $chosen conductance] * $body * [dict get $counts r1]}] [expr {1e6 * [dict get $chosen conductance]}] $lambda]
     lappend report [format "trim: R_PTAT %d body units with a fixed shunt of %d trim units; shunts of %s trim units (%s x R_PTAT), mid-code %d; step %.3f%% of G, %.3f%% of Vref; range %+.2f%% to %+.2f%% of G; mid-code off by %+.3f%% of G" \
         [dict get $counts ptat] [dict get $counts fixed] \
-        [join [lmap bit [lsort -integer -decreasing [iota $bits]] {expr {[dict get $counts msb] << ($bits - 1 - $bit)}}] /] \
+        [join [shunt_units [dict get $counts msb] $bits] /] \
         [join [lmap value [dict get $counts multiples] {format %.1f $value}] /] $mid \
         [expr {100 * [dict get $counts step]}] [expr {100 * [dict get $counts step] * [dict get $result gain]}] \
         [expr {100 * [dict get $counts low]}] [expr {100 * [dict get $counts high]}] [expr {100 * [dict get $counts mid_error]}]]
@@ -980,10 +981,10 @@ proc sourb::size::run {kit line} {
     set tc1_sensitivity [expr {([dict get $predictions stated trimmed_tc] - [dict get $predictions micro trimmed_tc]) \
         / (1e6 * ([lindex [dict get [units $inputs stated] body] 1] - [lindex [dict get [units $inputs micro] body] 1]))}]
     lappend report [format "  TC sensitivity to tc1 after trim: %.4f ppm/K per ppm/K (stated against micro-binned)" $tc1_sensitivity]
-    lappend report [format "hand check, flat resistors with no tc, R4 open, mid-code: slope at 27 C %.3f uV/K from the curve, %.3f uV/K by hand" \
+    lappend report [format "closed-form check, flat resistors with no tc, R4 open, mid-code: slope at 27 C %.3f uV/K from the curve, %.3f uV/K from A2 (dVBE1/dT + A1 (k/q) ln N)" \
         [expr {1e6 * [dict get $hand model]}] [expr {1e6 * [dict get $hand hand]}]]
     if {abs([dict get $hand model] - [dict get $hand hand]) > 0.02 * abs([dict get $hand hand])} {
-        lappend failing "the predicted slope disagrees with the hand calculation by more than 2%"
+        lappend failing "the predicted slope disagrees with the closed form by more than 2%"
     }
     lappend report "curve (C, V): sizing micro flat stated"
     foreach a [dict get $predictions sizing curve] b [dict get $predictions micro curve] \

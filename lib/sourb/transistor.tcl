@@ -156,6 +156,13 @@ proc sourb::transistor::fingers {settings width {multiple 2}} {
     return [list [expr {double([format %.6f [expr {$count * $each}]])}] $count $each]
 }
 
+# Return the drawn size of a device with its operating point at a current
+proc sourb::transistor::drawn {tables device width length number finger count each current vds corner} {
+    set point [point $tables $device $length $corner $vds [expr {$current / $width}]]
+    return [dict merge [dict create device $device w $width l $length fingers $number finger $finger \
+        stack $count unit $each area [expr {$width * $length}] current $current vds $vds] $point]
+}
+
 # Size one device at a current and gm/ID, at a given L or at the L that reaches an area,
 # and return its drawn size and operating point at the sizing corner
 proc sourb::transistor::size {tables settings device current gmid vds corner {length ""} {area ""} {multiple 2}} {
@@ -168,9 +175,8 @@ proc sourb::transistor::size {tables settings device current gmid vds corner {le
     lassign [stack $settings $length] length count each
     set id_w [density $tables $device $length $corner $vds $gmid]
     lassign [fingers $settings [expr {$current / $id_w}] $multiple] width number finger
-    set point [point $tables $device $length $corner $vds [expr {$current / $width}]]
-    return [dict merge [dict create device $device w $width l $length fingers $number finger $finger \
-        stack $count unit $each area [expr {$width * $length}] current $current vds $vds gmid_target $gmid] $point]
+    return [dict merge [drawn $tables $device $width $length $number $finger $count $each $current $vds $corner] \
+        [list gmid_target $gmid]]
 }
 
 # Return the operating point of a sized device at another current, corner or VDS
@@ -212,9 +218,7 @@ proc sourb::transistor::diode {tables settings device current vgs vds corner len
     lassign [stack $settings $length] length count each
     set id_w [density_at_vgs $tables $device $length $corner $vds $vgs]
     lassign [fingers $settings [expr {$current / $id_w}]] width number finger
-    set point [point $tables $device $length $corner $vds [expr {$current / $width}]]
-    return [dict merge [dict create device $device w $width l $length fingers $number finger $finger \
-        stack $count unit $each area [expr {$width * $length}] current $current vds $vds] $point]
+    return [drawn $tables $device $width $length $number $finger $count $each $current $vds $corner]
 }
 
 # Size a device at a W/L and a gate area, and return its drawn size and operating point
@@ -224,9 +228,7 @@ proc sourb::transistor::aspect {tables settings device current ratio area vds co
     }
     lassign [stack $settings [expr {sqrt($area / double($ratio))}]] length count each
     lassign [fingers $settings [expr {$ratio * $length}]] width number finger
-    set point [point $tables $device $length $corner $vds [expr {$current / $width}]]
-    return [dict merge [dict create device $device w $width l $length fingers $number finger $finger \
-        stack $count unit $each area [expr {$width * $length}] current $current vds $vds] $point]
+    return [drawn $tables $device $width $length $number $finger $count $each $current $vds $corner]
 }
 
 # Return a copy of a sized device scaled down in W and L by a factor at the same W/L, or
@@ -245,7 +247,5 @@ proc sourb::transistor::scaled {tables settings device current corner {factor 1}
         lassign [stack $settings [expr {[dict get $device l] / double($factor)}]] length count each
         lassign [fingers $settings [expr {[dict get $device w] * $length / [dict get $device l]}] 1] width number finger
     }
-    set point [point $tables $name $length $corner $vds [expr {$current / $width}]]
-    return [dict merge [dict create device $name w $width l $length fingers $number finger $finger \
-        stack $count unit $each area [expr {$width * $length}] current $current vds $vds] $point]
+    return [drawn $tables $name $width $length $number $finger $count $each $current $vds $corner]
 }

@@ -148,7 +148,7 @@ The TC after trim moves by -0.0169 ppm/K per ppm/K of tc1 between the micro-binn
 
 The report prints every 5 C step. The prediction takes any PTAT conductance, so the acceptance step can predict at the trim code that the tempco bench chose.
 
-The slope at 27 C is compared at one point with a hand calculation from the fitted Vg0 and eta: with the R4 branch open, no resistor tc and no gds term, the slope is A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1. The curve gives -124.316 uV/K and the hand calculation -124.316 uV/K. The step fails when they differ by more than 2%.
+The slope at 27 C is compared at one point with a closed form from the fitted Vg0 and eta: with the R4 branch open, no resistor tc and no gds term, the slope is A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1. The curve gives -124.316 uV/K and the closed form -124.316 uV/K. The step fails when they differ by more than 2%.
 
 ## Tests
 
@@ -158,8 +158,8 @@ tests/size.test holds the cases of the step, each printing its progress under `m
 | --- | --- |
 | `size-a1-closed-form` | A1 = -(dVBE1/dT)/((k/q) ln N) with no R4 and no resistor tc |
 | `size-a1-tc1`, `size-a1-tc1-sign` | A1 moves by Tr tc1 / (ln N + 1/A1) for tc1 of -1470 and +1000 ppm/K (DR-2) |
-| `size-gds-term` | gds/ID of 0.01 per volt tilts the trimmed curve by the hand figure of 21.0 ppm/K (DR-3) |
-| `size-hand-slope`, `size-hand-slope-sign` | the printed hand check, and that a swapped sign or a factor of 2 is told apart |
+| `size-gds-term` | gds/ID of 0.01 per volt tilts the trimmed curve by the closed-form figure of 21.0 ppm/K (DR-3) |
+| `size-hand-slope`, `size-hand-slope-sign` | the printed closed-form check, and that a swapped sign or a factor of 2 is told apart |
 | `size-textbook`, `size-textbook-exponents` | the textbook R1/R4 removes the curvature at 27 C when Q3's bias dwarfs the R4 currents |
 | `size-ratio-*`, `size-offset-error`, `size-design-n-one` | N of 1, 0, -8 or a word is rejected, and the offset-referred error of N = 8 and 24 (DR-8) |
 | `size-a2-under`, `size-a2-past`, `size-a2-past-low` | an A2 error of 0.049% passes, 0.051% either way fails (DR-13) |
