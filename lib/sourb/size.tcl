@@ -818,34 +818,30 @@ proc sourb::size::area {inputs counts devices compensation kit} {
     return [dict create parts $parts total $total]
 }
 
-# Size a kit's core, amplifier and mirrors, predict its curve, write build/KIT/size.tcl
-# and return the report
-proc sourb::size::run {kit line} {
-    set name [dict get $kit name]
-    set inputs [inputs $kit]
+# Size the core, the trim, the amplifier and the mirrors in two passes, the second with the
+# gds term that the first pass's mirrors give
+proc sourb::size::sized {inputs} {
     set settings [dict get $inputs settings]
-    set nominal [dict get $settings vref]
-    set bits [dict get $settings bits]
-    set n [dict get $settings n]
-    set tables [dict get $inputs tables]
-
-    # Size once without the gds term, then again with the one that the sized mirrors give
     set first [pass $inputs 0.0]
     set lambda [lambda [dict get $first devices]]
     set result [pass $inputs $lambda]
-    set counts [dict get $result counts]
-    set devices [dict get $result devices]
-    set core [dict get $result core]
-    set chosen [dict get $result chosen]
     set units [units $inputs sizing]
-    set mid [mid $bits]
-    set design [design $inputs $units $counts $mid [list lambda $lambda]]
+    set mid [mid [dict get $settings bits]]
+    dict set result units $units
+    dict set result mid $mid
+    dict set result design [design $inputs $units [dict get $result counts] $mid [list lambda $lambda]]
+    return $result
+}
 
-    # Check the margins and the loop at every corner of the specification
+# Check the margins and the loop at every corner of the specification, and return the
+# states, margins, worst margin, compensation and the reasons for failing
+proc sourb::size::corners {inputs result} {
+    set settings [dict get $inputs settings]
+    set devices [dict get $result devices]
     set states {}
     set margins {}
     foreach corner [dict get $inputs corners] {
-        set state [sourb::amplifier::corner $tables $settings $devices $design $corner]
+        set state [sourb::amplifier::corner [dict get $inputs tables] $settings $devices [dict get $result design] $corner]
         dict set states [dict get $corner name] $state
         dict set margins [dict get $corner name] [dict get $state margins]
     }
@@ -862,23 +858,47 @@ proc sourb::size::run {kit line} {
             [dict get $settings phase_margin]} message]} {
         lappend failing $message
     }
+    return [dict create states $states margins $margins worst $worst compensation $compensation failing $failing]
+}
 
-    # Predict the curve with each resistor set
+# Predict the curve with each resistor set, with the closed-form slope check, the supply
+# current and the area
+proc sourb::size::forecast {inputs result checks kit} {
+    set settings [dict get $inputs settings]
+    set nominal [dict get $settings vref]
+    set counts [dict get $result counts]
+    set mid [dict get $result mid]
+    set extra [list lambda [dict get $result lambda]]
     set predictions {}
     foreach set {sizing micro flat stated} {
-        dict set predictions $set [predict [design $inputs [units $inputs $set] $counts $mid [list lambda $lambda]] $nominal]
+        dict set predictions $set [predict [design $inputs [units $inputs $set] $counts $mid $extra] $nominal]
     }
     set plain [plain [design $inputs [units $inputs flat] $counts $mid]]
     set hand [dict create model [sourb::core::slope $plain] hand [hand_slope $plain]]
-    set supply [supply $design $settings]
-    set area [area $inputs $counts $devices $compensation $kit]
+    set tc1_sensitivity [expr {([dict get $predictions stated trimmed_tc] - [dict get $predictions micro trimmed_tc]) \
+        / (1e6 * ([lindex [dict get [units $inputs stated] body] 1] - [lindex [dict get [units $inputs micro] body] 1]))}]
+    set failing {}
+    if {abs([dict get $hand model] - [dict get $hand hand]) > 0.02 * abs([dict get $hand hand])} {
+        lappend failing "the predicted slope disagrees with the closed form by more than 2%"
+    }
+    return [dict create predictions $predictions hand $hand tc1_sensitivity $tc1_sensitivity \
+        supply [supply [dict get $result design] $settings] \
+        area [area $inputs $counts [dict get $result devices] [dict get $checks compensation] $kit] failing $failing]
+}
 
-    # Report the values
+# Return the report lines of the junction, the resistor units and the core
+proc sourb::size::report_core {inputs result} {
+    set settings [dict get $inputs settings]
+    set units [dict get $result units]
+    set counts [dict get $result counts]
+    set core [dict get $result core]
+    set chosen [dict get $result chosen]
+    set bits [dict get $settings bits]
     set body [lindex [dict get $units body] 0]
     set trim_unit [lindex [dict get $units trim] 0]
-    set report [list "command: $line" "kit: [dict get $inputs fit version]"]
+    set report {}
     lappend report [format "emitter ratio N = %d; 1 mV of offset is %.2f%% of (kT/q) ln N at N = 8 and %.2f%% at N = 24 (27 C)" \
-        $n [expr {100 * [offset_error 8]}] [expr {100 * [offset_error 24]}]]
+        [dict get $settings n] [expr {100 * [offset_error 8]}] [expr {100 * [offset_error 24]}]]
     lappend report [format "junction: Vg0 %.4f V, eta %.3f, VBE %.4f V at %.3g A and 27 C" [dict get $inputs fit vg0] \
         [dict get $inputs fit eta] [dict get $inputs fit junction m0 vbe_tr] [dict get $settings current_fit]]
     lassign [dict get $settings units body] width length
@@ -903,19 +923,24 @@ proc sourb::size::run {kit line} {
         [expr {1e-3 * $body * [dict get $counts r1]}] [expr {1e-3 * $body * [dict get $counts r4]}] \
         [expr {1e-3 * $body * [dict get $counts rout]}] [dict get $counts ptat] [expr {1e-3 * $body * [dict get $counts ptat]}]]
     lappend report [format "A1 for zero slope %.4f (PTAT conductance %.4f uS), with the gds term %.3g /V" \
-        [expr {[dict get $chosen conductance] * $body * [dict get $counts r1]}] [expr {1e6 * [dict get $chosen conductance]}] $lambda]
+        [expr {[dict get $chosen conductance] * $body * [dict get $counts r1]}] [expr {1e6 * [dict get $chosen conductance]}] \
+        [dict get $result lambda]]
     lappend report [format "trim: R_PTAT %d body units with a fixed shunt of %d trim units; shunts of %s trim units (%s x R_PTAT), mid-code %d; step %.3f%% of G, %.3f%% of Vref; range %+.2f%% to %+.2f%% of G; mid-code off by %+.3f%% of G" \
         [dict get $counts ptat] [dict get $counts fixed] \
         [join [shunt_units [dict get $counts msb] $bits] /] \
-        [join [lmap value [dict get $counts multiples] {format %.1f $value}] /] $mid \
+        [join [lmap value [dict get $counts multiples] {format %.1f $value}] /] [dict get $result mid] \
         [expr {100 * [dict get $counts step]}] [expr {100 * [dict get $counts step] * [dict get $result gain]}] \
         [expr {100 * [dict get $counts low]}] [expr {100 * [dict get $counts high]}] [expr {100 * [dict get $counts mid_error]}]]
     lappend report [format "untrimmed spread at 27 C: %.3f%% of Vref (%g sigma of mismatch plus %.3f%% of corner shifts), range needed %.2f%% of G" \
         [expr {100 * [dict get $result spread]}] [dict get $settings sigma] [expr {100 * [dict get $result corners]}] \
         [expr {100 * [dict get $result range]}]]
+    return $report
+}
 
-    # Report the budget term by term
-    lappend report "TC budget after trim, ppm/K:"
+# Return the report lines of the TC budget, term by term
+proc sourb::size::report_budget {inputs result} {
+    set settings [dict get $inputs settings]
+    set report [list "TC budget after trim, ppm/K:"]
     dict for {term value} [dict get $result fixed] {
         lappend report [format "  fixed %-10s %7.2f" $term $value]
     }
@@ -931,27 +956,37 @@ proc sourb::size::run {kit line} {
     lappend report [format "  fixed %.2f + %g x %.2f = %.2f ppm/K against %g; largest mismatch term %s" \
         [dict get $verdict fixed] [dict get $settings sigma] [dict get $verdict rss] [dict get $verdict total] \
         [dict get $settings tc_limit] [dict get $labels [dict get $verdict largest]]]
+    return $report
+}
 
-    # Report the devices
-    lappend report [format "%-8s %-14s %9s %8s %5s %7s %6s %8s %6s %7s %7s %9s" role device W/um L/um nf finger stack area/um2 I/uA gm/ID VGS/V Vdsat/V]
-    dict for {role entry} $devices {
+# Return the report lines of the sized devices and their margins at every corner
+proc sourb::size::report_devices {result checks} {
+    set report [list [format "%-8s %-14s %9s %8s %5s %7s %6s %8s %6s %7s %7s %9s" \
+        role device W/um L/um nf finger stack area/um2 I/uA gm/ID VGS/V Vdsat/V]]
+    dict for {role entry} [dict get $result devices] {
         lappend report [format "%-8s %-14s %9.2f %8.2f %5d %7.2f %6d %8.1f %6.3f %7.2f %7.3f %9.3f" \
             $role {*}[lmap key {device w l fingers finger stack area} {dict get $entry $key}] \
             [expr {1e6 * [dict get $entry current]}] {*}[lmap key {gm_id vgs vdsat} {dict get $entry $key}]]
     }
-
-    # Report the margins at every corner
+    set margins [dict get $checks margins]
     set names [dict keys [lindex [dict values $margins] 0]]
     lappend report "VDS minus Vdsat, mV:"
     lappend report [format "  %-22s %s" corner [join [lmap item $names {format %11s $item}] ""]]
     dict for {corner set} $margins {
         lappend report [format "  %-22s %s" $corner [join [lmap item $names {format %11.1f [expr {1e3 * [dict get $set $item]}]}] ""]]
     }
+    set worst [dict get $checks worst]
     if {[llength $worst]} {
         lappend report [format "  least: %s at %s, %.1f mV" [lindex $worst 1] [lindex $worst 0] [expr {1e3 * [lindex $worst 2]}]]
     }
+    return $report
+}
 
-    # Report the loop
+# Return the report lines of the loop at every corner, the supply current and the area
+proc sourb::size::report_loop {inputs checks forecast} {
+    set settings [dict get $inputs settings]
+    set compensation [dict get $checks compensation]
+    set report {}
     lappend report [format "compensation: %.2f pF from the mirror gate to VDD beside %.2f pF of mirror gates, %.2f pF from node A to VSS (%.0f um2 of %s); settling in %g us to %g%% needs %.1f kHz, sized for %.1f kHz" \
         [expr {1e12 * [dict get $compensation capacitance]}] [expr {1e12 * [dict get $compensation gates]}] \
         [expr {1e12 * [dict get $compensation balance]}] \
@@ -963,54 +998,85 @@ proc sourb::size::run {kit line} {
             $corner [expr {1e-3 * [dict get $loop unity]}] [expr {1e-3 * [dict get $loop node_a]}] \
             [expr {1e-3 * [dict get $loop node_b]}] [expr {1e-3 * [dict get $loop pole]}] [dict get $loop phase]]
     }
-
-    # Report the supply current and the area
+    set supply [dict get $forecast supply]
+    set area [dict get $forecast area]
     lappend report [format "supply current at 27 C: %.2f uA (%s)" [expr {1e6 * [dict get $supply total]}] \
         [join [lmap {branch value} [dict get $supply branches] {format "%s %.3f" $branch [expr {1e6 * $value}]}] ", "]]
     lappend report [format "drawn area: %.0f um2 (%s) against the 40000 um2 stretch row, which gates nothing; routing, spacing and guard rings are not counted" \
         [dict get $area total] [join [lmap {part value} [dict get $area parts] {format "%s %.0f" $part $value}] ", "]]
+    return $report
+}
 
-    # Report the predictions
-    lappend report "prediction at mid-code, tt, -40 to 125 C:"
+# Return the report lines of the predicted curves
+proc sourb::size::report_predictions {forecast} {
+    set predictions [dict get $forecast predictions]
+    set hand [dict get $forecast hand]
+    set report [list "prediction at mid-code, tt, -40 to 125 C:"]
     lappend report [format "  %-7s %10s %10s %12s %12s %10s %12s %12s" set "Vref(27C)" "TC" "V0 Vref" "V0 R1*I" "trimmed TC" "trimmed V0" "trimmed A1"]
     dict for {set prediction} $predictions {
         dict with prediction {}
         lappend report [format "  %-7s %10.5f %10.2f %12.5f %12.5f %10.2f %12.5f %12.4f" $set $vref $tc $intercept \
             $intercept_r1i $trimmed_tc $trimmed_intercept $trimmed_a1]
     }
-    set tc1_sensitivity [expr {([dict get $predictions stated trimmed_tc] - [dict get $predictions micro trimmed_tc]) \
-        / (1e6 * ([lindex [dict get [units $inputs stated] body] 1] - [lindex [dict get [units $inputs micro] body] 1]))}]
-    lappend report [format "  TC sensitivity to tc1 after trim: %.4f ppm/K per ppm/K (stated against micro-binned)" $tc1_sensitivity]
+    lappend report [format "  TC sensitivity to tc1 after trim: %.4f ppm/K per ppm/K (stated against micro-binned)" \
+        [dict get $forecast tc1_sensitivity]]
     lappend report [format "closed-form check, flat resistors with no tc, R4 open, mid-code: slope at 27 C %.3f uV/K from the curve, %.3f uV/K from A2 (dVBE1/dT + A1 (k/q) ln N)" \
         [expr {1e6 * [dict get $hand model]}] [expr {1e6 * [dict get $hand hand]}]]
-    if {abs([dict get $hand model] - [dict get $hand hand]) > 0.02 * abs([dict get $hand hand])} {
-        lappend failing "the predicted slope disagrees with the closed form by more than 2%"
-    }
     lappend report "curve (C, V): sizing micro flat stated"
     foreach a [dict get $predictions sizing curve] b [dict get $predictions micro curve] \
             c [dict get $predictions flat curve] d [dict get $predictions stated curve] {
         lappend report [format "  %4d %.5f %.5f %.5f %.5f" [lindex $a 0] [lindex $a 1] [lindex $b 1] [lindex $c 1] [lindex $d 1]]
     }
+    return $report
+}
 
-    if {[llength $failing]} {
-        error "[join $report \n]\nsize fails: [join $failing {; }]"
-    }
-
-    # Write the values for the netlist step
+# Write the values for the netlist step into build/KIT/size.tcl
+proc sourb::size::save {inputs result checks forecast line} {
+    set name [dict get $inputs kit]
+    set settings [dict get $inputs settings]
+    set compensation [dict get $checks compensation]
     set lines [list "# Generated by `$line` (lib/sourb/size.tcl); do not edit" "# kit: [dict get $inputs fit version]"]
-    foreach {key value} [list kit $name version [dict get $inputs fit version] nominal $nominal n $n lambda $lambda \
-            units [dict get $settings units] counts $counts core [dict remove $core design] a2 $chosen budget $verdict \
+    foreach {key value} [list kit $name version [dict get $inputs fit version] nominal [dict get $settings vref] \
+            n [dict get $settings n] lambda [dict get $result lambda] \
+            units [dict get $settings units] counts [dict get $result counts] core [dict remove [dict get $result core] design] \
+            a2 [dict get $result chosen] budget [dict get $result budget] \
             fixed [dict get $result fixed] terms [dict get $result terms] sigmas [dict get $result sigmas] \
-            devices $devices margins $margins worst $worst compensation [dict remove $compensation loops] \
-            loops [dict get $compensation loops] supply $supply area $area spread [dict get $result spread] \
-            amplifier [dict get $settings amplifier] tc1_sensitivity $tc1_sensitivity hand $hand] {
+            devices [dict get $result devices] margins [dict get $checks margins] worst [dict get $checks worst] \
+            compensation [dict remove $compensation loops] loops [dict get $compensation loops] \
+            supply [dict get $forecast supply] area [dict get $forecast area] spread [dict get $result spread] \
+            amplifier [dict get $settings amplifier] tc1_sensitivity [dict get $forecast tc1_sensitivity] \
+            hand [dict get $forecast hand]] {
         lappend lines [list dict set size $key $value]
     }
-    dict for {set prediction} $predictions {
+    dict for {set prediction} [dict get $forecast predictions] {
         lappend lines [list dict set size prediction $set [dict remove $prediction curve trimmed_curve]]
         lappend lines [list dict set size prediction $set curve [dict get $prediction curve]]
     }
-    sourb::write [file join [sourb::kit::build $name] size.tcl] [join $lines \n]\n
-    lappend report "size: [file join build $name size.tcl]"
+    set file [file join [sourb::kit::build $name] size.tcl]
+    sourb::write $file [join $lines \n]\n
+    return $file
+}
+
+# Size a kit's core, amplifier and mirrors, predict its curve, write build/KIT/size.tcl
+# and return the report
+proc sourb::size::run {kit line} {
+    set inputs [inputs $kit]
+    set result [sized $inputs]
+    set checks [corners $inputs $result]
+    set forecast [forecast $inputs $result $checks $kit]
+
+    set report [list "command: $line" "kit: [dict get $inputs fit version]"]
+    lappend report {*}[report_core $inputs $result]
+    lappend report {*}[report_budget $inputs $result]
+    lappend report {*}[report_devices $result $checks]
+    lappend report {*}[report_loop $inputs $checks $forecast]
+    lappend report {*}[report_predictions $forecast]
+
+    set failing [concat [dict get $checks failing] [dict get $forecast failing]]
+    if {[llength $failing]} {
+        error "[join $report \n]\nsize fails: [join $failing {; }]"
+    }
+    set file [save $inputs $result $checks $forecast $line]
+    lappend report "size: [file join build [dict get $inputs kit] size.tcl]"
     return [join $report \n]
 }
