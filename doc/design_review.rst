@@ -208,3 +208,53 @@ The sizing step of SKY130 (``bin/sourb size sky130`` at commit cc5d890) found th
      - The mirror area is capped where the slowest corner reaches 40.3 kHz, the other terms take the rest of the room, and a capacitor from node A to VSS balances the two nodes' time constants.
      - ``size-loop-*`` of tests/size.test and the loop lines of ``bin/sourb size sky130``. The loop bench is open in ``bandgap_sky130:spec:startup`` and ``sourb:bench:startup``.
 
+
+Fourth review
+-------------
+
+The fourth review read the folded-cascode sizing and its report. It used the tool's own solver at the five corners, one-device ngspice decks on the continuous models and a behavioural start-up deck, and simulated no design netlist, so its start-up figures describe that deck and not the design. DR-29 also rests on a simulation of the sized core with the kit's PNPs and resistors and an ideal amplifier and mirrors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - Below VBE both core nodes charge through R1 alone, but the balance capacitor puts 40.3 pF on node A against 21.2 pF on node B, so V(B) runs 40 to 70 mV ahead of V(A) during start-up. The amplifier then lowers the mirror current against the injector, and the core hangs near the injector's release threshold for about 14 us (settling 24.1 us after a 1 us ramp at tt, 34.3 us at -40 C and 1.62 V).
+     - high
+     - The loop is to be stabilised without a large-signal difference between the two nodes' time constants, or node A held to node B until the injector lets go. The sizing estimates the start-up time of its own design, and the start-up bench measures it at every corner and both offset signs.
+     - Open, in the start-up step: ``sourb:size:startup``, ``sourb:bench:startup`` and ``bandgap_sky130:spec:startup``. The balance capacitor is still in the sizing.
+   * - DR-26
+     - The mirror gate carries about 52 pF, not the 20 pF that DR-6 assumed, so a 5 uA injector takes about 10 us to pull it 1 V and the core settles 36.1 us after a 1 us ramp.
+     - high
+     - The injector is sized from the gate capacitance that the sizing prints, for a slew of 2 us or less (30 uA or more for 52 pF), and draws nothing once the core runs.
+     - Open, in the start-up step: ``sourb:size:startup`` and ``bandgap_sky130:spec:startup``.
+   * - DR-27
+     - At 40.2 kHz of unity gain (ss_reslow_hot_highv), linear settling to 1% from a full step takes 18.2 us and leaves 1.8 us of the 20 us for slewing.
+     - high
+     - The sizing budgets settling as the slew time plus ln(e0/0.01)/(2 pi f_u) at the slowest corner, with e0 the error at which the injector hands over, and fails above 20 us.
+     - Open, in the start-up step: ``sourb:size:startup`` and ``sourb:bench:startup``.
+   * - DR-28
+     - The budget left out the core cascodes and the folded cascodes, whose VT mismatch reaches the output through the gds of the devices below them, and it read the mirrors' gds at VDS of 0.2 V, below where they work. The gds term added to A1 was 0.00278 per volt for that reason, about 35 times the value at the working point.
+     - medium
+     - The gm/ID tables hold VDS from 0.1 to 1.8 V and are read between sweeps, every device is read at the VDS where it works at each corner, the gds term is taken at the tt working point, and the budget holds MC1 to MC4 and MF1 and MF2 (with MP4) beside its other terms, each at the greatest gds/ID over the corners. The cascodes and folded cascodes are sized by the budget like the other matched devices.
+     - FIGURES
+   * - DR-29
+     - At the sized currents the kit's PNP gives VBE1 - VBE2 about 0.64 mV above (kT/q) ln 8 at 27 C, because the recombination part of the base current weighs more in the Q2 units, and the junction model took the difference as exactly (kT/q) ln N.
+     - high
+     - The fit sweeps the PNP from 10 nA to 10 uA and describes the remainder over the analytic junction as a table in ln I and a cubic in T, fails when its residue passes 0.1 mV, and the sizing solves the core with it. The sizing prints VBE1 - VBE2 from the model beside (kT/q) ln N and compares the model with an ngspice operating point of two units at Q1's and one Q2 unit's current.
+     - FIGURES
+   * - DR-30
+     - The plan said that node A carries the negative feedback. The amplifier raises the mirror gate when V(B) rises, so node B, with the higher impedance, carries the negative feedback and node A the positive one.
+     - medium
+     - The plan is corrected, and the sizing report and doc/sizing_sky130.md follow it. The loop bench is to break the loop at the mirror gate and fail when the low-frequency loop gain is positive feedback.
+     - The loop check of ``bin/sourb size sky130`` fails when node B's impedance is not above node A's (``size-loop-*`` of tests/size.test). The loop bench is open with the supply and loop benches of a later step.
+   * - DR-31
+     - The sizing report gave the input devices 1.594 uA each against the tool's 3.187 uA, called 58,069 um2 a pass of the 40,000 um2 stretch row, and printed the load-mirror pole in rad/s under a kHz label.
+     - medium
+     - doc/sizing_sky130.md is written again from the printout of one named run. The tool prints whether the area meets or misses the stretch row, read from the specification, and prints the pole in kHz.
+     - FIGURES

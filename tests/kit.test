@@ -124,4 +124,29 @@ test kit-init {the SKY130 .spiceinit sets the hsa compatibility mode} -body {
     lindex [sourb::kit::init $sky130] 0
 } -result {set ngbehavior=hsa}
 
+
+# Read the upper bound of a spec row
+test kit-spec-max {the area row of the case file has max 40000, read past the rows before it} -body {
+    sourb::kit::spec_max [case_kit spec_rows.toml] area
+} -result 40000
+
+test kit-spec-max-sky130 {the SKY130 specification holds the 40000 um2 area row} -body {
+    sourb::kit::spec_max [sourb::kit::load sky130] area
+} -result 40000
+
+foreach {name pattern} {
+    psrr {*spec_rows.toml:*: the spec row psrr has no numeric max}
+    twice {*holds 2 spec rows named twice, not one}
+    nothing {*holds 0 spec rows named nothing, not one}
+    garbled {*spec_rows.toml:*: the spec row garbled has no numeric max}
+} {
+    test kit-spec-max-$name "the spec row $name fails" -body {
+        failure {sourb::kit::spec_max [case_kit spec_rows.toml] $name}
+    } -match glob -result $pattern
+}
+
+test kit-spec-max-missing {a missing limits file fails} -body {
+    failure {sourb::kit::spec_max [case_kit missing.toml] area}
+} -match glob -result {limits file */missing.toml is missing}
+
 cleanupTests

@@ -369,4 +369,94 @@ test size-missing-coefficient "a device with no mismatch coefficient fails" -bod
     failure {sourb::size::coefficient {kit sky130 mismatch {}} pfet_01v8}
 } -result {mismatch file has no pfet_01v8: run bin/sourb gmid sky130}
 
+# A cascode term in the budget (DR-28): fixed terms of 7 ppm/K and mismatch terms of
+# 13.0 ppm/K per sigma, to which a cascode term adds in root sum of squares
+proc cascode_terms {total} {
+    set base [dict create input 8.0 e21 6.0 r1 [expr {sqrt(13.0 ** 2 - 8.0 ** 2 - 6.0 ** 2)}]]
+    set rss [expr {($total - 7.0) / 3.3}]
+    dict set base c21 [expr {sqrt($rss ** 2 - 13.0 ** 2)}]
+    return $base
+}
+
+test size-budget-cascode-under "a cascode term that brings the sum to 49.99 ppm/K passes" -body {
+    set result [sourb::size::budget {a2 0.5 residue 5.0 half_step 1.5} [cascode_terms 49.99] 50 3.3]
+    format %.2f [dict get $result total]
+} -result 49.99
+
+test size-budget-cascode-past "a cascode term alone that brings the sum to 50.01 ppm/K fails" -body {
+    set terms [cascode_terms 50.01]
+    set without [sourb::size::budget {a2 0.5 residue 5.0 half_step 1.5} [dict remove $terms c21] 50 3.3]
+    list [format %.2f [dict get $without total]] \
+        [failure {sourb::size::budget {a2 0.5 residue 5.0 half_step 1.5} $terms 50 3.3}]
+} -match glob -result {49.90 {the TC budget is 50.01 ppm/K*more than 50 ppm/K*}}
+
+# The greatest gds/ID over the corners where a device works
+proc states_of {values} {
+    set states {}
+    foreach {corner value} $values {
+        dict set states $corner points mirror gds_id $value
+    }
+    return $states
+}
+
+test size-gds-worst-first "the greatest gds/ID over the corners is taken when it comes first" -body {
+    sourb::size::worst [states_of {ss_cold_lowv 0.065 tt 0.033 ff_hot_lowv 0.016}] mirror gds_id
+} -result {ss_cold_lowv 0.065}
+
+test size-gds-worst-last "the greatest gds/ID over the corners is taken when it comes last" -body {
+    sourb::size::worst [states_of {ff_hot_lowv 0.016 tt 0.033 ss_cold_lowv 0.065}] mirror gds_id
+} -result {ss_cold_lowv 0.065}
+
+test size-gds-worst-garbled "a garbled gds/ID at one corner fails" -body {
+    failure {sourb::size::worst [states_of {tt 0.033 ss_cold_lowv 0.06x}] mirror gds_id}
+} -result {gds_id of the mirror at ss_cold_lowv '0.06x' is not a number}
+
+test size-gds-worst-missing "a corner without the device fails" -body {
+    failure {sourb::size::worst [states_of {tt 0.033}] cascode gds_id}
+} -result {corner tt has no gds_id of the cascode}
+
+test size-gds-worst-empty "no corner at all fails" -body {
+    failure {sourb::size::worst {} mirror gds_id}
+} -result {no corner state holds the mirror}
+
+# The working VDS of the devices from the node voltages and the VGS, worked out for
+# VDD 1.8 V, V(A) 0.68 V, VGS of the diode 1.47 V, cascode 1.14 V, input 0.35 V, fold 1.15 V,
+# load 0.77 V, bias 0.61 V and source diode 1.25 V
+test size-drains "the mirror works at 0.33 V, the cascode at 0.79 V, the source at 0.32 V, the input pair at 1.15 V and the folded cascode at 0.71 V" -body {
+    set points {}
+    foreach {role vgs} {cascode 1.14 diode 1.47 bias 0.61 input 0.35 source_diode 1.25 fold 1.15 load 0.77} {
+        dict set points $role vgs $vgs
+    }
+    set drains [sourb::amplifier::drains {va 0.68} $points 1.8]
+    lmap role {mirror cascode source input bias fold load diode reference_cascode} {
+        format %.2f [dict get $drains $role]
+    }
+} -result {0.33 0.79 0.32 1.15 0.33 0.71 0.77 1.47 0.86}
+
+# The gds term of a cascoded mirror: the mirror's gds/ID times the cascode's gds/gm
+test size-gds-term-cascode "gds/ID of 0.035 under a cascode at gds/ID 0.01 and gm/ID 12 gives 2.92e-05 /V" -body {
+    set state [dict create points {mirror {gds_id 0.035} cascode {gds_id 0.01 gm_id 12.0}}]
+    format %.3g [sourb::amplifier::gds_term $state]
+} -result 2.92e-05
+
+# The folded cascode's offset referred to the input: a source at gds/ID of 0.05 /V carrying
+# 3.94 uA against an input device at gm/ID 26 and 3.15 uA gives 2.4 uV per mV of VT
+test size-fold-ratio "a source at gds/ID 0.05 /V refers 1 mV of folded-cascode mismatch to 2.4 uV at the input" -body {
+    set flows [dict create source 3.94e-6 input 3.15e-6]
+    format %.2f [expr {1e3 * [sourb::size::fold_ratio 0.05 $flows 26.0]}]
+} -result 2.41
+
+# The area against its stretch row
+test size-area-meets "a drawn area of 39999 um2 meets the 40000 um2 row" -body {
+    sourb::size::area_verdict 39999 40000
+} -result meets
+
+test size-area-misses "a drawn area of 40001 um2 misses the 40000 um2 row" -body {
+    sourb::size::area_verdict 40001 40000
+} -result misses
+
+test size-area-garbled "a garbled area fails" -body {
+    failure {sourb::size::area_verdict 4000x 40000}
+} -result {drawn area '4000x' um2 is not a positive number}
+
 cleanupTests

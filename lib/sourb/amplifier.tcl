@@ -72,11 +72,17 @@ proc sourb::amplifier::size {tables settings current areas corner} {
             [expr {$name eq "source" ? $multiple : 2}]]
     }
 
-    # Size the cascodes and the bias unit at their own lengths
+    # Size the cascodes and the bias unit at their own lengths, or longer where a cascode's
+    # area is given
     foreach name {cascode fold bias} {
         set role [role $settings $name]
+        set length [dict get $role length]
+        if {[dict exists $areas $name]} {
+            set length [expr {max($length, [sourb::transistor::length_for $tables [dict get $role device] $corner \
+                [dict get $role vds] [dict get $flows $name] [dict get $role gmid] [dict get $areas $name]])}]
+        }
         dict set devices $name [sourb::transistor::size $tables $settings [dict get $role device] \
-            [dict get $flows $name] [dict get $role gmid] [dict get $role vds] $corner [dict get $role length]]
+            [dict get $flows $name] [dict get $role gmid] [dict get $role vds] $corner $length]
     }
 
     # Copy the unmatched mirrors shorter and narrower by a factor at the same W/L, the
@@ -143,14 +149,59 @@ proc sourb::amplifier::corner {tables settings devices design corner} {
     set flows [currents $settings [dict get $solution gate]]
     set name [dict get $corner name]
 
+    # Read every device at its role's VDS, then again where it works until the VGS settle
+    set roles {mirror spare reference cascode reference_cascode diode bias input source source_diode fold load}
+    set vdd [dict get $corner vdd]
     set points {}
-    foreach role {mirror spare reference cascode reference_cascode diode bias input source source_diode fold load} {
+    foreach role $roles {
         dict set points $role [sourb::transistor::at $tables [dict get $devices $role] [dict get $flows $role] $name]
     }
+    for {set round 0} {$round < 20} {incr round} {
+        set drains [drains $solution $points $vdd]
+        set moved 0.0
+        foreach role $roles {
+            set point [sourb::transistor::at $tables [dict get $devices $role] [dict get $flows $role] $name \
+                [dict get $drains $role]]
+            set moved [expr {max($moved, abs([dict get $point vgs] - [dict get $points $role vgs]))}]
+            dict set points $role $point
+        }
+        if {$moved < 1e-6} {
+            break
+        }
+    }
+    if {$moved >= 1e-6} {
+        error "the working VDS of the devices do not settle at corner $name"
+    }
     set state [dict create solution $solution points $points design $design flows $flows \
-        temp [dict get $corner temp] vdd [dict get $corner vdd]]
+        temp [dict get $corner temp] vdd $vdd drains [drains $solution $points $vdd]]
     dict set state margins [margin_set $state]
     return $state
+}
+
+# Return the VDS magnitude at which each device role works at one corner, from the core's
+# node voltages and the VGS of the devices: the cascode at node A, the folded cascode and
+# the load on the diode side, the bias unit as the tail
+proc sourb::amplifier::drains {solution points vdd} {
+    foreach role {cascode diode bias input source_diode fold load} {
+        set vgs_$role [dict get $points $role vgs]
+    }
+    set va [dict get $solution va]
+    set vds_mirror [expr {$vgs_diode - $vgs_cascode}]
+    set vds_source [expr {$vgs_diode - $vgs_fold}]
+    set tail [expr {$va - $vgs_input}]
+    return [dict create mirror $vds_mirror spare $vds_mirror reference $vds_mirror \
+        cascode [expr {$vdd - $vds_mirror - $va}] \
+        reference_cascode [expr {$vdd - $vds_mirror - $vgs_bias}] \
+        diode $vgs_diode bias $tail input [expr {$vdd - $vds_source - $tail}] \
+        source $vds_source source_diode $vgs_source_diode \
+        fold [expr {$vdd - $vds_source - $vgs_load}] load $vgs_load]
+}
+
+# Return the gds term of a cascoded mirror output at one corner, per volt: the mirror's
+# gds/ID times the cascode's gds/gm, each where it works
+proc sourb::amplifier::gds_term {state} {
+    set points [dict get $state points]
+    return [expr {[dict get $points mirror gds_id] * [dict get $points cascode gds_id] / [dict get $points cascode gm_id]}]
 }
 
 # Return the margins of VDS over the saturation voltage of every device at one corner, in V.

@@ -116,12 +116,13 @@ proc sourb::kit::value {text where} {
     error "$where: '$text' is not a string, a number or a table of numbers"
 }
 
-# Return the corners of the kit's specification, in the order of its limits file
-proc sourb::kit::corners {kit} {
-    set file [file join $sourb::root [dict get $kit limits]]
+# Return the [[HEADER]] entries of a limits file in order, each a dictionary of the keys that
+# it reads and its line number. Another key fails when strict is set and is passed over
+# when it is not.
+proc sourb::kit::entries {file header keys strict} {
     set text [sourb::text $file "limits file"]
-    set corners {}
-    set corner ""
+    set entries {}
+    set entry ""
     set number 0
     foreach line [concat [split $text \n] {{[end]}}] {
         incr number
@@ -130,29 +131,57 @@ proc sourb::kit::corners {kit} {
             continue
         }
 
-        # Close the open corner at the next table header
+        # Close the open entry at the next table header
         if {[string index $line 0] eq "\["} {
-            if {$corner ne ""} {
-                lappend corners [corner $corner $file]
+            if {$entry ne ""} {
+                lappend entries $entry
             }
-            set corner [expr {$line eq {[[corner]]} ? [dict create line $number] : ""}]
+            set entry [expr {$line eq "\[\[$header\]\]" ? [dict create line $number] : ""}]
             continue
         }
-        if {$corner eq ""} {
+        if {$entry eq ""} {
             continue
         }
         if {![regexp {^([a-z_]+)\s*=\s*(.+)$} $line -> key text]} {
             error "$file:$number: '$line' is not a key and a value"
         }
-        if {$key ni {name process vdd temp res cap hbt params}} {
-            error "$file:$number: corner key '$key' is not known to the tool"
+        if {$key ni $keys} {
+            if {$strict} {
+                error "$file:$number: $header key '$key' is not known to the tool"
+            }
+            continue
         }
-        dict set corner $key [value $text $file:$number]
+        dict set entry $key [value $text $file:$number]
     }
+    return $entries
+}
+
+# Return the corners of the kit's specification, in the order of its limits file
+proc sourb::kit::corners {kit} {
+    set file [file join $sourb::root [dict get $kit limits]]
+    set corners [lmap entry [entries $file corner {name process vdd temp res cap hbt params} 1] {
+        corner $entry $file
+    }]
     if {![llength $corners]} {
         error "$file holds no \[\[corner\]\] entry"
     }
     return $corners
+}
+
+# Return the upper bound of one spec row of the kit's limits file
+proc sourb::kit::spec_max {kit name} {
+    set file [file join $sourb::root [dict get $kit limits]]
+    set rows [lsearch -all -inline -index 1 -exact [lmap entry [entries $file spec {name max} 0] {
+        list [dict get $entry line] [expr {[dict exists $entry name] ? [dict get $entry name] : ""}] $entry
+    }] $name]
+    if {[llength $rows] != 1} {
+        error "$file holds [llength $rows] spec rows named $name, not one"
+    }
+    set entry [lindex $rows 0 2]
+    if {![dict exists $entry max] || ![sourb::finite [dict get $entry max]]} {
+        error "$file:[dict get $entry line]: the spec row $name has no numeric max"
+    }
+    return [dict get $entry max]
 }
 
 # Check one corner entry and fill in its typical passive corners

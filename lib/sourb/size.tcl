@@ -6,7 +6,11 @@ namespace eval sourb::size {
         amplifier devices finger width_grid length_grid saturation cox capacitor resistor_mismatch spare}
 
     # Relative steps of the mismatch terms for their sensitivities
-    variable steps {vos 1e-3 e21 1e-3 e31 1e-3 rout 1e-3 r1 1e-3 r4 1e-3}
+    variable steps {vos 1e-3 e21 1e-3 e31 1e-3 e41 1e-3 rout 1e-3 r1 1e-3 r4 1e-3}
+
+    # Sensitivity that each budget term takes
+    variable senses {input vos source vos load vos fold vos e21 e21 e31 e31 e41 e41 c21 e21 c31 e31 c41 e41
+        rout rout r1 r1 r4 r4}
 }
 
 # Return the kit's sizing input with the nominal output and emitter ratio of its design
@@ -72,16 +76,20 @@ proc sourb::size::inputs {kit} {
     sourb::transistor::forget
     dict set settings unit [dict get $kit gmid unit]
     dict set settings current_fit [dict get $kit fit current]
+    set correction [sourb::fit::correction $fit]
+    if {$correction eq ""} {
+        error "fit file [file join $base fit.tcl] has no junction correction over the emitter current: run bin/sourb fit $name"
+    }
+    set junction [sourb::core::junction [dict get $fit vg0] [dict get $fit eta] [dict get $fit junction m0 vbe_tr] \
+        [dict get $settings current_fit] $sourb::core::tr $correction]
     return [dict create kit $name settings $settings fit $fit mismatch $mismatch tables $tables \
-        corners [sourb::kit::corners $kit]]
+        corners [sourb::kit::corners $kit] junction $junction range [dict get $correction range]]
 }
 
-# Return the junction of the fit: the mean Vg0 and eta with VBE at 27 C of the m = 0 sweep
+# Return the junction of the fit: the mean Vg0 and eta with VBE at 27 C of the m = 0 sweep,
+# and the correction over the emitter current
 proc sourb::size::junction {inputs} {
-    set fit [dict get $inputs fit]
-    set current [dict get $inputs settings current_fit]
-    return [sourb::core::junction [dict get $fit vg0] [dict get $fit eta] \
-        [dict get $fit junction m0 vbe_tr] $current]
+    return [dict get $inputs junction]
 }
 
 # Return the unit resistors {body {r27 tc1 tc2} trim {...}} of one set: sizing (the
@@ -164,6 +172,7 @@ proc sourb::size::perturb {design term size} {
         vos {dict set design vos $size}
         e21 {dict set design e21 $size}
         e31 {dict set design e31 $size}
+        e41 {dict set design e41 $size}
         rout {set design [stretch $design rout [expr {1 + $size}]]}
         r1 {
             set design [stretch $design r1a [expr {1 - $size / 2}]]
@@ -549,8 +558,39 @@ proc sourb::size::coefficient {inputs device} {
     error "mismatch file: $device has no sizing coefficient"
 }
 
-# Return the sigma of every mismatch term from the resistor counts and the sized devices
-proc sourb::size::sigmas {inputs counts devices} {
+# Return the corner and value where a figure of one device role is greatest over the
+# corner states
+proc sourb::size::worst {states role key} {
+    set worst {}
+    dict for {corner state} $states {
+        if {![dict exists $state points $role $key]} {
+            error "corner $corner has no $key of the $role"
+        }
+        set value [dict get $state points $role $key]
+        if {![sourb::finite $value]} {
+            error "$key of the $role at $corner '$value' is not a number"
+        }
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $corner $value]
+        }
+    }
+    if {$worst eq ""} {
+        error "no corner state holds the $role"
+    }
+    return $worst
+}
+
+# Return the ratio of a source's current error per volt at its drain to the input pair's gm,
+# which refers a folded cascode's VT mismatch to the input
+proc sourb::size::fold_ratio {gds_source flows gm_input} {
+    return [expr {$gds_source * [dict get $flows source] / ($gm_input * [dict get $flows input])}]
+}
+
+# Return the sigma of every mismatch term from the resistor counts, the sized devices and
+# the greatest gds/ID of the mirror and of the sources where they work. A cascode's VT
+# mismatch moves its mirror's drain and so the mirror's current by gds/ID times the VT
+# difference; a folded cascode's moves its source's drain the same way.
+proc sourb::size::sigmas {inputs counts devices {gds {}}} {
     set settings [dict get $inputs settings]
     lassign [dict get $settings units body] width length
     set resistor [coefficient $inputs [dict get $settings resistor_mismatch]]
@@ -562,33 +602,56 @@ proc sourb::size::sigmas {inputs counts devices} {
         rout [expr {$single * sqrt(1.0 / $area_out + 0.5 / $area_r1)}] \
         r1 [expr {$resistor / sqrt($area_r1)}] \
         r4 [expr {$resistor / sqrt($area_r4)}]]
-    if {$devices ne ""} {
-        set input [dict get $devices input]
-        set mirror [dict get $devices mirror]
-        set gm_input [expr {[dict get $input gm_id] * [dict get $input current]}]
-        set variance [expr {[coefficient $inputs [dict get $input device]] ** 2 / [dict get $input area]}]
-        foreach name {source load} {
-            set device [dict get $devices $name]
-            set ratio [expr {[dict get $device gm_id] * [dict get $device current] / $gm_input}]
-            set variance [expr {$variance + ($ratio * [coefficient $inputs [dict get $device device]]) ** 2 / [dict get $device area]}]
-        }
-        dict set result vos [expr {sqrt($variance)}]
-        set a_mirror [coefficient $inputs [dict get $mirror device]]
-        set current [expr {[dict get $mirror gm_id] * $a_mirror / sqrt([dict get $mirror area])}]
-        dict set result e21 $current
-        dict set result e31 $current
+    if {$devices eq ""} {
+        return $result
     }
+
+    # Refer the amplifier's devices to its input
+    set input [dict get $devices input]
+    set gm_input [expr {[dict get $input gm_id] * [dict get $input current]}]
+    dict set result input [expr {[coefficient $inputs [dict get $input device]] / sqrt([dict get $input area])}]
+    foreach name {source load} {
+        set device [dict get $devices $name]
+        set ratio [expr {[dict get $device gm_id] * [dict get $device current] / $gm_input}]
+        dict set result $name [expr {$ratio * [coefficient $inputs [dict get $device device]] / sqrt([dict get $device area])}]
+    }
+
+    # Take the core mirrors, MP4 against MP1 at their unequal areas
+    set mirror [dict get $devices mirror]
+    set spare [dict get $devices spare]
+    set a_mirror [coefficient $inputs [dict get $mirror device]]
+    set current [expr {[dict get $mirror gm_id] * $a_mirror / sqrt([dict get $mirror area])}]
+    dict set result e21 $current
+    dict set result e31 $current
+    dict set result e41 [expr {$a_mirror * hypot([dict get $mirror gm_id] / sqrt(2.0 * [dict get $mirror area]), \
+        [dict get $spare gm_id] / sqrt(2.0 * [dict get $spare area]))}]
+    if {$gds eq ""} {
+        return $result
+    }
+
+    # Take the cascodes through the gds of the devices below them
+    set cascode [dict get $devices cascode]
+    set step [expr {[dict get $gds mirror] * [coefficient $inputs [dict get $cascode device]] / sqrt([dict get $cascode area])}]
+    foreach term {c21 c31 c41} {
+        dict set result $term $step
+    }
+    set fold [dict get $devices fold]
+    set ratio [fold_ratio [dict get $gds source] [sourb::amplifier::currents $settings 1.0] [dict get $input gm_id]]
+    dict set result fold [expr {$ratio * [coefficient $inputs [dict get $fold device]] / sqrt([dict get $fold area])}]
     return $result
 }
 
 # Return the matched variables of the amplifier and mirrors, each {coefficient weight}:
 # the TC per sigma times the square root of one device's area, and the number of devices
-# of that area. The offset of the folded cascode is the input pair's, plus the sources' and
-# the loads' referred to the input by their gm over the input's.
-proc sourb::size::variables {inputs settings sensitivity} {
+# of that area. The offset of the folded cascode is the input pair's, plus the sources',
+# the loads' and the folded cascodes' referred to the input. The cascodes and folded
+# cascodes join once the gds/ID of the devices below them is known.
+proc sourb::size::variables {inputs settings sensitivity {gds {}}} {
     set input [sourb::amplifier::role $settings input]
     set s_vos [expr {abs([dict get $sensitivity vos tc])}]
-    set s_mirror [expr {hypot([dict get $sensitivity e21 tc], [dict get $sensitivity e31 tc])}]
+    set s_21 [dict get $sensitivity e21 tc]
+    set s_31 [dict get $sensitivity e31 tc]
+    set s_41 [dict get $sensitivity e41 tc]
     set flows [sourb::amplifier::currents $settings 1.0]
     set gm_input [expr {[dict get $input gmid] * [dict get $flows input]}]
     set result [dict create input [list [expr {$s_vos * [coefficient $inputs [dict get $input device]]}] 2]]
@@ -598,11 +661,26 @@ proc sourb::size::variables {inputs settings sensitivity} {
         set weight [expr {$name eq "source" ? 2 + 1.0 / [dict get $flows source_units] : 2}]
         dict set result $name [list [expr {$s_vos * $ratio * [coefficient $inputs [dict get $role device]]}] $weight]
     }
+
+    # MP4 has the mirror's area over spare squared
     set mirror [sourb::amplifier::role $settings mirror]
     set spare [dict get $settings spare]
     set reference [dict get $settings amplifier reference]
+    set s_mirror [expr {sqrt($s_21 ** 2 + $s_31 ** 2 + $s_41 ** 2 * (1 + $spare ** 2) / 2.0)}]
     dict set result mirror [list [expr {$s_mirror * [dict get $mirror gmid] * [coefficient $inputs [dict get $mirror device]]}] \
         [expr {3 + (1 + 1.0 / $reference) / ($spare * $spare)}]]
+    if {$gds eq ""} {
+        return $result
+    }
+
+    # Add the cascodes MC1 to MC4 with MC5 at its fraction, and the folded cascodes
+    set cascode [sourb::amplifier::role $settings cascode]
+    set s_cascode [expr {sqrt($s_21 ** 2 + $s_31 ** 2 + $s_41 ** 2)}]
+    dict set result cascode [list [expr {$s_cascode * [dict get $gds mirror] * [coefficient $inputs [dict get $cascode device]]}] \
+        [expr {4 + 1.0 / $reference}]]
+    set fold [sourb::amplifier::role $settings fold]
+    set ratio [fold_ratio [dict get $gds source] $flows [dict get $input gmid]]
+    dict set result fold [list [expr {$s_vos * $ratio * [coefficient $inputs [dict get $fold device]]}] 2]
     return $result
 }
 
@@ -628,6 +706,7 @@ proc sourb::size::bandwidth {inputs devices design} {
 # Size the core, the trim, the amplifier and the mirrors with one value of the mirrors'
 # gds term, and return every value
 proc sourb::size::pass {inputs lambda} {
+    variable senses
     set settings [dict get $inputs settings]
     set nominal [dict get $settings vref]
     set bits [dict get $settings bits]
@@ -652,14 +731,16 @@ proc sourb::size::pass {inputs lambda} {
     set gain [dict get $sensitivity ptat value]
 
     # Share the room among the mismatch terms and place the trim on the spread that results,
-    # until the trim settles. The mirror gates load the loop's dominant node, so the mirror
-    # area is capped where the slowest corner still reaches the bandwidth that settling needs.
+    # until the trim and the gds/ID of the devices under the cascodes settle. The mirror gates
+    # load the loop's dominant node, so the mirror area is capped where the slowest corner
+    # still reaches the bandwidth that settling needs.
     set resistors [sigmas $inputs $counts ""]
     set range [expr {$corners / $gain}]
     set gate [dict get [sourb::core::solve $exact 27.0] gate]
     set fixed_areas {}
+    set gds {}
     set settled 0
-    for {set step 0} {$step < 16 && !$settled} {incr step} {
+    for {set step 0} {$step < 24 && !$settled} {incr step} {
         set trim [shunts $units [dict get $chosen conductance] $range $bits]
         set half [fixed_tc $exact $nominal ptat [expr {[dict get $trim step] / 2}]]
         set fixed [dict create a2 $a2_tc residue $residue half_step $half]
@@ -675,7 +756,7 @@ proc sourb::size::pass {inputs lambda} {
         if {$squares <= 0} {
             error [format "the resistor terms fill the room of %.2f ppm/K per sigma and leave none for the amplifier and mirrors" $room]
         }
-        set areas [allocate [variables $inputs $settings $sensitivity] [expr {sqrt($squares)}] $fixed_areas]
+        set areas [allocate [variables $inputs $settings $sensitivity $gds] [expr {sqrt($squares)}] $fixed_areas]
         set devices [sourb::amplifier::size [dict get $inputs tables] $settings $gate $areas tt]
 
         # Shrink the mirrors while the slowest corner misses the bandwidth
@@ -687,21 +768,28 @@ proc sourb::size::pass {inputs lambda} {
             continue
         }
 
+        # Read the gds/ID under the cascodes at the corner where it is greatest
+        set states [dict get $loop states]
+        set next_gds [dict create mirror [lindex [worst $states mirror gds_id] 1] source [lindex [worst $states source gds_id] 1]]
+        set gds_settled [expr {$gds ne "" && abs([dict get $next_gds mirror] / [dict get $gds mirror] - 1) < 0.01
+            && abs([dict get $next_gds source] / [dict get $gds source] - 1) < 0.01}]
+        set gds $next_gds
+
         # Sum the terms again with the drawn sizes and the spread that they leave untrimmed
-        set sigmas [sigmas $inputs $counts $devices]
+        set sigmas [sigmas $inputs $counts $devices $gds]
         set terms {}
         set spread 0.0
-        foreach term {vos e21 e31 rout r1 r4} {
-            dict set terms $term [expr {abs([dict get $sensitivity $term tc]) * [dict get $sigmas $term]}]
-            set spread [expr {$spread + ([dict get $sensitivity $term value] * [dict get $sigmas $term]) ** 2}]
+        dict for {term sense} $senses {
+            dict set terms $term [expr {abs([dict get $sensitivity $sense tc]) * [dict get $sigmas $term]}]
+            set spread [expr {$spread + ([dict get $sensitivity $sense value] * [dict get $sigmas $term]) ** 2}]
         }
         set spread [expr {$sigma * sqrt($spread) + $corners}]
         set range [expr {$spread / $gain}]
         set next [shunts $units [dict get $chosen conductance] $range $bits]
-        set settled [expr {$next eq $trim}]
+        set settled [expr {$next eq $trim && $gds_settled}]
     }
     if {!$settled} {
-        error "the trim, the mismatch budget and the loop bandwidth do not settle"
+        error "the trim, the mismatch budget, the gds under the cascodes and the loop bandwidth do not settle"
     }
     set verdict [budget $fixed $terms $limit $sigma]
     dict for {key value} $trim {
@@ -709,14 +797,15 @@ proc sourb::size::pass {inputs lambda} {
     }
     return [dict create lambda $lambda core $core chosen $chosen counts $counts sensitivity $sensitivity \
         fixed $fixed terms $terms sigmas $sigmas areas $areas devices $devices budget $verdict \
-        spread $spread corners $corners range $range gain $gain exact $exact]
+        spread $spread corners $corners range $range gain $gain exact $exact gds $gds states $states]
 }
 
-# Return the effective gds/ID of a cascoded mirror output, per volt
-proc sourb::size::lambda {devices} {
-    set mirror [dict get $devices mirror]
-    set cascode [dict get $devices cascode]
-    return [expr {[dict get $mirror gds_id] * [dict get $cascode gds_id] / [dict get $cascode gm_id]}]
+# Return the gds term of the sized mirrors where they work at the sizing corner
+proc sourb::size::lambda {states} {
+    if {![dict exists $states tt]} {
+        error "the corner states hold no tt corner for the gds term"
+    }
+    return [sourb::amplifier::gds_term [dict get $states tt]]
 }
 
 # Return the predicted curve and figures of a design at a trim code, untrimmed and after
@@ -789,6 +878,14 @@ proc sourb::size::supply {design settings} {
     return [dict create branches $branches total $total]
 }
 
+# Return whether a drawn area meets or misses its stretch row
+proc sourb::size::area_verdict {area limit} {
+    if {![sourb::finite $area] || $area <= 0} {
+        error "drawn area '$area' um2 is not a positive number"
+    }
+    return [expr {$area <= $limit ? "meets" : "misses"}]
+}
+
 # Return the drawn area of the block's devices, um2
 proc sourb::size::area {inputs counts devices compensation kit} {
     set settings [dict get $inputs settings]
@@ -818,17 +915,29 @@ proc sourb::size::area {inputs counts devices compensation kit} {
     return [dict create parts $parts total $total]
 }
 
-# Size the core, the trim, the amplifier and the mirrors in two passes, the second with the
-# gds term that the first pass's mirrors give
+# Size the core, the trim, the amplifier and the mirrors, pass by pass with the gds term
+# that the previous pass's mirrors give where they work, until it settles
 proc sourb::size::sized {inputs} {
     set settings [dict get $inputs settings]
-    set first [pass $inputs 0.0]
-    set lambda [lambda [dict get $first devices]]
-    set result [pass $inputs $lambda]
+    set lambda 0.0
+    set used {}
+    for {set round 0} {$round < 6} {incr round} {
+        set result [pass $inputs $lambda]
+        lappend used $lambda
+        set next [lambda [dict get $result states]]
+        if {abs($next - $lambda) <= max(0.01 * $next, 1e-7)} {
+            break
+        }
+        set lambda $next
+    }
+    if {abs($next - $lambda) > max(0.01 * $next, 1e-7)} {
+        error "the gds term does not settle: [join $used {, }] /V"
+    }
     set units [units $inputs sizing]
     set mid [mid [dict get $settings bits]]
     dict set result units $units
     dict set result mid $mid
+    dict set result passes [llength $used]
     dict set result design [design $inputs $units [dict get $result counts] $mid [list lambda $lambda]]
     return $result
 }
@@ -877,13 +986,17 @@ proc sourb::size::forecast {inputs result checks kit} {
     set hand [dict create model [sourb::core::slope $plain] hand [hand_slope $plain]]
     set tc1_sensitivity [expr {([dict get $predictions stated trimmed_tc] - [dict get $predictions micro trimmed_tc]) \
         / (1e6 * ([lindex [dict get [units $inputs stated] body] 1] - [lindex [dict get [units $inputs micro] body] 1]))}]
+    set area [area $inputs $counts [dict get $result devices] [dict get $checks compensation] $kit]
+    set limit [sourb::kit::spec_max $kit area]
+    dict set area limit $limit
+    dict set area verdict [area_verdict [dict get $area total] $limit]
     set failing {}
     if {abs([dict get $hand model] - [dict get $hand hand]) > 0.02 * abs([dict get $hand hand])} {
         lappend failing "the predicted slope disagrees with the closed form by more than 2%"
     }
     return [dict create predictions $predictions hand $hand tc1_sensitivity $tc1_sensitivity \
         supply [supply [dict get $result design] $settings] \
-        area [area $inputs $counts [dict get $result devices] [dict get $checks compensation] $kit] failing $failing]
+        area $area failing $failing]
 }
 
 # Return the report lines of the junction, the resistor units and the core
@@ -944,14 +1057,25 @@ proc sourb::size::report_budget {inputs result} {
     dict for {term value} [dict get $result fixed] {
         lappend report [format "  fixed %-10s %7.2f" $term $value]
     }
-    set labels {vos "amplifier offset" e21 "MP1 to MP2" e31 "MP3 to MP1" rout "R_OUT to R1" r1 "R1A to R1B" r4 "R4A to R4B"}
-    set scales {vos {1e3 mV} e21 {100 %} e31 {100 %} rout {100 %} r1 {100 %} r4 {100 %}}
+    set labels {input "MI1 to MI2" source "MS1 to MS2" load "ML1 to ML2" fold "MF1 to MF2" e21 "MP1 to MP2"
+        e31 "MP3 to MP1" e41 "MP4 to MP1" c21 "MC1 to MC2" c31 "MC3 to MC1" c41 "MC4 to MC1" rout "R_OUT to R1"
+        r1 "R1A to R1B" r4 "R4A to R4B"}
+    set scales {vos {1e3 mV} e21 {100 %} e31 {100 %} e41 {100 %} rout {100 %} r1 {100 %} r4 {100 %}}
+    set senses $sourb::size::senses
     dict for {term value} [dict get $result terms] {
-        lassign [dict get $scales $term] scale unit
-        lappend report [format "  sigma %-18s %7.2f  (%.4f %s at %.2f ppm/K per %s)" [dict get $labels $term] $value \
-            [expr {$scale * [dict get $result sigmas $term]}] $unit \
-            [expr {abs([dict get $result sensitivity $term tc]) / $scale}] $unit]
+        set sense [dict get $senses $term]
+        lassign [dict get $scales $sense] scale unit
+        set referred [expr {$sense eq "vos" ? "at the input" : "of the current"}]
+        lappend report [format "  sigma %-12s %7.2f  (%.4f %s %s at %.2f ppm/K per %s)" [dict get $labels $term] $value \
+            [expr {$scale * [dict get $result sigmas $term]}] $unit $referred \
+            [expr {abs([dict get $result sensitivity $sense tc]) / $scale}] $unit]
     }
+    set gds [dict get $result gds]
+    set states [dict get $result states]
+    lassign [worst $states mirror gds_id] mirror_corner -
+    lassign [worst $states source gds_id] source_corner -
+    lappend report [format "  the cascode terms take the mirror's gds/ID of %.4f /V (%s), the folded cascode's the sources' %.4f /V (%s), each the greatest over the corners where the device works" \
+        [dict get $gds mirror] $mirror_corner [dict get $gds source] $source_corner]
     set verdict [dict get $result budget]
     lappend report [format "  fixed %.2f + %g x %.2f = %.2f ppm/K against %g; largest mismatch term %s" \
         [dict get $verdict fixed] [dict get $settings sigma] [dict get $verdict rss] [dict get $verdict total] \
@@ -979,6 +1103,18 @@ proc sourb::size::report_devices {result checks} {
     if {[llength $worst]} {
         lappend report [format "  least: %s at %s, %.1f mV" [lindex $worst 1] [lindex $worst 0] [expr {1e3 * [lindex $worst 2]}]]
     }
+
+    # Report where the mirrors, cascodes and sources work
+    lappend report "working VDS, V, and gds/ID, /V (cascode at node A, folded cascode on the diode side):"
+    lappend report [format "  %-22s %8s %8s %8s %8s %10s %10s %10s %10s" corner mirror cascode source fold \
+        "mirror" "cascode" "source" "gds term"]
+    dict for {corner state} [dict get $checks states] {
+        set drains [dict get $state drains]
+        set points [dict get $state points]
+        lappend report [format "  %-22s %8.3f %8.3f %8.3f %8.3f %10.5f %10.5f %10.5f %10.3g" $corner \
+            {*}[lmap role {mirror cascode source fold} {dict get $drains $role}] \
+            {*}[lmap role {mirror cascode source} {dict get $points $role gds_id}] [sourb::amplifier::gds_term $state]]
+    }
     return $report
 }
 
@@ -996,14 +1132,15 @@ proc sourb::size::report_loop {inputs checks forecast} {
     dict for {corner loop} [dict get $compensation loops] {
         lappend report [format "  %-22s unity gain %6.1f kHz, node A %5.1f kOhm, node B %5.1f kOhm, load mirror pole %7.1f kHz, phase margin %.1f degrees" \
             $corner [expr {1e-3 * [dict get $loop unity]}] [expr {1e-3 * [dict get $loop node_a]}] \
-            [expr {1e-3 * [dict get $loop node_b]}] [expr {1e-3 * [dict get $loop pole]}] [dict get $loop phase]]
+            [expr {1e-3 * [dict get $loop node_b]}] [expr {1e-3 * [dict get $loop pole] / (2 * acos(-1))}] [dict get $loop phase]]
     }
     set supply [dict get $forecast supply]
     set area [dict get $forecast area]
     lappend report [format "supply current at 27 C: %.2f uA (%s)" [expr {1e6 * [dict get $supply total]}] \
         [join [lmap {branch value} [dict get $supply branches] {format "%s %.3f" $branch [expr {1e6 * $value}]}] ", "]]
-    lappend report [format "drawn area: %.0f um2 (%s) against the 40000 um2 stretch row, which gates nothing; routing, spacing and guard rings are not counted" \
-        [dict get $area total] [join [lmap {part value} [dict get $area parts] {format "%s %.0f" $part $value}] ", "]]
+    lappend report [format "drawn area: %.0f um2 (%s), which %s the %g um2 stretch row (it gates nothing); routing, spacing and guard rings are not counted" \
+        [dict get $area total] [join [lmap {part value} [dict get $area parts] {format "%s %.0f" $part $value}] ", "] \
+        [dict get $area verdict] [dict get $area limit]]
     return $report
 }
 
