@@ -107,10 +107,17 @@ dict set kit size {
 # in the continuous one, which ngspice leaves flat over temperature.
 # The card figures are eg and xti of the PNP in continuous/models_bjt.spice and tc1 and tc2 of
 # sky130_fd_pr__res_xhigh_po__base.
+# Every junction deck carries the options line, since ngspice's default tolerances leave up
+# to 11 uV of error in a dc temp sweep of the PNP. The current table {first last per_decade}
+# sweeps the PNP at each current for the correction on top of the analytic junction, and the
+# pair is Q1 and one Q2 unit at the sized currents, checked against an ngspice operating point.
 dict set kit fit {
     version {nodeinfo $PDK_ROOT/sky130A/.config/nodeinfo.json}
     junction {xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40}
     current 1e-6
+    options {.options reltol=1e-7 vntol=1e-10 abstol=1e-16}
+    currents {1e-8 1e-5 8}
+    pair {7.5e-7 9.4e-8}
     card {eg 1.125 xti 5.0}
     resistor_models {
         {.param mc_mm_switch = 0 mc_pr_switch = 0}

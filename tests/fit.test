@@ -350,6 +350,272 @@ test fit-move-tc-same {coefficients stated about 27 C stay as they are} -body {
     list [expr {[dict get $moved tc1] == -1e-3}] [expr {[dict get $moved tc2] == 2e-6}]
 } -result {1 1}
 
+# Correct the junction over a current table
+set spec {1e-8 1e-5 8}
+
+# Read the synthetic current sweeps of tests/cases/fit
+proc sweeps {name} {
+    sourb::fit::read_sweeps [file join $::cases fit $name.tab]
+}
+
+# Return the analytic junction of the synthetic set: the m = 0 fit of its 1 uA sweep
+proc synthetic_junction {} {
+    set table [lindex [lsearch -inline -exact -index 0 [sweeps currents] 1e-06] 1]
+    set fit [sourb::fit::junction $table 0]
+    sourb::core::junction [dict get $fit vg0] [dict get $fit eta] [dict get $fit vbe_tr] 1e-6 300.15
+}
+
+# Return a junction with a correction table
+proc corrected {junction correction} {
+    sourb::core::junction [dict get $junction vg0] [dict get $junction eta] [dict get $junction vbe_tr] \
+        [dict get $junction i0] [dict get $junction tr] $correction
+}
+
+test fit-currents-spec {a table from 10 nA to 10 uA at 8 a decade gives 25 currents with 1 uA the 17th} -body {
+    set currents [sourb::fit::currents $spec]
+    list [llength $currents] [lindex $currents 0] [lindex $currents 1] [lindex $currents 16] [lindex $currents end]
+} -result {25 1e-08 1.33352e-08 1e-06 1e-05}
+
+foreach {label table message} {
+    odd {1e-8 1e-5 7} {current table from 1e-8 A to 1e-5 A has 21 steps at 7 a decade, not an even number, so that its last current is no knot}
+    partial {1e-8 2e-5 8} {current table from 1e-8 A to 2e-5 A is not a whole number of steps at 8 a decade}
+    reversed {1e-5 1e-8 8} {current table ends at 1e-8 A, not above its first current 1e-5 A}
+    garbled {1e-8 1e-5x 8} {current table last '1e-5x' is not a positive number}
+    fraction {1e-8 1e-5 2.5} {current table per_decade '2.5' is not a whole number of 2 or more}
+    short {1e-8 1e-5} {current table '1e-8 1e-5' is not {first last per_decade}}
+} {
+    test fit-currents-$label "a $label current table fails" -body {
+        failure {sourb::fit::currents $table}
+    } -result $message
+}
+
+# A natural spline through (0, 0), (1, 1), (2, 0) bends by 6 (y0 - 2 y1 + y2) / 4 = -3 at
+# x = 1, and through (0, 0), (1, 1), (2, 0), (3, 1) by -4 and +4, from 4 M1 + M2 = -12 and
+# M1 + 4 M2 = 12
+test fit-spline-closed-form {natural splines through three and four points bend as worked out by hand} -body {
+    list [sourb::fit::spline {0 1 2} {0 1 0}] [sourb::fit::spline {0 1 2 3} {0 1 0 1}] [sourb::fit::spline {0 1} {3 4}]
+} -result {{0.0 -3.0 0.0} {0.0 -4.0 4.0 0.0} {0.0 0.0}}
+
+test fit-spline-linear {a natural spline through points on a line does not bend} -body {
+    set xs {-4.6 -3.1 -0.7 0.0 2.3}
+    set bends [sourb::fit::spline $xs [lmap x $xs {expr {0.5 - 2e-4 * $x}}]]
+    expr {[tcl::mathfunc::max {*}[lmap bend $bends {expr {abs($bend)}}]] < 1e-15}
+} -result 1
+
+test fit-spline-unordered {spline points out of order fail} -body {
+    failure {sourb::fit::spline {0 2 1} {0 1 0}}
+} -result {spline points are not increasing at x = 1}
+
+# The synthetic set: tolerances are 10 uV on VBE at every held-out current and temperature
+# and 1 uV on the pair difference, against 0.57 mV that the analytic junction alone misses
+test fit-table-synthetic {the synthetic set recovers VBE at every held-out current within 10 uV} -body {
+    set junction [synthetic_junction]
+    set correction [sourb::fit::table [sweeps currents] $spec $junction]
+    set model [corrected $junction $correction]
+    set worst 0.0
+    set index 0
+    foreach entry [sweeps currents] {
+        lassign $entry current table
+        if {$index % 2} {
+            foreach point $table {
+                lassign $point celsius vbe
+                set misfit [expr {[sourb::core::vbe $model $current [sourb::model::kelvin $celsius]] - $vbe}]
+                set worst [expr {max($worst, abs($misfit))}]
+            }
+        }
+        incr index
+    }
+    puts [format "fit: synthetic table, held-out misfit %.3f uV (table says %.3f uV), all currents %.3f uV, cubic %.3f uV" \
+        [expr {1e6 * $worst}] [expr {1e6 * [dict get $correction held_out]}] [expr {1e6 * [dict get $correction residue]}] \
+        [expr {1e6 * [dict get $correction cubic]}]]
+    list [expr {$worst < 10e-6}] [expr {abs($worst - [dict get $correction held_out]) < 1e-12}] \
+        [llength [dict get $correction knots]] [sourb::fit::judge_table $correction]
+} -result {1 1 13 {}}
+
+test fit-table-synthetic-pair {the synthetic set gives VBE(750 nA) - VBE(94 nA) at 27 C within 1 uV, where the analytic junction misses by over 0.5 mV} -body {
+    set junction [synthetic_junction]
+    set model [corrected $junction [sourb::fit::table [sweeps currents] $spec $junction]]
+    set exact {}
+    foreach entry [sweeps pair] {
+        lassign $entry current table
+        dict set exact $current [lindex [lsearch -inline -exact -index 0 $table 27] 1]
+    }
+    set expected [expr {[dict get $exact 7.5e-07] - [dict get $exact 9.4e-08]}]
+    set temp [sourb::model::kelvin 27]
+    set pair [sourb::core::pair $model 7.5e-7 9.4e-8 $temp]
+    set analytic [sourb::core::pair $junction 7.5e-7 9.4e-8 $temp]
+    puts [format "fit: synthetic pair at 27 C %.6f mV, model %.6f mV, analytic %.6f mV" \
+        [expr {1e3 * $expected}] [expr {1e3 * $pair}] [expr {1e3 * $analytic}]]
+    list [expr {abs($pair - $expected) < 1e-6}] [expr {abs($analytic - $expected) > 0.5e-3}]
+} -result {1 1}
+
+# Check the limit of the corrected junction
+foreach {residue count} {0.999e-4 0 1.001e-4 1} {
+    test fit-table-limit-$residue "a corrected junction that misses by $residue V gives $count reasons" -body {
+        set reasons [sourb::fit::judge_table [list residue $residue worst [list 3.16228e-08 125 -$residue]]]
+        puts "fit: a misfit of $residue V gives {$reasons}"
+        set reasons
+    } -result [expr {$count ? {{the corrected junction misses ngspice by 0.1001 mV at 3.16228e-08 A and 125 C, over 0.100 mV}} : {}}]
+}
+
+test fit-table-limit-missing {a correction without its residue fails the judge} -body {
+    failure {sourb::fit::judge_table {worst {1e-6 27 0.0}}}
+} -result {the correction table has no residue}
+
+# Pick the worst point with it first and last
+foreach {order points} {
+    first {{1e-8 -40 -3e-5} {1e-7 27 2e-5} {1e-6 125 1e-6}}
+    last {{1e-6 125 1e-6} {1e-7 27 2e-5} {1e-8 -40 -3e-5}}
+} {
+    test fit-worst-$order "the largest misfit is picked when it comes $order" -body {
+        set worst [sourb::fit::worst $points]
+        puts "fit: worst of the points with it $order is {$worst}"
+        set worst
+    } -result {1e-8 -40 -3e-5}
+}
+
+test fit-worst-none {no points to pick from fail} -body {
+    failure {sourb::fit::worst {}}
+} -result {no misfit points to pick the worst of}
+
+# Reject spoilt current sweeps
+test fit-sweeps-garbled {a current sweep with '0.61.5' fails} -body {
+    failure {sweeps currents_garbled}
+} -match glob -result {*currents_garbled.tab:*: '1e-07 45 0.61.5' is not three numbers}
+
+test fit-sweeps-no-point {a current sweep without its 45 C point fails} -body {
+    failure {sourb::fit::table [sweeps currents_no_point] $spec [synthetic_junction]}
+} -result {VBE sweep at 1e-07 A holds 33 points, not the 34 from -40 to 125 C in 5 C steps}
+
+test fit-sweeps-no-current {current sweeps without the one at 31.6 nA fail} -body {
+    failure {sourb::fit::table [sweeps currents_no_current] $spec [synthetic_junction]}
+} -result {the current sweeps have no sweep at 3.16228e-08 A}
+
+test fit-sweeps-extra {a sweep at a current off the table fails} -body {
+    set sweeps [sweeps currents]
+    lappend sweeps [list 2e-6 [lindex $sweeps 0 1]]
+    failure {sourb::fit::order $sweeps [sourb::fit::currents $spec]}
+} -result {the current sweep at 2e-6 A is not at a current of the table}
+
+test fit-sweeps-twice {two sweeps at one current fail} -body {
+    set sweeps [sweeps currents]
+    lappend sweeps [lindex $sweeps 3]
+    failure {sourb::fit::order $sweeps [sourb::fit::currents $spec]}
+} -result {the current sweeps hold 2 sweeps at 2.37137e-08 A}
+
+test fit-sweeps-nan {a nan in a current sweep built in memory fails} -body {
+    set sweeps [sweeps currents]
+    lset sweeps 5 1 7 1 nan
+    failure {sourb::fit::order $sweeps [sourb::fit::currents $spec]}
+} -result {VBE sweep at 4.21697e-08 A holds 'nan', which is not a finite number}
+
+# Read a correction into the junction
+set synthetic_correction [sourb::fit::table [sweeps currents] $spec [synthetic_junction]]
+
+foreach key {i0 tr base knots coefficients second} {
+    test fit-junction-correction-no-$key "a correction without $key fails in core::junction" -body {
+        failure {corrected [synthetic_junction] [dict remove $synthetic_correction $key]}
+    } -result "junction correction has no $key"
+}
+
+foreach {label key value message} {
+    other-vg0 base {vg0 1.2 eta 5.0 vbe_tr 0.67} {junction correction was fitted against vg0 1.2, not *}
+    other-i0 i0 2e-6 {junction correction was fitted against i0 2e-6, not 1e-6}
+    short-row coefficients {{1 2 3}} {junction correction has 1 coefficient rows and 13 second-derivative rows for 13 knots}
+} {
+    test fit-junction-correction-$label "a correction with $key '$value' fails in core::junction" -body {
+        failure {corrected [synthetic_junction] [dict replace $synthetic_correction $key $value]}
+    } -match glob -result $message
+}
+
+test fit-junction-correction-no-eta {a correction whose base lacks eta fails in core::junction} -body {
+    set base [dict remove [dict get $synthetic_correction base] eta]
+    failure {corrected [synthetic_junction] [dict replace $synthetic_correction base $base]}
+} -result {junction correction states no eta of the junction it corrects}
+
+test fit-junction-correction-nan {a correction with a nan coefficient fails in core::junction} -body {
+    set coefficients [dict get $synthetic_correction coefficients]
+    lset coefficients 4 2 nan
+    failure {corrected [synthetic_junction] [dict replace $synthetic_correction coefficients $coefficients]}
+} -result {junction correction holds 'nan', which is not a finite number}
+
+test fit-junction-plain {a junction without a correction gives the analytic VBE, and with one adds dV} -body {
+    set junction [synthetic_junction]
+    set temp 350.0
+    dict with junction {}
+    set analytic [expr {$a - $b * $temp + $eta * $kq * ($temp - $tr - $temp * log($temp / $tr)) + $kq * $temp * log(3e-7 / $i0)}]
+    set model [corrected $junction $synthetic_correction]
+    set shift [sourb::core::shift [dict get $model spline] [expr {log(3e-7 / $i0)}] [expr {$temp - $tr}]]
+    list [expr {[sourb::core::vbe $junction 3e-7 $temp] == $analytic}] [dict exists $junction spline] \
+        [expr {abs([sourb::core::vbe $model 3e-7 $temp] - $analytic - $shift) < 1e-15}]
+} -result {1 0 1}
+
+# dV = (alpha + beta (T - Tr)) x with x = ln(I/i0) on every knot and no bend: the pair
+# difference is (kT/q + alpha + beta (T - Tr)) ln(I1/I2), worked out with alpha 0.4 mV,
+# beta 2 uV/K, T = 350 K and I1/I2 = 750/94: ln(750/94) = 2.076778, kT/q = 30.160666 mV,
+# so 2.076778 x (30.160666 + 0.4 + 0.0997) mV = 63.675 mV. The pair at 3 nA and 1 nA lies
+# below the first knot, on the straight line.
+test fit-junction-pair-closed-form {a correction linear in x gives the closed-form pair difference, 63.675 mV at 350 K} -body {
+    set junction [sourb::core::junction 1.11 5.6 0.68 1e-6]
+    set knots [lmap current [sourb::fit::currents $spec] {expr {log($current / 1e-6)}}]
+    set alpha 0.4e-3
+    set beta 2e-6
+    set coefficients [lmap x $knots {list [expr {$alpha * $x}] [expr {$beta * $x}] 0.0 0.0}]
+    set second [lmap x $knots {list 0.0 0.0 0.0 0.0}]
+    set model [corrected $junction [dict create i0 1e-6 tr 300.15 base {vg0 1.11 eta 5.6 vbe_tr 0.68} \
+        knots $knots coefficients $coefficients second $second]]
+    set temp 350.0
+    set closed [expr {($sourb::model::kq * $temp + $alpha + $beta * ($temp - 300.15)) * log(750.0 / 94.0)}]
+    set pair [sourb::core::pair $model 7.5e-7 9.4e-8 $temp]
+    puts [format "fit: closed-form pair %.6f mV, model %.6f mV" [expr {1e3 * $closed}] [expr {1e3 * $pair}]]
+    list [expr {abs($pair - $closed) < 1e-12}] [format %.3f [expr {1e3 * $pair}]] \
+        [expr {abs([sourb::core::pair $model 3e-9 1e-9 $temp] - ($sourb::model::kq * $temp + $alpha + $beta * ($temp - 300.15)) * log(3.0)) < 1e-12}]
+} -result {1 63.675 1}
+
+# Read the correction of a fit file's contents
+test fit-correction-none {a fit without a correction gives none} -body {
+    sourb::fit::correction {vg0 1.1 eta 5.6}
+} -result {}
+
+test fit-correction-missing {a fit whose correction lacks its held-out residue fails} -body {
+    failure {sourb::fit::correction [list correction [dict remove $synthetic_correction held_out]]}
+} -result {the correction of the fit file has no held_out}
+
+# Write the decks of the current table and the pair
+test fit-junction-deck-options {every SKY130 junction deck carries the kit's options line after the models} -body {
+    set kit [sourb::kit::load sky130]
+    set count [llength [sourb::kit::models $kit [sourb::kit::named $kit tt]]]
+    lmap deck [list [sourb::fit::junction_deck $kit 0] [sourb::fit::junction_deck $kit 1] [sourb::fit::junction_deck $kit 0 1e-08]] {
+        list [lindex [split $deck \n] [expr {$count + 1}]] [regexp -line {^\.param i0 = (\S+)$} $deck -> current] $current
+    }
+} -result {{{.options reltol=1e-7 vntol=1e-10 abstol=1e-16} 1 1e-6} {{.options reltol=1e-7 vntol=1e-10 abstol=1e-16} 1 1e-6} {{.options reltol=1e-7 vntol=1e-10 abstol=1e-16} 1 1e-08}}
+
+test fit-junction-deck-no-options {a kit without junction options fails} -body {
+    set kit [sourb::kit::load sky130]
+    dict unset kit fit options
+    failure {sourb::fit::junction_deck $kit 0}
+} -result {the fit section of kit sky130 has no options line for its junction decks}
+
+test fit-pair-deck {the pair deck feeds two units their own currents at its temperature in the models that signoff loads} -body {
+    set kit [sourb::kit::load sky130]
+    set deck [sourb::fit::pair_deck $kit 7.5e-7 9.4e-8 27]
+    set expected [sourb::kit::models $kit [sourb::kit::named $kit tt]]
+    list [expr {[lrange [split $deck \n] 1 [llength $expected]] eq $expected}] \
+        [regexp -all -line {^\.options reltol=1e-7 vntol=1e-10 abstol=1e-16$} $deck] [regexp -line {^\.temp 27$} $deck] \
+        [regexp -line {^i1 0 e1 dc 7.5e-7$} $deck] [regexp -line {^i2 0 e2 dc 9.4e-8$} $deck] \
+        [regexp -line {^xq1 0 0 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40$} $deck] \
+        [regexp -line {^xq2 0 0 e2 sky130_fd_pr__pnp_05v5_W3p40L3p40$} $deck]
+} -result {1 1 1 1 1 1 1}
+
+test fit-pair-deck-sg13g2 {the SG13G2 pair ties each unit's base to its collector} -body {
+    set deck [sourb::fit::pair_deck [sourb::kit::load sg13g2] 7.5e-7 9.4e-8 27]
+    list [regexp -line {^xq1 e1 e1 0 0 npn13G2$} $deck] [regexp -line {^xq2 e2 e2 0 0 npn13G2$} $deck]
+} -result {1 1}
+
+test fit-pair-deck-current {a pair with a current of zero fails} -body {
+    failure {sourb::fit::pair_deck [sourb::kit::load sky130] 7.5e-7 0 27}
+} -result {pair currents 7.5e-7 A and 0 A are not both positive}
+
 # Fit both kits end to end
 foreach {name vg0_range eta_range} {
     sg13g2 {0.97 0.99} {4.0 4.3}
@@ -401,6 +667,24 @@ test fit-run-sky130-units {SKY130 writes each sizing unit in both sets, within 5
     }
     set result
 } -result {1 1 1 1}
+
+# The runs above wrote the correction of each kit that has a current table
+foreach name {sky130 sg13g2} {
+    test fit-run-$name-correction "$name writes a correction within 0.1 mV of every swept current, and its pair at 27 C agrees with an ngspice operating point within 10 uV" -body {
+        set kit [sourb::kit::load $name]
+        set written [read_fit [file join $sourb::build $name fit.tcl]]
+        set correction [sourb::fit::correction $written]
+        set model [sourb::core::junction [dict get $written vg0] [dict get $written eta] \
+            [dict get $written junction m0 vbe_tr] [dict get $kit fit current] 300.15 $correction]
+        set pair [sourb::core::pair $model 7.5e-7 9.4e-8 300.15]
+        set spice [sourb::fit::pair $kit [file join $sweep pair_$name] 7.5e-7 9.4e-8 27]
+        puts [format "fit: %s correction, largest misfit %.4f mV, held out %.4f mV; pair at 27 C %.4f mV model, %.4f mV ngspice" \
+            $name [expr {1e3 * [dict get $correction residue]}] [expr {1e3 * [dict get $correction held_out]}] \
+            [expr {1e3 * $pair}] [expr {1e3 * $spice}]]
+        list [expr {[dict get $correction residue] <= 1e-4}] [expr {[dict get $correction held_out] <= 1e-4}] \
+            [llength [dict get $correction knots]] [expr {abs($pair - $spice) < 10e-6}]
+    } -result {1 1 13 1}
+}
 
 test fit-resistor-deck-length {a resistor deck takes the length it is given, else the fit length} -body {
     set kit [sourb::kit::load sky130]

@@ -9,11 +9,21 @@ namespace eval sourb::core {
 
     # Prediction grid, C
     variable grid {-40 125 5}
+
+    # Keys of a junction correction table that the junction reads
+    variable correction_keys {i0 tr base knots coefficients second}
+
+    # Splines made so far, and the cubics in x of the last spline at the last temperature
+    variable splines 0
+    variable collapsed {none 0.0 {}}
 }
 
-# Return the junction of a fit: VBE(I, T) = a - b T + eta kq (T - Tr - T ln(T/Tr)) + kq T ln(I/i0)
-proc sourb::core::junction {vg0 eta vbe_tr current {tr 300.15}} {
-    foreach {name value} [list vg0 $vg0 eta $eta vbe_tr $vbe_tr current $current] {
+# Return the junction of a fit: VBE(I, T) = a - b T + eta kq (T - Tr - T ln(T/Tr)) + kq T ln(I/i0),
+# plus dV(x, T) of a correction table when one is given (see sourb::fit::table), which must
+# have been fitted against the same Vg0, eta, VBE(Tr), i0 and Tr. The key terms holds what
+# vbe reads, in one list so that vbe reads it in one step.
+proc sourb::core::junction {vg0 eta vbe_tr current {tr 300.15} {correction {}}} {
+    foreach {name value} [list vg0 $vg0 eta $eta vbe_tr $vbe_tr current $current tr $tr] {
         if {![sourb::finite $value]} {
             error "junction value $name '$value' is not a number"
         }
@@ -24,17 +34,154 @@ proc sourb::core::junction {vg0 eta vbe_tr current {tr 300.15}} {
     set kq $sourb::model::kq
     set a [expr {$vg0 + $eta * $kq * $tr}]
     set b [expr {($a - $vbe_tr) / $tr}]
-    return [dict create a $a b $b eta $eta kq $kq tr $tr i0 $current vg0 $vg0 vbe_tr $vbe_tr]
+    set junction [dict create a $a b $b eta $eta kq $kq tr $tr i0 $current vg0 $vg0 vbe_tr $vbe_tr]
+    set spline {}
+    if {$correction ne ""} {
+        set spline [spline $correction [list vg0 $vg0 eta $eta vbe_tr $vbe_tr i0 $current tr $tr]]
+        dict set junction spline $spline
+    }
+    dict set junction terms [list $a $b $eta $kq $tr $current $spline]
+    return $junction
+}
+
+# Check a correction table against the analytic junction it corrects and return its spline
+# in the form that shift reads: the knots, and for each of the regions that they bound (below
+# the first, between two, above the last) the x it starts from and, for each coefficient
+# c0 to c3, the cubic A + B d + C d^2 + D d^3 in the distance d from there, a straight line
+# beyond the ends since the natural spline has no bend there
+proc sourb::core::spline {correction analytic} {
+    variable correction_keys
+    if {[catch {dict size $correction}]} {
+        error "junction correction is not a dictionary"
+    }
+    foreach key $correction_keys {
+        if {![dict exists $correction $key]} {
+            error "junction correction has no $key"
+        }
+    }
+    set base [dict get $correction base]
+    if {[catch {dict size $base}]} {
+        error "junction correction base '$base' is not a dictionary"
+    }
+    set base [dict merge $base [dict filter $correction key i0 tr]]
+    dict for {name value} $analytic {
+        if {![dict exists $base $name] || ![sourb::finite [dict get $base $name]]} {
+            error "junction correction states no $name of the junction it corrects"
+        }
+        set stated [dict get $base $name]
+        if {abs($stated - $value) > 1e-9 * abs($value)} {
+            error "junction correction was fitted against $name $stated, not $value"
+        }
+    }
+    set knots [dict get $correction knots]
+    set coefficients [dict get $correction coefficients]
+    set second [dict get $correction second]
+    set count [llength $knots]
+    if {$count < 2} {
+        error "junction correction has $count knots, fewer than 2"
+    }
+    if {[llength $coefficients] != $count || [llength $second] != $count} {
+        error "junction correction has [llength $coefficients] coefficient rows and [llength $second] second-derivative rows for $count knots"
+    }
+    set previous ""
+    foreach x $knots row $coefficients bend $second {
+        if {[llength $row] != 4 || [llength $bend] != 4} {
+            error "junction correction row {$row} {$bend} at x = $x does not hold four coefficients and four second derivatives"
+        }
+        foreach value [list $x {*}$row {*}$bend] {
+            if {![sourb::finite $value]} {
+                error "junction correction holds '$value', which is not a finite number"
+            }
+        }
+        if {$previous ne "" && $x <= $previous} {
+            error "junction correction knots are not increasing at x = $x"
+        }
+        set previous $x
+    }
+
+    # Between two knots
+    set anchors [list [lindex $knots 0]]
+    set polynomials {}
+    set slopes {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set xa [lindex $knots $k]
+        set h [expr {[lindex $knots $k+1] - $xa}]
+        set polynomial {}
+        set ends {}
+        foreach j {0 1 2 3} {
+            set ya [lindex $coefficients $k $j]
+            set yb [lindex $coefficients $k+1 $j]
+            set ma [lindex $second $k $j]
+            set mb [lindex $second $k+1 $j]
+            lappend polynomial $ya [expr {($yb - $ya) / $h - $h * (2 * $ma + $mb) / 6}] [expr {$ma / 2.0}] [expr {($mb - $ma) / (6 * $h)}]
+            lappend ends [expr {($yb - $ya) / $h - $h * (2 * $ma + $mb) / 6}] [expr {($yb - $ya) / $h + $h * ($ma + 2 * $mb) / 6}]
+        }
+        lappend anchors $xa
+        lappend polynomials $polynomial
+        lappend slopes $ends
+    }
+    lappend anchors [lindex $knots end]
+
+    # Straight lines below the first and above the last knot, with the spline's end slopes
+    set low {}
+    set high {}
+    foreach j {0 1 2 3} {
+        lappend low [lindex $coefficients 0 $j] [lindex $slopes 0 [expr {2 * $j}]] 0.0 0.0
+        lappend high [lindex $coefficients end $j] [lindex $slopes end [expr {2 * $j + 1}]] 0.0 0.0
+    }
+    # Name the spline by process and count, so that no spline read back from a file can
+    # take the cubics kept for another
+    variable splines
+    return [list [pid].[incr splines] $knots $anchors [list $low {*}$polynomials $high]]
+}
+
+# Return dV at x = ln(I/i0) and u = T - Tr of a spline from sourb::core::spline: find by
+# bisection the region of x, then evaluate the cubic in x that c0 + c1 u + c2 u^2 + c3 u^3
+# gives there. The cubics of the last spline and u are kept, since a solver calls this
+# many times at one temperature.
+proc sourb::core::shift {spline x u} {
+    variable collapsed
+    lassign $spline id knots anchors
+    if {$id ne [lindex $collapsed 0] || $u != [lindex $collapsed 1]} {
+        set cubics [lmap polynomial [lindex $spline 3] {
+            lassign $polynomial a0 b0 c0 d0 a1 b1 c1 d1 a2 b2 c2 d2 a3 b3 c3 d3
+            list [expr {$a0 + $u * ($a1 + $u * ($a2 + $u * $a3))}] [expr {$b0 + $u * ($b1 + $u * ($b2 + $u * $b3))}] \
+                [expr {$c0 + $u * ($c1 + $u * ($c2 + $u * $c3))}] [expr {$d0 + $u * ($d1 + $u * ($d2 + $u * $d3))}]
+        }]
+        set collapsed [list $id $u $cubics]
+    }
+    set lo 0
+    set hi [llength $knots]
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi) >> 1}]
+        if {$x < [lindex $knots $mid]} {
+            set hi $mid
+        } else {
+            set lo [expr {$mid + 1}]
+        }
+    }
+    set d [expr {$x - [lindex $anchors $lo]}]
+    lassign [lindex $collapsed 2 $lo] a b c e
+    return [expr {$a + $d * ($b + $d * ($c + $d * $e))}]
 }
 
 # Return VBE of one junction unit at an emitter current and an absolute temperature
 proc sourb::core::vbe {junction current temp} {
-    dict with junction {}
+    lassign [dict get $junction terms] a b eta kq tr i0 spline
     if {$current <= 0} {
         error "junction current $current A at $temp K is not positive"
     }
-    return [expr {$a - $b * $temp + $eta * $kq * ($temp - $tr - $temp * log($temp / $tr)) \
-        + $kq * $temp * log($current / $i0)}]
+    set x [expr {log($current / $i0)}]
+    set value [expr {$a - $b * $temp + $eta * $kq * ($temp - $tr - $temp * log($temp / $tr)) + $kq * $temp * $x}]
+    if {[llength $spline]} {
+        return [expr {$value + [shift $spline $x [expr {$temp - $tr}]]}]
+    }
+    return $value
+}
+
+# Return VBE1 - VBE2 of two junction units at two emitter currents and an absolute temperature
+proc sourb::core::pair {junction i1 i2 temp} {
+    return [expr {[vbe $junction $i1 $temp] - [vbe $junction $i2 $temp]}]
 }
 
 # Return a resistor {r27 tc1 tc2} at a Celsius temperature
@@ -82,6 +229,19 @@ proc sourb::core::solve {design celsius} {
 
     # Walk the secant on the Q1 current, starting from the exact PTAT value
     set x0 [expr {$thermal * log($n) * $gp}]
+
+    # With a correction table the pair differs from (kT/q) ln N and moves a little with the
+    # current, so start from the fixed point of I = G_PTAT (VBE(I) - VBE(I/N))
+    if {[llength [lindex [dict get $junction terms] 6]]} {
+        for {set step 0} {$step < 20} {incr step} {
+            set next [expr {[pair $junction $x0 [expr {$x0 / $n}] $temp] * $gp}]
+            set done [expr {abs($next - $x0) <= 1e-14 * $next}]
+            set x0 $next
+            if {$done} {
+                break
+            }
+        }
+    }
     set x1 [expr {$x0 * 1.001}]
     set r0 [residual $design $celsius $temp $x0 $ga $gb $g4a $g4b $gp]
     set r1 [residual $design $celsius $temp $x1 $ga $gb $g4a $g4b $gp]

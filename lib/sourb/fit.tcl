@@ -22,6 +22,13 @@ namespace eval sourb::fit {
     # Agreement with the three-point hand calculation
     variable hand_vg0 0.02
     variable hand_eta 0.3
+
+    # Limit of the corrected junction against every swept current and temperature, V
+    variable correction_limit 1e-4
+
+    # Currents, A, and temperatures, C, at which the report prints the correction
+    variable shown_currents {3e-8 1e-7 3e-7 1e-6 3e-6 1e-5}
+    variable shown_celsius {-40 27 125}
 }
 
 # Read a table of `celsius value` lines, skipping blank and # lines
@@ -217,17 +224,76 @@ proc sourb::fit::printout {expression} {
         ".endc"] \n]
 }
 
-# Return the deck of one junction sweep at a current in T^m
-proc sourb::fit::junction_deck {kit m} {
+# Return the .options line of a kit's junction decks, whose tolerances ngspice's defaults
+# leave too loose for the junction fit
+proc sourb::fit::options {kit} {
+    if {![dict exists $kit fit options]} {
+        error "the fit section of kit [dict get $kit name] has no options line for its junction decks"
+    }
+    set line [dict get $kit fit options]
+    if {![regexp -nocase {^\.options\s} $line]} {
+        error "the junction options of kit [dict get $kit name] '$line' are not an .options line"
+    }
+    return $line
+}
+
+# Return the deck of one junction sweep at a current in T^m, the kit's fit current unless
+# another is given
+proc sourb::fit::junction_deck {kit m {current ""}} {
     variable reference
-    set lines [list "* SOURB junction sweep, [dict get $kit name], m = $m"]
+    if {$current eq ""} {
+        set current [dict get $kit fit current]
+    }
+    set lines [list "* SOURB junction sweep, [dict get $kit name], m = $m, $current A at $reference C"]
     lappend lines {*}[sourb::kit::models $kit [sourb::kit::named $kit tt]]
-    lappend lines ".param i0 = [dict get $kit fit current]" ".param m = $m"
+    lappend lines [options $kit]
+    lappend lines ".param i0 = $current" ".param m = $m"
     lappend lines "* the current is injected into node e and scales as T^m about $reference C"
     lappend lines "bm 0 e i = {i0} * pow((temper + 273.15) / [sourb::model::kelvin $reference], {m})"
     lappend lines [dict get $kit fit junction]
     lappend lines [printout "v(e)"] ".end"
     return [join $lines \n]\n
+}
+
+# Return the kit's junction line as unit number index, with its name and node e numbered
+proc sourb::fit::unit {kit index} {
+    set words [regexp -all -inline {\S+} [dict get $kit fit junction]]
+    if {"e" ni [lrange $words 1 end]} {
+        error "the junction line of kit [dict get $kit name] '[join $words]' has no node e"
+    }
+    set result [list [lindex $words 0]$index]
+    foreach word [lrange $words 1 end] {
+        lappend result [expr {$word eq "e" ? "e$index" : $word}]
+    }
+    return [join $result " "]
+}
+
+# Return the deck of a junction pair: two units wired as the kit's junction line (base and
+# collector at 0 on SKY130), each fed its own emitter current, in an operating point at a
+# Celsius temperature
+proc sourb::fit::pair_deck {kit i1 i2 celsius} {
+    foreach {name value} [list i1 $i1 i2 $i2 celsius $celsius] {
+        if {![sourb::finite $value]} {
+            error "pair $name '$value' is not a number"
+        }
+    }
+    if {$i1 <= 0 || $i2 <= 0} {
+        error "pair currents $i1 A and $i2 A are not both positive"
+    }
+    set lines [list "* SOURB junction pair, [dict get $kit name], $i1 A and $i2 A at $celsius C"]
+    lappend lines {*}[sourb::kit::models $kit [sourb::kit::named $kit tt]]
+    lappend lines [options $kit] ".temp $celsius"
+    lappend lines "* each current is injected into the node e of its unit"
+    lappend lines "i1 0 e1 dc $i1" "i2 0 e2 dc $i2" [unit $kit 1] [unit $kit 2]
+    lappend lines ".control" "set numdgt=10" "op" "let pair_vbe1 = v(e1)" "let pair_vbe2 = v(e2)" \
+        "let pair_difference = v(e1) - v(e2)" "print pair_vbe1 pair_vbe2 pair_difference" "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Run the pair deck and return VBE1 - VBE2 in V
+proc sourb::fit::pair {kit folder i1 i2 celsius} {
+    set values [sourb::spice::run $folder [pair_deck $kit $i1 $i2 $celsius] {pair_*} [sourb::kit::init $kit]]
+    return [dict get $values pair_difference]
 }
 
 # Return the deck of one resistor sweep at a width in um, in the resistor model set
@@ -303,6 +369,11 @@ proc sourb::fit::move_tc {tc1 tc2 tnom} {
 # Run a sweep deck and return its table of celsius and value
 proc sourb::fit::sweep {kit folder deck} {
     set values [sourb::spice::run $folder $deck {celsius_* value_*} [sourb::kit::init $kit]]
+    return [tabulate $values $folder]
+}
+
+# Return the table of celsius and value of the figures that a sweep printed
+proc sourb::fit::tabulate {values folder} {
     set table {}
     set count [llength [dict keys $values celsius_*]]
     for {set point 0} {$point < $count} {incr point} {
@@ -363,6 +434,330 @@ proc sourb::fit::hand {fit hand} {
         }
     }
     return $reasons
+}
+
+# Return the currents of a table {first last per_decade}: first to last in A, per_decade
+# points a decade, an even number of steps so that every other current from first to last
+# is a knot, each current to 6 digits
+proc sourb::fit::currents {spec} {
+    if {[llength $spec] != 3} {
+        error "current table '$spec' is not {first last per_decade}"
+    }
+    lassign $spec first last per
+    foreach {name value} [list first $first last $last per_decade $per] {
+        if {![sourb::finite $value] || $value <= 0} {
+            error "current table $name '$value' is not a positive number"
+        }
+    }
+    if {![string is integer -strict $per] || $per < 2} {
+        error "current table per_decade '$per' is not a whole number of 2 or more"
+    }
+    if {$last <= $first} {
+        error "current table ends at $last A, not above its first current $first A"
+    }
+    set steps [expr {log10(double($last) / $first) * $per}]
+    set count [expr {round($steps)}]
+    if {abs($steps - $count) > 1e-6} {
+        error "current table from $first A to $last A is not a whole number of steps at $per a decade"
+    }
+    if {$count % 2} {
+        error "current table from $first A to $last A has $count steps at $per a decade, not an even number, so that its last current is no knot"
+    }
+    set currents {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend currents [format %.6g [expr {$first * pow(10.0, double($index) / $per)}]]
+    }
+    return $currents
+}
+
+# Read a file of `current celsius value` lines into a list of {current table}, one a current
+# in the order of the file, skipping blank and # lines
+proc sourb::fit::read_sweeps {file} {
+    set text [sourb::text $file "current sweeps"]
+    set sweeps [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set numbers 0
+        foreach word $words {
+            incr numbers [sourb::finite $word]
+        }
+        if {[llength $words] != 3 || $numbers != 3} {
+            error "$file:$number: '$line' is not three numbers"
+        }
+        lassign $words current celsius value
+        dict lappend sweeps $current [list $celsius $value]
+    }
+    set result {}
+    dict for {current table} $sweeps {
+        lappend result [list $current $table]
+    }
+    return $result
+}
+
+# Return the tables of a list of {current table} in the order of a list of currents, failing
+# on a current that is missing, repeated or not in the list and on a table off the grid
+proc sourb::fit::order {sweeps currents} {
+    set tables {}
+    set used {}
+    foreach current $currents {
+        set found {}
+        set index 0
+        foreach sweep $sweeps {
+            set at [lindex $sweep 0]
+            if {[llength $sweep] != 2 || ![sourb::finite $at] || $at <= 0} {
+                error "current sweep '[string range $sweep 0 40]' is not a positive current and its table"
+            }
+            if {abs($at - $current) <= 1e-6 * $current} {
+                lappend found [lindex $sweep 1]
+                lappend used $index
+            }
+            incr index
+        }
+        if {![llength $found]} {
+            error "the current sweeps have no sweep at $current A"
+        }
+        if {[llength $found] > 1} {
+            error "the current sweeps hold [llength $found] sweeps at $current A"
+        }
+        check_grid [lindex $found 0] "VBE sweep at $current A"
+        lappend tables [lindex $found 0]
+    }
+    set index 0
+    foreach sweep $sweeps {
+        if {$index ni $used} {
+            error "the current sweep at [lindex $sweep 0] A is not at a current of the table"
+        }
+        incr index
+    }
+    return $tables
+}
+
+# Fit dV = VBE - the junction at one current as c0 + c1 u + c2 u^2 + c3 u^3 in u = T - Tr,
+# and return the coefficients and the largest residue
+proc sourb::fit::cubic {table junction current} {
+    set tr [dict get $junction tr]
+    set rows {}
+    set values {}
+    foreach point $table {
+        lassign $point celsius vbe
+        set temp [sourb::model::kelvin $celsius]
+
+        # Fit in u/100 K to keep the columns alike, and scale back
+        set w [expr {($temp - $tr) / 100.0}]
+        lappend rows [list 1.0 $w [expr {$w * $w}] [expr {$w * $w * $w}]]
+        lappend values [expr {$vbe - [sourb::core::vbe $junction $current $temp]}]
+    }
+    lassign [solve $rows $values] scaled residue
+    set coefficients [lmap c $scaled power {0 1 2 3} {expr {$c / pow(100.0, $power)}}]
+    return [list $coefficients $residue]
+}
+
+# Return the second derivatives of the natural cubic spline through points xs, ys
+proc sourb::fit::spline {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || [llength $ys] != $count} {
+        error "a spline needs two or more points with one value each, got [llength $xs] and [llength $ys]"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $xs $i] <= [lindex $xs $i-1]} {
+            error "spline points are not increasing at x = [lindex $xs $i]"
+        }
+    }
+    if {$count == 2} {
+        return {0.0 0.0}
+    }
+
+    # Solve the tridiagonal system of the inner points by elimination, ends at zero
+    set primes {}
+    set rights {}
+    for {set i 1} {$i < $count - 1} {incr i} {
+        set h0 [expr {[lindex $xs $i] - [lindex $xs $i-1]}]
+        set h1 [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
+        set right [expr {6.0 * (([lindex $ys $i+1] - [lindex $ys $i]) / $h1 - ([lindex $ys $i] - [lindex $ys $i-1]) / $h0)}]
+        set diagonal [expr {2.0 * ($h0 + $h1)}]
+        if {$i > 1} {
+            set diagonal [expr {$diagonal - $h0 * [lindex $primes end]}]
+            set right [expr {$right - $h0 * [lindex $rights end]}]
+        }
+        lappend primes [expr {$h1 / $diagonal}]
+        lappend rights [expr {$right / $diagonal}]
+    }
+    set second [list 0.0]
+    for {set i [expr {[llength $rights] - 1}]} {$i >= 0} {incr i -1} {
+        set second [linsert $second 0 [expr {[lindex $rights $i] - [lindex $primes $i] * [lindex $second 0]}]]
+    }
+    return [linsert $second 0 0.0]
+}
+
+# Return the point {current celsius misfit} of the largest misfit, the first of equals
+proc sourb::fit::worst {points} {
+    if {![llength $points]} {
+        error "no misfit points to pick the worst of"
+    }
+    set worst [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        if {abs([lindex $point 2]) > abs([lindex $worst 2])} {
+            set worst $point
+        }
+    }
+    return $worst
+}
+
+# Fit the correction table of an analytic junction (sourb::core::junction without one) to
+# sweeps {current table} at the currents of a table {first last per_decade}. dV = VBE minus
+# the junction is a cubic in T - Tr at every current. Every other current, from the first to
+# the last, is a knot x = ln(I/i0), and each of the four coefficients is a natural cubic
+# spline in x through the knots. The corrected junction is then held against every swept
+# current, the held-out ones included.
+proc sourb::fit::table {sweeps spec junction} {
+    set currents [currents $spec]
+    set tables [order $sweeps $currents]
+    set i0 [dict get $junction i0]
+    set tr [dict get $junction tr]
+    set knots {}
+    set rows {}
+    set knot_currents {}
+    set cubic 0.0
+    set index 0
+    foreach current $currents table $tables {
+        lassign [cubic $table $junction $current] row residue
+        set cubic [expr {max($cubic, $residue)}]
+        if {$index % 2 == 0} {
+            lappend knots [expr {log($current / $i0)}]
+            lappend rows $row
+            lappend knot_currents $current
+        }
+        incr index
+    }
+    set columns [lmap j {0 1 2 3} {spline $knots [lmap row $rows {lindex $row $j}]}]
+    set second {}
+    for {set k 0} {$k < [llength $knots]} {incr k} {
+        lappend second [lmap column $columns {lindex $column $k}]
+    }
+    set correction [dict create i0 $i0 tr $tr \
+        base [dict create vg0 [dict get $junction vg0] eta [dict get $junction eta] vbe_tr [dict get $junction vbe_tr]] \
+        range [lrange $spec 0 1] per_decade [lindex $spec 2] currents $knot_currents knots $knots \
+        coefficients $rows second $second cubic $cubic]
+
+    # Hold the corrected junction against every swept point
+    set corrected [sourb::core::junction [dict get $junction vg0] [dict get $junction eta] \
+        [dict get $junction vbe_tr] $i0 $tr $correction]
+    set points {}
+    set held {}
+    set index 0
+    foreach current $currents table $tables {
+        foreach point $table {
+            lassign $point celsius vbe
+            set misfit [expr {[sourb::core::vbe $corrected $current [sourb::model::kelvin $celsius]] - $vbe}]
+            lappend points [list $current $celsius $misfit]
+            if {$index % 2} {
+                lappend held [list $current $celsius $misfit]
+            }
+        }
+        incr index
+    }
+    set worst [worst $points]
+    set worst_held [worst $held]
+    dict set correction residue [expr {abs([lindex $worst 2])}]
+    dict set correction held_out [expr {abs([lindex $worst_held 2])}]
+    dict set correction worst $worst
+    dict set correction worst_held_out $worst_held
+    return $correction
+}
+
+# Return the reasons why a correction table fails its limit, or an empty list
+proc sourb::fit::judge_table {correction} {
+    variable correction_limit
+    foreach name {residue worst} {
+        if {![dict exists $correction $name]} {
+            error "the correction table has no $name"
+        }
+    }
+    set residue [dict get $correction residue]
+    if {![sourb::finite $residue]} {
+        error "the correction table's residue '$residue' is not a number"
+    }
+    if {$residue > $correction_limit} {
+        lassign [dict get $correction worst] current celsius misfit
+        return [list [format "the corrected junction misses ngspice by %.4f mV at %g A and %g C, over %.3f mV" \
+            [expr {1e3 * $residue}] $current $celsius [expr {1e3 * $correction_limit}]]]
+    }
+    return {}
+}
+
+# Return the correction table of a fit file's contents, to pass to sourb::core::junction,
+# or an empty string when the fit has none
+proc sourb::fit::correction {fit} {
+    if {![dict exists $fit correction]} {
+        return ""
+    }
+    set correction [dict get $fit correction]
+    sourb::need $correction {i0 tr base range knots coefficients second residue held_out} "the correction of the fit file"
+    return $correction
+}
+
+# Sweep the junction at every current of a list, one deck a current, as one job list, and
+# return the list of {current table}
+proc sourb::fit::current_sweeps {kit folder currents} {
+    set init [sourb::kit::init $kit]
+    set names {}
+    foreach current $currents {
+        set name [format current_%02d [llength $names]]
+        sourb::spice::prepare [file join $folder $name] [junction_deck $kit 0 $current] $init
+        lappend names $name
+    }
+    sourb::spice::batch $folder $names currents
+    return [lmap current $currents name $names {
+        set run [file join $folder $name]
+        list $current [tabulate [sourb::spice::figures $run {celsius_* value_*}] $run]
+    }]
+}
+
+# Return the report lines of a correction table: its residues, dV at a few currents and,
+# when the kit names a pair of currents, the pair difference of the model beside ngspice
+proc sourb::fit::table_report {kit folder junction correction} {
+    variable correction_limit
+    variable shown_currents
+    variable shown_celsius
+    lassign [dict get $correction range] first last
+    set count [llength [dict get $correction currents]]
+    set lines [list [format "current table: %s to %s A, %s a decade; %d knots (every other current), %d held out, each a cubic in T - Tr within %.3f uV" \
+        $first $last [dict get $correction per_decade] $count [expr {$count - 1}] [expr {1e6 * [dict get $correction cubic]}]]]
+    foreach {label key worst} {"every swept current" residue worst "held-out currents" held_out worst_held_out} {
+        lassign [dict get $correction $worst] current celsius
+        lappend lines [format "corrected junction against ngspice, %s: largest misfit %.4f mV at %g A and %g C (limit %.3f mV)" \
+            $label [expr {1e3 * [dict get $correction $key]}] $current $celsius [expr {1e3 * $correction_limit}]]
+    }
+    set corrected [sourb::core::junction [dict get $junction vg0] [dict get $junction eta] [dict get $junction vbe_tr] \
+        [dict get $junction i0] [dict get $junction tr] $correction]
+    set spline [dict get $corrected spline]
+    lappend lines [format "%-12s %s" "dV/mV" [join [lmap celsius $shown_celsius {format %9s "$celsius C"}] ""]]
+    foreach current $shown_currents {
+        set x [expr {log($current / [dict get $junction i0])}]
+        lappend lines [format "%-12s %s" "[format %g [expr {1e9 * $current}]] nA" [join [lmap celsius $shown_celsius {
+            format %9.4f [expr {1e3 * [sourb::core::shift $spline $x [expr {[sourb::model::kelvin $celsius] - [dict get $junction tr]}]]}]
+        }] ""]]
+    }
+    if {[dict exists $kit fit pair]} {
+        lassign [dict get $kit fit pair] i1 i2
+        set kq $sourb::model::kq
+        lappend lines [format "pair VBE1 - VBE2 at %g nA and %g nA, mV: model, ngspice operating point, (kT/q) ln(I1/I2), (kT/q) ln 8" \
+            [expr {1e9 * $i1}] [expr {1e9 * $i2}]]
+        foreach celsius $shown_celsius {
+            set temp [sourb::model::kelvin $celsius]
+            set model [sourb::core::pair $corrected $i1 $i2 $temp]
+            set spice [pair $kit [file join $folder pair_$celsius] $i1 $i2 $celsius]
+            lappend lines [format "  %4s C %10.4f %10.4f %10.4f %10.4f" $celsius [expr {1e3 * $model}] [expr {1e3 * $spice}] \
+                [expr {1e3 * $kq * $temp * log(double($i1) / $i2)}] [expr {1e3 * $kq * $temp * log(8.0)}]]
+        }
+    }
+    return $lines
 }
 
 # Return the kit's version as the kit's own files state it
@@ -431,6 +826,22 @@ proc sourb::fit::run {kit line} {
     lappend report "card: eg [dict get $card eg] V, xti [dict get $card xti]"
     if {[dict exists $kit fit card_note]} {
         lappend report "card compared only: [dict get $kit fit card_note]"
+    }
+
+    # Keep the mean of the two junction fits for sizing
+    set vg0 [expr {([dict get [lindex $fits 0] vg0] + [dict get [lindex $fits 1] vg0]) / 2}]
+    set eta [expr {([dict get [lindex $fits 0] eta] + [dict get [lindex $fits 1] eta]) / 2}]
+    set junction [sourb::core::junction $vg0 $eta [dict get [lindex $fits 0] vbe_tr] [dict get $kit fit current] \
+        [sourb::model::kelvin $sourb::fit::reference]]
+
+    # Correct the junction over the kit's current table, when it has one
+    set correction {}
+    if {[dict exists $kit fit currents]} {
+        set spec [dict get $kit fit currents]
+        set sweeps [current_sweeps $kit $folder [currents $spec]]
+        set correction [table $sweeps $spec $junction]
+        lappend failing {*}[judge_table $correction]
+        lappend report {*}[table_report $kit $folder $junction $correction]
     }
 
     # Fit tc1 and tc2 of each resistor width about 27 C
@@ -503,9 +914,6 @@ proc sourb::fit::run {kit line} {
             [expr {1e6 * $tc1}] [expr {1e6 * $tc2}] $tnom]
     }
 
-    # Keep the mean of the two junction fits for sizing
-    set vg0 [expr {([dict get [lindex $fits 0] vg0] + [dict get [lindex $fits 1] vg0]) / 2}]
-    set eta [expr {([dict get [lindex $fits 0] eta] + [dict get [lindex $fits 1] eta]) / 2}]
     lappend report [format "sizing: Vg0 %.4f V, eta %.3f (mean of m = 0 and m = 1)" $vg0 $eta]
     set report [join $report \n]
     if {[llength $failing]} {
@@ -531,6 +939,9 @@ proc sourb::fit::run {kit line} {
     }
     if {[dict size $stated]} {
         lappend lines [list dict set fit stated $stated]
+    }
+    if {[dict size $correction]} {
+        lappend lines [list dict set fit correction $correction]
     }
     set output [file join [sourb::kit::build $name] fit.tcl]
     sourb::write $output [join $lines \n]\n

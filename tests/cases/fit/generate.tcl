@@ -95,3 +95,68 @@ set points [resistor_points 70e3 -1470e-6 2.7e-6]
 set index [lsearch -exact -index 0 $points 45]
 lset points $index 1 [expr {-[lindex $points $index 1]}]
 write_table res_negative.tab "R/Ohm with the 45 C point negative" $points
+
+# Synthetic current sweeps of a junction whose base current has a recombination term:
+#   IE = IS(T) exp(V/VT) (1 + 1/BF(T)) + ISE(T) exp(V/(ne VT)), VT = kT/q
+#   IS(T) = IS (T/Tr)^XTI exp(EG/VT_1 (1/Tr - 1/T)) with EG/VT_1 = EG / (k/q)
+#   BF(T) = BF (T/Tr)^XTB
+#   ISE(T) = ISE (T/Tr)^-XTB (IS(T)/IS)^(1/ne)
+# the Gummel-Poon laws, with IS 4e-18 A, BF 5, ISE 2e-15 A, ne 1.64, XTI 5, EG 1.12 V,
+# XTB 1.5 and Tr 300.15 K. V is solved by Newton steps for each current and temperature.
+set synthetic {IS 4e-18 BF 5.0 ISE 2e-15 ne 1.64 XTI 5.0 EG 1.12 XTB 1.5 tr 300.15}
+set synthetic_title "IS 4e-18 A, BF 5, ISE 2e-15 A, ne 1.64, XTI 5, EG 1.12 V, XTB 1.5, Tr 300.15 K"
+
+proc synthetic_vbe {current celsius} {
+    dict with ::synthetic {}
+    set kq $sourb::model::kq
+    set temp [sourb::model::kelvin $celsius]
+    set vt [expr {$kq * $temp}]
+    set is [expr {$IS * pow($temp / $tr, $XTI) * exp($EG / $kq * (1.0 / $tr - 1.0 / $temp))}]
+    set bf [expr {$BF * pow($temp / $tr, $XTB)}]
+    set ise [expr {$ISE * pow($temp / $tr, -$XTB) * pow($is / $IS, 1.0 / $ne)}]
+    set main [expr {$is * (1 + 1.0 / $bf)}]
+    set v [expr {$vt * log($current / $main)}]
+    for {set step 0} {$step < 100} {incr step} {
+        set f [expr {$main * exp($v / $vt) + $ise * exp($v / ($ne * $vt)) - $current}]
+        set slope [expr {$main * exp($v / $vt) / $vt + $ise * exp($v / ($ne * $vt)) / ($ne * $vt)}]
+        set move [expr {$f / $slope}]
+        set v [expr {$v - $move}]
+        if {abs($move) < 1e-15} {
+            return $v
+        }
+    }
+    error "the synthetic junction does not converge at $current A and $celsius C"
+}
+
+# Return `current celsius VBE` points at every current of a table and every sweep point
+proc current_points {spec} {
+    set points {}
+    foreach current [sourb::fit::currents $spec] {
+        foreach celsius $::celsius_points {
+            lappend points [list $current $celsius [format %.12g [synthetic_vbe $current $celsius]]]
+        }
+    }
+    return $points
+}
+
+set spec {1e-8 1e-5 8}
+set points [current_points $spec]
+write_table currents.tab "VBE/V of the synthetic junction at 8 currents a decade from 10 nA to 10 uA, lines of current/A celsius/C VBE/V; $synthetic_title" $points
+
+# Spoil the 45 C value at 100 nA, drop it, and drop the whole sweep at 31.6 nA
+set index [lsearch -exact [lmap point $points {lrange $point 0 1}] {1e-07 45}]
+write_table currents_garbled.tab "the synthetic sweeps with '0.61.5' at 100 nA and 45 C" \
+    [lreplace $points $index $index {1e-07 45 0.61.5}]
+write_table currents_no_point.tab "the synthetic sweeps without the 45 C point at 100 nA" \
+    [lreplace $points $index $index]
+write_table currents_no_current.tab "the synthetic sweeps without the sweep at 3.16228e-08 A" \
+    [lsearch -all -inline -not -exact -index 0 $points 3.16228e-08]
+
+# VBE of Q1 at 750 nA and of one Q2 unit at 94 nA
+set points {}
+foreach celsius {-40 27 125} {
+    foreach current {7.5e-07 9.4e-08} {
+        lappend points [list $current $celsius [format %.12g [synthetic_vbe $current $celsius]]]
+    }
+}
+write_table pair.tab "VBE/V of the synthetic junction at 750 nA and 94 nA, lines of current/A celsius/C VBE/V; $synthetic_title" $points

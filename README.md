@@ -22,7 +22,7 @@ Base and collector of every unit are at vss. A closed substrate tap ring (tap, l
 | e3 | metal3 | emitter of Q3 |
 | vss | metal1 | bases, collectors, dummies and guard ring |
 
-The first step of the tool reproduces the junction model of the reference paper to its printed digits and reduces each kit's junction to Vg0 and eta, with the temperature coefficients of the kit's high-resistance poly at each width. The figures and the method are in doc/device_fit.md.
+The first step of the tool reproduces the junction model of the reference paper to its printed digits, reduces each kit's junction to Vg0 and eta with a table that corrects VBE over the emitter current, and measures the temperature coefficients of the kit's high-resistance poly at each width. The figures and the method are in doc/device_fit.md.
 
 The device step extracts gm/ID tables of the SKY130 MOS devices from the kit's own models and measures the kit's mismatch by a fixed-seed Monte Carlo, for the sizing step that follows. Its figures are in doc/device_tables_sky130.md.
 
@@ -67,8 +67,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | command | result |
 | --- | --- |
 | `bin/sourb paper` | recomputes the model figures of section 2 of the reference paper, and fails unless they agree with the printed digits; needs no kit |
-| `bin/sourb fit sky130` | build/sky130/fit.tcl, Vg0 and eta of the PNP and tc1 and tc2 of each res_xhigh_po width |
-| `bin/sourb fit sg13g2` | build/sg13g2/fit.tcl, Vg0 and eta of npn13G2 and tc1 and tc2 of each rhigh width |
+| `bin/sourb fit sky130` | build/sky130/fit.tcl, Vg0 and eta of the PNP, the correction table of its VBE from 10 nA to 10 uA (fails when the corrected VBE misses ngspice by more than 0.1 mV), and tc1 and tc2 of each res_xhigh_po width; the current sweeps run as one job list for GNU parallel |
+| `bin/sourb fit sg13g2` | build/sg13g2/fit.tcl, Vg0 and eta of npn13G2, the correction table of its VBE from 10 nA to 10 uA, and tc1 and tc2 of each rhigh width |
 | `bin/sourb gmid sky130` | build/sky130/gmid/*.tab, one gm/ID table per device, L and corner, and build/sky130/mismatch.tcl, the Pelgrom coefficients from the Monte Carlo |
 | `bin/sourb size sky130` | build/sky130/size.tcl, every value of the core, trim, amplifier and mirrors, the margins at the five corners, the TC budget and the predicted curve; fails when A2 is off by more than 0.05%, the budget passes 50 ppm/K, a margin falls below zero or the loop misses its bandwidth or phase margin |
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
