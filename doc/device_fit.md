@@ -1,6 +1,6 @@
 # Device fit
 
-The sizing step reads two numbers for each kit's junction, the extrapolated bandgap Vg0 and the saturation-current exponent eta, and the resistance and temperature coefficients of the resistors that it counts. `bin/sourb fit KIT` measures them in ngspice and writes them to build/KIT/fit.tcl. Before any kit is read, `bin/sourb paper` recomputes the model of "Smart voltage measurement systems and bandgap references" (section 2) to the paper's printed digits, so you can trust the model that the fit uses.
+The sizing step reads two numbers for each kit's junction, the extrapolated bandgap Vg0 and the saturation-current exponent eta, a table that corrects VBE over the emitter current, and the resistance and temperature coefficients of the resistors that it counts. `bin/sourb fit KIT` measures them in ngspice and writes them to build/KIT/fit.tcl. Before any kit is read, `bin/sourb paper` recomputes the model of "Smart voltage measurement systems and bandgap references" (section 2) to the paper's printed digits, so you can trust the model that the fit uses.
 
 ## Paper figures
 
@@ -47,20 +47,77 @@ The continuous body is a resistance written as an expression of node voltages, a
 
 Every deck of the tool loads the models through the same lines that signoff's header writes for the corner. On SKY130 that is the section of libs.tech/combined/sky130.lib.spice named by the process corner, written out as its .param and .include lines with whole paths, and the .spiceinit sets ngbehavior=hsa, ng_nomodcheck, norefvalue and numdgt=10 as signoff does. Only the micro-binned resistor deck loads other files, because it measures the other set on purpose.
 
+Every junction deck (the m = 0 and m = 1 sweeps, the current table and the pair check below) also carries the options line of the kit's fit section, `.options reltol=1e-7 vntol=1e-10 abstol=1e-16`.
+
 Loading the same section with `.lib` or with its includes gives identical VBE. The hsa behaviour does not, and it moves the SKY130 fit: VBE at 125 C moves by 26 uV, Vg0 by 0.1 mV and eta by 0.006 against the figures of commit 667ff21, which ran without it. The SG13G2 figures did not change.
 
 ## Junction figures
 
-The SKY130 figures come from `bin/sourb fit sky130` at commit 513b3f5 and the SG13G2 figures from `bin/sourb fit sg13g2` at the same commit, both with ngspice-45. The SKY130 kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The SG13G2 kit is ihp-sg13g2 whose changelog heading reads [Unreleased] 2024-10-14.
+The SKY130 figures come from `bin/sourb fit sky130` at commit 843d98c and the SG13G2 figures from `bin/sourb fit sg13g2` at the same commit, both with ngspice-45. The SKY130 kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The SG13G2 kit is ihp-sg13g2 whose changelog heading reads [Unreleased] 2024-10-14.
 
 | kit | m | Vg0 (V) | eta | VBE(27 C) (V) | largest residue (mV) | three-point Vg0, eta | card Vg0, eta |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | SKY130 | 0 | 1.1095 | 5.632 | 0.6796 | 0.003 | 1.1095, 5.631 | 1.125, 5.0 (agrees) |
-| SKY130 | 1 | 1.1099 | 5.602 | 0.6796 | 0.002 | 1.1099, 5.602 | 1.125, 5.0 (agrees) |
+| SKY130 | 1 | 1.1099 | 5.603 | 0.6796 | 0.002 | 1.1099, 5.603 | 1.125, 5.0 (agrees) |
 | SG13G2 | 0 | 0.9809 | 4.145 | 0.6654 | 0.070 | 0.9815, 4.131 | 1.056, 2.30 (compared only) |
-| SG13G2 | 1 | 0.9838 | 4.007 | 0.6654 | 0.061 | 0.9843, 3.995 | 1.056, 2.30 (compared only) |
+| SG13G2 | 1 | 0.9838 | 4.008 | 0.6654 | 0.061 | 0.9843, 3.995 | 1.056, 2.30 (compared only) |
 
 The sizing values are Vg0 = 1.1097 V and eta = 5.617 on SKY130, and Vg0 = 0.9824 V and eta = 4.076 on SG13G2.
+
+The options line moved these figures against a run of commit c483391, which used ngspice's default tolerances and gave the figures of commit 513b3f5. On SKY130 the m = 1 sweep moved most: Vg0 by -34 uV (1.109923 to 1.109889 V) and eta by +0.0011 (5.6020 to 5.6031). The m = 0 sweep moved by -0.5 uV in Vg0, +0.00002 in eta and -0.6 uV in VBE(27 C). The sizing mean moved by -17 uV in Vg0 (1.109704 to 1.109687 V) and by +0.0006 in eta (5.61679 to 5.61734), which the four printed digits do not show. On SG13G2 no figure moved by more than 0.2 uV or 0.00001.
+
+## Current table
+
+### Tolerances
+
+With ngspice's default tolerances a `dc temp` sweep of sky130_fd_pr__pnp_05v5_W3p40L3p40 at a constant current lies up to 11 uV from the same sweep with `.options reltol=1e-7 vntol=1e-10 abstol=1e-16` (at 31.6 nA, and about 10 uV at 237 nA and 1.78 uA, measured at all 25 currents below). The tight sweep agrees with a tighter one (reltol=1e-9, vntol=1e-12, abstol=1e-18) within 6e-11 V at the five currents tried (10 nA, 31.6 nA, 237 nA, 1 uA and 10 uA). A sweep started at -45 C in place of -40 C gave the same value at every shared temperature to the last printed digit, with either set of tolerances, at all 25 currents at m = 0 and at three at m = 1, so the dependence on the start of the sweep that an earlier study reported did not show here. Since 11 uV is most of the 15 uV that the table leaves, every junction deck carries the tight line, which the kit names in its fit section (`options`).
+
+### Method
+
+The core forces emitter currents, and at the sized currents (Q1 near 750 nA, each Q2 unit near 94 nA) the pair difference VBE1 - VBE2 is not (kT/q) ln(I1/I2): the recombination term of the base current weighs more at the smaller current, and at higher currents ikf, re and rb raise VBE. A kit whose fit section holds `currents {first last per_decade}` (SKY130 and SG13G2: `{1e-8 1e-5 8}`) is swept in one deck a current, a `dc temp` sweep at a constant current, 25 decks from 10 nA to 10 uA, run as one job list through GNU parallel (build/KIT/fit/currents.jobs). At each current
+
+    dV(I, T) = VBE_ngspice(I, T) - [a - b T + eta kq (T - Tr - T ln(T/Tr)) + kq T ln(I/i0)]
+
+is taken against the analytic junction of the sizing (mean Vg0 and eta, VBE(Tr) of the m = 0 sweep, i0 = the fit current of 1 uA, Tr = 300.15 K) and fitted by least squares as a cubic c0 + c1 u + c2 u^2 + c3 u^3 in u = T - Tr. Every other current, both ends and 1 uA included (13 currents, 4 a decade), is a knot x = ln(I/i0), and each coefficient is a natural cubic spline in x through the knots, with a straight line beyond the ends. The other 12 currents are held out. Because dV is taken against the analytic model and not against the 1 uA sweep, the table also carries the analytic model's own misfit, so the corrected model is as good as the table.
+
+The residue is the largest |model - ngspice| over every swept current, held-out or knot, and every temperature from -40 to 125 C in 5 C steps. The fit fails when it exceeds 0.1 mV (`correction_limit` in lib/sourb/fit.tcl). The correction goes to build/KIT/fit.tcl as `dict set fit correction {...}` with i0, tr, the analytic base (vg0, eta, vbe_tr), the current range and points a decade, the knot currents and knots, the four coefficients and four spline second derivatives at each knot, the largest cubic residue, the residue, the held-out residue and the worst points. `sourb::fit::correction` returns it from a fit file's contents, and `sourb::core::junction vg0 eta vbe_tr current tr correction` takes it, failing on a missing key, a garbled row or a base that is not the junction's own.
+
+As a check of the kit's decks beside the model, `bin/sourb fit` also runs two units at the currents that the kit's fit section names as `pair` (750 nA and 94 nA, the sized Q1 and one Q2 unit of SKY130, which SG13G2 borrows until it is sized) in an operating point at -40, 27 and 125 C (`sourb::fit::pair`), and prints VBE1 - VBE2 of ngspice beside the model's (`sourb::core::pair`).
+
+### Figures
+
+From `bin/sourb fit sky130` and `bin/sourb fit sg13g2` at commit 843d98c:
+
+| kit | cubic in T, largest residue (uV) | residue, every current (mV) | worst point | held-out residue (mV) | worst held-out point |
+| --- | --- | --- | --- | --- | --- |
+| SKY130 | 2.1 | 0.0148 | 7.5 uA, 110 C | 0.0148 | 7.5 uA, 110 C |
+| SG13G2 | 80.1 | 0.0801 | 10 nA, 125 C | 0.0557 | 13.3 nA, 125 C |
+
+dV of the table in mV:
+
+| I | SKY130 -40 C | 27 C | 125 C | SG13G2 -40 C | 27 C | 125 C |
+| --- | --- | --- | --- | --- | --- | --- |
+| 30 nA | -0.8780 | -1.1495 | -1.6806 | -0.7593 | -2.1598 | -5.1969 |
+| 100 nA | -0.5067 | -0.7128 | -1.1129 | -0.4769 | -1.4324 | -3.4850 |
+| 300 nA | -0.2373 | -0.3682 | -0.6276 | -0.2120 | -0.7651 | -1.9521 |
+| 1 uA | 0.0293 | -0.0006 | -0.0742 | 0.0934 | -0.0196 | -0.2681 |
+| 3 uA | 0.3109 | 0.4050 | 0.5669 | 0.4124 | 0.7010 | 1.3089 |
+| 10 uA | 0.8391 | 1.1632 | 1.7889 | 0.9040 | 1.6330 | 3.1871 |
+
+VBE1 - VBE2 at 750 nA and 94 nA in mV:
+
+| kit | T (C) | model | ngspice operating point | (kT/q) ln(750/94) | (kT/q) ln 8 |
+| --- | --- | --- | --- | --- | --- |
+| SKY130 | -40 | 42.2139 | 42.2139 | 41.7252 | 41.7787 |
+| SKY130 | 27 | 54.3580 | 54.3580 | 53.7157 | 53.7846 |
+| SKY130 | 125 | 72.1814 | 72.1813 | 71.2541 | 71.3455 |
+| SG13G2 | -40 | 42.2348 | 42.2373 | 41.7252 | 41.7787 |
+| SG13G2 | 27 | 54.9854 | 54.9858 | 53.7157 | 53.7846 |
+| SG13G2 | 125 | 74.1533 | 74.1610 | 71.2541 | 71.3455 |
+
+On SKY130 the analytic pair difference is 0.64 mV (1.2%) short of ngspice at 27 C, and the corrected model agrees with the operating point within 0.1 uV. The cubic in T leaves 1.2 to 2.1 uV at each current, and the spline in x leaves 15 uV at the held-out currents. Linear interpolation in x between the same knots would leave 32 uV. On SG13G2 the table passes with less margin: the cubic in T leaves 80 uV at 10 nA, falling to 23 uV at 31.6 nA and to under 5 uV from 100 nA up, so its residue lies at a knot at the bottom of the table, below the 30 nA that the design needs.
+
+The sizing does not read the correction yet.
 
 ## Resistor figures
 
@@ -101,4 +158,4 @@ The sizing reads the units rather than the 100 um figures, because the layout re
     bin/sourb fit sky130
     bin/sourb fit sg13g2
 
-Each deck runs in its own folder under build/KIT/fit/ with one ngspice thread. The SKY130 fit took 9.5 s in the run above, and the SG13G2 fit about a second. The runner fails on a missing ngspice, a non-zero exit, an error line in the printout, and a missing, garbled or non-finite value.
+Each deck runs in its own folder under build/KIT/fit/ with one ngspice thread, the current sweeps as one job list through GNU parallel (SOURB_JOBS and SOURB_PARALLEL apply as for `bin/sourb gmid`). The SKY130 fit took 13.7 s in the run at commit 843d98c, and the SG13G2 fit 3.1 s, on 8 cores. The runner fails on a missing ngspice, a non-zero exit, an error line in the printout, and a missing, garbled or non-finite value.
