@@ -459,4 +459,54 @@ test size-area-garbled "a garbled area fails" -body {
     failure {sourb::size::area_verdict 4000x 40000}
 } -result {drawn area '4000x' um2 is not a positive number}
 
+# The model's VBE1 - VBE2 against the ngspice operating point (DR-29)
+test size-pair-inside "a model 19.9 uV from ngspice passes" -body {
+    format %.1f [expr {1e6 * [sourb::size::pair_check 0.0544199 0.0544 20e-6]}]
+} -result 19.9
+
+test size-pair-past-high "a model 20.1 uV above ngspice fails" -body {
+    failure {sourb::size::pair_check 0.0544201 0.0544 20e-6}
+} -result {VBE1 - VBE2 of the model is 20.10 uV from ngspice's, more than 20.0 uV}
+
+test size-pair-past-low "a model 20.1 uV below ngspice fails" -body {
+    failure {sourb::size::pair_check 0.0543799 0.0544 20e-6}
+} -result {VBE1 - VBE2 of the model is -20.10 uV from ngspice's, more than 20.0 uV}
+
+test size-pair-garbled "a garbled ngspice figure fails" -body {
+    failure {sourb::size::pair_check 0.0544 0.054x 20e-6}
+} -result {VBE1 - VBE2 of the ngspice '0.054x' is not a number}
+
+# Every unit current inside the range of the junction correction
+proc solutions_of {args} {
+    set solutions {}
+    foreach {where iq1 iq2 iq3} $args {
+        dict set solutions $where [dict create iq1 $iq1 iq2 $iq2 iq3 $iq3]
+    }
+    return $solutions
+}
+
+test size-coverage-first "the least and greatest unit currents are found when they come first" -body {
+    sourb::size::coverage [solutions_of cold 0.5e-6 4.0e-7 1.2e-6 hot 1.1e-6 1.2e-6 1.9e-6] 8 {1e-8 1e-5}
+} -result {{5e-8 Q2 cold} {1.9e-6 Q3 hot}}
+
+test size-coverage-last "the least and greatest unit currents are found when they come last" -body {
+    sourb::size::coverage [solutions_of hot 1.1e-6 1.2e-6 1.9e-6 cold 0.5e-6 4.0e-7 1.2e-6] 8 {1e-8 1e-5}
+} -result {{5e-8 Q2 cold} {1.9e-6 Q3 hot}}
+
+test size-coverage-below "a Q2 unit just under the table's 10 nA fails" -body {
+    failure {sourb::size::coverage [solutions_of cold 0.5e-6 7.992e-8 1.9e-6] 8 {1e-8 1e-5}}
+} -result {a Q2 unit carries 9.99e-09 A at cold, outside the 1e-08 to 1e-05 A that the junction correction covers}
+
+test size-coverage-above "a Q3 unit just over the table's 10 uA fails" -body {
+    failure {sourb::size::coverage [solutions_of hot 1.1e-6 1.2e-6 1.001e-5] 8 {1e-8 1e-5}}
+} -result {a Q3 unit carries 1.001e-05 A at hot, outside the 1e-08 to 1e-05 A that the junction correction covers}
+
+test size-coverage-garbled "a garbled current fails" -body {
+    failure {sourb::size::coverage [solutions_of hot 1.1e-6x 1.2e-6 1.5e-6] 8 {1e-8 1e-5}}
+} -result {the Q1 current at hot '1.1e-6x' is not a number}
+
+test size-coverage-empty "no solution fails" -body {
+    failure {sourb::size::coverage {} 8 {1e-8 1e-5}}
+} -result {no solution holds the junction currents}
+
 cleanupTests

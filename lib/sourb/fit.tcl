@@ -31,10 +31,10 @@ namespace eval sourb::fit {
     variable shown_celsius {-40 27 125}
 }
 
-# Read a table of `celsius value` lines, skipping blank and # lines
-proc sourb::fit::read_table {file} {
-    set text [sourb::text $file table]
-    set table {}
+# Read the lines of a file that each hold a count of numbers, skipping blank and # lines
+proc sourb::fit::numbers {file what count} {
+    set text [sourb::text $file $what]
+    set rows {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -42,13 +42,24 @@ proc sourb::fit::read_table {file} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[llength $line] != 2 || ![sourb::finite [lindex $line 0]]
-                || ![sourb::finite [lindex $line 1]]} {
-            error "$file:$number: '$line' is not a pair of numbers"
+        set words [regexp -all -inline {\S+} $line]
+        set finite 0
+        foreach word $words {
+            incr finite [sourb::finite $word]
         }
-        lappend table $line
+        if {[llength $words] != $count || $finite != $count} {
+            set kinds {2 "a pair of numbers" 3 "three numbers"}
+            set kind [expr {[dict exists $kinds $count] ? [dict get $kinds $count] : "$count numbers"}]
+            error "$file:$number: '$line' is not $kind"
+        }
+        lappend rows $words
     }
-    return $table
+    return $rows
+}
+
+# Read a table of `celsius value` lines
+proc sourb::fit::read_table {file} {
+    return [numbers $file table 2]
 }
 
 # Check that a table holds exactly one finite value at every step of the sweep
@@ -471,26 +482,11 @@ proc sourb::fit::currents {spec} {
 }
 
 # Read a file of `current celsius value` lines into a list of {current table}, one a current
-# in the order of the file, skipping blank and # lines
+# in the order of the file
 proc sourb::fit::read_sweeps {file} {
-    set text [sourb::text $file "current sweeps"]
     set sweeps [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set numbers 0
-        foreach word $words {
-            incr numbers [sourb::finite $word]
-        }
-        if {[llength $words] != 3 || $numbers != 3} {
-            error "$file:$number: '$line' is not three numbers"
-        }
-        lassign $words current celsius value
+    foreach row [numbers $file "current sweeps" 3] {
+        lassign $row current celsius value
         dict lappend sweeps $current [list $celsius $value]
     }
     set result {}

@@ -8,6 +8,9 @@ namespace eval sourb::size {
     # Relative steps of the mismatch terms for their sensitivities
     variable steps {vos 1e-3 e21 1e-3 e31 1e-3 e41 1e-3 rout 1e-3 r1 1e-3 r4 1e-3}
 
+    # Largest difference of the model's VBE1 - VBE2 from an ngspice operating point, V
+    variable pair_limit 20e-6
+
     # Sensitivity that each budget term takes
     variable senses {input vos source vos load vos fold vos e21 e21 e31 e31 e41 e41 c21 e21 c31 e31 c41 e41
         rout rout r1 r1 r4 r4}
@@ -843,8 +846,12 @@ proc sourb::size::hand_slope {design} {
     return [expr {$a2 * ($slope + $r1 * $conductance * $kq * log($n))}]
 }
 
-# Return a design with the R4 branch open and no resistor tc
+# Return a design with the R4 branch open, no resistor tc and the analytic junction alone,
+# whose slope eq. (11) gives in closed form
 proc sourb::size::plain {design} {
+    set junction [dict get $design junction]
+    dict set design junction [sourb::core::junction [dict get $junction vg0] [dict get $junction eta] \
+        [dict get $junction vbe_tr] [dict get $junction i0] [dict get $junction tr]]
     dict set design r4a open
     dict set design r4b open
     dict set design lambda 0.0
@@ -986,17 +993,102 @@ proc sourb::size::forecast {inputs result checks kit} {
     set hand [dict create model [sourb::core::slope $plain] hand [hand_slope $plain]]
     set tc1_sensitivity [expr {([dict get $predictions stated trimmed_tc] - [dict get $predictions micro trimmed_tc]) \
         / (1e6 * ([lindex [dict get [units $inputs stated] body] 1] - [lindex [dict get [units $inputs micro] body] 1]))}]
+
+    # Compare the pair with ngspice at 27 C and keep every junction current inside the table
+    variable pair_limit
+    set design [dict get $result design]
+    set pairs [pairs $design {-40 27 125}]
+    set folder [sourb::kit::build [dict get $inputs kit] size pair]
+    set at27 [dict get $pairs 27]
+    set measured [sourb::fit::pair $kit $folder [dict get $at27 i1] [dict get $at27 i2] 27]
+    set failing {}
+    if {[catch {pair_check [dict get $at27 model] $measured $pair_limit} message]} {
+        lappend failing $message
+    }
+    set solutions {}
+    foreach celsius {-40 27 125} {
+        dict set solutions "tt at $celsius C" [sourb::core::solve $design $celsius]
+    }
+    dict for {corner state} [dict get $checks states] {
+        dict set solutions $corner [dict get $state solution]
+    }
+    if {[catch {coverage $solutions [dict get $settings n] [dict get $inputs range]} span]} {
+        lappend failing $span
+        set span {}
+    }
+
     set area [area $inputs $counts [dict get $result devices] [dict get $checks compensation] $kit]
     set limit [sourb::kit::spec_max $kit area]
     dict set area limit $limit
     dict set area verdict [area_verdict [dict get $area total] $limit]
-    set failing {}
     if {abs([dict get $hand model] - [dict get $hand hand]) > 0.02 * abs([dict get $hand hand])} {
         lappend failing "the predicted slope disagrees with the closed form by more than 2%"
     }
     return [dict create predictions $predictions hand $hand tc1_sensitivity $tc1_sensitivity \
         supply [supply [dict get $result design] $settings] \
-        area $area failing $failing]
+        area $area pairs $pairs measured $measured span $span failing $failing]
+}
+
+# Return VBE1 - VBE2 of the junction model at Q1's and one Q2 unit's current of a design,
+# beside (kT/q) ln N, at some Celsius temperatures
+proc sourb::size::pairs {design temperatures} {
+    set junction [dict get $design junction]
+    set n [dict get $design n]
+    set pairs {}
+    foreach celsius $temperatures {
+        set solution [sourb::core::solve $design $celsius]
+        set temp [expr {$celsius + 273.15}]
+        set i1 [dict get $solution iq1]
+        set i2 [expr {[dict get $solution iq2] / $n}]
+        dict set pairs $celsius [dict create i1 $i1 i2 $i2 model [sourb::core::pair $junction $i1 $i2 $temp] \
+            ideal [expr {[dict get $junction kq] * $temp * log($n)}]]
+    }
+    return $pairs
+}
+
+# Hold the model's VBE1 - VBE2 against an ngspice operating point, failing past the limit
+proc sourb::size::pair_check {model measured limit} {
+    foreach {name value} [list model $model ngspice $measured] {
+        if {![sourb::finite $value]} {
+            error "VBE1 - VBE2 of the $name '$value' is not a number"
+        }
+    }
+    set difference [expr {$model - $measured}]
+    if {abs($difference) > $limit} {
+        error [format "VBE1 - VBE2 of the model is %.2f uV from ngspice's, more than %.1f uV" \
+            [expr {1e6 * $difference}] [expr {1e6 * $limit}]]
+    }
+    return $difference
+}
+
+# Return the least and greatest emitter current of one unit of Q1, Q2 and Q3 over a set of
+# solutions, failing when either leaves the range that the junction correction was fitted on
+proc sourb::size::coverage {solutions n range} {
+    lassign $range low high
+    set least ""
+    set most ""
+    dict for {where solution} $solutions {
+        foreach {device current} [list Q1 [dict get $solution iq1] Q2 [expr {[dict get $solution iq2] / $n}] \
+                Q3 [dict get $solution iq3]] {
+            if {![sourb::finite $current]} {
+                error "the $device current at $where '$current' is not a number"
+            }
+            if {$current < $low || $current > $high} {
+                error [format "a %s unit carries %.4g A at %s, outside the %.3g to %.3g A that the junction correction covers" \
+                    $device $current $where $low $high]
+            }
+            if {$least eq "" || $current < [lindex $least 0]} {
+                set least [list $current $device $where]
+            }
+            if {$most eq "" || $current > [lindex $most 0]} {
+                set most [list $current $device $where]
+            }
+        }
+    }
+    if {$least eq ""} {
+        error "no solution holds the junction currents"
+    }
+    return [list $least $most]
 }
 
 # Return the report lines of the junction, the resistor units and the core
@@ -1047,6 +1139,33 @@ proc sourb::size::report_core {inputs result} {
     lappend report [format "untrimmed spread at 27 C: %.3f%% of Vref (%g sigma of mismatch plus %.3f%% of corner shifts), range needed %.2f%% of G" \
         [expr {100 * [dict get $result spread]}] [dict get $settings sigma] [expr {100 * [dict get $result corners]}] \
         [expr {100 * [dict get $result range]}]]
+    return $report
+}
+
+# Return the report lines of the junction at the design's own currents
+proc sourb::size::report_junction {inputs forecast} {
+    variable pair_limit
+    set correction [sourb::fit::correction [dict get $inputs fit]]
+    lassign [dict get $correction range] low high
+    set report [list [format "junction over the emitter current: correction table from %.3g to %.3g A, residue %.4f mV against ngspice (%.4f mV at the held-out currents)" \
+        $low $high [expr {1e3 * [dict get $correction residue]}] [expr {1e3 * [dict get $correction held_out]}]]]
+    lappend report "VBE1 - VBE2 at the design's currents, tt, mid-code:"
+    lappend report [format "  %6s %9s %12s %14s %14s %10s" T/C Q1/uA "Q2 unit/nA" "model/mV" "(kT/q)lnN/mV" excess/uV]
+    dict for {celsius pair} [dict get $forecast pairs] {
+        dict with pair {}
+        lappend report [format "  %6d %9.4f %12.2f %14.4f %14.4f %10.1f" $celsius [expr {1e6 * $i1}] [expr {1e9 * $i2}] \
+            [expr {1e3 * $model}] [expr {1e3 * $ideal}] [expr {1e6 * ($model - $ideal)}]]
+    }
+    set at27 [dict get $forecast pairs 27]
+    lappend report [format "  ngspice operating point of two units at 27 C: %.4f mV, the model %+.2f uV from it (limit %.0f uV)" \
+        [expr {1e3 * [dict get $forecast measured]}] [expr {1e6 * ([dict get $at27 model] - [dict get $forecast measured])}] \
+        [expr {1e6 * $pair_limit}]]
+    set span [dict get $forecast span]
+    if {[llength $span]} {
+        lassign $span least most
+        lappend report [format "  unit currents over the corners and -40 to 125 C at tt: %.2f nA (%s at %s) to %.4f uA (%s at %s), inside the table" \
+            [expr {1e9 * [lindex $least 0]}] {*}[lrange $least 1 2] [expr {1e6 * [lindex $most 0]}] {*}[lrange $most 1 2]]
+    }
     return $report
 }
 
@@ -1182,7 +1301,8 @@ proc sourb::size::save {inputs result checks forecast line} {
             compensation [dict remove $compensation loops] loops [dict get $compensation loops] \
             supply [dict get $forecast supply] area [dict get $forecast area] spread [dict get $result spread] \
             amplifier [dict get $settings amplifier] tc1_sensitivity [dict get $forecast tc1_sensitivity] \
-            hand [dict get $forecast hand]] {
+            hand [dict get $forecast hand] pairs [dict get $forecast pairs] pair_ngspice [dict get $forecast measured] \
+            gds [dict get $result gds] passes [dict get $result passes]] {
         lappend lines [list dict set size $key $value]
     }
     dict for {set prediction} [dict get $forecast predictions] {
@@ -1204,6 +1324,7 @@ proc sourb::size::run {kit line} {
 
     set report [list "command: $line" "kit: [dict get $inputs fit version]"]
     lappend report {*}[report_core $inputs $result]
+    lappend report {*}[report_junction $inputs $forecast]
     lappend report {*}[report_budget $inputs $result]
     lappend report {*}[report_devices $result $checks]
     lappend report {*}[report_loop $inputs $checks $forecast]
