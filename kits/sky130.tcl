@@ -134,13 +134,18 @@ dict set kit fit {
 # gm/ID tables
 # The continuous MOS models bin L only up to 20.2 um, so a longer L is a series stack
 # of 20 um units with the same W.
+# The VDS grid is 50 mV apart from 0.1 to 0.4 V, where the mirrors and sources work just
+# above Vdsat and gds/ID falls fastest, and wider apart above 0.5 V, where every device is
+# saturated. It reaches 1.8 V for the diodes and the input pair. It must hold 0.2 and
+# 0.9 V, the VDS that the sizing roles name. The step prints ID/W at the listed VDS.
 dict set kit gmid {
     width 4
     unit 20
     lengths {0.5 1 2 4 8 15 20 40 60 80 100}
     vgs {0 1.8 0.005}
-    vds {0.2 0.9}
+    vds {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.75 0.9 1.2 1.8}
     step 0.01
+    listed 0.9
     devices {
         nfet_01v8 {model sky130_fd_pr__nfet_01v8 type n}
         nfet_01v8_lvt {model sky130_fd_pr__nfet_01v8_lvt type n}

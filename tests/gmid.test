@@ -17,7 +17,8 @@ proc model {vgs vds} {
     return [expr {2 * $n * 1e-4 * $thermal ** 2 * $soft ** 2 * (1 + 0.05 * $vds)}]
 }
 
-# Write the six sweeps of a run folder in wrdata form from the model above
+# Write the sweep files of a run folder in wrdata form from the model above, one a VDS with
+# the currents a step below and above it
 proc synthetic {folder {points ""}} {
     file mkdir $folder
     set grid [sourb::gmid::grid $::settings]
@@ -25,10 +26,11 @@ proc synthetic {folder {points ""}} {
         set grid [lrange $grid 0 $points-1]
     }
     set index 0
-    foreach vds [sourb::gmid::drains $::settings] {
-        set lines [list " v-sweep i(vs) v(s) @m.x0.msky130_fd_pr__nfet_01v8\[vdsat\]"]
+    foreach {below vds above} [sourb::gmid::drains $::settings] {
+        set lines [list " v-sweep dc2.i(vs) dc2.v(s) dc2.@m.x0.msky130_fd_pr__nfet_01v8\[vdsat\] dc1.i(vs) dc3.i(vs)"]
         foreach vgs $grid {
-            lappend lines [format " %.10e %.10e %.10e %.10e" $vgs [model $vgs $vds] 0.0 0.1]
+            lappend lines [format " %.10e %.10e %.10e %.10e %.10e %.10e" $vgs [model $vgs $vds] 0.0 0.1 \
+                [model $vgs $below] [model $vgs $above]]
         }
         sourb::write [file join $folder sweep$index.dat] [join $lines \n]\n
         incr index
@@ -62,23 +64,28 @@ proc edit_table {file name script} {
     return $copy
 }
 
-# Run the sweeps of some devices at one corner through the job list and return their tables
+# Run the sweeps of some devices at one corner through the job list and return their tables.
+# Only the VDS of 0.2 and 0.9 V are swept, because the budget and the model check read
+# nothing else and the whole grid would triple the run.
 proc real_tables {device lengths corner name} {
+    set kit $::kit
+    dict set kit gmid vds {0.2 0.9}
+    set settings [sourb::gmid::settings $kit]
     set base [file join $::work $name]
     set folders {}
     foreach length $lengths {
         set folder [sourb::gmid::name $device $length [dict get $corner name]]
         sourb::spice::prepare [file join $base $folder] \
-            [sourb::gmid::deck $::kit $device $length $corner] [sourb::kit::init $::kit]
+            [sourb::gmid::deck $kit $device $length $corner] [sourb::kit::init $kit]
         lappend folders $folder
     }
     sourb::spice::batch $base $folders $name
     set tables [dict create]
     foreach length $lengths folder $folders {
-        set header [dict merge [header $length] [dict create device $device \
-            stack [sourb::gmid::stack $::settings $length] corner [dict get $corner name] temp [dict get $corner temp]]]
+        set header [dict merge [header $length] [dict create device $device vds {0.2 0.9} \
+            stack [sourb::gmid::stack $settings $length] corner [dict get $corner name] temp [dict get $corner temp]]]
         set file [file join $base $folder.tab]
-        sourb::gmid::write $file $header [sourb::gmid::rows $::settings [file join $base $folder] 4]
+        sourb::gmid::write $file $header [sourb::gmid::rows $settings [file join $base $folder] 4]
         dict set tables $file [sourb::gmid::read $file]
     }
     return $tables
@@ -98,11 +105,30 @@ test gmid-lengths "the kit's L range starts at 0.5 um and reaches 40 um or more"
 
 test gmid-deck-stack "a 40 um pfet deck stacks two 20 um units at negative bias, with the corner's models" -body {
     set deck [sourb::gmid::deck $kit pfet_01v8 40 [sourb::kit::named $kit ss_cold_lowv]]
+    set count [llength [dict get $settings vds]]
     list [regexp -all -line {^x[01] \S+ g \S+ 0 sky130_fd_pr__pfet_01v8 w=4 l=20$} $deck] \
         [regexp -line {^\.temp -40$} $deck] [regexp -line {^\.lib} $deck] \
-        [regexp {parameters_fet_ss\.spice} $deck] [regexp -all {wrdata} $deck] \
-        [regexp -line {^alter vd dc = -0\.9$} $deck] [regexp -line {^dc vg 0 -1\.8 -0\.005$} $deck]
-} -result {2 1 0 1 6 1 1}
+        [regexp {parameters_fet_ss\.spice} $deck] [expr {[regexp -all {wrdata} $deck] == $count}] \
+        [expr {[regexp -all -line {^dc vg 0 -1\.8 -0\.005$} $deck] == 3 * $count}] \
+        [regexp -line {^alter vd dc = -0\.9$} $deck]
+} -result {2 1 0 1 1 1 1}
+
+test gmid-deck-plots "each VDS writes its own centre sweep and the sweeps a step below and above it" -body {
+    set deck [sourb::gmid::deck $kit nfet_01v8 1 $tt]
+    set lines [split $deck \n]
+    set index [lsearch -exact $lines "alter vd dc = 0.9"]
+    set position [lsearch -exact [dict get $settings vds] 0.9]
+    set first [expr {3 * $position + 1}]
+    list [lindex $lines $index-2] [lindex $lines $index+2] \
+        [string equal [lindex $lines $index+4] [format "wrdata sweep%d.dat dc%d.i(vs) dc%d.v(s) dc%d.@m.x0.msky130_fd_pr__nfet_01v8\[vdsat\] dc%d.i(vs) dc%d.i(vs)" \
+            $position [expr {$first + 1}] [expr {$first + 1}] [expr {$first + 1}] $first [expr {$first + 2}]]]
+} -result {{alter vd dc = 0.89} {alter vd dc = 0.91} 1}
+
+test gmid-grid "the kit's VDS grid holds the sizing's 0.2 and 0.9 V, from 0.1 V up in steps of 0.05 V to 0.4 V" -body {
+    set grid [dict get $settings vds]
+    list [expr {[lsearch -exact -real $grid 0.2] >= 0}] [expr {[lsearch -exact -real $grid 0.9] >= 0}] \
+        [lrange $grid 0 6] [expr {[lsort -real $grid] eq $grid}] [dict get $settings listed]
+} -result {1 1 {0.1 0.15 0.2 0.25 0.3 0.35 0.4} 1 0.9}
 
 test gmid-jobs "the job list holds every device, L and corner once" -body {
     set jobs [sourb::gmid::jobs $kit]
@@ -114,7 +140,7 @@ test gmid-jobs "the job list holds every device, L and corner once" -body {
 test gmid-rows-hand "gm/ID, gds/ID and Vdsat of a synthetic sweep match the hand values" -body {
     set run [file join $work hand]
     synthetic $run
-    set rows [sourb::gmid::rows $settings $run 4]
+    set rows [lsearch -all -inline -exact -index 0 -real [sourb::gmid::rows $settings $run 4] 0.2]
 
     # Deep weak inversion: gm/ID tends to 1/(n UT), gds/ID is 0.05/(1 + 0.05 VDS)
     set weak [lsearch -inline -exact -index 1 -real $rows 0.2]
@@ -149,7 +175,7 @@ test gmid-second-half "a gm/ID column written half too small disagrees in weak i
 test gmid-swapped "a table written with VGS and ID/W swapped fails on its grid" -body {
     set file [synthetic_table swapped {lassign $row vds vgs id_w; lset row 1 $id_w; lset row 2 $vgs; set row}]
     failure {sourb::gmid::read $file}
-} -match glob -result {*swapped.tab has no positive ID/W at VGS 0.0000 V, VDS = 0.2 V}
+} -match glob -result {*swapped.tab has no positive ID/W at VGS 0.0000 V, VDS = 0.1 V}
 
 test gmid-swapped-second "rows with VGS and ID/W swapped disagree with the second source" -body {
     set table [sourb::gmid::read [synthetic_table base]]
@@ -174,8 +200,8 @@ test gmid-garbled "a garbled number fails with its line" -body {
 
 test gmid-truncated-table "a table missing its last rows fails on the count of its grid" -body {
     set file [edit_table [synthetic_table base] truncated {join [lrange [split $text \n] 0 end-11] \n}]
-    failure {sourb::gmid::read $file}
-} -match glob -result {*truncated.tab holds 351 points at VDS = 0.9 V, not the 361 of its VGS grid}
+    string map [list [lindex [dict get $settings vds] end] LAST] [failure {sourb::gmid::read $file}]
+} -match glob -result {*truncated.tab holds 351 points at VDS = LAST V, not the 361 of its VGS grid}
 
 test gmid-no-header "a table without its corner line fails" -body {
     set file [edit_table [synthetic_table base] headless {regsub {# corner: tt\n} $text ""}]
@@ -193,6 +219,82 @@ test gmid-missing-sweep "a run folder without its sweeps fails" -body {
     file mkdir $run
     failure {sourb::gmid::rows $settings $run 4}
 } -match glob -result {sweep file */empty/sweep0.dat is missing}
+
+test gmid-sweep-columns "a sweep file in the old four-column form fails on its header" -body {
+    set run [file join $work four]
+    synthetic $run
+    set file [file join $run sweep0.dat]
+    set lines [split [string trim [sourb::text $file sweep]] \n]
+    sourb::write $file [join [lmap line $lines {join [lrange $line 0 3]}] \n]\n
+    failure {sourb::gmid::read_sweep $file 361}
+} -match glob -result {*four/sweep0.dat: the wrdata header 'v-sweep dc2.i(vs) dc2.v(s) dc2.@m.x0.msky130_fd_pr__nfet_01v8\[vdsat\]' does not name six columns}
+
+test gmid-sweep-garbled "a garbled or infinite number in a sweep fails with its line" -body {
+    set run [file join $work bad_sweep]
+    synthetic $run
+    set file [file join $run sweep1.dat]
+    set text [sourb::text $file sweep]
+    sourb::write $file [regsub {(\n[^\n]*\n[^\n]*\n\s*\S+\s+)(\S+)} $text {\1\2x}]
+    set garbled [failure {sourb::gmid::rows $settings $run 4}]
+    sourb::write $file [regsub {(\n[^\n]*\n[^\n]*\n\s*\S+\s+\S+\s+)(\S+)} $text {\11e999}]
+    list $garbled [failure {sourb::gmid::rows $settings $run 4}]
+} -match glob -result {{*bad_sweep/sweep1.dat:4: '*x' is not a finite number} {*bad_sweep/sweep1.dat:4: '1e999' is not a finite number}}
+
+test gmid-sweep-short-line "a sweep line with five numbers fails with its line" -body {
+    set run [file join $work short_line]
+    synthetic $run
+    set file [file join $run sweep2.dat]
+    set lines [split [string trimright [sourb::text $file sweep] \n] \n]
+    lset lines 10 [lrange [lindex $lines 10] 0 4]
+    sourb::write $file [join $lines \n]\n
+    failure {sourb::gmid::rows $settings $run 4}
+} -match glob -result {*short_line/sweep2.dat:11: '* * * * *' does not hold 6 numbers}
+
+# Tables from run folders in worker processes
+proc run_folder {base device length} {
+    set run [file join $base gmid run [sourb::gmid::name $device $length tt]]
+    synthetic $run
+    sourb::write [file join $run output.txt] "sweeps = [llength [dict get $::settings vds]]\n"
+    return $run
+}
+
+test gmid-convert "two workers turn two run folders into tables that read back" -body {
+    set base [file join $work convert]
+    run_folder $base nfet_01v8 1
+    run_folder $base nfet_01v8 2
+    set saved [array get ::env SOURB_JOBS]
+    set ::env(SOURB_JOBS) 2
+    try {
+        set problems [sourb::gmid::convert_all $kit $base test [list [list nfet_01v8 1 $tt] [list nfet_01v8 2 $tt]]]
+    } finally {
+        unset ::env(SOURB_JOBS)
+        array set ::env $saved
+    }
+    set table [sourb::gmid::read [file join $base gmid nfet_01v8_l2_tt.tab]]
+    list $problems [dict get $table header length] [llength [dict keys [dict get $table sweeps]]]
+} -result [list {} 2 [llength [dict get $settings vds]]]
+
+test gmid-convert-failing "a worker whose sweep is garbled fails the step naming the sweep" -body {
+    set base [file join $work convert_bad]
+    run_folder $base nfet_01v8 1
+    set run [run_folder $base nfet_01v8 2]
+    sourb::write [file join $run sweep3.dat] "garbled\n"
+    failure {sourb::gmid::convert_all $kit $base test [list [list nfet_01v8 1 $tt] [list nfet_01v8 2 $tt]]}
+} -match glob -result {gm/ID tables: *convert_bad/gmid/run/nfet_01v8_l2_tt/sweep3.dat does not begin with the wrdata header}
+
+test gmid-workers "SOURB_JOBS of a whole number sets the workers, any other form leaves the cores" -body {
+    set saved [array get ::env SOURB_JOBS]
+    try {
+        set ::env(SOURB_JOBS) 2
+        set two [sourb::gmid::workers]
+        set ::env(SOURB_JOBS) 50%
+        set cores [sourb::gmid::workers]
+    } finally {
+        unset ::env(SOURB_JOBS)
+        array set ::env $saved
+    }
+    list $two [expr {$cores == [exec parallel --number-of-cores]}]
+} -result {2 1}
 
 test gmid-nokit "the kit name nokit fails, and so does a kit without a gmid section" -body {
     list [failure {sourb::kit::load nokit}] \

@@ -18,7 +18,7 @@ proc sourb::gmid::settings {kit} {
         error "kit [dict get $kit name] has no gmid section"
     }
     set settings [dict get $kit gmid]
-    foreach key {width unit lengths vgs vds step devices} {
+    foreach key {width unit lengths vgs vds step listed devices} {
         if {![dict exists $settings $key]} {
             error "the gmid section of kit [dict get $kit name] has no $key"
         }
@@ -65,8 +65,9 @@ proc sourb::gmid::drains {settings} {
     return $drains
 }
 
-# Return the deck of one device, L and corner: VGS swept at each VDS, source current and
-# the top unit's vdsat and source voltage written out per sweep
+# Return the deck of one device, L and corner: VGS swept at each VDS and a step either
+# side of it, with the source current, the top unit's source voltage and vdsat and both
+# side currents written out in one file per VDS
 proc sourb::gmid::deck {kit device length corner} {
     set settings [settings $kit]
     set entry [dict get $settings devices $device]
@@ -91,13 +92,20 @@ proc sourb::gmid::deck {kit device length corner} {
     set top_source [expr {$count == 1 ? "s" : "n1"}]
     set vdsat "@m.x0.m$model\[vdsat\]"
 
+    # Every dc run opens plot dcN, numbered from 1 in the order of the deck, so each file
+    # names the three plots of its VDS
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
     lappend lines "save i(vs) v($top_source) $vdsat"
+    set plot 0
     set index 0
-    foreach vds [drains $settings] {
-        lappend lines [format "alter vd dc = %.6g" [expr {$sign * $vds}]]
-        lappend lines [format "dc vg %.6g %.6g %.6g" [expr {$sign * $first + 0.0}] [expr {$sign * $last}] [expr {$sign * $step}]]
-        lappend lines "wrdata sweep$index.dat i(vs) v($top_source) $vdsat"
+    foreach {below vds above} [drains $settings] {
+        foreach value [list $below $vds $above] {
+            lappend lines [format "alter vd dc = %.6g" [expr {$sign * $value}]]
+            lappend lines [format "dc vg %.6g %.6g %.6g" [expr {$sign * $first + 0.0}] [expr {$sign * $last}] [expr {$sign * $step}]]
+        }
+        set centre dc[expr {$plot + 2}]
+        lappend lines "wrdata sweep$index.dat $centre.i(vs) $centre.v($top_source) $centre.$vdsat dc[expr {$plot + 1}].i(vs) dc[expr {$plot + 3}].i(vs)"
+        incr plot 3
         incr index
     }
     lappend lines "echo sweeps = $index" "quit" ".endc" ".end"
@@ -129,28 +137,60 @@ proc sourb::gmid::jobs {kit} {
     return $jobs
 }
 
-# Read one wrdata file of a sweep: VGS, source current, top source voltage and vdsat
+# Check that each of a list of lines, the first of them at a line number, holds a count of
+# finite numbers, and return the fields of each line, or their magnitudes when asked. The
+# lines are read together first: when they hold only digits, signs, points and exponents,
+# expr reads every field as a decimal number or fails. Only lines that fail are read
+# again field by field to name the first bad one, because a pattern per field is slow.
+proc sourb::gmid::numbers {file first lines count {magnitudes 0}} {
+    set rows {}
+    if {![regexp {[^-+.0-9eE \t]} [join $lines " "]] && ![catch {
+        foreach line $lines {
+            if {[llength $line] != $count} {
+                error "short line"
+            }
+            set row [lmap field $line {expr {abs($field)}}]
+            if {[::tcl::mathfunc::max {*}$row] >= 1e300} {
+                error "out of range"
+            }
+            if {$magnitudes} {
+                lappend rows $row
+            } else {
+                lappend rows [lrange $line 0 end]
+            }
+        }
+    }]} {
+        return $rows
+    }
+
+    set number $first
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        foreach field $fields {
+            if {![sourb::finite $field]} {
+                error "$file:$number: '$field' is not a finite number"
+            }
+        }
+        if {[llength $fields] != $count} {
+            error "$file:$number: '$line' does not hold $count numbers"
+        }
+        incr number
+    }
+    error "$file: lines $first to [expr {$first + [llength $lines] - 1}] do not read as numbers"
+}
+
+# Read one wrdata file of a VDS: VGS, source current, top source voltage and vdsat, and the
+# source currents a step below and above that VDS
 proc sourb::gmid::read_sweep {file count} {
     set text [sourb::text $file "sweep file"]
     set lines [split [string trim $text] \n]
     if {![regexp {^\s*v-sweep\s} [lindex $lines 0]]} {
         error "$file does not begin with the wrdata header"
     }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "$file:$number: '$line' does not hold four numbers"
-        }
-        foreach field $fields {
-            if {![sourb::finite $field]} {
-                error "$file:$number: '$field' is not a finite number"
-            }
-        }
-        lappend rows [lmap field $fields {expr {abs(double($field))}}]
+    if {[llength [regexp -all -inline {\S+} [lindex $lines 0]]] != 6} {
+        error "$file: the wrdata header '[string trim [lindex $lines 0]]' does not name six columns"
     }
+    set rows [numbers $file 2 [lrange $lines 1 end] 6 1]
     if {[llength $rows] != $count} {
         error "$file holds [llength $rows] points, not the $count of the VGS grid"
     }
@@ -161,38 +201,35 @@ proc sourb::gmid::read_sweep {file count} {
 proc sourb::gmid::rows {settings folder width} {
     set grid [grid $settings]
     set count [llength $grid]
-    set sweeps {}
-    set index 0
-    foreach vds [drains $settings] {
-        set rows [read_sweep [file join $folder sweep$index.dat] $count]
-        foreach row $rows value $grid {
-            if {abs([lindex $row 0] - $value) > 1e-6} {
-                error "[file join $folder sweep$index.dat] has VGS [lindex $row 0] V where $value V belongs"
-            }
-        }
-        lappend sweeps $rows
-        incr index
-    }
-
+    set twice [expr {2.0 * [dict get $settings step]}]
     set table {}
-    set step [dict get $settings step]
-    foreach vds [dict get $settings vds] {below sweep above} $sweeps {
-        for {set point 0} {$point < $count} {incr point} {
-            lassign [lindex $sweep $point] vgs current source vdsat
+    set index 0
+    foreach vds [dict get $settings vds] {
+        set file [file join $folder sweep$index.dat]
+        set sweep [read_sweep $file $count]
+        incr index
+
+        # Take gm by central differences, one-sided at the ends of the grid
+        set gates [lmap row $sweep {lindex $row 0}]
+        set currents [lmap row $sweep {lindex $row 1}]
+        set gates_before [linsert [lrange $gates 0 end-1] 0 [lindex $gates 0]]
+        set gates_after [concat [lrange $gates 1 end] [lindex $gates end]]
+        set currents_before [linsert [lrange $currents 0 end-1] 0 [lindex $currents 0]]
+        set currents_after [concat [lrange $currents 1 end] [lindex $currents end]]
+        foreach row $sweep value $grid gate_before $gates_before gate_after $gates_after \
+                current_before $currents_before current_after $currents_after {
+            lassign $row vgs current source vdsat below above
+            if {abs($vgs - $value) > 1e-6} {
+                error "$file has VGS $vgs V where $value V belongs"
+            }
             if {$current <= 0} {
                 error "$folder: no drain current at VGS = $vgs V, VDS = $vds V"
             }
 
-            # Take gm by central differences, one-sided at the ends of the grid
-            set before [expr {max($point - 1, 0)}]
-            set after [expr {min($point + 1, $count - 1)}]
-            set gm [expr {([lindex $sweep $after 1] - [lindex $sweep $before 1]) \
-                / ([lindex $sweep $after 0] - [lindex $sweep $before 0])}]
-            set gds [expr {([lindex $above $point 1] - [lindex $below $point 1]) / (2.0 * $step)}]
-
             # The stack saturates where its top unit does, so add the top unit's source voltage
-            lappend table [list $vds $vgs [expr {$current / $width}] [expr {$gm / $current}] \
-                [expr {$gds / $current}] [expr {$source + $vdsat}]]
+            lappend table [list $vds $vgs [expr {$current / $width}] \
+                [expr {($current_after - $current_before) / ($gate_after - $gate_before) / $current}] \
+                [expr {($above - $below) / $twice / $current}] [expr {$source + $vdsat}]]
         }
     }
     return $table
@@ -206,51 +243,40 @@ proc sourb::gmid::write {file header table} {
         lappend lines "# $key: $value"
     }
     lappend lines [join $columns " "]
-    foreach row $table {
-        lappend lines [format "%.3f %.4f %.6e %.6e %.6e %.6e" {*}$row]
-    }
-    sourb::write $file [join $lines \n]\n
+    set text [join $lines \n]\n
+    append text [format [string repeat "%.3f %.4f %.6e %.6e %.6e %.6e\n" [llength $table]] {*}[concat {*}$table]]
+    sourb::write $file $text
 }
 
 # Read a table, checking its header, its columns and the VGS grid of every VDS
 proc sourb::gmid::read {file} {
     variable columns
     set text [sourb::text $file "gm/ID table"]
+    set lines [split [string trimright $text] \n]
     set header [dict create]
-    set rows {}
     set number 0
     set named 0
-    foreach line [split $text \n] {
+    foreach line $lines {
         incr number
         set line [string trim $line]
         if {$line eq ""} {
             continue
         }
-        if {[regexp {^#\s*([a-z_]+):\s*(.*)$} $line -> key value]} {
-            dict set header $key $value
-            continue
-        }
         if {[string index $line 0] eq "#"} {
+            if {[regexp {^#\s*([a-z_]+):\s*(.*)$} $line -> key value]} {
+                dict set header $key $value
+            }
             continue
         }
-        if {!$named} {
-            if {$line ne [join $columns " "]} {
-                error "$file:$number: the column line '$line' is not '[join $columns " "]'"
-            }
-            set named 1
-            continue
+        if {$line ne [join $columns " "]} {
+            error "$file:$number: the column line '$line' is not '[join $columns " "]'"
         }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $columns]} {
-            error "$file:$number: '$line' does not hold [llength $columns] numbers"
-        }
-        foreach field $fields {
-            if {![sourb::finite $field]} {
-                error "$file:$number: '$field' is not a finite number"
-            }
-        }
-        lappend rows $fields
+        set named 1
+        break
     }
+
+    # Every line after the column line is a row
+    set rows [numbers $file [expr {$number + 1}] [lrange $lines $number end] [llength $columns]]
     foreach key {device model width length stack corner temp vgs vds} {
         if {![dict exists $header $key]} {
             error "$file has no '$key' line in its header"
@@ -264,15 +290,28 @@ proc sourb::gmid::read {file} {
     set grid [grid [dict create vgs [dict get $header vgs]]]
     set sweeps [dict create]
     foreach vds [dict get $header vds] {
+        if {![sourb::finite $vds] || $vds <= 0} {
+            error "$file names VDS '$vds' in its header, which is not a positive number"
+        }
+        if {[lsearch -exact -real [dict keys $sweeps] $vds] >= 0} {
+            error "$file names VDS = $vds V twice in its header"
+        }
         dict set sweeps $vds {}
     }
+    if {![dict size $sweeps]} {
+        error "$file names no VDS in its header"
+    }
+    set keys [dict create]
     foreach row $rows {
         set vds [lindex $row 0]
-        set key [lsearch -inline -exact -real [dict keys $sweeps] $vds]
-        if {$key eq ""} {
-            error "$file has a row at VDS = $vds V, which its header does not name"
+        if {![dict exists $keys $vds]} {
+            set key [lsearch -inline -exact -real [dict keys $sweeps] $vds]
+            if {$key eq ""} {
+                error "$file has a row at VDS = $vds V, which its header does not name"
+            }
+            dict set keys $vds $key
         }
-        dict lappend sweeps $key $row
+        dict lappend sweeps [dict get $keys $vds] $row
     }
     dict for {vds sweep} $sweeps {
         if {[llength $sweep] != [llength $grid]} {
@@ -445,14 +484,13 @@ proc sourb::gmid::reach {kit tables} {
     return [list $lines $short]
 }
 
-# Turn every run folder into a table, check each against its second source and the budget,
-# and return the report lines
-proc sourb::gmid::tables {kit base line} {
+# Turn the run folders of some plan items into tables, check each against its second
+# source, and return the problems
+proc sourb::gmid::convert {kit base line items} {
     set settings [settings $kit]
     set folder [file join $base gmid]
-    set tables [dict create]
     set problems {}
-    foreach item [plan $kit] {
+    foreach item $items {
         lassign $item device length corner
         set stem [name $device $length [dict get $corner name]]
         set run [file join $folder run $stem]
@@ -467,20 +505,102 @@ proc sourb::gmid::tables {kit base line} {
         foreach vds [dict get $settings vds] {
             lappend problems {*}[dict get [second $table $vds] problems]
         }
-        dict set tables $file $table
     }
+    return $problems
+}
+
+# Return the number of worker processes: SOURB_JOBS when it is a whole number, as for the
+# job list, or else the number of cores that GNU parallel counts
+proc sourb::gmid::workers {} {
+    if {[info exists ::env(SOURB_JOBS)] && [string is integer -strict $::env(SOURB_JOBS)] && $::env(SOURB_JOBS) > 0} {
+        return $::env(SOURB_JOBS)
+    }
+    if {[catch {exec parallel --number-of-cores} cores] || ![string is integer -strict $cores] || $cores < 1} {
+        error "GNU parallel does not give the number of cores: $cores"
+    }
+    return $cores
+}
+
+# Convert the plan's run folders in worker processes, each taking every Nth item, and return
+# the problems of all. One tclsh needs about 20 s for the 165 tables of the SKY130 grid,
+# which is as long as half the ngspice runs, so the work is shared like the job list.
+proc sourb::gmid::convert_all {kit base line plan} {
+    set count [expr {min([workers], [llength $plan])}]
+    set channels {}
+    for {set worker 0} {$worker < $count} {incr worker} {
+        set items {}
+        for {set index $worker} {$index < [llength $plan]} {incr index $count} {
+            lappend items [lindex $plan $index]
+        }
+        set script [join [list \
+            [list lappend auto_path [file join $sourb::root lib]] \
+            "package require sourb" \
+            [list set arguments [list $kit $base $line $items]] \
+            {if {[catch {sourb::gmid::convert {*}$arguments} result]} {puts [list error $result]} else {puts [list ok $result]}}] \n]
+        lappend channels [open "|[list [info nameofexecutable] << $script 2>@1]" r]
+    }
+
+    # Collect every worker before failing, so that none is left running
+    set problems {}
+    set failures {}
+    foreach channel $channels {
+        set output [::read $channel]
+        if {[catch {close $channel} message]} {
+            lappend failures "a worker exited with '$message' after '[string trim $output]'"
+            continue
+        }
+        set reply [string trim $output]
+        if {![string is list $reply] || [llength $reply] != 2 || [lindex $reply 0] ni {ok error}} {
+            lappend failures "a worker replied '$reply'"
+        } elseif {[lindex $reply 0] eq "error"} {
+            lappend failures [lindex $reply 1]
+        } else {
+            lappend problems {*}[lindex $reply 1]
+        }
+    }
+    if {[llength $failures]} {
+        error "gm/ID tables: [join $failures {; }]"
+    }
+    return $problems
+}
+
+# Turn every run folder into a table, check each against its second source and the budget,
+# and return the report lines
+proc sourb::gmid::tables {kit base line} {
+    set settings [settings $kit]
+    set folder [file join $base gmid]
+    set plan [plan $kit]
+    set problems [convert_all $kit $base $line $plan]
     if {[llength $problems]} {
         error "gm/ID tables disagree with their second source: [join $problems {; }]"
     }
 
-    # Tabulate ID/W against gm/ID at the shortest and longest L of the first corner
+    # Read back the tables that the report shows and those of the budget's devices
     set first [lindex [sourb::kit::corners $kit] 0]
     set lengths [dict get $settings lengths]
+    set wanted {}
+    foreach device [dict keys [dict get $settings devices]] {
+        foreach length [list [lindex $lengths 0] [lindex $lengths end]] {
+            lappend wanted [list $device $length [dict get $first name]]
+        }
+    }
+    dict for {item entry} [dict get $kit budget] {
+        foreach length $lengths {
+            lappend wanted [list [dict get $entry device] $length [dict get $entry corner]]
+        }
+    }
+    set tables [dict create]
+    foreach item [lsort -unique $wanted] {
+        set file [file join $folder [name {*}$item].tab]
+        dict set tables $file [read $file]
+    }
+
+    # Tabulate ID/W against gm/ID at the shortest and longest L of the first corner
     set targets {5 8 10 15 20 25}
     set lines [list [format "gm/ID tables: %d files in %s, W = %g um, L %g to %g um, %d corners" \
-        [dict size $tables] [file join build [dict get $kit name] gmid] [dict get $settings width] \
+        [llength $plan] [file join build [dict get $kit name] gmid] [dict get $settings width] \
         [lindex $lengths 0] [lindex $lengths end] [llength [sourb::kit::corners $kit]]]]
-    set vds [lindex [dict get $settings vds] end]
+    set vds [dict get $settings listed]
     lappend lines "ID/W in A/um at gm/ID in /V, corner [dict get $first name], |VDS| $vds V"
     lappend lines [format "%-14s %5s[string repeat { %10s} [llength $targets]]" device L/um {*}$targets]
     foreach device [dict keys [dict get $settings devices]] {

@@ -21,8 +21,32 @@ proc sourb::transistor::forget {} {
     set cache {}
 }
 
-# Return the row of a table at the current density ID/W times L, interpolated in ln ID/W
-proc sourb::transistor::row {table vds density} {
+# Return the two swept VDS about a VDS and the share of the way from the first to the
+# second, in whatever order the table holds its sweeps
+proc sourb::transistor::bracket_vds {table vds} {
+    set file [dict get $table file]
+    if {![sourb::finite $vds]} {
+        error "$file: VDS '$vds' is not a finite number"
+    }
+    set swept [lsort -real [dict keys [dict get $table sweeps]]]
+    foreach candidate $swept {
+        if {abs($candidate - $vds) < 1e-9} {
+            return [list $candidate $candidate 0.0]
+        }
+    }
+    if {$vds < [lindex $swept 0] || $vds > [lindex $swept end]} {
+        error "$file: VDS = $vds V lies outside its sweeps from [lindex $swept 0] to [lindex $swept end] V"
+    }
+    foreach low [lrange $swept 0 end-1] high [lrange $swept 1 end] {
+        if {$vds > $low && $vds < $high} {
+            return [list $low $high [expr {($vds - $low) / double($high - $low)}]]
+        }
+    }
+    error "$file: VDS = $vds V falls between no two sweeps"
+}
+
+# Return the row of one sweep at the current density ID/W times L, interpolated in ln ID/W
+proc sourb::transistor::sweep_row {table vds density} {
     set rows [sourb::gmid::sweep $table $vds]
     set length [dict get $table header length]
     set target [expr {double($density) / $length}]
@@ -52,6 +76,32 @@ proc sourb::transistor::row {table vds density} {
     foreach name {vgs gm_id gds_id vdsat} a [list $vgs_a $gm_a $gds_a $sat_a] b [list $vgs_b $gm_b $gds_b $sat_b] {
         dict set result $name [expr {$a + $share * ($b - $a)}]
     }
+    return $result
+}
+
+# Return the row of a table at the current density ID/W times L and a VDS, from the two
+# sweeps about that VDS at the same ID/W: linear in VDS, and in ln gds/ID for gds/ID
+proc sourb::transistor::row {table vds density} {
+    lassign [bracket_vds $table $vds] low high share
+    set first [sweep_row $table $low $density]
+    if {$share == 0.0} {
+        return $first
+    }
+    set second [sweep_row $table $high $density]
+    set result [dict create id_w [dict get $first id_w]]
+    foreach name {vgs gm_id vdsat} {
+        set a [dict get $first $name]
+        dict set result $name [expr {$a + $share * ([dict get $second $name] - $a)}]
+    }
+
+    # gds/ID must be positive on both sides to be read in ln
+    set a [dict get $first gds_id]
+    set b [dict get $second gds_id]
+    if {$a <= 0 || $b <= 0} {
+        error [format "%s: gds/ID of %.4g and %.4g /V at VDS = %s and %s V is not positive, so VDS = %s V cannot be read" \
+            [dict get $table file] $a $b $low $high $vds]
+    }
+    dict set result gds_id [expr {exp(log($a) + $share * log($b / $a))}]
     return $result
 }
 
