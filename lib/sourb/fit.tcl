@@ -670,11 +670,7 @@ proc sourb::fit::table {sweeps spec junction} {
 # Return the reasons why a correction table fails its limit, or an empty list
 proc sourb::fit::judge_table {correction} {
     variable correction_limit
-    foreach name {residue worst} {
-        if {![dict exists $correction $name]} {
-            error "the correction table has no $name"
-        }
-    }
+    sourb::need $correction {residue worst} "the correction table"
     set residue [dict get $correction residue]
     if {![sourb::finite $residue]} {
         error "the correction table's residue '$residue' is not a number"

@@ -28,6 +28,10 @@ sourb::spice::run writes each deck with its own .spiceinit into a fresh run fold
 
 sourb::core solves the branch equations at one temperature with a secant on Q1's current, a Newton step for Q2's and a damped Newton step for Q3's VBE, so every figure of the prediction, the budget and the margins comes from one solver. A design is a dictionary of resistors as {R27 tc1 tc2}, the PTAT members in parallel with a scale, the mismatch terms (vos, e21, e31, e41) and the gds term. sourb::core::level scales the PTAT conductance for zero slope at 27 C and sourb::core::trim for the nominal output, which is an exact trim of A1.
 
+The junction that the solver calls is the analytic Vg0 and eta model plus the fit's correction table, a natural spline in ln IE of a cubic in T, so each PNP unit is read at its own emitter current. Build a junction only through sourb::core::junction and never change one afterwards, because vbe reads a flat copy of its terms. The sizing fails when a unit current at any corner leaves the table's range.
+
+sourb::amplifier::corner reads every device first at its role's VDS and then at the VDS where it works, from the core's node voltages and the VGS of the other devices, until the VGS settle. The gds term of the mirrors and the budget's cascode terms come from those working points, and sourb::size::sized repeats the sizing pass until the gds term settles within 1%.
+
 sourb::transistor reads the gm/ID tables once per run and interpolates a length between two table lengths at the same ID/W times L, in ln L. A VDS between two sweeps of a table is read from both sweeps at the same ID/W, linear in VDS for VGS, gm/ID and Vdsat and linear in ln gds/ID, whatever order the sweeps have in the file. A VDS outside the swept span fails. Change a kit's gm/ID lengths or VDS grid and the sizing reads the new tables on its next run.
 
 ## Layout
