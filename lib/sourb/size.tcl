@@ -1214,9 +1214,9 @@ proc sourb::size::report_devices {result checks} {
     set margins [dict get $checks margins]
     set names [dict keys [lindex [dict values $margins] 0]]
     lappend report "VDS minus Vdsat, mV:"
-    lappend report [format "  %-22s %s" corner [join [lmap item $names {format %11s $item}] ""]]
+    lappend report [format "  %-22s %s" corner [join [lmap item $names {format %13s $item}] ""]]
     dict for {corner set} $margins {
-        lappend report [format "  %-22s %s" $corner [join [lmap item $names {format %11.1f [expr {1e3 * [dict get $set $item]}]}] ""]]
+        lappend report [format "  %-22s %s" $corner [join [lmap item $names {format %13.1f [expr {1e3 * [dict get $set $item]}]}] ""]]
     }
     set worst [dict get $checks worst]
     if {[llength $worst]} {
@@ -1276,7 +1276,7 @@ proc sourb::size::report_predictions {forecast} {
     }
     lappend report [format "  TC sensitivity to tc1 after trim: %.4f ppm/K per ppm/K (stated against micro-binned)" \
         [dict get $forecast tc1_sensitivity]]
-    lappend report [format "closed-form check, flat resistors with no tc, R4 open, mid-code: slope at 27 C %.3f uV/K from the curve, %.3f uV/K from A2 (dVBE1/dT + A1 (k/q) ln N)" \
+    lappend report [format "closed-form check, analytic junction, flat resistors with no tc, R4 open, mid-code: slope at 27 C %.3f uV/K from the curve, %.3f uV/K from A2 (dVBE1/dT + A1 (k/q) ln N)" \
         [expr {1e6 * [dict get $hand model]}] [expr {1e6 * [dict get $hand hand]}]]
     lappend report "curve (C, V): sizing micro flat stated"
     foreach a [dict get $predictions sizing curve] b [dict get $predictions micro curve] \
