@@ -1184,7 +1184,8 @@ proc sourb::size::report_budget {inputs result} {
     dict for {term value} [dict get $result terms] {
         set sense [dict get $senses $term]
         lassign [dict get $scales $sense] scale unit
-        set referred [expr {$sense eq "vos" ? "at the input" : "of the current"}]
+        set referred [dict get {vos "at the input" e21 "of the current" e31 "of the current" e41 "of the current"
+            rout "of the ratio" r1 "of the resistance" r4 "of the resistance"} $sense]
         lappend report [format "  sigma %-12s %7.2f  (%.4f %s %s at %.2f ppm/K per %s)" [dict get $labels $term] $value \
             [expr {$scale * [dict get $result sigmas $term]}] $unit $referred \
             [expr {abs([dict get $result sensitivity $sense tc]) / $scale}] $unit]
