@@ -31,12 +31,12 @@ First review
      - MP1 and MP2 drain at VBE1 and MP3 at 0.600 V, so the output current moves by (gds/ID)(VBE1 - Vref), about 20 ppm/K per 0.01 per volt after trim.
      - high
      - Every mirror branch is cascoded on SKY130. SG13G2 uses long L with gds/ID under 0.003 per volt. The tool adds the remaining term to A1 and to the TC prediction.
-     - In part: every SKY130 mirror branch is cascoded in ``bin/sourb size sky130``, which adds the remaining term (0.00278 per volt) to A1 and to the prediction, and ``size-gds-term`` of tests/size.test holds the tilt of 0.01 per volt against its closed form. The comparison with a simulation is open in ``sourb:accept:prediction_sky130``, and SG13G2 in ``bandgap_sg13g2:*``.
+     - In part: every SKY130 mirror branch is cascoded in ``bin/sourb size sky130``, which adds the remaining term (3.29e-05 per volt at the tt working point since DR-28, commit 5923137) to A1 and to the prediction, and ``size-gds-term`` of tests/size.test holds the tilt of 0.01 per volt against its closed form. The comparison with a simulation is open in ``sourb:accept:prediction_sky130``, and SG13G2 in ``bandgap_sg13g2:*``.
    * - DR-4
      - The 40-sample TC row needs about 3.2 sigma. With sigma(Vos) of 0.5 mV only 11% of seed sets pass, and a 0.35 um res_xhigh_po gives 0.97% in R_OUT/R1, which is 32 ppm/K.
      - high
      - The budget of the plan (sigma(Vos) 0.19 mV, MP1/MP2 0.11%, MP3/MP1 0.15%, R_OUT/R1 0.15%). The tool prints the sum per sigma before it writes a netlist.
-     - In part: ``bin/sourb size sky130`` prints the budget term by term and derives each matched area from the measured coefficients (49.77 ppm/K at 3.3 sigma in doc/sizing_sky130.md, with an R1A to R1B term that the plan's table lacks), and ``size-budget-*`` of tests/size.test cover the sum. The simulated Monte Carlo is open in ``sourb:bench:montecarlo``, ``sourb:cell:sky130_resistor_string``, ``sourb:cell:sky130_matched_pair`` and ``bandgap_sky130:spec:tc_mismatch``.
+     - In part: ``bin/sourb size sky130`` prints the budget term by term and derives each matched area from the measured coefficients (49.74 ppm/K at 3.3 sigma at commit 5923137 in doc/sizing_sky130.md, with R1A to R1B, cascode and folded-cascode terms that the plan's table lacks), and ``size-budget-*`` of tests/size.test cover the sum. The simulated Monte Carlo is open in ``sourb:bench:montecarlo``, ``sourb:cell:sky130_resistor_string``, ``sourb:cell:sky130_matched_pair`` and ``bandgap_sky130:spec:tc_mismatch``.
    * - DR-5
      - Switches in series with R_PTAT vary by two orders of magnitude over the corners, so with a 20 um switch the MSB segment halves at -40 C and the TC at ss_cold_lowv is about 180 ppm/K.
      - high
@@ -116,7 +116,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - With a 20 kOhm unit, R1 rounds from 27.5 to 28 units and R_OUT from 13.9 to 14, so A2 is 0.73% high and the trim leaves about 27 ppm/K at tt.
      - high
      - The unit counts of R1 and R_OUT are chosen together as the best rational approximation of A2, and the sizing fails above 0.05% of A2 error. The A2 error, the curvature residue and half a trim step join the mismatch sum.
-     - In part: ``bin/sourb size sky130`` chooses R1 and R_OUT together (104/184, -0.010%) and adds the A2 error, the curvature residue and half a trim step to the budget, and ``size-a2-under``, ``size-a2-past`` and ``size-a2-past-low`` of tests/size.test put the error either side of 0.05%. The simulated TC is open in ``bandgap_sky130:spec:tc``.
+     - In part: ``bin/sourb size sky130`` chooses R1 and R_OUT together (99/179, +0.0115% at commit 5923137) and adds the A2 error, the curvature residue and half a trim step to the budget, and ``size-a2-under``, ``size-a2-past`` and ``size-a2-past-low`` of tests/size.test put the error either side of 0.05%. The simulated TC is open in ``bandgap_sky130:spec:tc``.
    * - DR-14
      - The tempco bench printed no 0 K intercept, so acceptance failed on a missing value, and a prediction with an exact trim differed from a bench on one of 32 codes by up to a factor of 2 in TC.
      - medium
@@ -136,7 +136,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - At 125 C the common mode is about 0.48 V, and a standard nfet_01v8 pair leaves its source within 0.06 V of ground, so the tail has no headroom. A pfet_01v8_lvt pair would need its source above the 1.62 V supply at ss and -40 C.
      - high
      - The SKY130 input pair is nfet_01v8_lvt, whose gm/ID tables and mismatch are measured beside the other devices. The sizing prints the tail margin at every corner and fails below zero.
-     - In part: ``bin/sourb size sky130`` prints the tail margin at every corner and fails below zero (least 55.2 mV at ss_reslow_hot_highv, without the pair's body effect, in doc/sizing_sky130.md), and ``size-tail-above``, ``size-tail-below`` and ``size-tail-vdsat`` of tests/size.test put it either side of zero. The simulated margin is open in ``sourb:bench:tempco``.
+     - In part: ``bin/sourb size sky130`` prints the tail margin at every corner and fails below zero (56.6 mV at ss_reslow_hot_highv at commit 5923137, without the pair's body effect, in doc/sizing_sky130.md), and ``size-tail-above``, ``size-tail-below`` and ``size-tail-vdsat`` of tests/size.test put it either side of zero. The simulated margin is open in ``sourb:bench:tempco``.
    * - DR-18
      - Signoff simulated the committed netlist while a fault's build rewrote only build/sky130/, so faults on the generator could never be caught.
      - high
@@ -151,7 +151,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - The planned mismatch terms and fixed terms add to about 56 ppm/K, so the sizing step would stop the build.
      - high
      - The fixed terms are taken first and the remainder over 3.3 sigma is shared among the mismatch terms, from which the areas follow. The area is printed against the stretch row.
-     - In full: ``bin/sourb size sky130`` takes the fixed terms first and derives the areas from the room, and fails only when the fixed terms leave no room or the drawn sizes pass 50 ppm/K. ``size-budget-no-room`` and ``size-allocate*`` of tests/size.test cover it, and the area of 58,069 um2 is printed against the stretch row.
+     - In full: ``bin/sourb size sky130`` takes the fixed terms first and derives the areas from the room, and fails only when the fixed terms leave no room or the drawn sizes pass 50 ppm/K. ``size-budget-no-room`` and ``size-allocate*`` of tests/size.test cover it, and the drawn area (61,131 um2 at commit 5923137) is printed with whether it meets the stretch row, which it misses.
    * - DR-21
      - Acceptance compared an intercept of R1 I that no bench prints.
      - medium
@@ -239,15 +239,15 @@ The fourth review read the folded-cascode sizing and its report. It used the too
      - The sizing budgets settling as the slew time plus ln(e0/0.01)/(2 pi f_u) at the slowest corner, with e0 the error at which the injector hands over, and fails above 20 us.
      - Open, in the start-up step: ``sourb:size:startup`` and ``sourb:bench:startup``.
    * - DR-28
-     - The budget left out the core cascodes and the folded cascodes, whose VT mismatch reaches the output through the gds of the devices below them, and it read the mirrors' gds at VDS of 0.2 V, below where they work. The gds term added to A1 was 0.00278 per volt for that reason, about 35 times the value at the working point.
+     - The budget left out the core cascodes and the folded cascodes, whose VT mismatch reaches the output through the gds of the devices below them, and it read the mirrors' gds at VDS of 0.2 V, below where they work. The gds term added to A1 was 0.00278 per volt for that reason, against 3.29e-05 per volt at the tt working point of the present sizing.
      - medium
      - The gm/ID tables hold VDS from 0.1 to 1.8 V and are read between sweeps, every device is read at the VDS where it works at each corner, the gds term is taken at the tt working point, and the budget holds MC1 to MC4 and MF1 and MF2 (with MP4) beside its other terms, each at the greatest gds/ID over the corners. The cascodes and folded cascodes are sized by the budget like the other matched devices.
-     - FIGURES
+     - In full for the sizing: ``bin/sourb size sky130`` at commit 5923137 prints each device's working VDS and gds/ID at five corners, and the budget closes at 6.08 + 3.3 x 13.23 = 49.74 ppm/K with MC1 to MC2 at 0.65, MC3 to MC1 at 0.35, MC4 to MC1 at 0.01 and MF1 to MF2 at 0.49 ppm/K (doc/sizing_sky130.md). ``size-budget-cascode-under``, ``size-budget-cascode-past``, ``size-gds-worst-*``, ``size-drains``, ``size-gds-term-cascode`` and ``size-fold-ratio`` of tests/size.test and the ``transistor-*`` cases of tests/transistor.test cover it, MP1's gds/ID among them against an ngspice operating point. The simulated Monte Carlo is open in ``sourb:bench:montecarlo`` and ``bandgap_sky130:spec:tc_mismatch``.
    * - DR-29
      - At the sized currents the kit's PNP gives VBE1 - VBE2 about 0.64 mV above (kT/q) ln 8 at 27 C, because the recombination part of the base current weighs more in the Q2 units, and the junction model took the difference as exactly (kT/q) ln N.
      - high
      - The fit sweeps the PNP from 10 nA to 10 uA and describes the remainder over the analytic junction as a table in ln I and a cubic in T, fails when its residue passes 0.1 mV, and the sizing solves the core with it. The sizing prints VBE1 - VBE2 from the model beside (kT/q) ln N and compares the model with an ngspice operating point of two units at Q1's and one Q2 unit's current.
-     - FIGURES
+     - In full for the sizing: the corrected junction lies within 0.0148 mV of ngspice from 10 nA to 10 uA (``bin/sourb fit sky130`` at commit 8d0517a, doc/device_fit.md), and ``bin/sourb size sky130`` at commit 5923137 prints VBE1 - VBE2 0.51 to 0.95 mV above (kT/q) ln N at -40 to 125 C, 0.02 uV from an ngspice operating point at 27 C. The ``fit-*`` current-table cases of tests/fit.test and ``size-pair-*`` and ``size-coverage-*`` of tests/size.test cover it. The comparison with a simulated core is open in ``sourb:accept:prediction_sky130``.
    * - DR-30
      - The plan said that node A carries the negative feedback. The amplifier raises the mirror gate when V(B) rises, so node B, with the higher impedance, carries the negative feedback and node A the positive one.
      - medium
@@ -257,4 +257,4 @@ The fourth review read the folded-cascode sizing and its report. It used the too
      - The sizing report gave the input devices 1.594 uA each against the tool's 3.187 uA, called 58,069 um2 a pass of the 40,000 um2 stretch row, and printed the load-mirror pole in rad/s under a kHz label.
      - medium
      - doc/sizing_sky130.md is written again from the printout of one named run. The tool prints whether the area meets or misses the stretch row, read from the specification, and prints the pole in kHz.
-     - FIGURES
+     - doc/sizing_sky130.md is written from ``bin/sourb size sky130`` at commit 5923137. ``size-area-meets``, ``size-area-misses`` and ``size-area-garbled`` of tests/size.test and ``kit-spec-max*`` of tests/kit.test cover the area verdict.
