@@ -2,13 +2,39 @@
 
 The sizing step picks every transistor's W, L and fingers from gm/ID tables and every matched area from Pelgrom coefficients. `bin/sourb gmid sky130` makes both from the kit's own models, so you size with the figures that the sign-off simulation will see rather than with numbers from a paper or a data sheet. This page shows what the tables hold, how far you can trust them, and the mismatch that the kit's models give.
 
-Every figure here comes from `bin/sourb gmid sky130` at commit cc5d890, run with SOURB_JOBS=6 and ngspice-45, on sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The step ran 175 decks (165 sweeps and 10 Monte Carlo runs) in one GNU parallel job list in 8.3 s on this machine and wrote 165 tables. The L = 0.5 um rows, the second-source check and the mismatch figures are the same as those of commit 513b3f5, which stopped at L = 60 um.
+Every figure here comes from `bin/sourb gmid sky130` at commit cc5d890, run with SOURB_JOBS=6 and ngspice-45, on sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811, unless its section names another run. The step ran 175 decks (165 sweeps and 10 Monte Carlo runs) in one GNU parallel job list in 8.3 s on this machine and wrote 165 tables. The L = 0.5 um rows, the second-source check and the mismatch figures are the same as those of commit 513b3f5, which stopped at L = 60 um.
+
+Commit 634a720 widened the VDS grid from 2 to 13 sweeps. With it, every row at 0.2 and 0.9 V is the same to the last digit as at commit c483391, so the figures below that read those VDS did not move, and `bin/sourb size sky130` prints the same report.
 
 ## What you get
 
-build/sky130/gmid/ holds one table per device, L and corner: DEVICE_lL_CORNER.tab, for sky130_fd_pr__nfet_01v8, nfet_01v8_lvt (the input pair) and pfet_01v8, at W = 4 um and L of 0.5, 1, 2, 4, 8, 15, 20, 40, 60, 80 and 100 um, at tt 27 C and at the five corners of the specification. Each row gives |VDS|, |VGS|, ID/W, gm/ID, gds/ID and Vdsat. VGS runs from 0 to 1.8 V in 5 mV steps at |VDS| of 0.2 and 0.9 V. Lengths above 20 um are stacks of equal units of at most 20 um in series, as the layout will draw them; for a stack, Vdsat is that of the top unit plus its source voltage. The sizing step reads the tables without ngspice. The tables reach 100 um so that they bracket the mirrors and the load of the sized design, which come out much longer than the budget below asks.
+build/sky130/gmid/ holds one table per device, L and corner: DEVICE_lL_CORNER.tab, for sky130_fd_pr__nfet_01v8, nfet_01v8_lvt (the input pair) and pfet_01v8, at W = 4 um and L of 0.5, 1, 2, 4, 8, 15, 20, 40, 60, 80 and 100 um, at tt 27 C and at the five corners of the specification. Each row gives |VDS|, |VGS|, ID/W, gm/ID, gds/ID and Vdsat. VGS runs from 0 to 1.8 V in 5 mV steps at each |VDS| of the grid below, and gds comes from the sweeps 10 mV either side of that VDS. Lengths above 20 um are stacks of equal units of at most 20 um in series, as the layout will draw them; for a stack, Vdsat is that of the top unit plus its source voltage. The sizing step reads the tables without ngspice. The tables reach 100 um so that they bracket the mirrors and the load of the sized design, which come out much longer than the budget below asks.
 
 build/sky130/mismatch.tcl holds the Pelgrom coefficient of each device, measured by a fixed-seed Monte Carlo, with the constant that the kit's model file states beside it.
+
+## The VDS grid
+
+| range (V) | VDS swept (V) | step (mV) |
+| --- | --- | --- |
+| 0.1 to 0.4 | 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4 | 50 |
+| 0.4 to 0.9 | 0.5, 0.6, 0.75, 0.9 | 100 to 150 |
+| 0.9 to 1.8 | 1.2, 1.8 | 300 to 600 |
+
+The steps are 50 mV up to 0.4 V, because the core mirrors and the amplifier's sources work there, 77 to 143 mV above a Vdsat of about 0.2 V (the margins that `bin/sourb size sky130` prints), and that is where gds/ID changes fastest: MP1 reads 1.12 /V at 0.2 V (build/sky130/size.tcl) and 0.0365 /V at 0.326 V (below). Above 0.5 V every device is saturated and gds/ID changes slowly, so the steps widen. The grid reaches 1.8 V for the input pair and for the cascode-bias diode, whose VDS is its VGS of 1.445 V at tt. It must keep 0.2 and 0.9 V, the VDS that the sizing roles name. It is set by `vds` in the gmid section of kits/sky130.tcl, and the VDS of the ID/W table below by `listed`.
+
+The step takes 49.9 s on 3 jobs (SOURB_JOBS=3) at commit 634a720, against 35.1 s for the 2 VDS of commit c483391 on the same machine. Most of it is the ngspice job list (39.8 s against 23.1 s). An earlier pair of the same runs, while other work loaded the machine, took 60.7 s and 38.8 s. The tables are then written by as many tclsh workers as SOURB_JOBS names, because one tclsh alone needs about 20 s for them.
+
+## Reading between sweeps
+
+A VDS that lies between two sweeps is read from both at the same ID/W, and the point is taken linearly in VDS for VGS, gm/ID and Vdsat and linearly in ln gds/ID. An exact VDS returns its own sweep. A VDS outside 0.1 to 1.8 V fails with the file and the VDS, and so does a gds/ID that is not positive on either side. The order of the sweeps in a file does not matter. sourb::transistor::point and sourb::transistor::at read this way, so the sizing can ask for any device at its working VDS.
+
+The test transistor-ngspice-mp1 holds one such read against the kit's own device. It takes MP1 as the sizing draws it, pfet_01v8 of 12 fingers of 4.27 um, each a stack of 3 x 19.7 um, at 1.594 uA and |VDS| = 0.326 V, tt, 27 C. The tables give gds/ID from the sweeps at 0.3 and 0.35 V and the lengths 40 and 60 um. To stay short, the test sweeps only those two VDS of the grid, and their rows are the same to the last digit as in the tables of the full step. ngspice finds the gate voltage for the current with a fine VGS sweep, then gives gds from an AC run at 1 Hz with 1 V on the drain, which uses no difference of two currents. The two must agree within 20%, which a factor of 2 either way fails:
+
+| device | W (um) | L (um) | I (uA) | VDS (V) | gds/ID tables (/V) | gds/ID ngspice (/V) | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| pfet_01v8 | 51.24 | 59.1 | 1.594 | 0.326 | 0.0365 | 0.0340 | 1.072 |
+
+These figures come from `tclsh tests/transistor.test` at commit 634a720.
 
 ## gm/ID against ID/W
 
@@ -93,7 +119,10 @@ The nfet_01v8 run at 4 x 4 um drew low: ln 0.878 = -0.130 is 2.6 standard errors
 - Every sweep holds the source at the bulk (VSB = 0). A cascode device or the upper unit of a stack sits above its bulk; the stack's Vdsat carries its source voltage, but no table gives gm/ID with body effect.
 - One width, 4 um. The sizing scales ID with W, which leaves out narrow-width effects below 4 um per finger.
 - Mismatch is measured at tt 27 C only, as the kit's mismatch models are written for the typical corner.
+- Only 13 VDS are swept. Between two of them the reading is an interpolation, and below 0.1 V or above 1.8 V there is none.
 
 ## Tests
 
-tests/gmid.test and tests/mismatch.test run under `make test`. They cover the second source (a table at the true gm/ID passes, at twice or half fails), a table with VGS and ID swapped, a missing, garbled or truncated table, a truncated or missing sweep, the kit name nokit, the budget reached and a table that stops at L = 8 um failing it, a failed job named by its deck, the sigma, pair and resistor formulas against hand calculations, the scaling and stated bounds just inside and just past on both sides, a missing, garbled or short run, and one short ngspice run in which a fixed seed repeats its draw and another seed does not.
+tests/gmid.test, tests/transistor.test and tests/mismatch.test run under `make test`. They cover the second source (a table at the true gm/ID passes, at twice or half fails), a table with VGS and ID swapped, a missing, garbled or truncated table, a truncated, missing, garbled or old-format sweep, the kit name nokit, the budget reached and a table that stops at L = 8 um failing it, a failed job named by its deck, the table workers and a worker that fails, the sigma, pair and resistor formulas against worked-out values, the scaling and stated bounds just inside and just past on both sides, a missing, garbled or short run, and one short ngspice run in which a fixed seed repeats its draw and another seed does not.
+
+For the reads between sweeps, tests/transistor.test uses the small tables of tests/cases/transistor/. Each holds two or three sweeps with unequal values, once in rising and once in falling order of VDS. The cases cover an exact VDS, the midpoint and the quarter point against values worked out from the two rows, the bracket among three sweeps, a VDS just below and just above the span, a VDS that is not a number, a row whose VDS is garbled or not in the header, a garbled or repeated VDS in the header and a gds/ID of zero, and the MP1 comparison above. The comparison runs three ngspice decks in about 1 s and fails when ngspice is missing.
