@@ -70,7 +70,7 @@ The options line moved these figures against a run of commit c483391, which used
 
 ### Tolerances
 
-With ngspice's default tolerances a `dc temp` sweep of sky130_fd_pr__pnp_05v5_W3p40L3p40 at a constant current lies up to 11 uV from the same sweep with `.options reltol=1e-7 vntol=1e-10 abstol=1e-16` (at 31.6 nA, and about 10 uV at 237 nA and 1.78 uA, measured at all 25 currents below). The tight sweep agrees with a tighter one (reltol=1e-9, vntol=1e-12, abstol=1e-18) within 6e-11 V at the five currents tried (10 nA, 31.6 nA, 237 nA, 1 uA and 10 uA). A sweep started at -45 C in place of -40 C gave the same value at every shared temperature to the last printed digit, with either set of tolerances, at all 25 currents at m = 0 and at three at m = 1, so the dependence on the start of the sweep that an earlier study reported did not show here. Since 11 uV is most of the 15 uV that the table leaves, every junction deck carries the tight line, which the kit names in its fit section (`options`).
+With ngspice's default tolerances a `dc temp` sweep of sky130_fd_pr__pnp_05v5_W3p40L3p40 at a constant current lies up to 11 uV from the same sweep with `.options reltol=1e-7 vntol=1e-10 abstol=1e-16` (at 31.6 nA, and about 10 uV at 237 nA and 1.78 uA, measured at all 25 currents below). The tight sweep agrees with a tighter one (reltol=1e-9, vntol=1e-12, abstol=1e-18) within 6e-11 V at the five currents tried (10 nA, 31.6 nA, 237 nA, 1 uA and 10 uA). A sweep started at -45 C in place of -40 C gave the same value at every shared temperature to the last printed digit, with either set of tolerances, at all 25 currents at m = 0 and at three at m = 1. Since 11 uV is most of the 15 uV that the table leaves, every junction deck carries the tight line, which the kit names in its fit section (`options`).
 
 ### Method
 
@@ -117,7 +117,7 @@ VBE1 - VBE2 at 750 nA and 94 nA in mV:
 
 On SKY130 the analytic pair difference is 0.64 mV (1.2%) short of ngspice at 27 C, and the corrected model agrees with the operating point within 0.1 uV. The cubic in T leaves 1.2 to 2.1 uV at each current, and the spline in x leaves 15 uV at the held-out currents. Linear interpolation in x between the same knots would leave 32 uV. On SG13G2 the table passes with less margin: the cubic in T leaves 80 uV at 10 nA, falling to 23 uV at 31.6 nA and to under 5 uV from 100 nA up, so its residue lies at a knot at the bottom of the table, below the 30 nA that the design needs.
 
-The sizing does not read the correction yet.
+The sizing solves the core with the corrected junction from commit 571c9bd on, and prints the pair at the design's own currents (doc/sizing_sky130.md).
 
 ## Resistor figures
 
