@@ -73,7 +73,7 @@ The amplifier is the folded cascode of Figure 14(b) of "Smart voltage measuremen
 | cascode bias | MPB | pfet_01v8 | 1.00 | 15.40 | 2 x 0.50 | 1 | 0.418 | 4.35 | 1.469 | 0.376 |
 | bias unit | MN | nfet_01v8 | 2.02 | 4.00 | 2 x 1.01 | 1 | 0.418 | 18.03 | 0.612 | 0.089 |
 
-MP5 carries a quarter of the branch current into the NMOS bias diode (one bias unit). The tail is 16 bias units (6.687 uA), so each input device carries half of it, 3.343 uA. Each folded cascode carries 2 units, and one unit each feeds MPB and MSB. The cascode gates share one bias from MPB, which drops the cascode's VGS plus the mirror's Vdsat and 0.1 V. MP4 and MP5 need no matching, so they are a quarter of the mirror's L and W, which keeps their gates off the loop's dominant node. The input pair is drawn at W/L of 80, so that its source sits as high as weak inversion allows. Every matched area, the cascodes' and the folded cascodes' included, comes from the budget below, and the cascodes are never shorter than 1 um. Each row is read at the sizing's own VDS for the role at tt.
+MP5 carries a quarter of the branch current into the NMOS bias diode (one bias unit). The tail is 16 bias units of 0.418 uA, so each input device carries half of it, 3.343 uA. Each folded cascode carries 2 units, and one unit each feeds MPB and MSB. The cascode gates share one bias from MPB, which drops the cascode's VGS plus the mirror's Vdsat and 0.1 V. MP4 and MP5 need no matching, so they are a quarter of the mirror's L and W, which keeps their gates off the loop's dominant node. The input pair is drawn at W/L of 80, so that its source sits as high as weak inversion allows. Every matched area, the cascodes' and the folded cascodes' included, comes from the budget below, and the cascodes are never shorter than 1 um. Each row is read at the sizing's own VDS for the role at tt.
 
 ## Margins
 
