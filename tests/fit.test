@@ -392,7 +392,7 @@ foreach {label table message} {
 # A natural spline through (0, 0), (1, 1), (2, 0) bends by 6 (y0 - 2 y1 + y2) / 4 = -3 at
 # x = 1, and through (0, 0), (1, 1), (2, 0), (3, 1) by -4 and +4, from 4 M1 + M2 = -12 and
 # M1 + 4 M2 = 12
-test fit-spline-closed-form {natural splines through three and four points bend as worked out by hand} -body {
+test fit-spline-closed-form {natural splines through three and four points bend as the closed form gives} -body {
     list [sourb::fit::spline {0 1 2} {0 1 0}] [sourb::fit::spline {0 1 2 3} {0 1 0 1}] [sourb::fit::spline {0 1} {3 4}]
 } -result {{0.0 -3.0 0.0} {0.0 -4.0 4.0 0.0} {0.0 0.0}}
 
