@@ -258,43 +258,22 @@ proc run_folder {base device length} {
     return $run
 }
 
-test gmid-convert "two workers turn two run folders into tables that read back" -body {
+test gmid-convert "two run folders turn into tables that read back" -body {
     set base [file join $work convert]
     run_folder $base nfet_01v8 1
     run_folder $base nfet_01v8 2
-    set saved [array get ::env SOURB_JOBS]
-    set ::env(SOURB_JOBS) 2
-    try {
-        set problems [sourb::gmid::convert_all $kit $base test [list [list nfet_01v8 1 $tt] [list nfet_01v8 2 $tt]]]
-    } finally {
-        unset ::env(SOURB_JOBS)
-        array set ::env $saved
-    }
+    set problems [sourb::gmid::convert $kit $base test [list [list nfet_01v8 1 $tt] [list nfet_01v8 2 $tt]]]
     set table [sourb::gmid::read [file join $base gmid nfet_01v8_l2_tt.tab]]
     list $problems [dict get $table header length] [llength [dict keys [dict get $table sweeps]]]
 } -result [list {} 2 [llength [dict get $settings vds]]]
 
-test gmid-convert-failing "a worker whose sweep is garbled fails the step naming the sweep" -body {
+test gmid-convert-failing "a garbled sweep fails the step naming the sweep" -body {
     set base [file join $work convert_bad]
     run_folder $base nfet_01v8 1
     set run [run_folder $base nfet_01v8 2]
     sourb::write [file join $run sweep3.dat] "garbled\n"
-    failure {sourb::gmid::convert_all $kit $base test [list [list nfet_01v8 1 $tt] [list nfet_01v8 2 $tt]]}
-} -match glob -result {gm/ID tables: *convert_bad/gmid/run/nfet_01v8_l2_tt/sweep3.dat does not begin with the wrdata header}
-
-test gmid-workers "SOURB_JOBS of a whole number sets the workers, any other form leaves the cores" -body {
-    set saved [array get ::env SOURB_JOBS]
-    try {
-        set ::env(SOURB_JOBS) 2
-        set two [sourb::gmid::workers]
-        set ::env(SOURB_JOBS) 50%
-        set cores [sourb::gmid::workers]
-    } finally {
-        unset ::env(SOURB_JOBS)
-        array set ::env $saved
-    }
-    list $two [expr {$cores == [exec parallel --number-of-cores]}]
-} -result {2 1}
+    failure {sourb::gmid::convert $kit $base test [list [list nfet_01v8 1 $tt] [list nfet_01v8 2 $tt]]}
+} -match glob -result {*convert_bad/gmid/run/nfet_01v8_l2_tt/sweep3.dat does not begin with the wrdata header}
 
 test gmid-nokit "the kit name nokit fails, and so does a kit without a gmid section" -body {
     list [failure {sourb::kit::load nokit}] \

@@ -509,68 +509,13 @@ proc sourb::gmid::convert {kit base line items} {
     return $problems
 }
 
-# Return the number of worker processes: SOURB_JOBS when it is a whole number, as for the
-# job list, or else the number of cores that GNU parallel counts
-proc sourb::gmid::workers {} {
-    if {[info exists ::env(SOURB_JOBS)] && [string is integer -strict $::env(SOURB_JOBS)] && $::env(SOURB_JOBS) > 0} {
-        return $::env(SOURB_JOBS)
-    }
-    if {[catch {exec parallel --number-of-cores} cores] || ![string is integer -strict $cores] || $cores < 1} {
-        error "GNU parallel does not give the number of cores: $cores"
-    }
-    return $cores
-}
-
-# Convert the plan's run folders in worker processes, each taking every Nth item, and return
-# the problems of all. One tclsh needs about 20 s for the 165 tables of the SKY130 grid,
-# which is as long as half the ngspice runs, so the work is shared like the job list.
-proc sourb::gmid::convert_all {kit base line plan} {
-    set count [expr {min([workers], [llength $plan])}]
-    set channels {}
-    for {set worker 0} {$worker < $count} {incr worker} {
-        set items {}
-        for {set index $worker} {$index < [llength $plan]} {incr index $count} {
-            lappend items [lindex $plan $index]
-        }
-        set script [join [list \
-            [list lappend auto_path [file join $sourb::root lib]] \
-            "package require sourb" \
-            [list set arguments [list $kit $base $line $items]] \
-            {if {[catch {sourb::gmid::convert {*}$arguments} result]} {puts [list error $result]} else {puts [list ok $result]}}] \n]
-        lappend channels [open "|[list [info nameofexecutable] << $script 2>@1]" r]
-    }
-
-    # Collect every worker before failing, so that none is left running
-    set problems {}
-    set failures {}
-    foreach channel $channels {
-        set output [::read $channel]
-        if {[catch {close $channel} message]} {
-            lappend failures "a worker exited with '$message' after '[string trim $output]'"
-            continue
-        }
-        set reply [string trim $output]
-        if {![string is list $reply] || [llength $reply] != 2 || [lindex $reply 0] ni {ok error}} {
-            lappend failures "a worker replied '$reply'"
-        } elseif {[lindex $reply 0] eq "error"} {
-            lappend failures [lindex $reply 1]
-        } else {
-            lappend problems {*}[lindex $reply 1]
-        }
-    }
-    if {[llength $failures]} {
-        error "gm/ID tables: [join $failures {; }]"
-    }
-    return $problems
-}
-
 # Turn every run folder into a table, check each against its second source and the budget,
 # and return the report lines
 proc sourb::gmid::tables {kit base line} {
     set settings [settings $kit]
     set folder [file join $base gmid]
     set plan [plan $kit]
-    set problems [convert_all $kit $base $line $plan]
+    set problems [convert $kit $base $line $plan]
     if {[llength $problems]} {
         error "gm/ID tables disagree with their second source: [join $problems {; }]"
     }
