@@ -22,7 +22,7 @@ build/sky130/mismatch.tcl holds the Pelgrom coefficient of each device, measured
 
 The steps are 50 mV up to 0.4 V, because the core mirrors and the amplifier's sources work there, 77 to 143 mV above a Vdsat of about 0.2 V (the margins that `bin/sourb size sky130` prints), and that is where gds/ID changes fastest: MP1 reads 1.12 /V at 0.2 V (build/sky130/size.tcl) and 0.0365 /V at 0.326 V (below). Above 0.5 V every device is saturated and gds/ID changes slowly, so the steps widen. The grid reaches 1.8 V for the input pair and for the cascode-bias diode, whose VDS is its VGS of 1.445 V at tt. It must keep 0.2 and 0.9 V, the VDS that the sizing roles name. It is set by `vds` in the gmid section of kits/sky130.tcl, and the VDS of the ID/W table below by `listed`.
 
-The step takes 49.9 s on 3 jobs (SOURB_JOBS=3) at commit 634a720, against 35.1 s for the 2 VDS of commit c483391 on the same machine. Most of it is the ngspice job list (39.8 s against 23.1 s). An earlier pair of the same runs, while other work loaded the machine, took 60.7 s and 38.8 s. The tables are then written by as many tclsh workers as SOURB_JOBS names, because one tclsh alone needs about 20 s for them.
+The step takes 49.9 s on 3 jobs (SOURB_JOBS=3) at commit 634a720, against 35.1 s for the 2 VDS of commit c483391 on the same machine. Most of it is the ngspice job list (39.8 s against 23.1 s). An earlier pair of the same runs, while other work loaded the machine, took 60.7 s and 38.8 s. From commit 063907b on, the step's own tclsh writes the tables after the job list, with no worker processes of its own. `bin/sourb gmid sky130` at that commit took 36.7 s on 8 jobs, 16.5 s of it in the job list and most of the rest in writing the 165 tables.
 
 ## Reading between sweeps
 
@@ -123,6 +123,6 @@ The nfet_01v8 run at 4 x 4 um drew low: ln 0.878 = -0.130 is 2.6 standard errors
 
 ## Tests
 
-tests/gmid.test, tests/transistor.test and tests/mismatch.test run under `make test`. They cover the second source (a table at the true gm/ID passes, at twice or half fails), a table with VGS and ID swapped, a missing, garbled or truncated table, a truncated, missing, garbled or old-format sweep, the kit name nokit, the budget reached and a table that stops at L = 8 um failing it, a failed job named by its deck, the table workers and a worker that fails, the sigma, pair and resistor formulas against worked-out values, the scaling and stated bounds just inside and just past on both sides, a missing, garbled or short run, and one short ngspice run in which a fixed seed repeats its draw and another seed does not.
+tests/gmid.test, tests/transistor.test and tests/mismatch.test run under `make test`. They cover the second source (a table at the true gm/ID passes, at twice or half fails), a table with VGS and ID swapped, a missing, garbled or truncated table, a truncated, missing, garbled or old-format sweep, the kit name nokit, the budget reached and a table that stops at L = 8 um failing it, a failed job named by its deck, two run folders turned into tables and a garbled sweep among them, the sigma, pair and resistor formulas against worked-out values, the scaling and stated bounds just inside and just past on both sides, a missing, garbled or short run, and one short ngspice run in which a fixed seed repeats its draw and another seed does not.
 
 For the reads between sweeps, tests/transistor.test uses the small tables of tests/cases/transistor/. Each holds two or three sweeps with unequal values, once in rising and once in falling order of VDS. The cases cover an exact VDS, the midpoint and the quarter point against values worked out from the two rows, the bracket among three sweeps, a VDS just below and just above the span, a VDS that is not a number, a row whose VDS is garbled or not in the header, a garbled or repeated VDS in the header and a gds/ID of zero, and the MP1 comparison above. The comparison runs three ngspice decks in about 1 s and fails when ngspice is missing.
