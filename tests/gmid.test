@@ -250,7 +250,7 @@ test gmid-sweep-short-line "a sweep line with five numbers fails with its line" 
     failure {sourb::gmid::rows $settings $run 4}
 } -match glob -result {*short_line/sweep2.dat:11: '* * * * *' does not hold 6 numbers}
 
-# Tables from run folders in worker processes
+# Tables from run folders
 proc run_folder {base device length} {
     set run [file join $base gmid run [sourb::gmid::name $device $length tt]]
     synthetic $run
