@@ -66,10 +66,14 @@ dict set kit design {
 # at 1.62 V, ss and -40 C, too low for the drain of an NMOS input pair. Its input pair stays
 # in weak inversion and every mirror and current source in strong inversion.
 # Cox is epsrox times e0 over toxe of each device's card in the continuous models.
+# The trim switches are sized from the gm/ID tables, which hold VSB = 0. An ngspice operating
+# point of nfet_01v8 W 1 L 0.5 at ss and -40 C, its gate at 1.62 V and VDS 10 mV, reads the
+# on-resistance of VGS - 0.148 V at VSB 0 with its source at 0.77 V, and of VGS - 0.152 V with
+# its source at 0.80 V, so the tables' VGS is lowered by the body shift below up to that source.
 dict set kit size {
     current 1.6e-6
     window 0.15
-    units {body {2.85 5} trim {0.35 10}}
+    units {body {2.85 10} trim {0.35 40}}
     resistor_mismatch res_xhigh_po_w2p85
     a2_error 5e-4
     tc_limit 50
@@ -94,11 +98,13 @@ dict set kit size {
     }
     spare 4
     finger 5
+    narrowest 2
     width_grid 0.01
     length_grid 0.05
     saturation 0.1
     cox {pfet_01v8 8.16e-3 nfet_01v8 8.33e-3 nfet_01v8_lvt 8.33e-3}
-    capacitor {device sky130_fd_pr__cap_mim_m3_1 density 2e-3 minimum 1e-12}
+    capacitor {device sky130_fd_pr__cap_mim_m3_1 density 2e-3 minimum 1e-12 unit {20 20}}
+    switch {device nfet_01v8 length 0.5 vds 0.1 corner ss_cold_lowv body 0.155 vsb 0.80 limit 0.005 margin 2 least 0.42}
 }
 
 # Device fit
@@ -134,7 +140,7 @@ dict set kit fit {
     }
     widths {0.35 0.69 1.41 2.85 5.73}
     length 100
-    units {{2.85 5} {0.35 10}}
+    units {{2.85 10} {0.35 40}}
     resistor_card {tc1 -1.47e-3 tc2 2.7e-6}
 }
 
@@ -217,4 +223,15 @@ dict set kit mismatch {
             nodes {t1 t2}
         }
     }
+}
+
+# Netlists and benches
+# The tempco bench starts each operating point from the predicted V(A) of its segment of the
+# sweep, and takes the 27 C tangent between the two temperatures below. Its options line sets
+# the tolerance that the 0.13% trim step and the tangent need.
+dict set kit netlist {
+    resistor sky130_fd_pr__res_xhigh_po
+    segments 4
+    tangent {22 32}
+    options {reltol=1e-6}
 }

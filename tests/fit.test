@@ -655,7 +655,7 @@ test fit-run-sky130-resistors {SKY130 keeps the micro-binned tc1 near -1470 ppm/
 test fit-run-sky130-units {SKY130 writes each sizing unit in both sets, within 5% of the 100 um sweep scaled to its length} -body {
     set written [read_fit [file join $sourb::build sky130 fit.tcl]]
     set result {}
-    foreach unit {{2.85 5} {0.35 10}} {
+    foreach unit {{2.85 10} {0.35 40}} {
         lassign $unit width length
         foreach {set long} {micro resistors flat flat} {
             set scaled [expr {[dict get $written $long $width r27] * $length / 100.0}]

@@ -85,19 +85,19 @@ proc sourb::amplifier::size {tables settings current areas corner} {
             [dict get $flows $name] [dict get $role gmid] [dict get $role vds] $corner $length]
     }
 
-    # Copy the unmatched mirrors shorter and narrower by a factor at the same W/L, the
-    # reference branch and its cascode narrower again for its fraction of the current, and
-    # the source bias at a fraction of the source's fingers
+    # Copy the unmatched mirrors shorter by a factor, each as wide as it must be to carry its
+    # current at the mirror's own VGS, since a shorter device of the same W/L carries more.
+    # The reference branch's cascode carries its fraction of the current at the cascode's VGS,
+    # and the source bias is a fraction of the source's fingers.
     set spare [dict get $settings spare]
     set reference [dict get $settings amplifier reference]
-    dict set devices spare [sourb::transistor::scaled $tables $settings [dict get $devices mirror] \
-        $current $corner $spare]
-    set copy [dict get $devices spare]
-    dict set devices reference [sourb::transistor::scaled $tables $settings $copy [dict get $flows reference] $corner 1 \
-        [expr {max(1, round([dict get $copy fingers] / double($reference)))}]]
+    set mirror [dict get $devices mirror]
+    dict set devices spare [sourb::transistor::copy $tables $settings $mirror $current $corner $spare]
+    dict set devices reference [sourb::transistor::copy $tables $settings $mirror [dict get $flows reference] \
+        $corner $spare]
     set cascode [dict get $devices cascode]
-    dict set devices reference_cascode [sourb::transistor::scaled $tables $settings $cascode \
-        [dict get $flows reference_cascode] $corner 1 [expr {max(1, round([dict get $cascode fingers] / double($reference)))}]]
+    dict set devices reference_cascode [sourb::transistor::copy $tables $settings $cascode \
+        [dict get $flows reference_cascode] $corner 1]
     set source [dict get $devices source]
     dict set devices source_diode [sourb::transistor::scaled $tables $settings $source \
         [dict get $flows source_diode] $corner 1 [expr {[dict get $source fingers] * 2 / $multiple}]]
@@ -108,7 +108,7 @@ proc sourb::amplifier::size {tables settings current areas corner} {
     set vds [expr {[dict get $mirror vdsat] + [dict get $settings saturation]}]
     set role [role $settings diode]
     dict set devices diode [sourb::transistor::diode $tables $settings [dict get $role device] [dict get $flows diode] \
-        [expr {[dict get $cascode vgs] + $vds}] [dict get $role vds] $corner [dict get $copy l]]
+        [expr {[dict get $cascode vgs] + $vds}] [dict get $role vds] $corner [dict get $devices spare l]]
     return $devices
 }
 

@@ -3,7 +3,7 @@
 namespace eval sourb::size {
     # Keys of the kit's sizing input
     variable keys {current window units a2_error tc_limit sigma bits corners settle phase_margin
-        amplifier devices finger width_grid length_grid saturation cox capacitor resistor_mismatch spare}
+        amplifier devices finger width_grid length_grid saturation cox capacitor resistor_mismatch spare switch narrowest}
 
     # Relative steps of the mismatch terms for their sensitivities
     variable steps {vos 1e-3 e21 1e-3 e31 1e-3 e41 1e-3 rout 1e-3 r1 1e-3 r4 1e-3}
@@ -771,9 +771,16 @@ proc sourb::size::pass {inputs lambda} {
             continue
         }
 
-        # Read the gds/ID under the cascodes at the corner where it is greatest
+        # Read the gds/ID under the cascodes at the corner where it is greatest, never below the
+        # last pass's figure, since whole fingers and length steps can leave two sizes that
+        # hand each other's figure back
         set states [dict get $loop states]
         set next_gds [dict create mirror [lindex [worst $states mirror gds_id] 1] source [lindex [worst $states source gds_id] 1]]
+        if {$gds ne ""} {
+            foreach key {mirror source} {
+                dict set next_gds $key [expr {max([dict get $next_gds $key], [dict get $gds $key])}]
+            }
+        }
         set gds_settled [expr {$gds ne "" && abs([dict get $next_gds mirror] / [dict get $gds mirror] - 1) < 0.01
             && abs([dict get $next_gds source] / [dict get $gds source] - 1) < 0.01}]
         set gds $next_gds
@@ -1287,8 +1294,151 @@ proc sourb::size::report_predictions {forecast} {
     return $report
 }
 
+# Return the on-resistance of a switch of 1 um width from the gm/ID tables, in Ohm um: the
+# drain at the table's least VDS over its current there, with the gate drive lowered by the
+# body effect that the table's VSB of zero leaves out. ID/VDS at a finite VDS lies below the
+# conductance at zero VDS, so the figure errs high.
+proc sourb::size::switch_resistance {tables switch corner vdd source} {
+    sourb::need $switch {device length vds body vsb} "the switch entry of the sizing input"
+    if {$source > [dict get $switch vsb]} {
+        error [format "the switch source sits at %.3f V at %s, above the %.2f V at which the body shift is stated" \
+            $source $corner [dict get $switch vsb]]
+    }
+    set vgs [expr {$vdd - $source - [dict get $switch body]}]
+    if {$vgs <= 0} {
+        error [format "the switch has no gate drive at %s (%.3f V after the body shift)" $corner $vgs]
+    }
+    set density [sourb::transistor::density_at_vgs $tables [dict get $switch device] [dict get $switch length] \
+        $corner [dict get $switch vds] $vgs]
+    return [expr {[dict get $switch vds] / $density}]
+}
+
+# Size the trim switches at the switch corner: each in series with its shunt, its
+# on-resistance a share of the shunt's resistance there, the share the limit over a margin
+proc sourb::size::switches {inputs result checks} {
+    set settings [dict get $inputs settings]
+    set switch [dict get $settings switch]
+    sourb::need $switch {device length corner limit margin least} "the switch entry of the sizing input"
+    set name [dict get $switch corner]
+    if {![dict exists $checks states $name]} {
+        error "the switch corner $name is not a corner of the specification"
+    }
+    set state [dict get $checks states $name]
+    set solution [dict get $state solution]
+    set source [expr {[dict get $solution vb] - [dict get $solution iq2] / [dict get $solution gp]}]
+    set ohm_um [switch_resistance [dict get $inputs tables] $switch $name [dict get $state vdd] $source]
+
+    # Take each shunt at the corner's resistor shift and without its tc, which would raise it
+    # at -40 C
+    set corner [lsearch -inline -index 1 -exact [lmap entry [dict get $inputs corners] {
+        list [dict get $entry res] [dict get $entry name]
+    }] $name]
+    set factor [dict get $settings corners res [lindex $corner 0]]
+    set unit [lindex [dict get $result units trim] 0]
+    set counts [dict get $result counts]
+    set share [expr {[dict get $switch limit] / double([dict get $switch margin])}]
+    set bits [dict get $counts bits]
+    set list {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        set units [expr {[dict get $counts msb] << ($bits - 1 - $bit)}]
+        set shunt [expr {$units * $unit * $factor}]
+        set width [expr {max([dict get $switch least], $ohm_um / ($share * $shunt))}]
+        lassign [sourb::transistor::fingers $settings $width 1] width number finger
+        dict set list $bit [dict create device [dict get $switch device] w $width l [dict get $switch length] \
+            fingers $number finger $finger stack 1 unit [dict get $switch length] units $units shunt $shunt \
+            ron [expr {$ohm_um / $width}] share [expr {$ohm_um / $width / $shunt}]]
+    }
+    return [dict create corner $name source $source vdd [dict get $state vdd] ohm_um $ohm_um bits $list]
+}
+
+# Return the unit count and size of each capacitor: the compensation from the mirror gate to
+# VDD and the balance from node A to VSS
+proc sourb::size::capacitors {settings compensation} {
+    set capacitor [dict get $settings capacitor]
+    sourb::need $capacitor {device density unit} "the capacitor entry of the sizing input"
+    lassign [dict get $capacitor unit] width length
+    set each [expr {[dict get $capacitor density] * $width * $length * 1e-12}]
+    set list {}
+    foreach {name key} {gate capacitance balance balance} {
+        set wanted [dict get $compensation $key]
+        set count [expr {$wanted > 0 ? max(1, round($wanted / $each)) : 0}]
+        dict set list $name [dict create device [dict get $capacitor device] w $width l $length count $count \
+            wanted $wanted drawn [expr {$count * $each}]]
+    }
+    return $list
+}
+
+# Return every MOS instance of the block with its own size: the sized roles, the bias units
+# of the tail and of the two bias diodes, and the trim switches
+proc sourb::size::instances {settings devices switches} {
+    set list {}
+    dict for {role names} $sourb::amplifier::instances {
+        foreach name $names {
+            dict set list $name [dict merge [dict create role $role] [dict get $devices $role]]
+        }
+    }
+    set bias [dict merge [dict create role bias] [dict get $devices bias]]
+    set units [list MN0 {*}[lmap index [sourb::size::range 1 [dict get $settings amplifier tail]] {
+        format MNT%d $index
+    }] MNB MNS]
+    foreach name $units {
+        dict set list $name $bias
+    }
+    dict for {bit entry} [dict get $switches bits] {
+        dict set list MSW$bit [dict merge [dict create role switch] [dict remove $entry units shunt ron share]]
+    }
+    return $list
+}
+
+# Return the predicted node voltages that start the benches' operating points: the drops
+# below VDD of the mirror gate, the cascode bias and the source bias and the NMOS bias at
+# 27 C, and V(A) at tt from -40 to 125 C in 5 C steps
+proc sourb::size::nodes {design state} {
+    set points [dict get $state points]
+    set list [dict create gate [dict get $points mirror vgs] cbias [dict get $points diode vgs] \
+        pbias [dict get $points source_diode vgs] nbias [dict get $points bias vgs]]
+    set temps {}
+    set va {}
+    for {set celsius -40} {$celsius <= 125} {incr celsius 5} {
+        lappend temps $celsius
+        lappend va [dict get [sourb::core::solve $design $celsius] va]
+    }
+    dict set list temps $temps
+    dict set list va $va
+    return $list
+}
+
+# Return the whole numbers from first to last
+proc sourb::size::range {first last} {
+    set list {}
+    for {set index $first} {$index <= $last} {incr index} {
+        lappend list $index
+    }
+    return $list
+}
+
+# Return the report lines of the trim switches and the capacitor units
+proc sourb::size::report_parts {parts} {
+    set switches [dict get $parts switches]
+    set report [list [format "trim switches at %s, source at %.3f V, %.0f Ohm um:" [dict get $switches corner] \
+        [dict get $switches source] [dict get $switches ohm_um]]]
+    lappend report [format "  %-4s %6s %10s %8s %6s %4s %10s %8s" bit units shunt/kOhm W/um L/um nf Ron/kOhm share/%]
+    dict for {bit entry} [dict get $switches bits] {
+        lappend report [format "  %-4d %6d %10.1f %8.2f %6.2f %4d %10.2f %8.3f" $bit [dict get $entry units] \
+            [expr {1e-3 * [dict get $entry shunt]}] [dict get $entry w] [dict get $entry l] [dict get $entry fingers] \
+            [expr {1e-3 * [dict get $entry ron]}] [expr {100 * [dict get $entry share]}]]
+    }
+    lappend report "capacitor units:"
+    dict for {name entry} [dict get $parts capacitors] {
+        lappend report [format "  %-8s %3d x %s %g x %g um, %.2f pF drawn for %.2f pF" $name [dict get $entry count] \
+            [dict get $entry device] [dict get $entry w] [dict get $entry l] [expr {1e12 * [dict get $entry drawn]}] \
+            [expr {1e12 * [dict get $entry wanted]}]]
+    }
+    return $report
+}
+
 # Write the values for the netlist step into build/KIT/size.tcl
-proc sourb::size::save {inputs result checks forecast line} {
+proc sourb::size::save {inputs result checks forecast parts line} {
     set name [dict get $inputs kit]
     set settings [dict get $inputs settings]
     set compensation [dict get $checks compensation]
@@ -1303,7 +1453,8 @@ proc sourb::size::save {inputs result checks forecast line} {
             supply [dict get $forecast supply] area [dict get $forecast area] spread [dict get $result spread] \
             amplifier [dict get $settings amplifier] tc1_sensitivity [dict get $forecast tc1_sensitivity] \
             hand [dict get $forecast hand] pairs [dict get $forecast pairs] pair_ngspice [dict get $forecast measured] \
-            gds [dict get $result gds] passes [dict get $result passes]] {
+            gds [dict get $result gds] passes [dict get $result passes] switches [dict get $parts switches] \
+            capacitors [dict get $parts capacitors] instances [dict get $parts instances] nodes [dict get $parts nodes]] {
         lappend lines [list dict set size $key $value]
     }
     dict for {set prediction} [dict get $forecast predictions] {
@@ -1322,6 +1473,11 @@ proc sourb::size::run {kit line} {
     set result [sized $inputs]
     set checks [corners $inputs $result]
     set forecast [forecast $inputs $result $checks $kit]
+    set switches [switches $inputs $result $checks]
+    set settings [dict get $inputs settings]
+    set parts [dict create switches $switches capacitors [capacitors $settings [dict get $checks compensation]] \
+        instances [instances $settings [dict get $result devices] $switches] \
+        nodes [nodes [dict get $result design] [dict get $checks states tt]]]
 
     set report [list "command: $line" "kit: [dict get $inputs fit version]"]
     lappend report {*}[report_core $inputs $result]
@@ -1329,13 +1485,14 @@ proc sourb::size::run {kit line} {
     lappend report {*}[report_budget $inputs $result]
     lappend report {*}[report_devices $result $checks]
     lappend report {*}[report_loop $inputs $checks $forecast]
+    lappend report {*}[report_parts $parts]
     lappend report {*}[report_predictions $forecast]
 
     set failing [concat [dict get $checks failing] [dict get $forecast failing]]
     if {[llength $failing]} {
         error "[join $report \n]\nsize fails: [join $failing {; }]"
     }
-    set file [save $inputs $result $checks $forecast $line]
+    set file [save $inputs $result $checks $forecast $parts $line]
     lappend report "size: [file join build [dict get $inputs kit] size.tcl]"
     return [join $report \n]
 }

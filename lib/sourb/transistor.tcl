@@ -263,12 +263,20 @@ proc sourb::transistor::density_at_vgs {tables device length corner vds vgs} {
     return [expr {exp(log($first) + $share * log($second / $first)) / $length}]
 }
 
-# Size a diode-connected device of length L to carry a current at a VGS
+# Size a diode-connected device of length L to carry a current at a VGS. A device whose
+# fingers would fall under the narrowest finger is made a whole multiple of L longer, since
+# the tables' width does not describe the narrow-width shift of VT that sets a diode's VGS.
 proc sourb::transistor::diode {tables settings device current vgs vds corner length} {
-    lassign [stack $settings $length] length count each
-    set id_w [density_at_vgs $tables $device $length $corner $vds $vgs]
-    lassign [fingers $settings [expr {$current / $id_w}]] width number finger
-    return [drawn $tables $device $width $length $number $finger $count $each $current $vds $corner]
+    set narrowest [dict get $settings narrowest]
+    for {set multiple 1} {$multiple <= 8} {incr multiple} {
+        lassign [stack $settings [expr {$multiple * $length}]] drawn count each
+        set id_w [density_at_vgs $tables $device $drawn $corner $vds $vgs]
+        lassign [fingers $settings [expr {$current / $id_w}]] width number finger
+        if {$finger >= $narrowest - 1e-9} {
+            return [drawn $tables $device $width $drawn $number $finger $count $each $current $vds $corner]
+        }
+    }
+    error "$device: no length up to 8 x $length um gives a diode for $current A with fingers of $narrowest um"
 }
 
 # Size a device at a W/L and a gate area, and return its drawn size and operating point
@@ -298,4 +306,38 @@ proc sourb::transistor::scaled {tables settings device current corner {factor 1}
         lassign [fingers $settings [expr {[dict get $device w] * $length / [dict get $device l]}] 1] width number finger
     }
     return [drawn $tables $name $width $length $number $finger $count $each $current $vds $corner]
+}
+
+# Return a copy of a sized device that carries a current at the device's own VGS and VDS,
+# in whole fingers of the device's finger width and at the length where they carry it,
+# starting from a length shorter by a factor. ID/W depends on the finger width, so a copy
+# of other fingers would not carry its share.
+proc sourb::transistor::copy {tables settings device current corner factor} {
+    set name [dict get $device device]
+    set vds [dict get $device vds]
+    set vgs [dict get $device vgs]
+    set finger [dict get $device finger]
+    set start [expr {[dict get $device l] / double($factor)}]
+    set number [expr {max(1, round($current / [density_at_vgs $tables $name $start $corner $vds $vgs] / $finger))}]
+    set wanted [expr {$current / ($number * $finger)}]
+
+    # Bisect in ln L, since ID/W falls as L grows
+    set lengths [dict get $tables lengths]
+    set short [lindex $lengths 0]
+    set long [lindex $lengths end]
+    foreach edge [list $short $long] sense {1 -1} {
+        if {$sense * ([density_at_vgs $tables $name $edge $corner $vds $vgs] - $wanted) < 0} {
+            error "$name: no length within the tables carries [format %.4g $current] A in $number fingers of $finger um"
+        }
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($short * $long)}]
+        if {[density_at_vgs $tables $name $middle $corner $vds $vgs] > $wanted} {
+            set short $middle
+        } else {
+            set long $middle
+        }
+    }
+    lassign [stack $settings [expr {sqrt($short * $long)}]] length count each
+    return [drawn $tables $name [expr {$number * $finger}] $length $number $finger $count $each $current $vds $corner]
 }
