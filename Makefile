@@ -6,6 +6,7 @@ KLAYOUT ?= klayout
 SOURB = $(TCLSH) bin/sourb
 BUILD = build/$(KIT)
 GENERATED = $(wildcard $(BUILD)/cells/*.spice)
+BENCHES = $(wildcard $(BUILD)/benches/*.sp)
 
 .PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring test signoff commit-generated clean
 
@@ -47,11 +48,13 @@ test:
 signoff: all
 	signoff run signoff/bandgap_$(KIT).toml
 
-# Copy the built netlists into cells/KIT/ for a commit, never run by all or CI
+# Copy the built netlists and benches into cells/KIT/ and benches/KIT/ for a commit, never
+# run by all or CI
 commit-generated:
 	@test -n "$(GENERATED)" || { echo "commit-generated: no netlists in $(BUILD)/cells/, run make netlist first" >&2; exit 1; }
 	mkdir -p cells/$(KIT)
 	cp $(GENERATED) cells/$(KIT)/
+	@if [ -n "$(BENCHES)" ]; then mkdir -p benches/$(KIT) && cp $(BENCHES) benches/$(KIT)/; fi
 
 clean:
 	rm -rf build
