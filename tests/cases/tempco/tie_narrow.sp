@@ -1,0 +1,17 @@
+* Tempco fixture: Vref of 0.5998 V at code 12 and 0.6002 V at code 13, 0.4 mV a code elsewhere
+.subckt bandgap vdd vss vref trim4 trim3 trim2 trim1 trim0
+* Tie the nodeset nets to ground
+rgate gate vss 1meg
+rcbias cbias vss 1meg
+rpbias pbias vss 1meg
+rnbias nbias vss 1meg
+ra a vss 1meg
+rb b vss 1meg
+
+* Decode the trim pins against half the supply, trim0 the least significant bit
+bcode code vss v = (v(trim0) > v(vdd)/2) + 2*(v(trim1) > v(vdd)/2) + 4*(v(trim2) > v(vdd)/2) + 8*(v(trim3) > v(vdd)/2) + 16*(v(trim4) > v(vdd)/2)
+rcode code vss 1meg
+
+* Set the output, both misses 0.199999999999978 mV in double precision, just under the 0.2 mV that six digits keep
+bvref vref vss v = v(code) == 12 ? 0.5998 : v(code) == 13 ? 0.6002 : 0.6 + 4e-4*(v(code) - 12.5)
+.ends bandgap
