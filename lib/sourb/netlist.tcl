@@ -265,14 +265,15 @@ proc sourb::netlist::tempco {kit size command} {
         [dict get $nodes gate] [dict get $nodes cbias] [dict get $nodes pbias] [dict get $nodes nbias]] \
         ".options [dict get $settings options]"
 
-    # Search every code at 27 C, bits set by alter
+    # Search every code at 27 C, bits set by alter. The least miss is held as printed text,
+    # so each new miss is compared in the same rounding and a tie keeps the first code.
     lappend lines ".control" "set noaskquit" "set least = 1e9" "set best = -1" "set found = 0" "option temp=27" \
         "foreach code [join [sourb::size::range 0 [expr {$codes - 1}]]]" \
         "  setplot const" "  let rest = \$code" "  let bit = 0" "  dowhile bit < $bits" \
         "    let level = (rest - 2 * floor(rest / 2)) * supply" "    alter vtrim\$&bit dc = \$&level" \
         "    let rest = floor(rest / 2)" "    let bit = bit + 1" "  end" \
         "  destroy all" "  op" "  let miss = abs(v(vref) - $nominal)" \
-        "  if miss < \$least" "    set least = \"\$&miss\"" "    set best = \$code" \
+        "  set this = \"\$&miss\"" "  if \$this < \$least" "    set least = \$this" "    set best = \$code" \
         "    let kept = v(vref)" "    set found = \"\$&kept\"" "  end" "end"
 
     # Hold the chosen code by parameter, since reset reads the circuit again
@@ -293,10 +294,11 @@ proc sourb::netlist::tempco {kit size command} {
         }
     }
 
-    # Take the box TC over the nominal output and the span, failing on a short sweep
+    # Take the box TC over the nominal output and the span. A failed operating point leaves an
+    # empty word in the list, which is not counted, so a short sweep prints no figures.
     lappend lines "setplot const" "set most = -1e9" "set fewest = 1e9" "let count = 0" "foreach value \$values" \
-        "  if \$value > \$most" "    set most = \$value" "  end" "  if \$value < \$fewest" "    set fewest = \$value" "  end" \
-        "  let count = count + 1" "end" \
+        "  strcmp blank \"\$value\" \"\"" "  if \$blank <> 0" "    if \$value > \$most" "      set most = \$value" "    end" \
+        "    if \$value < \$fewest" "      set fewest = \$value" "    end" "    let count = count + 1" "  end" "end" \
         "if count = $count" \
         "  let tc = (\$most - \$fewest) / ($nominal * $span) * 1e6" \
         "  let slope = (\$tangent_$above - \$tangent_$below) / [expr {$above - $below}]" \
