@@ -287,10 +287,10 @@ proc sourb::netlist::tempco {kit size command} {
         lassign $segment list start
         lappend lines [format "alterparam start_a = %.4f" $start] "reset" "foreach celsius [join $list]" \
             "  option temp=\$celsius" "  destroy all" "  op" "  let value = v(vref)" \
-            "  set values = ( \$values \"\$&value\" )" "end"
+            "  set values = ( \$values \"\$&value\" )" "  echo tempco: \$celsius C \$&value V" "end"
         if {[lindex $list 0] <= 27 && [lindex $list end] >= 27} {
             lappend lines "foreach celsius $below $above" "  option temp=\$celsius" "  destroy all" "  op" \
-                "  let value = v(vref)" "  set tangent_\$celsius = \"\$&value\"" "end"
+                "  let value = v(vref)" "  set tangent_\$celsius = \"\$&value\"" "  echo tempco: \$celsius C \$&value V" "end"
         }
     }
 

@@ -9,7 +9,7 @@
 | kits/ | one Tcl file per kit: model files, device names, fit decks and card values, unit-cell interface, sizing input |
 | layout/sky130/ | Magic Tcl leaf cells and the tiler |
 | rules/ | the project's own KLayout DRC runsets |
-| cells/KIT/ | committed copies of build/KIT/cells/, made by `make commit-generated` and compared by signoff's [[rebuilt]] check |
+| cells/KIT/, benches/KIT/ | committed copies of build/KIT/cells/ and build/KIT/benches/, made by `make commit-generated` and compared by signoff's [[rebuilt]] check |
 | signoff/ | configurations, the locked limits and the pending list |
 | tests/ | tcltest files; tests/cases/ holds own inputs, tests/fixtures/ files from elsewhere, tests/faults/ the fault patches |
 | doc/ | user guide, the device fit report and the design review table |
@@ -18,7 +18,7 @@ Each step writes its results to build/KIT/ and the next step reads them, so a st
 
 ## Generated files
 
-The tool writes generated files only into build/KIT/, and signoff judges those built files. To commit them, run `make commit-generated`, which copies build/KIT/cells/*.spice into cells/KIT/ and is never run by `make all` or CI.
+The tool writes generated files only into build/KIT/, and signoff judges those built files. To commit them, run `make commit-generated`, which copies build/KIT/cells/*.spice into cells/KIT/ and build/KIT/benches/*.sp into benches/KIT/ and is never run by `make all` or CI.
 
 ## Simulation
 
@@ -33,6 +33,14 @@ The junction that the solver calls is the analytic Vg0 and eta model plus the fi
 sourb::amplifier::corner reads every device first at its role's VDS and then at the VDS where it works, from the core's node voltages and the VGS of the other devices, until the VGS settle. The gds term of the mirrors and the budget's cascode terms come from those working points, and sourb::size::sized repeats the sizing pass until the gds term settles within 1%.
 
 sourb::transistor reads the gm/ID tables once per run and interpolates a length between two table lengths at the same ID/W times L, in ln L. A VDS between two sweeps of a table is read from both sweeps at the same ID/W, linear in VDS for VGS, gm/ID and Vdsat and linear in ln gds/ID, whatever order the sweeps have in the file. A VDS outside the swept span fails. Change a kit's gm/ID lengths or VDS grid and the sizing reads the new tables on its next run.
+
+## Netlist and benches
+
+sourb::netlist::bandgap writes the block from the sizing's instance table (`instances` in build/KIT/size.tcl), which holds every MOS instance with its own size, so a fault of the sizing can change one instance. Each resistor is a chain of unit instances and each capacitor an array of unit instances. A stacked device is a chain of equal units from the drain down, its inner nets named after the instance.
+
+A bench is a plain deck with a title line and no models or cells. sourb::bench::compose writes a run deck as signoff does: the title, the corner's models and parameters, the cells and the rest of the bench.
+
+In ngspice-45 every point of a DC sweep of this block costs as many iterations as an operating point from scratch, and an operating point far from the nodesets can fall into the low-current state or need gmin stepping. The tempco bench therefore runs one operating point per temperature, in four segments of the sweep, and starts each segment from the sizing's predicted V(A) at its coldest point with `alterparam` and `reset`. The mirror gate and the bias nodes start from their predicted drops below VDD. Between 65 and 80 C the operating points of the tt corner need gmin stepping even from the predicted nodes, which takes most of a run's time. The nodesets go when the start-up circuit exists.
 
 ## Layout
 

@@ -28,7 +28,16 @@ The device step extracts gm/ID tables of the SKY130 MOS devices from the kit's o
 
 The sizing step derives every value of the SKY130 core, its trim shunts, the folded-cascode amplifier and the cascoded mirrors from these figures. It solves the core with the junction at each PNP's own emitter current, reads every mirror, cascode, source and load at the VDS where it works at each of the five corners, and holds every matched device whose mismatch reaches the output in a TC budget that must close at 50 ppm/K and 3.3 sigma. It predicts the output curve before any netlist exists. Its figures are in doc/sizing_sky130.md.
 
-The rest of the reference (the core netlist, the trim switches, the start-up, the resistor string, the matched MOS groups and the top cell `bandgap`) is not built yet. Every part that is missing is listed in signoff/pending.
+The netlist step writes the schematic of the whole reference except the start-up, the cell `bandgap`, with its 5-bit trim network, and the tempco bench. Signoff holds the schematic to the TC and accuracy rows at the five corners and over 40 mismatch samples. Its figures are in doc/sizing_sky130.md.
+
+| port | function |
+| --- | --- |
+| vdd | supply, 1.62 to 1.98 V |
+| vss | ground |
+| vref | output, 0.600 V after trim, for a load of 1 pF and no DC current |
+| trim4 to trim0 | trim code, trim4 the top bit, high at VDD; mid-code 16 is nominal |
+
+The start-up, the layout of `bandgap` (its resistor string, matched MOS groups and capacitors) and the other benches are not built yet. Until the start-up exists, the tempco bench starts each operating point from the node voltages that the sizing predicts. Every part that is missing is listed in signoff/pending.
 
 ## Tools
 
@@ -72,11 +81,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb fit sky130` | build/sky130/fit.tcl, Vg0 and eta of the PNP, the correction table of its VBE from 10 nA to 10 uA (fails when the corrected VBE misses ngspice by more than 0.1 mV), and tc1 and tc2 of each res_xhigh_po width; the current sweeps run as one job list for GNU parallel |
 | `bin/sourb fit sg13g2` | build/sg13g2/fit.tcl, Vg0 and eta of npn13G2, the correction table of its VBE from 10 nA to 10 uA, and tc1 and tc2 of each rhigh width |
 | `bin/sourb gmid sky130` | build/sky130/gmid/*.tab, one gm/ID table per device, L and corner, and build/sky130/mismatch.tcl, the Pelgrom coefficients from the Monte Carlo |
-| `bin/sourb size sky130` | build/sky130/size.tcl, every value of the core, trim, amplifier and mirrors, the margins and working VDS at the five corners, the TC budget, VBE1 - VBE2 against (kT/q) ln N and an ngspice operating point, and the predicted curve; fails when A2 is off by more than 0.05%, the budget passes 50 ppm/K, a margin falls below zero, the loop misses its bandwidth or phase margin, the pair differs from ngspice by more than 20 uV or a PNP unit's current leaves the junction table |
+| `bin/sourb size sky130` | build/sky130/size.tcl, every value of the core, trim, amplifier and mirrors, the trim switches and capacitor units, the margins and working VDS at the five corners, the TC budget, VBE1 - VBE2 against (kT/q) ln N and an ngspice operating point, and the predicted curve; fails when A2 is off by more than 0.05%, the budget passes 50 ppm/K, a margin falls below zero, the loop misses its bandwidth or phase margin, the pair differs from ngspice by more than 20 uV or a PNP unit's current leaves the junction table |
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
-| `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice, the schematic that LVS compares |
-| `make commit-generated` | copies the generated schematics from build/sky130/cells/ into cells/sky130/ for a commit |
+| `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice and bandgap.spice, the schematics that LVS compares and signoff simulates, and build/sky130/benches/tempco.sp, the tempco bench |
+| `make commit-generated` | copies the generated schematics and benches from build/sky130/ into cells/sky130/ and benches/sky130/ for a commit |
 | `bin/sourb centroid PLAN` | fails unless Q1 and Q2 share their centroid within one 0.005 um grid step |
 | `make check-guard-ring` | fails unless every PNP group lies in a closed substrate tap ring |
 
