@@ -24,6 +24,8 @@ The tool writes generated files only into build/KIT/, and signoff judges those b
 
 sourb::spice::run writes each deck with its own .spiceinit into a fresh run folder and runs `ngspice -b` there with one thread. It reads only `name = value` lines and fails on a non-zero exit, on any line that starts with `Error`, on a line that says the simulation was aborted, and on a missing, repeated, garbled or non-finite value, because ngspice exits 0 after many errors. A deck that prints a sweep prints one scalar per point (for example `value_12 = ...`) from a `while` loop in its control block, so no column format has to be parsed. SOURB_NGSPICE names another ngspice program.
 
+The continuous res_xhigh_po that signoff loads writes its body as an expression of the terminal voltages, so ngspice applies no tc1 or tc2 to it and the resistors stay flat over temperature. `bin/sourb check tempco KIT` therefore runs the tempco bench on a copy of the cells in which every instance is the micro-binned sky130_fd_pr__res_xhigh_po__base of the same nodes, w and l. Its model lines follow the continuous files in the deck, because ngspice keeps the first definition of a subcircuit. The mapping fails on any line that names the resistor in another form.
+
 ## Sizing
 
 sourb::core solves the branch equations at one temperature with a secant on Q1's current, a Newton step for Q2's and a damped Newton step for Q3's VBE, so every figure of the prediction, the budget and the margins comes from one solver. A design is a dictionary of resistors as {R27 tc1 tc2}, the PTAT members in parallel with a scale, the mismatch terms (vos, e21, e31, e41) and the gds term. sourb::core::level scales the PTAT conductance for zero slope at 27 C and sourb::core::trim for the nominal output, which is an exact trim of A1.

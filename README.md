@@ -76,6 +76,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
 | `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice, the schematic that LVS compares |
+| `bin/sourb check tempco sky130` | runs the built tempco bench at every corner of the specification in build/sky130/check/tempco/, on a copy of the netlist in which each res_xhigh_po is the micro-binned model whose tc ngspice applies, and fails when a corner misses the tc or accuracy limit |
 | `make commit-generated` | copies the generated schematics from build/sky130/cells/ into cells/sky130/ for a commit |
 | `bin/sourb centroid PLAN` | fails unless Q1 and Q2 share their centroid within one 0.005 um grid step |
 | `make check-guard-ring` | fails unless every PNP group lies in a closed substrate tap ring |
