@@ -87,6 +87,14 @@ test check-no-corner {an empty list of expected corners fails} -body {
     dict get [judge {} {}] failing
 } -result {{no corner is expected} {no corner has a tc_ppm for tc} {no corner has a vref_error_pct for accuracy}}
 
+# Format the figures of the table
+test check-show {a figure keeps its trailing zeros, and a missing or garbled one is shown as it stands} -body {
+    puts "check: formatting table figures"
+    set values {tc_ppm 10.6 vref_v 1.2.3}
+    list [sourb::check::show $values tc_ppm %.2f] [sourb::check::show $values vref_v %.6f] \
+        [sourb::check::show $values intercept_v %.4f]
+} -result {10.60 1.2.3 -}
+
 # Map the continuous resistor onto the micro-binned one
 test check-map {a resistor line is mapped with its nodes, w and l, and every other line is kept} -body {
     puts "check: mapping a sample netlist"

@@ -167,7 +167,10 @@ proc sourb::check::show {values name format} {
         return -
     }
     set value [dict get $values $name]
-    return [expr {[sourb::finite $value] ? [format $format $value] : $value}]
+    if {![sourb::finite $value]} {
+        return $value
+    }
+    return [format $format $value]
 }
 
 # Run the built tempco bench at every corner of the specification with the micro-binned
