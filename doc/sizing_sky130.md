@@ -1,8 +1,8 @@
 # Sizing on SKY130
 
-`bin/sourb size sky130` derives every value of the SKY130 core, its trim, the amplifier and the mirrors from the device fit (build/sky130/fit.tcl), the gm/ID tables (build/sky130/gmid/), the measured mismatch (build/sky130/mismatch.tcl) and the sizing input of kits/sky130.tcl, and predicts the output curve before any netlist exists. It writes build/sky130/size.tcl for the netlist step and prints the report that this page summarises. `make` runs it after `fit` and `gmid`, and it takes about 13 s.
+`bin/sourb size sky130` derives every value of the SKY130 core, its trim, the amplifier and the mirrors from the device fit (build/sky130/fit.tcl), the gm/ID tables (build/sky130/gmid/), the measured mismatch (build/sky130/mismatch.tcl) and the sizing input of kits/sky130.tcl, and predicts the output curve before any netlist exists. It writes build/sky130/size.tcl for the netlist step and prints the report that this page summarises. `make` runs it after `fit` and `gmid`.
 
-Every figure on this page comes from `bin/sourb size sky130` at commit 5923137, after `bin/sourb fit sky130` and `bin/sourb gmid sky130` at commit 8d0517a, whose fit and gm/ID code is the same as at 5923137. The kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811, simulated with ngspice-45.
+Every figure on this page comes from `bin/sourb size sky130` at commit 4bd00ea. It ran after `bin/sourb fit sky130` at commit dbf7e05, whose fit code and kit fit section are those of 4bd00ea, and after `bin/sourb gmid sky130` was run again at 4bd00ea, which wrote the same tables as the run before it. The kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811, simulated with ngspice-45.
 
 The step fails, and `make` with it, when A2 is off by more than 0.05%, when the fixed TC terms alone leave no room or the budget passes 50 ppm/K, when a device leaves its inversion level, when any VDS falls below its saturation voltage at a corner, when the loop misses its bandwidth or phase margin, when the junction model's VBE1 - VBE2 differs from an ngspice operating point by more than 20 uV, or when a PNP unit's current at any corner leaves the range of the junction table. It prints the whole report before it fails, so you can see which value moved.
 
@@ -17,42 +17,52 @@ and Vref = R_OUT I. The step solves these equations at each temperature, each PN
 | value | result | derivation |
 | --- | --- | --- |
 | N | 8 | the inner 3 x 3 block of the PNP array; 1 mV of offset is 1.86% of (kT/q) ln N at N = 8 and 1.22% at N = 24 |
-| R1A, R1B | 179 units, 649.06 kOhm | the branch current of 1.6 uA (sizing input), moved within 15% so that whole units give A2 |
-| R4A, R4B | 32 units, 116.03 kOhm | R1/R4 of 5.68, see below |
-| R_OUT | 99 units, 358.98 kOhm | A2 = 99/179 = 0.553073 against 0.553009 wanted, +0.0115% |
-| R_PTAT | 21 units, 76.15 kOhm, with a fixed shunt of 30 trim units | the PTAT conductance of 14.1513 uS at mid-code, A1 = 9.185 |
-| branch current | 1.672 uA at 27 C | |
+| R1A, R1B | 110 units, 792.57 kOhm | the branch current of 1.6 uA (sizing input), moved within 15% so that whole units give A2; R1 may take 82 to 110 units, and the continuous core's R1 is 677.01 kOhm |
+| R4A, R4B | 19 units, 136.90 kOhm | R1/R4 of 5.68, see below |
+| R_OUT | 61 units, 439.52 kOhm | A2 = 61/110 = 0.554545 against 0.554708 wanted, -0.0292% |
+| R_PTAT | 13 units, 93.67 kOhm, with a fixed shunt of 7 trim units | the PTAT conductance of 11.6560 uS for A1 = 9.238, which the mid-code meets within 0.093% |
+| branch current | 1.364 uA at 27 C | |
 
-The body unit is res_xhigh_po 2.85 x 5 um, 3626.0 Ohm at 27 C in the continuous models, with tc1 of -1417.0 ppm/K and tc2 of 2.603 ppm/K^2 from the micro-binned model of the same segment. R1, R4, R_OUT and R_PTAT are all made of it, so their ratios hold in both model sets. The narrow 0.35 um unit (73.5 kOhm for 10 um in the continuous set, 57.7 kOhm in the micro-binned one) carries only the trim shunts, whose share the trim corrects.
+The body unit is res_xhigh_po 2.85 x 10 um, 7205.2 Ohm at 27 C in the continuous models, with tc1 of -1443.0 ppm/K and tc2 of 2.650 ppm/K^2 from the micro-binned model of the same segment. R1, R4, R_OUT and R_PTAT are all made of it, so their ratios hold in both model sets. The narrow trim unit, res_xhigh_po 0.35 x 40 um of 294.82 kOhm at 27 C with tc1 of -1466.2 ppm/K and tc2 of 2.693 ppm/K^2 taken the same way, carries only the trim shunts, whose share the trim corrects. Both units are long so that the netlist holds few resistor instances, which dominate the simulation time of every bench. The resistors come to 332 body units and 224 trim units, each its own instance.
 
-A1 is solved for zero slope of Vref at 27 C with the whole expression: the R4 branch, each unit's tc1 and tc2, Q1's current through R_PTAT(T), the junction at each unit's own current, and the gds term of the cascoded mirrors. R_OUT then sets Vref to 0.600 V at 27 C with the trim at mid-code.
+A1 is solved for zero slope of Vref at 27 C with the whole expression: the R4 branch, each unit's tc1 and tc2, Q1's current through R_PTAT(T), the junction at each unit's own current, and the gds term of the cascoded mirrors. R_OUT then sets Vref to 0.600 V at 27 C. With the A2 error of the whole units and the trim at mid-code, the sizing set predicts 0.59953 V (see the predicted curve below).
 
-The textbook ratio R1/R4 = (eta - m1)/(m1 - m3), with Q1's current exponent m1 = 1.4271 and Q3's m3 = 0.5248 at 27 C, is 4.51. It leaves 4.08 ppm/K after an exact trim. It assumes that Q3's bias does not depend on R4, but the R4 currents flow out of Q3's emitter node and make Q3's current more PTAT as R4 falls, so the ln T terms never cancel completely. The step therefore starts from the textbook ratio and takes the R1/R4 where the exactly trimmed curve is flattest, 5.68, which leaves 3.48 ppm/K (3.79 ppm/K with whole units). With Q3 biased at 40 times the branch current, the textbook ratio removes 97% of the curvature at 27 C, which `size-textbook` of tests/size.test checks.
+The textbook ratio R1/R4 = (eta - m1)/(m1 - m3), with Q1's current exponent m1 = 1.4349 and Q3's m3 = 0.5326 at 27 C, is 4.50. It leaves 4.01 ppm/K after an exact trim. It assumes that Q3's bias does not depend on R4, but the R4 currents flow out of Q3's emitter node and make Q3's current more PTAT as R4 falls, so the ln T terms never cancel completely. The step therefore starts from the textbook ratio and takes the R1/R4 where the exactly trimmed curve is flattest, 5.68, which leaves 3.45 ppm/K (2.70 ppm/K with whole units). With Q3 biased at 40 times the branch current, the textbook ratio removes 97% of the curvature at 27 C, which `size-textbook` of tests/size.test checks.
 
 ## Junction at each device's current
 
-The fit describes VBE of sky130_fd_pr__pnp_05v5_W3p40L3p40 as the analytic junction of Vg0 1.1097 V and eta 5.617 at 1 uA, plus a correction table over the emitter current from 10 nA to 10 uA that doc/device_fit.md describes. The corrected junction lies within 0.0148 mV of ngspice at every swept current and temperature. At the design's own currents the pair's VBE difference lies 0.51 to 0.95 mV above (kT/q) ln N, because the recombination part of the base current weighs more in the smaller Q2 units.
+The fit describes VBE of sky130_fd_pr__pnp_05v5_W3p40L3p40 as the analytic junction of Vg0 1.1097 V and eta 5.617 at 1 uA, plus a correction table over the emitter current from 10 nA to 10 uA that "Device fit" describes in its section "Current table". The corrected junction lies within 0.0148 mV of ngspice at every swept current and temperature. At the design's own currents the pair's VBE difference lies 0.53 to 0.94 mV above (kT/q) ln N, because the recombination part of the base current weighs more in the smaller Q2 units.
 
 | T (C) | Q1 (uA) | Q2 unit (nA) | VBE1 - VBE2, model (mV) | (kT/q) ln N (mV) | excess (uV) |
 | --- | --- | --- | --- | --- | --- |
-| -40 | 0.5407 | 67.59 | 42.2886 | 41.7787 | 509.9 |
-| 27 | 0.7703 | 96.28 | 54.4272 | 53.7846 | 642.6 |
-| 125 | 1.1549 | 144.36 | 72.2929 | 71.3455 | 947.4 |
+| -40 | 0.4443 | 55.54 | 42.3042 | 41.7787 | 525.5 |
+| 27 | 0.6339 | 79.24 | 54.4329 | 53.7846 | 648.3 |
+| 125 | 0.9523 | 119.04 | 72.2819 | 71.3455 | 936.5 |
 
-An ngspice operating point of two units at Q1's and one Q2 unit's current at 27 C gives 54.4271 mV, so the model lies 0.02 uV from it, against a limit of 20 uV. Over the five corners and -40 to 125 C at tt, the unit currents run from 58.79 nA (Q2 at ss_cold_lowv) to 1.9488 uA (Q3 at ss_reslow_hot_highv), inside the table.
+An ngspice operating point of two units at Q1's and one Q2 unit's current at 27 C gives 54.4329 mV, so the model lies 0.02 uV below it, against a limit of 20 uV. Over the five corners and -40 to 125 C at tt, the unit currents run from 48.31 nA (Q2 at ss_cold_lowv) to 1.5913 uA (Q3 at ss_reslow_hot_highv), inside the table.
 
 ## Trim
 
-The trim adds binary shunts of the narrow unit in parallel with R_PTAT. R_PTAT alone moves its conductance in steps of one body unit, about 5%, which would set the trim step, so a fixed shunt of 30 trim units makes up the conductance at code 0. The untrimmed spread at 27 C is 1.925% of Vref: 3.3 sigma of the mismatch terms below plus 0.690% from the corner shifts that kits/sky130.tcl states (VBE of the PNP +4.1 mV at ss and -4.8 mV at ff, every resistor ±15%). That needs ±3.68% of the PTAT conductance.
+The trim adds binary shunts of the trim unit in parallel with R_PTAT. R_PTAT alone moves its conductance in steps of one body unit, about 8% at 13 units, which would set the trim step, so a fixed shunt of 7 trim units makes up the conductance at code 0. The untrimmed spread at 27 C is 1.957% of Vref, which is 3.3 sigma of the mismatch terms below plus 0.688% from the corner shifts that kits/sky130.tcl states (VBE of the PNP +4.1 mV at ss and -4.8 mV at ff, every resistor ±15%). That needs ±3.71% of the PTAT conductance.
 
 | item | value |
 | --- | --- |
-| shunts, bit 4 to bit 0 | 24, 48, 96, 192 and 384 trim units (23.2 to 370.9 times R_PTAT) |
-| mid-code | 16, +0.007% off the exact conductance |
-| step | 0.250% of the PTAT conductance, 0.131% of Vref |
-| range | -4.00% to +3.76% of the PTAT conductance |
+| shunts, bit 4 to bit 0 | 7, 14, 28, 56 and 112 trim units (22.0 to 352.5 times R_PTAT) |
+| mid-code | 16, -0.093% off the exact conductance |
+| step | 0.260% of the PTAT conductance, 0.137% of Vref |
+| range | -4.25% to +3.80% of the PTAT conductance |
 
-The switches, their on-resistance check at five corners and the trim netlist are the next step, so `sourb:size:trim` stays pending.
+Each shunt is switched by an nfet_01v8 of L 0.5 um between the shunt and the Q2 emitters. The switches are sized at ss_cold_lowv, where the shunts take the +15% resistor shift and the switch source sits at 0.747 V. Each switch is as wide as it must be for an on-resistance of 0.25% of its shunt, half the 0.5% limit. The on-resistance comes from the gm/ID tables, 107,637 Ohm um at that corner. The tables hold VSB = 0, so their VGS is lowered by the body shift of 0.155 V that kits/sky130.tcl states from an ngspice operating point. ID/VDS is read at the tables' VDS of 0.1 V, where it lies below the conductance at zero VDS, so the figure errs high.
+
+| bit | shunt (trim units) | shunt at ss_cold_lowv (kOhm) | W (um) | fingers x width (um) | L (um) | Ron (kOhm) | Ron / shunt (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 | 112 | 37973.4 | 1.14 | 1 x 1.14 | 0.50 | 94.42 | 0.249 |
+| 1 | 56 | 18986.7 | 2.27 | 1 x 2.27 | 0.50 | 47.42 | 0.250 |
+| 2 | 28 | 9493.3 | 4.54 | 1 x 4.54 | 0.50 | 23.71 | 0.250 |
+| 3 | 14 | 4746.7 | 9.08 | 2 x 4.54 | 0.50 | 11.85 | 0.250 |
+| 4 | 7 | 2373.3 | 18.16 | 4 x 4.54 | 0.50 | 5.93 | 0.250 |
+
+The check of the switches' on-resistance in ngspice at every corner is a later step, so `sourb:size:trim` stays pending.
 
 ## Amplifier and mirrors
 
@@ -60,20 +70,26 @@ The amplifier is the folded cascode of Figure 14(b) of "Smart voltage measuremen
 
 | role | instances | device | W (um) | L (um) | fingers x width (um) | stack | I (uA) | gm/ID (/V) | VGS (V) | Vdsat (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| input | MI1, MI2 | nfet_01v8_lvt | 648.70 | 8.10 | 130 x 4.99 | 1 | 3.343 | 26.04 | 0.354 | 0.042 |
-| source | MS1, MS2 | pfet_01v8 | 74.40 | 30.10 | 20 x 3.72 | 2 | 4.179 | 7.50 | 1.253 | 0.209 |
-| source bias | MSB | pfet_01v8 | 7.44 | 30.10 | 2 x 3.72 | 2 | 0.418 | 7.50 | 1.253 | 0.209 |
-| folded cascode | MF1, MF2 | pfet_01v8 | 6.20 | 4.85 | 2 x 3.10 | 1 | 0.836 | 12.00 | 1.146 | 0.132 |
-| load | ML1, ML2 | nfet_01v8 | 5.74 | 43.50 | 2 x 2.87 | 3 | 0.836 | 7.51 | 0.773 | 0.220 |
-| mirror | MP1, MP2, MP3 | pfet_01v8 | 56.16 | 61.60 | 12 x 4.68 | 4 | 1.672 | 7.00 | 1.267 | 0.226 |
-| Q3 bias | MP4 | pfet_01v8 | 14.04 | 15.40 | 3 x 4.68 | 1 | 1.672 | 7.18 | 1.262 | 0.213 |
-| reference | MP5 | pfet_01v8 | 4.68 | 15.40 | 1 x 4.68 | 1 | 0.418 | 8.54 | 1.225 | 0.185 |
-| cascode | MC1 to MC4 | pfet_01v8 | 8.70 | 3.45 | 2 x 4.35 | 1 | 1.672 | 12.00 | 1.143 | 0.134 |
-| reference cascode | MC5 | pfet_01v8 | 4.35 | 3.45 | 1 x 4.35 | 1 | 0.418 | 14.41 | 1.091 | 0.101 |
-| cascode bias | MPB | pfet_01v8 | 1.00 | 15.40 | 2 x 0.50 | 1 | 0.418 | 4.35 | 1.469 | 0.376 |
-| bias unit | MN | nfet_01v8 | 2.02 | 4.00 | 2 x 1.01 | 1 | 0.418 | 18.03 | 0.612 | 0.089 |
+| input | MI1, MI2 | nfet_01v8_lvt | 620.00 | 7.75 | 124 x 5.00 | 1 | 2.730 | 26.43 | 0.347 | 0.041 |
+| source | MS1, MS2 | pfet_01v8 | 64.40 | 31.80 | 20 x 3.22 | 2 | 3.412 | 7.51 | 1.253 | 0.210 |
+| source bias | MSB | pfet_01v8 | 6.44 | 31.80 | 2 x 3.22 | 2 | 0.341 | 7.51 | 1.253 | 0.210 |
+| folded cascode | MF1, MF2 | pfet_01v8 | 5.18 | 4.95 | 2 x 2.59 | 1 | 0.682 | 12.01 | 1.146 | 0.132 |
+| load | ML1, ML2 | nfet_01v8 | 4.96 | 46.05 | 2 x 2.48 | 3 | 0.682 | 7.50 | 0.773 | 0.220 |
+| mirror | MP1, MP2, MP3 | pfet_01v8 | 48.00 | 64.40 | 10 x 4.80 | 4 | 1.365 | 7.00 | 1.266 | 0.227 |
+| Q3 bias | MP4 | pfet_01v8 | 9.60 | 13.35 | 2 x 4.80 | 1 | 1.365 | 7.01 | 1.267 | 0.217 |
+| reference | MP5 | pfet_01v8 | 4.80 | 26.50 | 1 x 4.80 | 2 | 0.341 | 7.01 | 1.267 | 0.219 |
+| cascode | MC1 to MC4 | pfet_01v8 | 7.22 | 3.50 | 2 x 3.61 | 1 | 1.365 | 12.01 | 1.143 | 0.133 |
+| reference cascode | MC5 | pfet_01v8 | 3.61 | 6.55 | 1 x 3.61 | 1 | 0.341 | 12.17 | 1.144 | 0.130 |
+| cascode bias | MPB | pfet_01v8 | 4.44 | 80.25 | 2 x 2.22 | 5 | 0.341 | 4.44 | 1.470 | 0.386 |
+| bias unit | MN | nfet_01v8 | 1.64 | 4.00 | 2 x 0.82 | 1 | 0.341 | 18.01 | 0.612 | 0.089 |
 
-MP5 carries a quarter of the branch current into the NMOS bias diode (one bias unit). The tail is 16 bias units of 0.418 uA, so each input device carries half of it, 3.343 uA. Each folded cascode carries 2 units, and one unit each feeds MPB and MSB. The cascode gates share one bias from MPB, which drops the cascode's VGS plus the mirror's Vdsat and 0.1 V. MP4 and MP5 need no matching, so they are a quarter of the mirror's L and W, which keeps their gates off the loop's dominant node. The input pair is drawn at W/L of 80, so that its source sits as high as weak inversion allows. Every matched area, the cascodes' and the folded cascodes' included, comes from the budget below, and the cascodes are never shorter than 1 um. Each row is read at the sizing's own VDS for the role at tt.
+MP5 carries a quarter of the branch current into the NMOS bias diode (one bias unit). The tail is 16 bias units of 0.341 uA, so each input device carries half of it, 2.730 uA. Each folded cascode carries 2 units, and one unit each feeds MPB and MSB. The cascode gates share one bias from MPB, which drops the cascode's VGS plus the mirror's Vdsat and 0.1 V. The input pair is drawn at W/L of 80, so that its source sits as high as weak inversion allows. Every matched area, the cascodes' and the folded cascodes' included, comes from the budget below, and the cascodes are never shorter than 1 um. Each row is read at the sizing's own VDS for the role at tt.
+
+MP4 and MP5 need no matching, so they are drawn shorter and narrower than the mirror, which keeps their gate area on the loop's dominant node small. Each is drawn in whole fingers of the mirror's own finger width of 4.80 um, at the length where those fingers carry its current at the mirror's VGS. ID/W of the kit's pfet depends on the finger width, so a copy in fingers of another width does not carry its share. An ngspice operating point at tt, L 15.4 um, |VGS| 1.266 V and |VDS| 0.32 V gives ID/W 3.7% higher with fingers of 3.4 um and 2.4% lower with fingers of 4.53 um than with fingers of 4 um. Drawn as a copy of the mirror scaled in W and L, MP5 carried 9% more than a quarter of the branch current in the schematic. The reference cascode MC5 is drawn the same way, in one finger of the cascode's 3.61 um at the cascode's VGS.
+
+A diode whose fingers would fall under the narrowest finger of 2 um (the kit's `narrowest`) is made a whole multiple of its length longer. Its absolute VGS sets the mirror's VDS, and the tables, taken at W = 4 um, leave out the narrow-width shift of VT. MPB is drawn that way, 80.25 um long as a stack of five units of 16.05 um, with fingers of 2.22 um.
+
+In the netlist the PMOS cascodes MC1 to MC5 and the folded cascodes MF1 and MF2 have their bulk on their own source, so that their VGS is the one that the tables give at VSB = 0.
 
 ## Margins
 
@@ -81,43 +97,52 @@ Each margin is VDS minus the saturation voltage, the larger of the model's Vdsat
 
 | corner | mirror | cascode A | cascode B | cascode out | cascode Q3 | cascode bias | bias sink | source sink | tail | input | source | fold diode | fold out | load out |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 101.5 | 668.4 | 668.4 | 741.0 | 652.7 | 729.8 | 227.8 | 448.9 | 216.8 | 1053.3 | 116.7 | 577.1 | 806.0 | 323.1 |
-| ss_cold_lowv | 74.7 | 469.5 | 469.5 | 661.5 | 452.5 | 603.4 | 53.3 | 226.9 | 289.3 | 918.4 | 88.1 | 487.8 | 968.1 | 140.4 |
-| ff_hot_lowv | 140.9 | 524.0 | 524.0 | 414.1 | 511.6 | 455.1 | 34.7 | 326.0 | 85.5 | 832.9 | 158.6 | 241.5 | 574.8 | 130.4 |
-| ss_reslow_hot_highv | 142.4 | 866.0 | 866.0 | 760.7 | 853.4 | 771.4 | 363.6 | 660.7 | 56.6 | 1215.0 | 161.0 | 555.3 | 590.8 | 460.0 |
-| ff_reshigh_cold_highv | 74.6 | 843.1 | 843.1 | 1030.7 | 826.3 | 1001.3 | 439.4 | 609.8 | 322.4 | 1248.7 | 87.4 | 887.0 | 950.1 | 525.9 |
+| tt | 102.2 | 672.5 | 672.5 | 740.6 | 657.1 | 728.6 | 226.6 | 449.0 | 219.1 | 1049.8 | 117.5 | 575.7 | 804.8 | 322.6 |
+| ss_cold_lowv | 75.6 | 472.4 | 472.4 | 660.9 | 455.7 | 602.2 | 52.2 | 227.1 | 291.6 | 914.8 | 89.3 | 486.6 | 966.6 | 140.1 |
+| ff_hot_lowv | 141.9 | 529.0 | 529.0 | 413.0 | 516.9 | 452.8 | 32.7 | 325.9 | 88.2 | 828.5 | 159.7 | 238.6 | 573.2 | 129.4 |
+| ss_reslow_hot_highv | 143.1 | 871.3 | 871.3 | 759.9 | 859.0 | 769.5 | 361.9 | 660.6 | 59.2 | 1210.9 | 161.8 | 552.7 | 589.6 | 459.0 |
+| ff_reshigh_cold_highv | 75.7 | 845.8 | 845.8 | 1029.9 | 829.3 | 999.9 | 438.1 | 610.0 | 324.7 | 1244.8 | 88.8 | 885.6 | 948.5 | 525.6 |
 
-The least margin is the bias sink's at ff_hot_lowv, 34.7 mV: the NMOS unit under MPB sits at VDD less the diode's VGS of about 1.47 V, which is high because MPB runs at gm/ID of 4.35. The tail keeps 56.6 mV at ss_reslow_hot_highv. The tables hold VSB = 0, so the input pair's body effect is not in these figures. Its source sits 0.1 to 0.3 V above VSS, which raises its VGS by some tens of mV and takes that from the tail margin at 125 C. The schematic benches measure it.
+The least margin is the bias sink's at ff_hot_lowv, 32.7 mV. The NMOS unit under MPB sits at VDD less the diode's VGS of about 1.47 V, which is high because MPB runs at gm/ID of 4.44. The tail keeps 59.2 mV at ss_reslow_hot_highv. The tables hold VSB = 0, so the input pair's body effect is not in these figures. Its source sits 0.1 to 0.3 V above VSS, which raises its VGS by some tens of mV and takes that from the tail margin at 125 C. The schematic benches measure it.
 
 ## Working points and the gds term
 
-The step reads each device first at its role's VDS and then where it works, from the core's node voltages and the other devices' VGS, until the VGS settle within 1 uV. The tables hold 13 VDS values from 0.1 to 1.8 V, and a VDS between two of them is read from both (doc/device_tables_sky130.md).
+The step reads each device first at its role's VDS and then where it works, from the core's node voltages and the other devices' VGS, until the VGS settle within 1 uV. The tables hold 13 VDS values from 0.1 to 1.8 V, and a VDS between two of them is read from both ("Device tables on SKY130", section "Reading between sweeps").
 
-| corner | VDS mirror (V) | VDS cascode at node A (V) | VDS source (V) | VDS folded cascode (V) | gds/ID mirror (/V) | gds/ID cascode (/V) | gds/ID source (/V) | gds term (/V) |
+| corner | VDS mirror (V) | VDS cascode at node A (V) | VDS source (V) | VDS folded cascode, diode side (V) | gds/ID mirror (/V) | gds/ID cascode (/V) | gds/ID source (/V) | gds term (/V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 0.325 | 0.802 | 0.323 | 0.710 | 0.03606 | 0.01096 | 0.05109 | 3.29e-05 |
-| ss_cold_lowv | 0.252 | 0.575 | 0.252 | 0.592 | 0.07049 | 0.01551 | 0.09579 | 7.16e-05 |
-| ff_hot_lowv | 0.431 | 0.698 | 0.427 | 0.414 | 0.01717 | 0.01377 | 0.02521 | 2.57e-05 |
-| ss_reslow_hot_highv | 0.437 | 1.043 | 0.434 | 0.731 | 0.01682 | 0.00862 | 0.02453 | 1.6e-05 |
-| ff_reshigh_cold_highv | 0.250 | 0.946 | 0.248 | 0.990 | 0.07075 | 0.00984 | 0.09818 | 4.49e-05 |
+| tt | 0.326 | 0.806 | 0.324 | 0.708 | 0.03435 | 0.01067 | 0.04794 | 3.05e-05 |
+| ss_cold_lowv | 0.254 | 0.578 | 0.253 | 0.591 | 0.06676 | 0.01511 | 0.08937 | 6.6e-05 |
+| ff_hot_lowv | 0.433 | 0.703 | 0.429 | 0.411 | 0.01636 | 0.01336 | 0.02367 | 2.38e-05 |
+| ss_reslow_hot_highv | 0.439 | 1.048 | 0.435 | 0.728 | 0.01608 | 0.00840 | 0.02311 | 1.49e-05 |
+| ff_reshigh_cold_highv | 0.251 | 0.949 | 0.250 | 0.988 | 0.06646 | 0.00960 | 0.09029 | 4.11e-05 |
 
-The gds term is the mirror's gds/ID times the cascode's gds/gm. A1 and the prediction take its tt value, 3.29e-05 per volt. The step repeats the sizing pass until that value settles within 1%. The budget's cascode terms take the greatest gds/ID over the corners, 0.0707 per volt for the mirror and 0.0982 per volt for the sources, both at ff_reshigh_cold_highv, where the mirror sits only 74.6 mV above its Vdsat.
+The gds term is the mirror's gds/ID times the cascode's gds/gm. A1 and the prediction take its tt value, 3.05e-05 per volt. The step repeats the sizing pass until that value settles within 1%.
+
+The budget's cascode terms take the greatest gds/ID over the corners, 0.0672 per volt for the mirror at ss_cold_lowv, where the mirror sits only 75.6 mV above its Vdsat, and 0.0902 per volt for the sources at ff_reshigh_cold_highv. Within a sizing pass the budget is shared again until the trim and these two figures settle within 1%. Neither figure is taken below the one before it, because whole fingers and length steps can leave two sizes that hand each other's figure back, and so the pass settles. Both lie within 1% of the greatest figures in the table above, 0.06676 and 0.09029 per volt.
 
 ## Loop and compensation
 
-The loop runs from the amplifier into the mirror gate, through MP1 and MP2 into nodes A and B, and back to the amplifier's inputs. The amplifier raises the mirror gate when V(B) rises, so node B, with the higher impedance (R_PTAT plus Q2), carries the negative feedback and node A (Q1) the positive one. The loop's transconductance is gm of the input pair times gm of the mirror times the difference of the node impedances, with the input gates' capacitance on both nodes and the pole and zero of the amplifier's own mirror. The mirror gates are the dominant capacitance, 58.03 pF, so the step caps the mirror area where the slowest corner still reaches the bandwidth that settling in 20 us to 1% needs, ln(100)/(2 pi 20 us) = 36.6 kHz, sized for 40.3 kHz. The capacitor from the mirror gate to VDD is 31.88 pF.
+The loop runs from the amplifier into the mirror gate, through MP1 and MP2 into nodes A and B, and back to the amplifier's inputs. The amplifier raises the mirror gate when V(B) rises, so node B, with the higher impedance (R_PTAT plus Q2), carries the negative feedback and node A (Q1) the positive one. The loop's transconductance is gm of the input pair times gm of the mirror times the difference of the node impedances, with the input gates' capacitance on both nodes and the pole and zero of the amplifier's own mirror. The mirror gates are the dominant capacitance, 51.84 pF, so the step caps the mirror area where the slowest corner still reaches the bandwidth that settling in 20 us to 1% needs, ln(100)/(2 pi 20 us) = 36.6 kHz, sized for 40.3 kHz. The capacitor from the mirror gate to VDD is 20.24 pF.
 
-The input gates load node B, whose time constant is twice node A's, and the difference of the two impedances cancels near the unity-gain frequency. A capacitor of 13.45 pF from node A to VSS makes the two small-signal time constants equal. DR-25 of the design review shows that it holds the start-up near the injector's threshold, so the start-up step reworks it. Both capacitors are sky130_fd_pr__cap_mim_m3_1, 22,660 um2 at 2 fF/um2.
+The input gates load node B, whose time constant is twice node A's, and the difference of the two impedances cancels near the unity-gain frequency. A capacitor of 12.14 pF from node A to VSS makes the two small-signal time constants equal. DR-25 of the design review shows that it holds the start-up near the injector's threshold, so the start-up step reworks it. Both capacitors are sky130_fd_pr__cap_mim_m3_1, 16,190 um2 at 2 fF/um2.
 
 | corner | unity gain (kHz) | node A (kOhm) | node B (kOhm) | load mirror pole (kHz) | phase margin (degrees) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 49.6 | 25.0 | 50.6 | 398.8 | 74.8 |
-| ss_cold_lowv | 56.9 | 31.9 | 64.4 | 416.8 | 69.3 |
-| ff_hot_lowv | 40.6 | 18.8 | 38.1 | 377.7 | 79.7 |
-| ss_reslow_hot_highv | 40.3 | 18.8 | 38.1 | 373.2 | 79.7 |
-| ff_reshigh_cold_highv | 57.2 | 31.9 | 64.4 | 420.9 | 69.2 |
+| tt | 49.6 | 30.2 | 60.8 | 355.3 | 73.2 |
+| ss_cold_lowv | 56.9 | 38.5 | 77.4 | 371.0 | 67.3 |
+| ff_hot_lowv | 40.6 | 22.7 | 45.6 | 336.8 | 78.6 |
+| ss_reslow_hot_highv | 40.3 | 22.7 | 45.6 | 332.8 | 78.7 |
+| ff_reshigh_cold_highv | 57.2 | 38.5 | 77.4 | 374.6 | 67.2 |
 
 This is an estimate. It leaves out the junction capacitance of the PNPs and the drain capacitance of the cascodes and the folding nodes. The loop bench measures the phase margin and fails when the low-frequency loop gain is positive feedback.
+
+Each capacitor is drawn as the nearest whole count of 20 x 20 um units of sky130_fd_pr__cap_mim_m3_1, 0.80 pF each at 2 fF/um2. The 40 units cover 16,000 um2.
+
+| capacitor | between | wanted (pF) | units | drawn (pF) |
+| --- | --- | --- | --- | --- |
+| gate | mirror gate and VDD | 20.24 | 25 | 20.00 |
+| balance | node A and VSS | 12.14 | 15 | 12.00 |
 
 ## TC budget
 
@@ -125,31 +150,31 @@ The budget is taken after one trim at 27 C. The fixed terms come first: the A2 e
 
 | term | ppm/K | sigma | sensitivity |
 | --- | --- | --- | --- |
-| A2 error (fixed) | 0.34 | | |
-| curvature residue (fixed) | 3.79 | | |
-| half a trim step (fixed) | 1.94 | | |
-| MI1 to MI2 | 6.81 | 0.1072 mV at the input | 63.48 ppm/K per mV |
-| MS1 to MS2 | 4.37 | 0.0689 mV at the input | 63.48 ppm/K per mV |
-| ML1 to ML2 | 1.42 | 0.0224 mV at the input | 63.48 ppm/K per mV |
-| MF1 to MF2 | 0.49 | 0.0078 mV at the input | 63.48 ppm/K per mV |
-| MP1 to MP2 | 6.03 | 0.1078% of the current | 55.90 ppm/K per % |
-| MP3 to MP1 | 3.21 | 0.1078% of the current | 29.75 ppm/K per % |
-| MP4 to MP1 | 0.35 | 0.3216% of the current | 1.09 ppm/K per % |
-| MC1 to MC2 | 0.65 | 0.0117% of the current | 55.90 ppm/K per % |
-| MC3 to MC1 | 0.35 | 0.0117% of the current | 29.75 ppm/K per % |
-| MC4 to MC1 | 0.01 | 0.0117% of the current | 1.09 ppm/K per % |
-| R_OUT to R1 | 4.29 | 0.1443% of the ratio | 29.75 ppm/K per % |
-| R1A to R1B | 6.24 | 0.1343% of the resistance | 46.47 ppm/K per % |
-| R4A to R4B | 1.62 | 0.3177% of the resistance | 5.11 ppm/K per % |
-| total | 6.08 + 3.3 x 13.23 = 49.74 | | |
+| A2 error (fixed) | 0.87 | | |
+| curvature residue (fixed) | 2.70 | | |
+| half a trim step (fixed) | 2.03 | | |
+| MI1 to MI2 | 7.25 | 0.1121 mV at the input | 64.66 ppm/K per mV |
+| MS1 to MS2 | 4.59 | 0.0710 mV at the input | 64.66 ppm/K per mV |
+| ML1 to ML2 | 1.49 | 0.0231 mV at the input | 64.66 ppm/K per mV |
+| MF1 to MF2 | 0.49 | 0.0076 mV at the input | 64.66 ppm/K per mV |
+| MP1 to MP2 | 6.36 | 0.1140% of the current | 55.79 ppm/K per % |
+| MP3 to MP1 | 3.38 | 0.1140% of the current | 29.64 ppm/K per % |
+| MP4 to MP1 | 0.46 | 0.4043% of the current | 1.15 ppm/K per % |
+| MC1 to MC2 | 0.68 | 0.0121% of the current | 55.79 ppm/K per % |
+| MC3 to MC1 | 0.36 | 0.0121% of the current | 29.64 ppm/K per % |
+| MC4 to MC1 | 0.01 | 0.0121% of the current | 1.15 ppm/K per % |
+| R_OUT to R1 | 3.85 | 0.1300% of the ratio | 29.64 ppm/K per % |
+| R1A to R1B | 5.64 | 0.1212% of the resistance | 46.59 ppm/K per % |
+| R4A to R4B | 1.53 | 0.2915% of the resistance | 5.26 ppm/K per % |
+| total | 5.60 + 3.3 x 13.34 = 49.61 | | |
 
-The amplifier's devices are referred to its input: the sources and the loads by their gm over the input pair's, and a folded cascode's VT difference by the current it moves in its source, gds/ID of the source times the source's current over the input pair's gm. A cascode's VT difference moves its mirror's drain, so the mirror's current moves by the mirror's gds/ID times that difference. MP4 biases Q3 and reaches the output through R4. The Pelgrom coefficients are the sizing coefficients of build/sky130/mismatch.tcl, the greatest of the two measured ones and the stated one (doc/device_tables_sky130.md). A difference between R1A and R1B splits the current between Q1 and Q2 as an offset does, and at 46 ppm/K per % it weighs nearly as much as MP1 to MP2.
+The amplifier's devices are referred to its input: the sources and the loads by their gm over the input pair's, and a folded cascode's VT difference by the current it moves in its source, gds/ID of the source times the source's current over the input pair's gm. A cascode's VT difference moves its mirror's drain, so the mirror's current moves by the mirror's gds/ID times that difference. MP4 biases Q3 and reaches the output through R4. The Pelgrom coefficients are the sizing coefficients of build/sky130/mismatch.tcl, the greatest of the two measured ones and the stated one ("Device tables on SKY130", section "Mismatch"). A difference between R1A and R1B splits the current between Q1 and Q2 as an offset does, and at 47 ppm/K per % it weighs nearly as much as MP1 to MP2.
 
 ## Supply current and area
 
-The supply current at 27 C is 16.30 uA against the 20 uA row: MP1 to MP4 1.672 uA each, MP5, MPB and MSB 0.418 uA each, and MS1 and MS2 4.179 uA each.
+The supply current at 27 C is 13.30 uA against the 20 uA row: MP1 to MP4 1.364 uA each, MP5, MPB and MSB 0.341 uA each, and MS1 and MS2 3.410 uA each.
 
-The drawn area is 61,131 um2: resistors 10,432, transistors 26,742, PNP array 1,296 and capacitors 22,660. Routing, spacing and guard rings are not counted. This misses the 40,000 um2 stretch row, which gates nothing. The budget sets the transistor area and the loop sets the capacitors, which can be placed over other devices.
+The drawn area is 54,637 um2: resistors 12,598, transistors 24,553, PNP array 1,296 and capacitors 16,190, the area of the wanted capacitance. Routing, spacing and guard rings are not counted. This misses the 40,000 um2 stretch row, which gates nothing. The budget sets the transistor area and the loop sets the capacitors, which can be placed over other devices.
 
 ## Predicted curve
 
@@ -157,31 +182,31 @@ The prediction is made at mid-code at tt from -40 to 125 C in 5 C steps, with no
 
 | set | Vref at 27 C (V) | TC (ppm/K) | V0 of Vref (V) | V0 of R1 I (V) | TC after exact trim (ppm/K) | V0 after trim (V) | A1 after trim |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sizing | 0.60009 | 1.86 | 0.59981 | 1.08449 | 2.31 | 0.59980 | 9.1831 |
-| micro-binned | 0.60634 | 29.51 | 0.60040 | 1.08555 | 1.97 | 0.59975 | 9.1845 |
-| flat | 0.60009 | 34.47 | 0.60550 | 1.09477 | 34.91 | 0.60549 | 9.1831 |
-| stated | 0.60009 | 23.99 | 0.59605 | 1.07768 | 23.55 | 0.59604 | 9.1831 |
+| sizing | 0.59953 | 3.96 | 0.59961 | 1.08124 | 1.64 | 0.59966 | 9.2433 |
+| micro-binned | 0.60689 | 32.81 | 0.60034 | 1.08255 | 1.29 | 0.59960 | 9.2404 |
+| flat | 0.59953 | 36.47 | 0.60529 | 1.09148 | 34.16 | 0.60534 | 9.2433 |
+| stated | 0.59953 | 21.59 | 0.59589 | 1.07454 | 23.86 | 0.59594 | 9.2433 |
 
-The TC after trim moves by -0.0205 ppm/K per ppm/K of tc1 between the micro-binned and the stated coefficient. Under signoff's flat resistors the trimmed curve reads 34.91 ppm/K, within the 50 ppm/K row but outside the 15 ppm/K stretch row, mostly as a slope that one trim at 27 C does not see.
+The TC after trim moves by -0.0219 ppm/K per ppm/K of tc1 between the micro-binned and the stated coefficient. Under signoff's flat resistors the trimmed curve reads 34.16 ppm/K, within the 50 ppm/K row but outside the 15 ppm/K stretch row, mostly as a slope that one trim at 27 C does not see.
 
 | T (C) | sizing (V) | micro-binned (V) | flat (V) | stated (V) |
 | --- | --- | --- | --- | --- |
-| -40 | 0.60015 | 0.60512 | 0.60118 | 0.59959 |
-| -25 | 0.60010 | 0.60536 | 0.60094 | 0.59962 |
-| -10 | 0.60008 | 0.60563 | 0.60071 | 0.59970 |
-| 5 | 0.60007 | 0.60591 | 0.60047 | 0.59983 |
-| 20 | 0.60008 | 0.60620 | 0.60021 | 0.60000 |
-| 35 | 0.60010 | 0.60650 | 0.59994 | 0.60020 |
-| 50 | 0.60011 | 0.60679 | 0.59965 | 0.60044 |
-| 65 | 0.60011 | 0.60708 | 0.59933 | 0.60070 |
-| 80 | 0.60011 | 0.60735 | 0.59899 | 0.60098 |
-| 95 | 0.60008 | 0.60761 | 0.59861 | 0.60129 |
-| 110 | 0.60004 | 0.60784 | 0.59821 | 0.60162 |
-| 125 | 0.59996 | 0.60804 | 0.59777 | 0.60196 |
+| -40 | 0.59969 | 0.60555 | 0.60071 | 0.59913 |
+| -25 | 0.59961 | 0.60581 | 0.60045 | 0.59914 |
+| -10 | 0.59957 | 0.60611 | 0.60020 | 0.59920 |
+| 5 | 0.59954 | 0.60642 | 0.59994 | 0.59930 |
+| 20 | 0.59953 | 0.60674 | 0.59966 | 0.59945 |
+| 35 | 0.59953 | 0.60707 | 0.59937 | 0.59963 |
+| 50 | 0.59952 | 0.60739 | 0.59907 | 0.59985 |
+| 65 | 0.59951 | 0.60771 | 0.59873 | 0.60009 |
+| 80 | 0.59949 | 0.60801 | 0.59837 | 0.60035 |
+| 95 | 0.59945 | 0.60830 | 0.59798 | 0.60064 |
+| 110 | 0.59938 | 0.60856 | 0.59756 | 0.60094 |
+| 125 | 0.59929 | 0.60880 | 0.59710 | 0.60127 |
 
 The report prints every 5 C step. The prediction takes any PTAT conductance, so the acceptance step can predict at the trim code that the tempco bench chose.
 
-The slope at 27 C is compared at one point with a closed form from the fitted Vg0 and eta: with the analytic junction alone, the R4 branch open, no resistor tc and no gds term, the slope is A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1. The curve gives -115.259 uV/K and the closed form -115.259 uV/K. The step fails when they differ by more than 2%.
+The slope at 27 C is compared at one point with a closed form from the fitted Vg0 and eta: with the analytic junction alone, the R4 branch open, no resistor tc and no gds term, the slope is A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1. The curve gives -120.520 uV/K and the closed form -120.520 uV/K. The step fails when they differ by more than 2%.
 
 ## Tests
 
@@ -215,3 +240,9 @@ tests/size.test holds the cases of the step, each printing its progress under `m
 | `size-nokit`, `size-nokit-command`, `size-missing-fit`, `size-garbled-fit`, `size-garbled-table`, `size-missing-coefficient` | the kit name nokit, a missing or garbled fit file, a garbled gm/ID table and a missing mismatch coefficient, each with a clear error |
 
 The spec-row reader that gives the area's stretch row is covered by `kit-spec-max*` of tests/kit.test, the junction table by the `fit-*` cases of tests/fit.test, and the reading between VDS sweeps by tests/transistor.test.
+
+tests/netlist.test holds the netlist writer, the switch and capacitor sizing and the check of MP4 and MP5 against ngspice, which reads MP4/MP1 1.0118 and MP5/MP1 0.2468 at VGS 1.2665 V and VDS 0.32 V against a limit of 3%.
+
+## The schematic in signoff
+
+The figures of the first signoff run on the schematic follow in this section.
