@@ -440,7 +440,7 @@ proc sourb::size::quantize {inputs core lambda} {
 # Place R_PTAT, a fixed shunt and the binary shunts so that the mid-code holds the exact
 # PTAT conductance, and code 0 and the top code reach a relative range each way with the
 # smallest step. The shunt of the top bit takes msb trim units and each lower bit twice
-# as many. R_PTAT alone moves its conductance in steps of one body unit, about 5%, so the
+# as many. R_PTAT alone moves its conductance in steps of one body unit, several percent, so the
 # fixed shunt of trim units makes up the rest of the conductance at code 0.
 proc sourb::size::shunts {units conductance range bits} {
     set body [lindex [dict get $units body] 0]

@@ -85,7 +85,7 @@ The amplifier is the folded cascode of Figure 14(b) of "Smart voltage measuremen
 
 MP5 carries a quarter of the branch current into the NMOS bias diode (one bias unit). The tail is 16 bias units of 0.341 uA, so each input device carries half of it, 2.730 uA. Each folded cascode carries 2 units, and one unit each feeds MPB and MSB. The cascode gates share one bias from MPB, which drops the cascode's VGS plus the mirror's Vdsat and 0.1 V. The input pair is drawn at W/L of 80, so that its source sits as high as weak inversion allows. Every matched area, the cascodes' and the folded cascodes' included, comes from the budget below, and the cascodes are never shorter than 1 um. Each row is read at the sizing's own VDS for the role at tt.
 
-MP4 and MP5 need no matching, so they are drawn shorter and narrower than the mirror, which keeps their gate area on the loop's dominant node small. Each is drawn in whole fingers of the mirror's own finger width of 4.80 um, at the length where those fingers carry its current at the mirror's VGS. ID/W of the kit's pfet depends on the finger width, so a copy in fingers of another width does not carry its share. An ngspice operating point at tt, L 15.4 um, |VGS| 1.266 V and |VDS| 0.32 V gives ID/W 3.7% higher with fingers of 3.4 um and 2.4% lower with fingers of 4.53 um than with fingers of 4 um. Drawn as a copy of the mirror scaled in W and L, MP5 carried 9% more than a quarter of the branch current in the schematic. The reference cascode MC5 is drawn the same way, in one finger of the cascode's 3.61 um at the cascode's VGS.
+MP4 and MP5 need no matching, so they are drawn shorter and narrower than the mirror, which keeps their gate area on the loop's dominant node small. Each is drawn in whole fingers of the mirror's own finger width of 4.80 um, at the length where those fingers carry its current at the mirror's VGS. ID/W of the kit's pfet depends on the finger width, so a copy in fingers of another width does not carry its share. In an ngspice operating point at the mirror's VGS of 1.2665 V and a VDS of 0.32 V, `netlist-copies-ngspice` of tests/netlist.test finds MP4 at 1.0118 and MP5 at 0.2468 times MP1's current. The reference cascode MC5 is drawn the same way, in one finger of the cascode's 3.61 um at the cascode's VGS.
 
 A diode whose fingers would fall under the narrowest finger of 2 um (the kit's `narrowest`) is made a whole multiple of its length longer. Its absolute VGS sets the mirror's VDS, and the tables, taken at W = 4 um, leave out the narrow-width shift of VT. MPB is drawn that way, 80.25 um long as a stack of five units of 16.05 um, with fingers of 2.22 um.
 
