@@ -228,10 +228,18 @@ dict set kit mismatch {
 # Netlists and benches
 # The tempco bench starts each operating point from the predicted V(A) of its segment of the
 # sweep, and takes the 27 C tangent between the two temperatures below. Its options line sets
-# the tolerance that the 0.13% trim step and the tangent need.
+# the tolerance that the 0.13% trim step and the tangent need, and a shunt of 1e14 Ohm from
+# every node, without which some operating points end on a singular matrix and a Vref of
+# volts; at about 2,000 nodes it moves Vref by some microvolts. A run whose best code misses
+# the nominal output by more than reach skips the sweep. Until the block has a start-up,
+# the bench sinks {current threshold width} from the mirror gate, a current that falls with
+# exp(-(Vref - threshold)/width), because operating points near 0 and 0.2 V of Vref exist at
+# several corners and temperatures.
 dict set kit netlist {
     resistor sky130_fd_pr__res_xhigh_po
+    start {30e-6 0.45 0.005}
     segments 4
     tangent {22 32}
-    options {reltol=1e-6}
+    options {reltol=1e-6 rshunt=1e14}
+    reach 0.01
 }

@@ -260,7 +260,11 @@ proc sourb::netlist::tempco {kit size command} {
     foreach pin $pins {
         lappend lines "v$pin $pin 0 {$pin*vdd}"
     }
-    lappend lines "* Start every operating point from the predicted nodes, since the block has no start-up yet" \
+    lassign [dict get $settings start] current threshold width
+    lappend lines "* The block has no start-up yet, so the bench sinks current from the mirror gate while Vref" \
+        "* lies below [format %g $threshold] V, out of the low-current states, and starts every operating point" \
+        "* from the predicted nodes. At the operating point the sink draws under 1 fA." \
+        [format "bstart xdut.gate 0 i = {%g / (1 + exp((v(vref) - %g) / %g))}" $current $threshold $width] \
         [format ".nodeset v(xdut.gate)={vdd-%.4f} v(xdut.cbias)={vdd-%.4f} v(xdut.pbias)={vdd-%.4f} v(xdut.nbias)=%.4f v(xdut.a)={start_a} v(xdut.b)={start_a}" \
         [dict get $nodes gate] [dict get $nodes cbias] [dict get $nodes pbias] [dict get $nodes nbias]] \
         ".options [dict get $settings options]"
@@ -276,8 +280,17 @@ proc sourb::netlist::tempco {kit size command} {
         "  set this = \"\$&miss\"" "  if \$this < \$least" "    set least = \$this" "    set best = \$code" \
         "    let kept = v(vref)" "    set found = \"\$&kept\"" "  end" "end"
 
+    # Skip the sweep when no code comes near the nominal output, since such a block converges
+    # slowly at every point and its TC means nothing
+    set reach [dict get $settings reach]
+    lappend lines "setplot const" "let error = abs(\$found - $nominal) / $nominal * 100" \
+        "if error > [expr {100 * $reach}]" "  echo trim_code = \$best" "  echo vref_v = \$found" \
+        "  echo \"vref_error_pct = \$&error\"" \
+        "  echo tempco: no code lies within [expr {100 * $reach}]% of $nominal V, so the temperature sweep is skipped" \
+        "else"
+
     # Hold the chosen code by parameter, since reset reads the circuit again
-    lappend lines "setplot const" "let rest = \$best" "let bit = 0" "dowhile bit < $bits" \
+    lappend lines "let rest = \$best" "let bit = 0" "dowhile bit < $bits" \
         "  let level = rest - 2 * floor(rest / 2)" "  alterparam trim\$&bit = \$&level" \
         "  let rest = floor(rest / 2)" "  let bit = bit + 1" "end" "set values = ( )"
 
@@ -303,10 +316,9 @@ proc sourb::netlist::tempco {kit size command} {
         "  let tc = (\$most - \$fewest) / ($nominal * $span) * 1e6" \
         "  let slope = (\$tangent_$above - \$tangent_$below) / [expr {$above - $below}]" \
         "  let intercept = \$found - 300.15 * slope" \
-        "  let error = abs(\$found - $nominal) / $nominal * 100" \
         "  echo trim_code = \$best" "  echo vref_v = \$found" "  echo \"vref_error_pct = \$&error\"" \
         "  echo \"tc_ppm = \$&tc\"" "  echo \"intercept_v = \$&intercept\"" \
         "else" "  echo tempco: the temperature sweep holds \$&count of $count points" "end" \
-        ".endc" ".end"
+        "end" ".endc" ".end"
     return [join $lines \n]\n
 }
