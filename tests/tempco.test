@@ -124,6 +124,54 @@ test tempco-short-sweep "a sweep whose operating point fails above 102.5 C fails
         [regexp -line {^tempco: the temperature sweep holds 29 of 34 points$} $text]
 } -result {1 0 1}
 
+# Reach of the trim: both ends on one side, just inside and just past 1% of the nominal output
+proc skipped {fixture} {
+    puts "tempco: running the bench on $fixture"
+    set cell [sourb::text [file join $::cases tempco $fixture] "fixture cell"]
+    set deck [sourb::bench::compose [bench] {{.temp 27} {.param vdd=1.8}} [list $cell]]
+    set values [sourb::spice::run [folder $fixture] $deck {trim_code vref_v vref_error_pct}]
+    set text [sourb::text [file join [folder $fixture] output.txt] "ngspice output file"]
+    puts "tempco:   printed: $values"
+    list [dict get $values trim_code] [format %.4f [dict get $values vref_error_pct]] \
+        [regexp -all -line {^tc_ppm = } $text] [regexp -all -line {^tempco: -?[0-9]+ C } $text] \
+        [regexp -line {^tempco: both ends of the trim miss 0.600 V by more than 1.0% on one side} $text]
+}
+
+test tempco-reach-high-past "both ends 1.0117% and more above 0.600 V keep code 0, try no other code and skip the sweep" -body {
+    skipped reach_high_past.sp
+} -result {0 1.0117 0 0 1}
+
+test tempco-reach-low-past "both ends 1.0117% and more below 0.600 V keep code 31, try no other code and skip the sweep" -body {
+    skipped reach_low_past.sp
+} -result {31 1.0117 0 0 1}
+
+test tempco-reach-high-inside "code 0 at 0.99% above 0.600 V is searched and swept in full" -body {
+    puts "tempco: running the bench on reach_high_inside.sp"
+    set values [tempco_run reach_high_inside.sp]
+    puts "tempco:   printed: $values"
+    list [dict get $values trim_code] [format %.4f [dict get $values vref_error_pct]] [format %.3f [dict get $values tc_ppm]]
+} -result {0 0.9900 0.000}
+
+# A point outside the supply is solved once more from a lower V(A), and left out when it
+# stays outside
+test tempco-retry-once "the eight points of the first segment, at 5 V from its start above 0.78 V, are solved again and the sweep keeps every point" -body {
+    puts "tempco: running the bench on retry_once.sp"
+    set values [tempco_run retry_once.sp]
+    set text [sourb::text [file join [folder retry_once.sp] output.txt] "ngspice output file"]
+    puts "tempco:   printed: $values"
+    list [dict get $values trim_code] [format %.3f [dict get $values tc_ppm]] \
+        [regexp -all -line {^tempco: -?[0-9]+ C gives .* V outside the supply and is solved again$} $text]
+} -result {0 0.000 8}
+
+test tempco-retry-twice "points at 5 V from every start are left out, and the run fails with no tc_ppm" -body {
+    puts "tempco: running the bench on retry_twice.sp"
+    set message [failure {tempco_run retry_twice.sp}]
+    set text [sourb::text [file join [folder retry_twice.sp] output.txt] "ngspice output file"]
+    puts "tempco:   run: $message"
+    list [regexp -all -line {^tc_ppm = } $text] [regexp -all -line {lies outside the supply again} $text] \
+        [regexp -line {^tempco: the temperature sweep holds 32 of 34 points$} $text]
+} -result {0 2 1}
+
 # Missing or garbled input
 test tempco-missing-fixture "a missing fixture cell fails before ngspice runs" -body {
     puts "tempco: running the bench on nosuch.sp"

@@ -233,6 +233,19 @@ proc sourb::netlist::segments {nodes count} {
     return $list
 }
 
+# Return the control lines that solve the bench at one temperature of a sweep segment into
+# the vector value. An operating point whose Vref lies outside the supply is no state of
+# the block but a point where the resistor's voltage coefficient lets ngspice settle at
+# kilovolts, so it is solved once more from V(A) lower by the retry step.
+proc sourb::netlist::solve {start retry} {
+    return [list "  option temp=\$celsius" "  destroy all" "  op" "  let value = v(vref)" \
+        "  if (value lt 0) | (value gt supply)" \
+        "    echo tempco: \$celsius C gives \$&value V outside the supply and is solved again" \
+        [format "    alterparam start_a = %.4f" [expr {$start - $retry}]] "    reset" "    option temp=\$celsius" \
+        "    destroy all" "    op" "    let value = v(vref)" [format "    alterparam start_a = %.4f" $start] "    reset" \
+        "  end"]
+}
+
 # Return the tempco bench: every trim code at 27 C, the code nearest the nominal output,
 # and the output from -40 to 125 C in 5 C steps at that code, with the box TC, the error at
 # 27 C and the 0 K intercept of the 27 C tangent
@@ -269,24 +282,35 @@ proc sourb::netlist::tempco {kit size command} {
         [dict get $nodes gate] [dict get $nodes cbias] [dict get $nodes pbias] [dict get $nodes nbias]] \
         ".options [dict get $settings options]"
 
-    # Search every code at 27 C, bits set by alter. The least miss is held as printed text,
-    # so each new miss is compared in the same rounding and a tie keeps the first code.
-    lappend lines ".control" "set noaskquit" "set least = 1e9" "set best = -1" "set found = 0" "option temp=27" \
-        "foreach code [join [sourb::size::range 0 [expr {$codes - 1}]]]" \
-        "  setplot const" "  let rest = \$code" "  let bit = 0" "  dowhile bit < $bits" \
+    # Set the trim sources to one code by alter and solve it at 27 C, holding the least miss
+    # as printed text, so that each new miss is compared in the same rounding and a tie keeps
+    # the code tried first
+    set reach [dict get $settings reach]
+    set last [expr {$codes - 1}]
+    set step [list "  setplot const" "  let rest = \$code" "  let bit = 0" "  dowhile bit < $bits" \
         "    let level = (rest - 2 * floor(rest / 2)) * supply" "    alter vtrim\$&bit dc = \$&level" \
         "    let rest = floor(rest / 2)" "    let bit = bit + 1" "  end" \
         "  destroy all" "  op" "  let miss = abs(v(vref) - $nominal)" \
         "  set this = \"\$&miss\"" "  if \$this < \$least" "    set least = \$this" "    set best = \$code" \
-        "    let kept = v(vref)" "    set found = \"\$&kept\"" "  end" "end"
+        "    let kept = v(vref)" "    set found = \"\$&kept\"" "  end" "  let high = v(vref) gt $nominal" "  set side_\$code = \"\$&high\""]
+
+    # Try both ends of the trim first. The trim is monotone in the code, so when both ends miss
+    # the nominal output by more than the reach on the same side, the nearer end is the best
+    # code and the other codes are not tried, which keeps a broken block's run short.
+    lappend lines ".control" "set noaskquit" "set least = 1e9" "set best = -1" "set found = 0" "option temp=27" \
+        "foreach code 0 $last" {*}$step "end" \
+        "setplot const" \
+        "if (\$side_0 = \$side_$last) & (\$least > [expr {$reach * $nominal}])" \
+        "  echo tempco: both ends of the trim miss $nominal V by more than [expr {100 * $reach}]% on one side and the other codes are not tried" \
+        "else" "  set least = 1e9" "  set best = -1" \
+        "  foreach code [join [sourb::size::range 0 $last]]" {*}[lmap line $step {format "  %s" $line}] "  end" "end"
 
     # Skip the sweep when no code comes near the nominal output, since such a block converges
     # slowly at every point and its TC means nothing
-    set reach [dict get $settings reach]
     lappend lines "setplot const" "let error = abs(\$found - $nominal) / $nominal * 100" \
         "if error > [expr {100 * $reach}]" "  echo trim_code = \$best" "  echo vref_v = \$found" \
         "  echo \"vref_error_pct = \$&error\"" \
-        "  echo tempco: no code lies within [expr {100 * $reach}]% of $nominal V, so the temperature sweep is skipped" \
+        "  echo tempco: no code lies within [expr {100 * $reach}]% of $nominal V and the temperature sweep is skipped" \
         "else"
 
     # Hold the chosen code by parameter, since reset reads the circuit again
@@ -299,11 +323,13 @@ proc sourb::netlist::tempco {kit size command} {
     foreach segment $segments {
         lassign $segment list start
         lappend lines [format "alterparam start_a = %.4f" $start] "reset" "foreach celsius [join $list]" \
-            "  option temp=\$celsius" "  destroy all" "  op" "  let value = v(vref)" \
-            "  set values = ( \$values \"\$&value\" )" "  echo tempco: \$celsius C \$&value V" "end"
+            {*}[solve $start [dict get $settings retry]] "  if (value lt 0) | (value gt supply)" \
+            "    echo tempco: \$celsius C lies outside the supply again and is left out" \
+            "    set values = ( \$values \"\" )" "  else" "    set values = ( \$values \"\$&value\" )" "  end" \
+            "  echo tempco: \$celsius C \$&value V" "end"
         if {[lindex $list 0] <= 27 && [lindex $list end] >= 27} {
-            lappend lines "foreach celsius $below $above" "  option temp=\$celsius" "  destroy all" "  op" \
-                "  let value = v(vref)" "  set tangent_\$celsius = \"\$&value\"" "  echo tempco: \$celsius C \$&value V" "end"
+            lappend lines "foreach celsius $below $above" {*}[solve $start [dict get $settings retry]] \
+                "  set tangent_\$celsius = \"\$&value\"" "  echo tempco: \$celsius C \$&value V" "end"
         }
     }
 
