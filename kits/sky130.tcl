@@ -231,8 +231,8 @@ dict set kit mismatch {
 # the tolerance that the 0.13% trim step and the tangent need, and a shunt of 1e14 Ohm from
 # every node, without which some operating points end on a singular matrix and a Vref of
 # volts; at about 2,000 nodes it moves Vref by some microvolts. A point whose Vref still lies
-# outside the supply is solved again from V(A) lower by retry. A run whose best code misses
-# the nominal output by more than reach skips the sweep. Until the block has a start-up,
+# outside the supply is solved again at the retry tolerance. A run whose best code misses the
+# nominal output by more than reach skips the sweep. Until the block has a start-up,
 # the bench sinks {current threshold width} from the mirror gate, a current that falls with
 # exp(-(Vref - threshold)/width), because operating points near 0 and 0.2 V of Vref exist at
 # several corners and temperatures.
@@ -241,7 +241,8 @@ dict set kit netlist {
     start {30e-6 0.45 0.005}
     segments 4
     tangent {22 32}
-    options {reltol=1e-6 rshunt=1e14}
+    reltol 1e-6
+    options {rshunt=1e14}
     reach 0.01
-    retry 0.01
+    retry 1e-5
 }

@@ -154,16 +154,16 @@ test tempco-reach-high-inside "code 0 at 0.99% above 0.600 V is searched and swe
 
 # A point outside the supply is solved once more from a lower V(A), and left out when it
 # stays outside
-test tempco-retry-once "the eight points of the first segment, at 5 V from its start above 0.78 V, are solved again and the sweep keeps every point" -body {
+test tempco-retry-once "the points at -40, -35 and -30 C, at 5 V at the exact temperature, are solved again 0.01 K higher and the sweep keeps every point" -body {
     puts "tempco: running the bench on retry_once.sp"
     set values [tempco_run retry_once.sp]
     set text [sourb::text [file join [folder retry_once.sp] output.txt] "ngspice output file"]
     puts "tempco:   printed: $values"
     list [dict get $values trim_code] [format %.3f [dict get $values tc_ppm]] \
         [regexp -all -line {^tempco: -?[0-9]+ C gives .* V outside the supply and is solved again$} $text]
-} -result {0 0.000 8}
+} -result {0 0.000 6}
 
-test tempco-retry-twice "points at 5 V from every start are left out, and the run fails with no tc_ppm" -body {
+test tempco-retry-twice "points at 5 V at every tolerance are left out, and the run fails with no tc_ppm" -body {
     puts "tempco: running the bench on retry_twice.sp"
     set message [failure {tempco_run retry_twice.sp}]
     set text [sourb::text [file join [folder retry_twice.sp] output.txt] "ngspice output file"]

@@ -233,17 +233,20 @@ proc sourb::netlist::segments {nodes count} {
     return $list
 }
 
-# Return the control lines that solve the bench at one temperature of a sweep segment into
-# the vector value. An operating point whose Vref lies outside the supply is no state of
-# the block but a point where the resistor's voltage coefficient lets ngspice settle at
-# kilovolts, so it is solved once more from V(A) lower by the retry step.
-proc sourb::netlist::solve {start retry} {
-    return [list "  option temp=\$celsius" "  destroy all" "  op" "  let value = v(vref)" \
-        "  if (value lt 0) | (value gt supply)" \
-        "    echo tempco: \$celsius C gives \$&value V outside the supply and is solved again" \
-        [format "    alterparam start_a = %.4f" [expr {$start - $retry}]] "    reset" "    option temp=\$celsius" \
-        "    destroy all" "    op" "    let value = v(vref)" [format "    alterparam start_a = %.4f" $start] "    reset" \
-        "  end"]
+# Return the control lines that solve the bench at one temperature of a sweep into the
+# vector value. An operating point whose Vref lies outside the supply is no state of the
+# block but a point where the resistor's voltage coefficient lets ngspice settle at
+# kilovolts. Such a point is solved again at the looser tolerance of the retry, and then
+# also 0.01 K higher, which moves Vref by well under 1 uV.
+proc sourb::netlist::solve {tolerance retry} {
+    set lines [list "  option temp=\$celsius" "  destroy all" "  op" "  let value = v(vref)"]
+    foreach offset {0 0.01} {
+        lappend lines "  if (value lt 0) | (value gt supply)" \
+            "    echo tempco: \$celsius C gives \$&value V outside the supply and is solved again" \
+            "    option reltol=$retry" "    let shifted = \$celsius + $offset" "    option temp=\$&shifted" \
+            "    destroy all" "    op" "    let value = v(vref)" "    option reltol=$tolerance" "  end"
+    }
+    return $lines
 }
 
 # Return the tempco bench: every trim code at 27 C, the code nearest the nominal output,
@@ -280,7 +283,7 @@ proc sourb::netlist::tempco {kit size command} {
         [format "bstart xdut.gate 0 i = {%g / (1 + exp((v(vref) - %g) / %g))}" $current $threshold $width] \
         [format ".nodeset v(xdut.gate)={vdd-%.4f} v(xdut.cbias)={vdd-%.4f} v(xdut.pbias)={vdd-%.4f} v(xdut.nbias)=%.4f v(xdut.a)={start_a} v(xdut.b)={start_a}" \
         [dict get $nodes gate] [dict get $nodes cbias] [dict get $nodes pbias] [dict get $nodes nbias]] \
-        ".options [dict get $settings options]"
+        ".options reltol=[dict get $settings reltol] [dict get $settings options]"
 
     # Set the trim sources to one code by alter and solve it at 27 C, holding the least miss
     # as printed text, so that each new miss is compared in the same rounding and a tie keeps
@@ -323,12 +326,12 @@ proc sourb::netlist::tempco {kit size command} {
     foreach segment $segments {
         lassign $segment list start
         lappend lines [format "alterparam start_a = %.4f" $start] "reset" "foreach celsius [join $list]" \
-            {*}[solve $start [dict get $settings retry]] "  if (value lt 0) | (value gt supply)" \
+            {*}[solve [dict get $settings reltol] [dict get $settings retry]] "  if (value lt 0) | (value gt supply)" \
             "    echo tempco: \$celsius C lies outside the supply again and is left out" \
             "    set values = ( \$values \"\" )" "  else" "    set values = ( \$values \"\$&value\" )" "  end" \
             "  echo tempco: \$celsius C \$&value V" "end"
         if {[lindex $list 0] <= 27 && [lindex $list end] >= 27} {
-            lappend lines "foreach celsius $below $above" {*}[solve $start [dict get $settings retry]] \
+            lappend lines "foreach celsius $below $above" {*}[solve [dict get $settings reltol] [dict get $settings retry]] \
                 "  set tangent_\$celsius = \"\$&value\"" "  echo tempco: \$celsius C \$&value V" "end"
         }
     }

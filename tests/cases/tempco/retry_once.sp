@@ -1,4 +1,4 @@
-* Tempco fixture: Vref 5 V while the bench starts V(A) above 0.78 V, else a flat 0.6 V less 10 uV a code
+* Tempco fixture: Vref 5 V at -40, -35 and -30 C exactly, else a flat 0.6 V less 10 uV a code
 .subckt bandgap vdd vss vref trim4 trim3 trim2 trim1 trim0
 * Tie the nodeset nets to ground
 rgate gate vss 1meg
@@ -13,5 +13,5 @@ bcode code vss v = (v(trim0) > v(vdd)/2) + 2*(v(trim1) > v(vdd)/2) + 4*(v(trim2)
 rcode code vss 1meg
 
 * Set the output
-bvref vref vss v = {start_a > 0.78 ? 5 : 0.6} - 1e-5*v(code)
+bvref vref vss v = ((temper < -29.999) && (abs(temper - floor(temper + 0.5)) < 0.001)) ? 5 : 0.6 - 1e-5*v(code)
 .ends bandgap
