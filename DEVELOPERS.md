@@ -42,7 +42,9 @@ sourb::netlist::bandgap writes the block from the sizing's instance table (`inst
 
 A bench is a plain deck with a title line and no models or cells. sourb::bench::compose writes a run deck as signoff does: the title, the corner's models and parameters, the cells and the rest of the bench.
 
-In ngspice-45 every point of a DC sweep of this block costs as many iterations as an operating point from scratch, and an operating point far from the nodesets can fall into the low-current state or need gmin stepping. The tempco bench therefore runs one operating point per temperature, in four segments of the sweep, and starts each segment from the sizing's predicted V(A) at its coldest point with `alterparam` and `reset`. The mirror gate and the bias nodes start from their predicted drops below VDD. Between 65 and 80 C the operating points of the tt corner need gmin stepping even from the predicted nodes, which takes most of a run's time. The nodesets go when the start-up circuit exists.
+In ngspice-45 every point of a DC sweep of this block costs as many iterations as an operating point from scratch, and the block has operating points near 0 V and 0.2 V of Vref besides its own at several corners and temperatures. The tempco bench therefore runs one operating point per temperature, in four segments of the sweep, and starts each segment from the sizing's predicted V(A) at its coldest point with `alterparam` and `reset`. The mirror gate and the bias nodes start from their predicted drops below VDD. Until the start-up exists, the bench also sinks current from the mirror gate while Vref lies below 0.45 V, through a B-source that draws under 1 fA at the operating point.
+
+Every node of the bench has a shunt of 1e14 Ohm (`rshunt`), without which some operating points end on a singular matrix. A few points still settle at a Vref of kilovolts, where the voltage coefficient of the continuous res_xhigh_po body lets the chain hold any voltage. Such a point is solved again at a tolerance of 1e-5 and then 0.01 K higher, and a point that stays outside the supply is left out, so the sweep is short and the bench prints no TC. The bench tries both ends of the trim first, and when both miss 0.600 V by more than 1% on one side it tries no other code and skips the sweep, which keeps a broken block's run (for example under a fault) to two operating points. The bench prints each point of the sweep as `tempco: T C V V`, a line that signoff does not read as a figure.
 
 ## Layout
 

@@ -37,7 +37,7 @@ The netlist step writes the schematic of the whole reference except the start-up
 | vref | output, 0.600 V after trim, for a load of 1 pF and no DC current |
 | trim4 to trim0 | trim code, trim4 the top bit, high at VDD; mid-code 16 is nominal |
 
-The start-up, the layout of `bandgap` (its resistor string, matched MOS groups and capacitors) and the other benches are not built yet. Until the start-up exists, the tempco bench starts each operating point from the node voltages that the sizing predicts. Every part that is missing is listed in signoff/pending.
+The start-up, the layout of `bandgap` (its resistor string, matched MOS groups and capacitors) and the other benches are not built yet. Until the start-up exists, the tempco bench starts each operating point from the node voltages that the sizing predicts, and sinks current from the mirror gate while Vref lies below 0.45 V. Every part that is missing is listed in signoff/pending.
 
 ## Tools
 
