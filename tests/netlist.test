@@ -87,9 +87,11 @@ test netlist-nokit "a kit named nokit fails" -body {
 } -match glob -result {unknown kit 'nokit'*}
 
 # Bench
-test netlist-tempco-codes "the tempco bench tries 32 codes and sweeps 34 temperatures in four segments" -body {
+test netlist-tempco-codes "the tempco bench tries both ends, then 32 codes, and sweeps 34 temperatures in four segments" -body {
     set text [sourb::netlist::tempco $kit $size test]
-    set codes [lindex [lines_of $text "foreach code"] 0]
+    set searches [lmap line [lines_of $text "foreach code"] {lrange $line 2 end}]
+    set ends [lindex $searches 0]
+    set codes [lindex [lines_of [string map {"\n  " "\n"} $text] "foreach code"] 1]
     set sweeps [lines_of $text "foreach celsius"]
     set temps {}
     foreach line $sweeps {
@@ -97,10 +99,10 @@ test netlist-tempco-codes "the tempco bench tries 32 codes and sweeps 34 tempera
             lappend temps {*}[lrange $line 2 end]
         }
     }
-    puts "  [expr {[llength $codes] - 2}] codes, [llength $temps] temperatures from [lindex $temps 0] to [lindex $temps end]"
-    list [expr {[llength $codes] - 2}] [llength $temps] [lindex $temps 0] [lindex $temps end] \
+    puts "  ends $ends, then [expr {[llength $codes] - 2}] codes, [llength $temps] temperatures from [lindex $temps 0] to [lindex $temps end]"
+    list $ends [expr {[llength $codes] - 2}] [llength $temps] [lindex $temps 0] [lindex $temps end] \
         [llength [lines_of $text "alterparam start_a"]]
-} -result {32 34 -40 125 4}
+} -result {{0 31} 32 34 -40 125 4}
 
 test netlist-segments-short "a node table shorter than the segments fails" -body {
     failure {sourb::netlist::segments {temps {-40 0} va {0.8 0.7}} 4}
