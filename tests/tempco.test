@@ -112,7 +112,7 @@ test tempco-code-tie-narrow "codes 12 at 0.5998 V and 13 at 0.6002 V tie at 0.2 
 } -result {}
 
 # Sweep with no operating point from 105 to 125 C, 29 of the 34 points left
-test tempco-short-sweep "a sweep whose operating point fails above 102.5 C fails the run, holds 29 of 34 points and prints no tc_ppm" -body {
+test tempco-short-sweep "a sweep whose operating point fails above 102.5 C fails the run, holds 29 of 34 points and prints no tc_ppm, but the trim figures" -body {
     puts "tempco: running the bench on stop.sp"
     set message [failure {tempco_run stop.sp}]
     set text [sourb::text [file join [folder stop.sp] output.txt] "ngspice output file"]
@@ -121,8 +121,8 @@ test tempco-short-sweep "a sweep whose operating point fails above 102.5 C fails
         puts "tempco:   printed: $line"
     }
     list [string match "ngspice *" $message] [regexp -all -line {^tc_ppm = } $text] \
-        [regexp -line {^tempco: the temperature sweep holds 29 of 34 points$} $text]
-} -result {1 0 1}
+        [regexp -line {^tempco: the temperature sweep holds 29 of 34 points$} $text] [regexp -all -line {^vref_error_pct = } $text]
+} -result {1 0 1 1}
 
 # Reach of the trim: both ends on one side, just inside and just past 1% of the nominal output
 proc skipped {fixture} {

@@ -236,11 +236,11 @@ proc sourb::netlist::segments {nodes count} {
 # Return the control lines that solve the bench at one temperature of a sweep into the
 # vector value. An operating point whose Vref lies outside the supply is no state of the
 # block but a point where the resistor's voltage coefficient lets ngspice settle at
-# kilovolts. Such a point is solved again at the looser tolerance of the retry, and then
-# also 0.01 K higher, which moves Vref by well under 1 uV.
+# kilovolts. Such a point is solved again at the looser tolerance of the retry, then also
+# 0.01 K higher and 0.01 K lower, which moves Vref by well under 1 uV.
 proc sourb::netlist::solve {tolerance retry} {
     set lines [list "  option temp=\$celsius" "  destroy all" "  op" "  let value = v(vref)"]
-    foreach offset {0 0.01} {
+    foreach offset {0 0.01 -0.01} {
         lappend lines "  if (value lt 0) | (value gt supply)" \
             "    echo tempco: \$celsius C gives \$&value V outside the supply and is solved again" \
             "    option reltol=$retry" "    let shifted = \$celsius + $offset" "    option temp=\$&shifted" \
@@ -281,7 +281,7 @@ proc sourb::netlist::tempco {kit size command} {
         "* lies below [format %g $threshold] V, out of the low-current states, and starts every operating point" \
         "* from the predicted nodes. At the operating point the sink draws under 1 fA." \
         [format "bstart xdut.gate 0 i = {%g / (1 + exp((v(vref) - %g) / %g))}" $current $threshold $width] \
-        [format ".nodeset v(xdut.gate)={vdd-%.4f} v(xdut.cbias)={vdd-%.4f} v(xdut.pbias)={vdd-%.4f} v(xdut.nbias)=%.4f v(xdut.a)={start_a} v(xdut.b)={start_a}" \
+        [format ".nodeset v(xdut.gate)={vdd-%.4f} v(xdut.cbias)={vdd-%.4f} v(xdut.pbias)={vdd-%.4f} v(xdut.nbias)=%.4f v(xdut.a)={start_a} v(xdut.b)={start_a} v(vref)=$nominal" \
         [dict get $nodes gate] [dict get $nodes cbias] [dict get $nodes pbias] [dict get $nodes nbias]] \
         ".options reltol=[dict get $settings reltol] [dict get $settings options]"
 
@@ -311,8 +311,8 @@ proc sourb::netlist::tempco {kit size command} {
     # Skip the sweep when no code comes near the nominal output, since such a block converges
     # slowly at every point and its TC means nothing
     lappend lines "setplot const" "let error = abs(\$found - $nominal) / $nominal * 100" \
-        "if error > [expr {100 * $reach}]" "  echo trim_code = \$best" "  echo vref_v = \$found" \
-        "  echo \"vref_error_pct = \$&error\"" \
+        "echo trim_code = \$best" "echo vref_v = \$found" "echo \"vref_error_pct = \$&error\"" \
+        "if error > [expr {100 * $reach}]" \
         "  echo tempco: no code lies within [expr {100 * $reach}]% of $nominal V and the temperature sweep is skipped" \
         "else"
 
@@ -337,7 +337,8 @@ proc sourb::netlist::tempco {kit size command} {
     }
 
     # Take the box TC over the nominal output and the span. A failed operating point leaves an
-    # empty word in the list, which is not counted, so a short sweep prints no figures.
+    # empty word in the list, which is not counted, so a short sweep prints no TC and no
+    # intercept; the trim figures above stand on their own.
     lappend lines "setplot const" "set most = -1e9" "set fewest = 1e9" "let count = 0" "foreach value \$values" \
         "  strcmp blank \"\$value\" \"\"" "  if \$blank <> 0" "    if \$value > \$most" "      set most = \$value" "    end" \
         "    if \$value < \$fewest" "      set fewest = \$value" "    end" "    let count = count + 1" "  end" "end" \
@@ -345,7 +346,6 @@ proc sourb::netlist::tempco {kit size command} {
         "  let tc = (\$most - \$fewest) / ($nominal * $span) * 1e6" \
         "  let slope = (\$tangent_$above - \$tangent_$below) / [expr {$above - $below}]" \
         "  let intercept = \$found - 300.15 * slope" \
-        "  echo trim_code = \$best" "  echo vref_v = \$found" "  echo \"vref_error_pct = \$&error\"" \
         "  echo \"tc_ppm = \$&tc\"" "  echo \"intercept_v = \$&intercept\"" \
         "else" "  echo tempco: the temperature sweep holds \$&count of $count points" "end" \
         "end" ".endc" ".end"
