@@ -56,7 +56,7 @@ First review
      - With N = 1 in the sizing input, ln N = 0 and R_PTAT rounds to zero units, so the build stops and signoff counts the crash as no catch.
      - medium
      - The fault will patch the netlist writer and the array wiring after sizing, so one Q2 unit stays connected and seven become dummies. The tile plan keeps each unit's role apart from its geometry, and the role decides the emitter net, so the patch changes roles only. An emitter ratio of 1 or less, or one that does not fill an odd square block around Q1, is rejected as a garbled input.
-     - The rejection is covered by the ``roles-ratio-*`` cases of tests/plan.test and by ``size-ratio-*`` and ``size-design-n-one`` of tests/size.test, and ``bin/sourb size`` prints the offset-referred error of N = 8 and N = 24. The fault belongs to step 4 and is open in ``sourb:fault:emitter_ratio_one``.
+     - In full: the rejection is covered by the ``roles-ratio-*`` cases of tests/plan.test and by ``size-ratio-*`` and ``size-design-n-one`` of tests/size.test. The ``[[fault]]`` entry ``emitter_ratio_one`` of signoff/bandgap_sky130.toml patches the roles of the tile plan, from which both the netlist writer and the tiler take each unit's emitter net, rebuilds the plan, layout and netlist and must fail ``spec:accuracy/schematic``, the schematic item of the accuracy row until the layout exists. Its figures are in the section The schematic in signoff of Sizing on SKY130.
    * - DR-9
      - A constant 20 mV source in series with the emitter is no rotation about 0 K, so the trim rotation study fails the clean design and passes the fault.
      - medium
@@ -121,17 +121,17 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - The tempco bench printed no 0 K intercept, so acceptance failed on a missing value, and a prediction with an exact trim differed from a bench on one of 32 codes by up to a factor of 2 in TC.
      - medium
      - The bench prints intercept_v, and the prediction is made at the code that the bench chose.
-     - Open in ``sourb:bench:tempco`` and ``sourb:accept:prediction_sky130``.
+     - In part: the tempco bench prints intercept_v, the 0 K intercept of the tangent taken from operating points at 22 and 32 C, and ``tempco-intercept-ctat`` and ``tempco-intercept-ptat`` of tests/tempco.test hold it against straight lines of known intercept. The comparison with a prediction at the chosen code is open in ``sourb:accept:prediction_sky130``.
    * - DR-15
      - Only cells were compared with their committed copies, so a changed bench writer could land unseen, and a copy target inside ``make all`` would compare each file with itself.
      - medium
      - ``[[rebuilt]]`` compares the committed copies with the built files, and the copy target ``make commit-generated`` is run by neither ``make`` nor CI.
-     - In part: ``[[rebuilt]]`` of signoff/bandgap_sky130.toml holds cells/sky130/*.spice equal to build/sky130/cells/*.spice in every ``signoff run``, and ``netlist-write-build`` of tests/plan.test shows that the netlist step writes into build/sky130/cells/ only. The benches join when they exist (``sourb:bench:tempco``).
+     - In full: the two ``[[rebuilt]]`` entries of signoff/bandgap_sky130.toml hold cells/sky130/*.spice and benches/sky130/*.sp equal to the built files in every ``signoff run``, and ``netlist-write-build`` of tests/plan.test shows that the netlist step writes its cells and its bench into build/sky130/ only. ``make commit-generated`` copies both and is run by neither ``make`` nor CI.
    * - DR-16
      - The emitter-ratio, input-device and trim faults were planned for a step after their parts.
      - medium
      - Each fault comes with the part it tests, and the trim fault's command is the rotation study with both deviations of example 1 in the same sense.
-     - Open in ``sourb:fault:emitter_ratio_one``, ``sourb:fault:input_device_half_width`` and ``sourb:fault:trim_on_output_scale``.
+     - In part: ``emitter_ratio_one`` and ``input_device_half_width`` landed with the core netlist. ``trim_on_output_scale`` is open in ``sourb:fault:trim_on_output_scale``.
    * - DR-17
      - At 125 C the common mode is about 0.48 V, and a standard nfet_01v8 pair leaves its source within 0.06 V of ground, so the tail has no headroom. A pfet_01v8_lvt pair would need its source above the 1.62 V supply at ss and -40 C.
      - high
@@ -141,12 +141,12 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - Signoff simulated the committed netlist while a fault's build rewrote only build/sky130/, so faults on the generator could never be caught.
      - high
      - Every ``[[cell]]`` schematic points at build/sky130/cells/, and a fault's build reruns the generator steps that its patch touches.
-     - In part: the ``[[cell]]`` schematics of signoff/bandgap_sky130.toml name build/sky130/cells/. The faults on the generator are open in ``sourb:fault:emitter_ratio_one`` and ``sourb:fault:input_device_half_width``.
+     - In full: the ``[[cell]]`` schematics and the ``[[bench]]`` deck of signoff/bandgap_sky130.toml name build/sky130/, and the builds of ``emitter_ratio_one`` (``make plan layout netlist``) and ``input_device_half_width`` (``make size netlist``) rerun the generator steps that their patches touch. Signoff's catch of both is recorded in the section The schematic in signoff of Sizing on SKY130.
    * - DR-19
      - The emitter-ratio and input-device faults target the 40-sample accuracy row, about 20 minutes of CI on 2 cores for the pair.
      - medium
      - Not changed, because the specification names those rows. The cost is measured with the CI stages.
-     - Open until the faults exist.
+     - In full: both faults run on the 40 samples of the accuracy row's schematic item. The tempco bench tries both ends of the trim first and skips the other codes and the sweep when both ends miss 0.600 V by more than 1% on one side, so a faulted sample costs two operating points. The measured time is in the section The schematic in signoff of Sizing on SKY130.
    * - DR-20
      - The planned mismatch terms and fixed terms add to about 56 ppm/K, so the sizing step would stop the build.
      - high
@@ -171,7 +171,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - ngspice applies no tc1 or tc2 to the continuous res_xhigh_po body, so under signoff it is flat over temperature, against -1470 ppm/K in the micro-binned set and -2470 ppm/K stated by the continuous card.
      - high
      - The fit keeps all three sets. The sizing uses -1470 ppm/K, and the predictions are made with each set and compared with their own simulations.
-     - In part: ``fit-run-sky130-resistors``, ``fit-stated-*`` and ``fit-move-tc*`` of tests/fit.test, and the three resistor tables of doc/device_fit.md. The predictions are open in ``sourb:accept:prediction_sky130``.
+     - In part: ``fit-run-sky130-resistors``, ``fit-stated-*`` and ``fit-move-tc*`` of tests/fit.test and the three resistor tables of the device fit report. ``bin/sourb check tempco sky130`` runs the built tempco bench at the five corners with every res_xhigh_po mapped to the micro-binned sky130_fd_pr__res_xhigh_po__base, and tests/check.test holds its verdict, its mapping and one mapped unit against the fit at 27 and 125 C. Its figures beside signoff's are in the section The schematic in signoff of Sizing on SKY130. The predictions are open in ``sourb:accept:prediction_sky130``.
 
 Findings of the SKY130 sizing
 -----------------------------
@@ -207,6 +207,42 @@ The sizing step of SKY130 (``bin/sourb size sky130`` at commit cc5d890) found th
      - high
      - The mirror area is capped where the slowest corner reaches 40.3 kHz, the other terms take the rest of the room, and a capacitor from node A to VSS balances the two nodes' time constants.
      - ``size-loop-*`` of tests/size.test and the loop lines of ``bin/sourb size sky130``. The loop bench is open in ``bandgap_sky130:spec:startup`` and ``sourb:bench:startup``.
+
+
+Findings of the SKY130 netlist
+------------------------------
+
+The first schematic of the SKY130 block (``bin/sourb netlist sky130``) and its operating points in ngspice found these cases in the sizing and in the simulation itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N-1
+     - The unmatched copies MP4 and MP5 were the mirror scaled in W and L, drawn in fingers of other widths. ID/W of the kit's pfet depends on the finger width, and a shorter device of the same W/L carries more, so MP5 carried more than a quarter of the branch current and every bias current of the amplifier followed it.
+     - high
+     - Each copy is drawn in whole fingers of the mirror's own finger width, at the length where they carry its current at the mirror's VGS. The reference cascode is drawn the same way at the cascode's VGS.
+     - ``netlist-copies-ngspice`` of tests/netlist.test holds MP4 and MP5 against MP1 in an ngspice operating point within 3%.
+   * - N-2
+     - The PMOS cascodes had their bulk at VDD, so their VGS rose with the body effect that the tables (VSB = 0) leave out, and the mirrors sat at the edge of saturation instead of 0.1 V above it.
+     - medium
+     - The cascodes MC1 to MC5 and the folded cascodes MF1 and MF2 have their bulk on their own source, each in its own well.
+     - ``netlist-cascode-bulk`` of tests/netlist.test. The wells are open with the layout in ``sourb:layout:sky130_bandgap``.
+   * - N-3
+     - The cascode bias diode MPB was drawn in fingers of 0.5 um, whose VT differs from the tables' 4 um width, so its VGS and with it the mirrors' VDS missed the sizing.
+     - medium
+     - A diode whose fingers would fall under 2 um is made a whole multiple of its length longer.
+     - The device lines of ``bin/sourb size sky130`` (MPB 4.44 um in fingers of 2.22 um). No own test holds the rule yet.
+   * - N-4
+     - The block has operating points near 0 V and 0.2 V of Vref besides its own at several corners and temperatures, ngspice-45 solves every point of a DC sweep as from scratch, and a few operating points settle at a Vref of kilovolts, where the voltage coefficient of the continuous res_xhigh_po body lets a resistor chain hold any voltage.
+     - high
+     - Until the start-up exists, the tempco bench starts every operating point from the sizing's predicted nodes, sinks current from the mirror gate while Vref lies below 0.45 V, shunts every node by 1e14 Ohm, and solves a point outside the supply again at a looser tolerance and 0.01 K either side. A point that stays outside is left out, and the bench then prints no TC.
+     - ``tempco-retry-once``, ``tempco-retry-twice`` and ``tempco-short-sweep`` of tests/tempco.test. The start-up is open in ``sourb:size:startup``.
 
 
 Fourth review

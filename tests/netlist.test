@@ -47,6 +47,16 @@ test netlist-switch-wiring "each switch lies between its shunt and the Q2 emitte
     lmap line [lines_of $text XMSW] {lrange $line 0 4}
 } -result {{XMSW0 s0 trim0 e2 vss} {XMSW1 s1 trim1 e2 vss} {XMSW2 s2 trim2 e2 vss} {XMSW3 s3 trim3 e2 vss} {XMSW4 s4 trim4 e2 vss}}
 
+test netlist-cascode-bulk "every PMOS cascode and folded cascode has its bulk on its own source" -body {
+    set text [sourb::netlist::bandgap $kit $size test]
+    set list {}
+    foreach line [concat [lines_of $text XMC] [lines_of $text XMF]] {
+        lassign $line name drain gate source bulk
+        lappend list [expr {$bulk eq $source}]
+    }
+    set list
+} -result {1 1 1 1 1 1 1}
+
 test netlist-stack "a stack of four units runs from the drain down through three inner nets" -body {
     set entry {device pfet_01v8 w 8 fingers 2 stack 4 unit 15}
     lmap line [sourb::netlist::mos $kit MX {d g s b} $entry] {lrange $line 0 5}
