@@ -208,6 +208,35 @@ The report prints every 5 C step. The prediction takes any PTAT conductance, so 
 
 The slope at 27 C is compared at one point with a closed form from the fitted Vg0 and eta: with the analytic junction alone, the R4 branch open, no resistor tc and no gds term, the slope is A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1. The curve gives -120.520 uV/K and the closed form -120.520 uV/K. The step fails when they differ by more than 2%.
 
+## The schematic in signoff
+
+`bin/sourb netlist sky130` writes the schematic of the block, `bandgap`, from build/sky130/size.tcl, and the tempco bench. `signoff run signoff/bandgap_sky130.toml` holds the schematic to the rows tc (five corners), tc_mismatch and accuracy (40 mismatch samples at tt). Until the layout exists, each row's schematic item carries its figure and the row itself stays open.
+
+The figures below come from the signoff stage of `.ci/run` on a fresh clone at commit 747eeb9 with an empty HOME, which ended in SIGNOFF OPEN and `588 passed, 0 failed` after 613 s on 8 cores. Signoff simulates the continuous models, whose res_xhigh_po is flat over temperature. The own tempco check, `bin/sourb check tempco sky130` at the same commit, runs the same bench at the five corners with the micro-binned res_xhigh_po, whose tc ngspice applies.
+
+| corner | code | Vref at 27 C (V) | error (%) | TC (ppm/K) | 0 K intercept (V) | own check: code | error (%) | TC (ppm/K) | 0 K intercept (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 18 | 0.600105 | 0.0175 | 16.28 | 0.60224 | 11 | 0.0847 | 14.21 | 0.5972 |
+| ss_cold_lowv | 17 | 0.599683 | 0.0528 | 17.78 | 0.60208 | 11 | 0.0785 | 12.34 | 0.5975 |
+| ff_hot_lowv | 19 | 0.599802 | 0.0330 | 14.24 | 0.60154 | 11 | 0.0345 | 14.79 | 0.5964 |
+| ss_reslow_hot_highv | 18 | 0.600132 | 0.0220 | 20.78 | 0.60310 | 10 | 0.0373 | 7.45 | 0.5977 |
+| ff_reshigh_cold_highv | 17 | 0.599794 | 0.0343 | 15.66 | 0.60184 | 10 | 0.0613 | 10.58 | 0.5971 |
+
+| row | limit | signoff on the schematic | own check |
+| --- | --- | --- | --- |
+| tc | 50 ppm/K | met, 14.24 to 20.78 ppm/K, worst at ss_reslow_hot_highv | met, 7.45 to 14.79 ppm/K, worst at ff_hot_lowv |
+| tc_mismatch | 50 ppm/K, every sample | missed, 2 of 40 samples outside: 63.74 ppm/K at sample 9 and 50.41 ppm/K at sample 13; the others from 2.01 to 48.13 ppm/K, median 22.02 ppm/K | not run, since the own check has no mismatch samples |
+| accuracy | 0.25 % | met, 0.0015 to 0.0667 %, worst at sample 34 | met at the five corners, 0.0345 to 0.0847 % |
+| tc_stretch | 15 ppm/K (stretch) | missed at four corners, 20.78 ppm/K at worst | |
+
+tc_mismatch is a miss of the design and stays in signoff/pending with these figures. It cannot be put down to the flat resistors, because the own check runs no mismatch samples. Signoff's nominal TC at tt under flat resistors, 16.28 ppm/K, already takes a third of the row before any mismatch.
+
+The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K intercept of 0.59966 V with the micro-binned tc it is sized for, 1.29 ppm/K and 0.59960 V with the micro-binned resistance, and 34.16 ppm/K and 0.60534 V with the flat resistors that signoff simulates. The schematic reads 14.21 ppm/K and 0.5972 V in the own check and 16.28 ppm/K and 0.60224 V under signoff. The prediction therefore misses the simulated curve by far more than the acceptance's 2 mV and factor of 1.5, in both resistor sets, and the comparison stays open in `sourb:accept:prediction_sky130`.
+
+Both faults of this step were caught by the schematic item of the accuracy row, each on all 40 samples: `emitter_ratio_one` at 21.78 to 21.94 % and `input_device_half_width` at 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V, so the bench tries only the two ends of the trim and skips the sweep. Signoff's faults check, which also runs `guard_ring_missing`, took 258 s and its spec check 209 s of the run's 468 s of signoff.
+
+Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. Seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out.
+
 ## Tests
 
 tests/size.test holds the cases of the step, each printing its progress under `make test`.
@@ -242,7 +271,3 @@ tests/size.test holds the cases of the step, each printing its progress under `m
 The spec-row reader that gives the area's stretch row is covered by `kit-spec-max*` of tests/kit.test, the junction table by the `fit-*` cases of tests/fit.test, and the reading between VDS sweeps by tests/transistor.test.
 
 tests/netlist.test holds the netlist writer, the switch and capacitor sizing and the check of MP4 and MP5 against ngspice, which reads MP4/MP1 1.0118 and MP5/MP1 0.2468 at VGS 1.2665 V and VDS 0.32 V against a limit of 3%.
-
-## The schematic in signoff
-
-The figures of the first signoff run on the schematic follow in this section.
