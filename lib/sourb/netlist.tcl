@@ -148,7 +148,7 @@ proc sourb::netlist::bandgap {kit size command} {
     # Mirrors, amplifier and bias
     lappend lines "* mirrors, amplifier and bias"
     set tail [dict get $size amplifier tail]
-    set all [dict merge $wiring [dict create MN0 {nbias nbias vss vss}]]
+    set all $wiring
     for {set index 1} {$index <= $tail} {incr index} {
         dict set all MNT$index {tail nbias vss vss}
     }

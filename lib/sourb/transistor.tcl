@@ -269,11 +269,11 @@ proc sourb::transistor::density_at_vgs {tables device length corner vds vgs} {
 proc sourb::transistor::diode {tables settings device current vgs vds corner length} {
     set narrowest [dict get $settings narrowest]
     for {set multiple 1} {$multiple <= 8} {incr multiple} {
-        lassign [stack $settings [expr {$multiple * $length}]] drawn count each
-        set id_w [density_at_vgs $tables $device $drawn $corner $vds $vgs]
+        lassign [stack $settings [expr {$multiple * $length}]] longer count each
+        set id_w [density_at_vgs $tables $device $longer $corner $vds $vgs]
         lassign [fingers $settings [expr {$current / $id_w}]] width number finger
         if {$finger >= $narrowest - 1e-9} {
-            return [drawn $tables $device $width $drawn $number $finger $count $each $current $vds $corner]
+            return [drawn $tables $device $width $longer $number $finger $count $each $current $vds $corner]
         }
     }
     error "$device: no length up to 8 x $length um gives a diode for $current A with fingers of $narrowest um"
