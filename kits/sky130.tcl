@@ -70,6 +70,10 @@ dict set kit design {
 # point of nfet_01v8 W 1 L 0.5 at ss and -40 C, its gate at 1.62 V and VDS 10 mV, reads the
 # on-resistance of VGS - 0.148 V at VSB 0 with its source at 0.77 V, and of VGS - 0.152 V with
 # its source at 0.80 V, so the tables' VGS is lowered by the body shift below up to that source.
+# The check of the drawn switches at every corner reads Ron with the drain on_vds above the
+# source. A switch drops under 0.1 mV in the block, and at ss_cold_lowv a drop of 1 mV reads
+# 7% less than 10 mV, so the figure errs high. The off current must stay under leakage times
+# the branch current.
 dict set kit size {
     current 1.6e-6
     window 0.15
@@ -104,7 +108,7 @@ dict set kit size {
     saturation 0.1
     cox {pfet_01v8 8.16e-3 nfet_01v8 8.33e-3 nfet_01v8_lvt 8.33e-3}
     capacitor {device sky130_fd_pr__cap_mim_m3_1 density 2e-3 minimum 1e-12 unit {20 20}}
-    switch {device nfet_01v8 length 0.5 vds 0.1 corner ss_cold_lowv body 0.155 vsb 0.80 limit 0.005 margin 2 least 0.42}
+    switch {device nfet_01v8 length 0.5 vds 0.1 corner ss_cold_lowv body 0.155 vsb 0.80 limit 0.005 margin 2 least 0.42 on_vds 0.01 leakage 5e-4}
 }
 
 # Device fit

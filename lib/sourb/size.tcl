@@ -1137,12 +1137,14 @@ proc sourb::size::report_core {inputs result} {
     lappend report [format "A1 for zero slope %.4f (PTAT conductance %.4f uS), with the gds term %.3g /V" \
         [expr {[dict get $chosen conductance] * $body * [dict get $counts r1]}] [expr {1e6 * [dict get $chosen conductance]}] \
         [dict get $result lambda]]
-    lappend report [format "trim: R_PTAT %d body units with a fixed shunt of %d trim units; shunts of %s trim units (%s x R_PTAT), mid-code %d; step %.3f%% of G, %.3f%% of Vref; range %+.2f%% to %+.2f%% of G; mid-code off by %+.3f%% of G" \
+    lappend report [format "trim: R_PTAT %d body units with a fixed shunt of %d trim units; shunts of %s trim units (%s x R_PTAT), mid-code %d; step %.3f%% of G, %.3f%% of Vref; range %+.2f%% to %+.2f%% of G, %+.2f%% to %+.2f%% of Vref; mid-code off by %+.3f%% of G" \
         [dict get $counts ptat] [dict get $counts fixed] \
         [join [shunt_units [dict get $counts msb] $bits] /] \
         [join [lmap value [dict get $counts multiples] {format %.1f $value}] /] [dict get $result mid] \
         [expr {100 * [dict get $counts step]}] [expr {100 * [dict get $counts step] * [dict get $result gain]}] \
-        [expr {100 * [dict get $counts low]}] [expr {100 * [dict get $counts high]}] [expr {100 * [dict get $counts mid_error]}]]
+        [expr {100 * [dict get $counts low]}] [expr {100 * [dict get $counts high]}] \
+        [expr {100 * [dict get $counts low] * [dict get $result gain]}] [expr {100 * [dict get $counts high] * [dict get $result gain]}] \
+        [expr {100 * [dict get $counts mid_error]}]]
     lappend report [format "untrimmed spread at 27 C: %.3f%% of Vref (%g sigma of mismatch plus %.3f%% of corner shifts), range needed %.2f%% of G" \
         [expr {100 * [dict get $result spread]}] [dict get $settings sigma] [expr {100 * [dict get $result corners]}] \
         [expr {100 * [dict get $result range]}]]
@@ -1454,7 +1456,8 @@ proc sourb::size::save {inputs result checks forecast parts line} {
             amplifier [dict get $settings amplifier] tc1_sensitivity [dict get $forecast tc1_sensitivity] \
             hand [dict get $forecast hand] pairs [dict get $forecast pairs] pair_ngspice [dict get $forecast measured] \
             gds [dict get $result gds] passes [dict get $result passes] switches [dict get $parts switches] \
-            capacitors [dict get $parts capacitors] instances [dict get $parts instances] nodes [dict get $parts nodes]] {
+            capacitors [dict get $parts capacitors] instances [dict get $parts instances] nodes [dict get $parts nodes] \
+            switch_check [dict get $parts switch_check]] {
         lappend lines [list dict set size $key $value]
     }
     dict for {set prediction} [dict get $forecast predictions] {
@@ -1478,6 +1481,8 @@ proc sourb::size::run {kit line} {
     set parts [dict create switches $switches capacitors [capacitors $settings [dict get $checks compensation]] \
         instances [instances $settings [dict get $result devices] $switches] \
         nodes [nodes [dict get $result design] [dict get $checks states tt]]]
+    set check [sourb::switch::run $kit $inputs $checks $switches [dict get $parts instances] $line]
+    dict set parts switch_check [dict get $check saved]
 
     set report [list "command: $line" "kit: [dict get $inputs fit version]"]
     lappend report {*}[report_core $inputs $result]
@@ -1486,9 +1491,10 @@ proc sourb::size::run {kit line} {
     lappend report {*}[report_devices $result $checks]
     lappend report {*}[report_loop $inputs $checks $forecast]
     lappend report {*}[report_parts $parts]
+    lappend report {*}[dict get $check report]
     lappend report {*}[report_predictions $forecast]
 
-    set failing [concat [dict get $checks failing] [dict get $forecast failing]]
+    set failing [concat [dict get $checks failing] [dict get $forecast failing] [dict get $check failing]]
     if {[llength $failing]} {
         error "[join $report \n]\nsize fails: [join $failing {; }]"
     }

@@ -5,7 +5,7 @@
 | path | content |
 | --- | --- |
 | bin/sourb | the command |
-| lib/sourb/ | the Tcl package: kit loading, junction model, paper figures, ngspice runner, device fit, gm/ID tables and mismatch, core equations (core.tcl), sizing from the tables (transistor.tcl, amplifier.tcl, size.tcl), tile plan, layout step, netlist writer, own checks |
+| lib/sourb/ | the Tcl package: kit loading, junction model, paper figures, ngspice runner, device fit, gm/ID tables and mismatch, core equations (core.tcl), sizing from the tables (transistor.tcl, amplifier.tcl, size.tcl), the trim switch check (switch.tcl), tile plan, layout step, netlist writer, own checks |
 | kits/ | one Tcl file per kit: model files, device names, fit decks and card values, unit-cell interface, sizing input |
 | layout/sky130/ | Magic Tcl leaf cells and the tiler |
 | rules/ | the project's own KLayout DRC runsets |
@@ -35,6 +35,8 @@ The junction that the solver calls is the analytic Vg0 and eta model plus the fi
 sourb::amplifier::corner reads every device first at its role's VDS and then at the VDS where it works, from the core's node voltages and the VGS of the other devices, until the VGS settle. The gds term of the mirrors and the budget's cascode terms come from those working points, and sourb::size::sized repeats the sizing pass until the gds term settles within 1%.
 
 sourb::transistor reads the gm/ID tables once per run and interpolates a length between two table lengths at the same ID/W times L, in ln L. A VDS between two sweeps of a table is read from both sweeps at the same ID/W, linear in VDS for VGS, gm/ID and Vdsat and linear in ln gds/ID, whatever order the sweeps have in the file. A VDS outside the swept span fails. Change a kit's gm/ID lengths or VDS grid and the sizing reads the new tables on its next run.
+
+sourb::switch checks the drawn trim switches after the sizing, one deck per corner in build/KIT/size/switch/, with the node voltages of the sizing's own state at that corner. Each deck reads Ron with the gate at VDD and the drain a small drop above V(e2), then alters every source for the off state, since a second copy of the switches would not be the drawn instances. ngspice places its gmin of 1e-12 S across each junction, so at tt and the cold corners the off current is mostly that 1 pS times V(B), 0.7 to 0.8 pA, and the figure errs high.
 
 ## Netlist and benches
 
