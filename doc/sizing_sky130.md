@@ -4,7 +4,7 @@
 
 Every figure on this page comes from `bin/sourb size sky130` at commit 4bd00ea. It ran after `bin/sourb fit sky130` at commit dbf7e05, whose fit code and kit fit section are those of 4bd00ea, and after `bin/sourb gmid sky130` was run again at 4bd00ea, which wrote the same tables as the run before it. The kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811, simulated with ngspice-45.
 
-The step fails, and `make` with it, when A2 is off by more than 0.05%, when the fixed TC terms alone leave no room or the budget passes 50 ppm/K, when a device leaves its inversion level, when any VDS falls below its saturation voltage at a corner, when the loop misses its bandwidth or phase margin, when the junction model's VBE1 - VBE2 differs from an ngspice operating point by more than 20 uV, or when a PNP unit's current at any corner leaves the range of the junction table. It prints the whole report before it fails, so you can see which value moved.
+The step fails, and `make` with it, when A2 is off by more than 0.05%, when the fixed TC terms alone leave no room or the budget passes 50 ppm/K, when a device leaves its inversion level, when any VDS falls below its saturation voltage at a corner, when the loop misses its bandwidth or phase margin, when the junction model's VBE1 - VBE2 differs from an ngspice operating point by more than 20 uV, when a PNP unit's current at any corner leaves the range of the junction table, or when a trim switch reaches either limit of the switch check below. It prints the whole report before it fails, so you can see which value moved.
 
 ## Core
 
@@ -50,7 +50,7 @@ The trim adds binary shunts of the trim unit in parallel with R_PTAT. R_PTAT alo
 | shunts, bit 4 to bit 0 | 7, 14, 28, 56 and 112 trim units (22.0 to 352.5 times R_PTAT) |
 | mid-code | 16, -0.093% off the exact conductance |
 | step | 0.260% of the PTAT conductance, 0.137% of Vref |
-| range | -4.25% to +3.80% of the PTAT conductance |
+| range | -4.25% to +3.80% of the PTAT conductance, -2.24% to +2.01% of Vref |
 
 Each shunt is switched by an nfet_01v8 of L 0.5 um between the shunt and the Q2 emitters. The switches are sized at ss_cold_lowv, where the shunts take the +15% resistor shift and the switch source sits at 0.747 V. Each switch is as wide as it must be for an on-resistance of 0.25% of its shunt, half the 0.5% limit. The on-resistance comes from the gm/ID tables, 107,637 Ohm um at that corner. The tables hold VSB = 0, so their VGS is lowered by the body shift of 0.155 V that kits/sky130.tcl states from an ngspice operating point. ID/VDS is read at the tables' VDS of 0.1 V, where it lies below the conductance at zero VDS, so the figure errs high.
 
@@ -62,7 +62,59 @@ Each shunt is switched by an nfet_01v8 of L 0.5 um between the shunt and the Q2 
 | 3 | 14 | 4746.7 | 9.08 | 2 x 4.54 | 0.50 | 11.85 | 0.250 |
 | 4 | 7 | 2373.3 | 18.16 | 4 x 4.54 | 0.50 | 5.93 | 0.250 |
 
-The check of the switches' on-resistance in ngspice at every corner is a later step, so `sourb:size:trim` stays pending.
+### Switch check
+
+After sizing, the step checks every drawn switch at the five corners of the specification with an ngspice operating point. The deck of a corner holds MSW0 to MSW4 exactly as the block netlist draws them (drain s, gate trim, source e2, bulk vss, with their own w, l, nf and diffusion), the corner's models, temperature and supply, and the node voltages of the sizing's own state at that corner at mid-code. The source sits at V(e2) = V(B) - I(Q2)/G_PTAT and the bulk at 0 V. For the on state the gate is at VDD and the drain 10 mV above the source, and Ron is 10 mV over the drain current. For the off state the gate is at 0 V and the drain at V(B), and the off current is the current that the drain draws, channel and junction together. Each shunt is its count of trim units times one trim unit held between V(B) and V(e2) in the same deck, in the continuous res_xhigh_po that signoff loads and in the micro-binned res_xhigh_po__base with the corner's r+c files. The lesser of the two is taken, because a smaller shunt gives Ron the larger share. A switch fails the step when its Ron reaches 0.5% of its shunt or its off current reaches 0.05% of the branch current at that corner. The decks run as one job list in build/sky130/size/switch/, and their figures are saved as `switch_check` in build/sky130/size.tcl.
+
+The figures below come from `bin/sourb size sky130` at commit d076eb0, which gives the same sizing as the rest of this page. Every switch meets both limits at every corner. The figure nearest its limit is Ron of bit 0 at ss_cold_lowv, 0.133% of its shunt against 0.5%. The largest off current, 60.4 pA of bit 4 at ff_hot_lowv, is 0.0033% of the branch current against 0.05%.
+
+| corner | V(B) (V) | V(e2) (V) | branch current (uA) | trim unit, continuous (kOhm) | trim unit, micro-binned (kOhm) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.6676 | 0.6132 | 1.3641 | 294.7 | 229.1 |
+| ss_cold_lowv | 0.7889 | 0.7466 | 1.0715 | 338.9 | 275.0 |
+| ff_hot_lowv | 0.4838 | 0.4115 | 1.8159 | 250.5 | 185.7 |
+| ss_reslow_hot_highv | 0.4927 | 0.4204 | 1.8289 | 250.5 | 185.7 |
+| ff_reshigh_cold_highv | 0.7800 | 0.7377 | 1.0635 | 338.9 | 275.0 |
+
+| corner | bit | Ron (kOhm) | shunt (kOhm) | Ron / shunt (%) | off current (pA) | off current / branch current (%) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 0 | 4.526 | 25664.4 | 0.0176 | 0.669 | 0.000049 |
+| tt | 1 | 2.168 | 12832.2 | 0.0169 | 0.670 | 0.000049 |
+| tt | 2 | 1.023 | 6416.1 | 0.0159 | 0.672 | 0.000049 |
+| tt | 3 | 0.512 | 3208.0 | 0.0159 | 0.670 | 0.000049 |
+| tt | 4 | 0.256 | 1604.0 | 0.0159 | 0.673 | 0.000049 |
+| ss_cold_lowv | 0 | 41.009 | 30799.2 | 0.1331 | 0.789 | 0.000074 |
+| ss_cold_lowv | 1 | 17.802 | 15399.6 | 0.1156 | 0.789 | 0.000074 |
+| ss_cold_lowv | 2 | 7.178 | 7699.8 | 0.0932 | 0.789 | 0.000074 |
+| ss_cold_lowv | 3 | 3.552 | 3849.9 | 0.0923 | 0.789 | 0.000074 |
+| ss_cold_lowv | 4 | 1.767 | 1924.9 | 0.0918 | 0.789 | 0.000074 |
+| ff_hot_lowv | 0 | 4.914 | 20803.1 | 0.0236 | 15.142 | 0.000834 |
+| ff_hot_lowv | 1 | 2.413 | 10401.5 | 0.0232 | 27.067 | 0.001491 |
+| ff_hot_lowv | 2 | 1.175 | 5200.8 | 0.0226 | 51.023 | 0.002810 |
+| ff_hot_lowv | 3 | 0.588 | 2600.4 | 0.0226 | 30.454 | 0.001677 |
+| ff_hot_lowv | 4 | 0.294 | 1300.2 | 0.0226 | 60.424 | 0.003327 |
+| ss_reslow_hot_highv | 0 | 3.873 | 20803.1 | 0.0186 | 15.151 | 0.000828 |
+| ss_reslow_hot_highv | 1 | 1.833 | 10401.5 | 0.0176 | 27.076 | 0.001480 |
+| ss_reslow_hot_highv | 2 | 0.873 | 5200.8 | 0.0168 | 51.031 | 0.002790 |
+| ss_reslow_hot_highv | 3 | 0.436 | 2600.4 | 0.0168 | 30.462 | 0.001666 |
+| ss_reslow_hot_highv | 4 | 0.218 | 1300.2 | 0.0168 | 60.431 | 0.003304 |
+| ff_reshigh_cold_highv | 0 | 2.865 | 30799.2 | 0.0093 | 0.780 | 0.000073 |
+| ff_reshigh_cold_highv | 1 | 1.418 | 15399.6 | 0.0092 | 0.780 | 0.000073 |
+| ff_reshigh_cold_highv | 2 | 0.670 | 7699.8 | 0.0087 | 0.780 | 0.000073 |
+| ff_reshigh_cold_highv | 3 | 0.336 | 3849.9 | 0.0087 | 0.780 | 0.000073 |
+| ff_reshigh_cold_highv | 4 | 0.168 | 1924.9 | 0.0087 | 0.780 | 0.000073 |
+
+| bit | worst Ron / shunt (%) | at | worst off current / branch current (%) | at |
+| --- | --- | --- | --- | --- |
+| 0 | 0.1331 | ss_cold_lowv | 0.000834 | ff_hot_lowv |
+| 1 | 0.1156 | ss_cold_lowv | 0.001491 | ff_hot_lowv |
+| 2 | 0.0932 | ss_cold_lowv | 0.002810 | ff_hot_lowv |
+| 3 | 0.0923 | ss_cold_lowv | 0.001677 | ff_hot_lowv |
+| 4 | 0.0918 | ss_cold_lowv | 0.003327 | ff_hot_lowv |
+
+The micro-binned trim unit lies 19% to 26% below the continuous one at every corner, so it sets every shunt in the check. At ss_cold_lowv ngspice reads Ron 2.3 times (bit 0) to 3.4 times (bit 4) below the figure from the gm/ID tables, so each switch is wider than the 0.25% share needs. The tables are read at their least VDS of 0.1 V, where a switch with about 0.1 V of overdrive is close to saturation, while the check reads it at 10 mV. Ron at 10 mV still errs high, since a drop of 1 mV reads 7% less and a switch drops under 0.1 mV in the block. At tt and the cold corners the off current is mostly ngspice's gmin of 1e-12 S across the drain junction times V(B), so those figures also err high.
+
+The check covers Ron and the off current of each switch at the sizing's predicted node voltages. It does not simulate the switches inside the block, and it leaves out mismatch and the voltage coefficient of a shunt chain, whose units each carry only a fraction of V(B) - V(e2).
 
 ## Amplifier and mirrors
 
