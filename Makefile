@@ -8,7 +8,7 @@ BUILD = build/$(KIT)
 GENERATED = $(wildcard $(BUILD)/cells/*.spice)
 BENCHES = $(wildcard $(BUILD)/benches/*.sp)
 
-.PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring test signoff commit-generated clean
+.PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring check-rotation test signoff commit-generated clean
 
 all: paper fit gmid size netlist layout check
 
@@ -33,7 +33,7 @@ layout: plan
 netlist:
 	$(SOURB) netlist $(KIT)
 
-check: check-centroid check-guard-ring
+check: check-centroid check-guard-ring check-rotation
 
 check-centroid:
 	$(SOURB) centroid $(BUILD)/plan.tcl
@@ -41,6 +41,9 @@ check-centroid:
 check-guard-ring:
 	$(KLAYOUT) -b -r rules/$(KIT)_guard_ring.drc -rd input=$(BUILD)/mag/pnp_array.gds \
 		-rd report=$(BUILD)/guard_ring.lyrdb
+
+check-rotation:
+	$(SOURB) study rotation $(KIT)
 
 test:
 	$(TCLSH) tests/all.tcl

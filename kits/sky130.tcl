@@ -250,3 +250,13 @@ dict set kit netlist {
     reach 0.01
     retry 1e-5
 }
+
+# Trim rotation study
+# The deviation of example 1 of section 4 of the reference paper: every PNP's saturation
+# current scaled by exp(-shift / VT) at the reference temperature, which raises each VBE by
+# shift x T / reference, and N changed by the ratio, both raising Vref. One trim at trim C on
+# the corner, then the TC at hot C. The untrimmed shift at trim C must lie within hand of
+# the first-order figure A2 (shift + A1 (kT/q) ln ratio).
+dict set kit study {
+    rotation {shift 0.02 reference 300 ratio 1.02 trim 27 hot 125 corner tt hand 0.2 rotation 10 resistors micro}
+}
