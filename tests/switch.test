@@ -213,6 +213,30 @@ test switch-ron-table "Ron of bit 0 at ss_cold_lowv in ngspice lies within 25% o
     expr {abs($ratio - 1) <= 0.25}
 } -result 1
 
+test switch-ron-gds "Ron of bit 0 at ss_cold_lowv lies within 15% of 1/gds of the same switch read by a second ngspice run at a drop of 1 mV" -body {
+    set corner ss_cold_lowv
+    set nodes [dict get $check nodes $corner]
+    set deck [sourb::switch::deck $kit [sourb::kit::named $kit $corner] $nodes $instances $unit \
+        [dict get $check on_vds] tests/switch.test]
+    puts "switch: running the check's deck at $corner"
+    set values [sourb::spice::run [file join $runs gds] $deck [sourb::switch::names {0 1 2 3 4}] [sourb::kit::init $kit]]
+
+    # Read the output conductance of MSW0 alone, on, 1 mV across it
+    set source [dict get $nodes source]
+    set lines [list "* SOURB switch test, MSW0 on at $corner, its gds at a drop of 1 mV"]
+    lappend lines {*}[sourb::bench::header $kit [sourb::kit::named $kit $corner]]
+    lappend lines [format "vdrain s0 0 dc %.6f" [expr {$source + 0.001}]] [format "vsource e2 0 dc %.6f" $source] \
+        "vgate trim0 0 dc {vdd}"
+    lappend lines {*}[sourb::netlist::mos $kit MSW0 {s0 trim0 e2 0} [dict get $instances MSW0]]
+    lappend lines ".control" "set noaskquit" "op" "let conductance = @m.xmsw0.msky130_fd_pr__nfet_01v8\[gds\]" \
+        "print conductance" "quit" ".endc" ".end"
+    puts "switch: running MSW0 alone at $corner"
+    set gds [dict get [sourb::spice::run [file join $runs conductance] [join $lines \n]\n conductance [sourb::kit::init $kit]] conductance]
+    set ratio [expr {[dict get $values ron_0] * $gds}]
+    puts [format "switch: bit 0 Ron %.0f Ohm from the check, 1/gds %.0f Ohm, ratio %.3f" [dict get $values ron_0] [expr {1 / $gds}] $ratio]
+    expr {abs($ratio - 1) <= 0.15}
+} -result 1
+
 test switch-leakage-route "the off current of bit 4 at ff_hot_lowv agrees within 2% with the sum of its source, bulk and gate currents" -body {
     set corner ff_hot_lowv
     set nodes [dict get $check nodes $corner]
