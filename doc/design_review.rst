@@ -41,7 +41,7 @@ First review
      - Switches in series with R_PTAT vary by two orders of magnitude over the corners, so with a 20 um switch the MSB segment halves at -40 C and the TC at ss_cold_lowv is about 180 ppm/K.
      - high
      - Shunt resistors of 128 to 8 times R_PTAT, each with its own switch in series, binary in conductance. Every switch is checked against 0.5% of its shunt at every corner.
-     - Step 4. Open in ``sourb:size:trim`` and ``sourb:bench:trim_sweep``.
+     - In part: ``bin/sourb size sky130`` checks every drawn switch at the five corners with an ngspice operating point at its own source and fails at 0.5% of its shunt or 0.05% of the branch current. At commit d076eb0 the worst figures were 0.133% (bit 0 at ss_cold_lowv) and 0.0033% (bit 4 at ff_hot_lowv), in the section Switch check of Sizing on SKY130. ``switch-ron-*``, ``switch-leakage-*`` and ``switch-worst-*`` of tests/switch.test put a switch either side of each limit and pick the worst corner in both orders, and ``switch-ron-gds`` and ``switch-leakage-route`` hold the two figures against second ngspice runs. The trim sweep over temperature is open in ``sourb:bench:trim_sweep``.
    * - DR-6
      - With about 20 pF on the mirror gate, the amplifier tail alone needs about 23 us to pull it 0.75 V after a 1 us ramp.
      - high
@@ -61,7 +61,7 @@ First review
      - A constant 20 mV source in series with the emitter is no rotation about 0 K, so the trim rotation study fails the clean design and passes the fault.
      - medium
      - The deviation is emulated by a source of 20 mV times T/300 K in series with each emitter, and N changed by 2%.
-     - Step 4. Open in ``sourb:fault:trim_on_output_scale``.
+     - In full: ``bin/sourb study rotation sky130``, run by ``make all`` as ``make check-rotation``, puts a source of 20 mV x T/300 K in series with every emitter and (kT/q) ln 1.02 against each Q2 unit. At commit b39246e the trimmed TC at 125 C was 20.39 ppm/K, 1.10 ppm/K from the clean curve rotated about 0 K, and the ``[[fault]]`` ``trim_on_output_scale`` read 90.46 ppm/K (section Trim rotation study of Sizing on SKY130). ``study-array-ngspice`` of tests/study.test holds the sources against ngspice, and ``study-verdict-*`` put each limit of the study either side.
    * - DR-10
      - About 140 uVrms at the 37 kHz loop bandwidth that settling needs, against a stretch row of 50 uVrms.
      - medium
@@ -131,7 +131,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - The emitter-ratio, input-device and trim faults were planned for a step after their parts.
      - medium
      - Each fault comes with the part it tests, and the trim fault's command is the rotation study with both deviations of example 1 in the same sense.
-     - In part: ``emitter_ratio_one`` and ``input_device_half_width`` landed with the core netlist. ``trim_on_output_scale`` is open in ``sourb:fault:trim_on_output_scale``.
+     - In full: ``emitter_ratio_one`` and ``input_device_half_width`` landed with the core netlist, and ``trim_on_output_scale`` with the rotation study, whose command it runs. The fault adds both deviations of example 1 in the same sense through the study.
    * - DR-17
      - At 125 C the common mode is about 0.48 V, and a standard nfet_01v8 pair leaves its source within 0.06 V of ground, so the tail has no headroom. A pfet_01v8_lvt pair would need its source above the 1.62 V supply at ss and -40 C.
      - high
@@ -212,7 +212,7 @@ The sizing step of SKY130 (``bin/sourb size sky130`` at commit cc5d890) found th
 Findings of the SKY130 netlist
 ------------------------------
 
-The first schematic of the SKY130 block (``bin/sourb netlist sky130``) and its operating points in ngspice found these cases in the sizing and in the simulation itself.
+The first schematic of the SKY130 block (``bin/sourb netlist sky130``) and its operating points in ngspice found N-1 to N-4 in the sizing and in the simulation itself. The switch check and the trim rotation study of the next step found N-5 to N-8.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,26 @@ The first schematic of the SKY130 block (``bin/sourb netlist sky130``) and its o
      - high
      - Until the start-up exists, the tempco bench starts every operating point from the sizing's predicted nodes, sinks current from the mirror gate while Vref lies below 0.45 V, shunts every node by 1e14 Ohm, and solves a point outside the supply again at a looser tolerance and 0.01 K either side. A point that stays outside is left out, and the bench then prints no TC.
      - ``tempco-retry-once``, ``tempco-retry-twice`` and ``tempco-short-sweep`` of tests/tempco.test. The start-up is open in ``sourb:size:startup``.
+   * - N-5
+     - Moving only the five switched shunts from R_PTAT onto R_OUT also takes the mid-code conductance off R_PTAT. The clean block then reaches only 0.588985 V at code 0, and the deviated block of the rotation study reads 13.30 ppm/K at 125 C, inside the 50 ppm/K limit, because the lost A1 and the deviation nearly cancel. The study would catch such a fault only through the clean block's trim.
+     - high
+     - The fault ``trim_on_output_scale`` keeps the mid-code shunt fixed across R_PTAT and lengthens R_OUT from 61 to 77 units, so the untrimmed block keeps its A1 and its output and the trim acts on A2 alone. The study also fails a trimmed TC more than 10 ppm/K from the clean curve rotated about 0 K, and a clean or deviated block that no code brings within 1% of 0.600 V.
+     - The ``[[fault]]`` entry ``trim_on_output_scale`` (90.46 ppm/K, 47.31 ppm/K from the rotated curve, at commit b39246e), and ``study-verdict-rotation-*`` and ``study-verdict-reach-*`` of tests/study.test.
+   * - N-6
+     - The deviation of example 1 raises Vref by 2.14%, and in the micro-binned resistors the clean block already trims at code 11 of 16. The deviated block therefore trims at code 0, the end of the trim, and stays 0.284% above 0.600 V, past the 0.25% accuracy row.
+     - low
+     - None in this step. The trim range is sized for 3.3 sigma of mismatch plus the corner spread, 1.957% of Vref, and the TC after trim holds at 20.39 ppm/K. The study prints a note whenever the deviated block trims at an end code.
+     - The note line of ``bin/sourb study rotation sky130`` (commit b39246e).
+   * - N-7
+     - Started from the clean block's V(A), some trim codes of the deviated block settled at a false state near 0.49 V and at kilovolts, and the first search chose a code from them.
+     - medium
+     - The study starts the deviated block from V(A) raised by Q1's series source, and solves every code with the tempco bench's retry of a point outside the supply.
+     - ``study-search-deck`` and ``study-point-deck`` of tests/study.test.
+   * - N-8
+     - The switch sizing reads Ron from the gm/ID tables at VDS 0.1 V, where a switch with 0.1 V of overdrive nears saturation, and ngspice reads 2.3 to 3.4 times less at 10 mV. Every switch is wider than its 0.25% share needs, which costs leakage and area but no figure.
+     - low
+     - None yet. The sizing would need the tables at a smaller VDS or an ngspice operating point in the sizing loop.
+     - ``switch-ron-table`` of tests/switch.test fails at a ratio of 0.434 and is listed in ``miss:switch-ron-table``.
 
 
 Fourth review

@@ -26,6 +26,8 @@ sourb::spice::run writes each deck with its own .spiceinit into a fresh run fold
 
 The continuous res_xhigh_po that signoff loads writes its body as an expression of the terminal voltages, so ngspice applies no tc1 or tc2 to it and the resistors stay flat over temperature. `bin/sourb check tempco KIT` therefore runs the tempco bench on a copy of the cells in which every instance is the micro-binned sky130_fd_pr__res_xhigh_po__base of the same nodes, w and l. Its model lines follow the continuous files in the deck, because ngspice keeps the first definition of a subcircuit. The mapping fails on any line that names the resistor in another form.
 
+sourb::study::rotation runs on copies of the built cells in build/KIT/study/rotation/. It takes the tempco bench between its title and its `.control` line as the set-up, so the study starts and solves the block exactly as the bench does, and adds its own control block: every code by `alter` at 27 C, then the chosen codes by `alterparam` and `reset` at 27 C and 125 C. The code is chosen in Tcl from the printed outputs (sourb::study::choose), the first of equal misses. The deviated array is written by sourb::study::array, which puts a B source with `temper` in series with each emitter, so a change of the array's form fails there.
+
 ## Sizing
 
 sourb::core solves the branch equations at one temperature with a secant on Q1's current, a Newton step for Q2's and a damped Newton step for Q3's VBE, so every figure of the prediction, the budget and the margins comes from one solver. A design is a dictionary of resistors as {R27 tc1 tc2}, the PTAT members in parallel with a scale, the mismatch terms (vos, e21, e31, e41) and the gds term. sourb::core::level scales the PTAT conductance for zero slope at 27 C and sourb::core::trim for the nominal output, which is an exact trim of A1.

@@ -112,7 +112,7 @@ The figures below come from `bin/sourb size sky130` at commit d076eb0, which giv
 | 3 | 0.0923 | ss_cold_lowv | 0.001677 | ff_hot_lowv |
 | 4 | 0.0918 | ss_cold_lowv | 0.003327 | ff_hot_lowv |
 
-The micro-binned trim unit lies 19% to 26% below the continuous one at every corner, so it sets every shunt in the check. At ss_cold_lowv ngspice reads Ron 2.3 times (bit 0) to 3.4 times (bit 4) below the figure from the gm/ID tables, so each switch is wider than the 0.25% share needs. The tables are read at their least VDS of 0.1 V, where a switch with about 0.1 V of overdrive is close to saturation, while the check reads it at 10 mV. Ron at 10 mV still errs high, since a drop of 1 mV reads 7% less and a switch drops under 0.1 mV in the block. At tt and the cold corners the off current is mostly ngspice's gmin of 1e-12 S across the drain junction times V(B), so those figures also err high.
+The micro-binned trim unit lies 19% to 26% below the continuous one at every corner, so it sets every shunt in the check. At ss_cold_lowv ngspice reads Ron 2.3 times (bit 0) to 3.4 times (bit 4) below the figure from the gm/ID tables, so each switch is wider than the 0.25% share needs. The tables are read at their least VDS of 0.1 V, where a switch with about 0.1 V of overdrive is close to saturation, while the check reads it at 10 mV. Ron at 10 mV still errs high, since a drop of 1 mV reads 7% less and a switch drops under 0.1 mV in the block. At tt and the cold corners the off current is mostly ngspice's gmin of 1e-12 S across the drain junction times V(B), so those figures also err high. `switch-ron-gds` of tests/switch.test holds the check's Ron of bit 0 at ss_cold_lowv within 15% of 1/gds from a second ngspice run (ratio 1.074), and `switch-leakage-route` holds the off current of bit 4 at ff_hot_lowv against the sum of its other terminal currents. `switch-ron-table`, which holds the same Ron within 25% of the tables' figure, fails at a ratio of 0.434 for the reason above and is listed as a miss in signoff/pending.
 
 The check covers Ron and the off current of each switch at the sizing's predicted node voltages. It does not simulate the switches inside the block, and it leaves out mismatch and the voltage coefficient of a shunt chain, whose units each carry only a fraction of V(B) - V(e2).
 
@@ -288,6 +288,45 @@ The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K
 Both faults of this step were caught by the schematic item of the accuracy row, each on all 40 samples: `emitter_ratio_one` at 21.78 to 21.94 % and `input_device_half_width` at 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V, so the bench tries only the two ends of the trim and skips the sweep. Signoff's faults check, which also runs `guard_ring_missing`, took 258 s and its spec check 209 s of the run's 468 s of signoff.
 
 Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. Seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out.
+
+## Trim rotation study
+
+The trim changes A1 only, so one trim at 27 C should rotate the output curve about its 0 K point, as section 4 of "Smart voltage measurement systems and bandgap references" describes. `bin/sourb study rotation sky130` (also `make check-rotation`, part of `make all`) shows this on the built schematic. It writes a copy of the PNP array in which every emitter of Q1, the eight Q2 units and Q3 has a B source in series whose value is 20 mV x T/300 K. That raises each VBE as a saturation current scaled by exp(-20 mV/VT) at 300 K would, which is the VBE deviation of example 1. Each Q2 unit's source is lowered by (kT/q) ln 1.02, which is N changed by 2%, the 0.5 mV deviation of V_PTAT. Both raise Vref. `study-array-ngspice` of tests/study.test shows that ngspice raises VBE at 1 uA and 27 C by 20.010 mV for Q1 and by 19.498 mV for a Q2 unit.
+
+The study runs at tt with the resistors mapped to the micro-binned res_xhigh_po__base, as the own tempco check does. Under signoff's flat resistors the clean block's TC at 125 C comes from the missing resistor tc and not from the trim. The block is set up exactly as the tempco bench sets it, including its nodesets, start-up sink and options. Every code is then solved at 27 C with the bench's retry of a point outside the supply, and the code nearest 0.600 V is taken, the first of equal misses, as the bench takes it. The deviated block starts from V(A) raised by Q1's source, because from the clean block's V(A) some codes settled at false states near 0.49 V and at kilovolts. The clean block is solved at 27 C and 125 C at its own code. The deviated block is solved at the same two temperatures at the clean block's code (untrimmed) and at its own code (trimmed). The TC at 125 C is (Vref(125 C) - Vref(27 C)) / (0.600 V x 98 K).
+
+The study fails in each of these cases:
+
+- the deviated block's trimmed TC at 125 C lies beyond ±50 ppm/K, the limit of the tc row,
+- it lies more than 10 ppm/K from the clean curve rotated about 0 K to the trimmed output at 27 C, that is the clean TC plus (Vref_trimmed(27 C) - Vref_clean(27 C)) / (0.600 V x 300.15 K),
+- no code brings either block within 1% of 0.600 V, the reach of the tempco bench,
+- the untrimmed shift at 27 C lies more than 20% from the first-order hand figure A2 (20 mV x T/300 K + A1 (kT/q) ln 1.02).
+
+The figures below come from `bin/sourb study rotation sky130` at commit b39246e, which took 26 s on 8 cores.
+
+| block | code | Vref at 27 C (V) | Vref at 125 C (V) | TC at 125 C (ppm/K) | the paper, section 4 |
+| --- | --- | --- | --- | --- | --- |
+| clean, trimmed | 11 | 0.600508 | 0.601253 | 12.67 | |
+| deviated, untrimmed | 11 | 0.613333 | 0.617852 | 76.85 | 74 ppm/K untrimmed (example 1) |
+| deviated, trimmed | 0 | 0.601701 | 0.602900 | 20.39 | 7 ppm/K from 0.2% of A2 after calibration (example 3) |
+
+The deviation alone adds 64.18 ppm/K at 125 C, beside the paper's 74 ppm/K for a 27.5 mV deviation of a 1.2 V reference. The clean curve rotated to the trimmed output reads 19.29 ppm/K, and the trimmed block lies 1.10 ppm/K from it, so the trim rotates the curve about 0 K. The untrimmed shift at 27 C is 12.825 mV. By hand it is A2 (20.01 mV + A1 x 0.512 mV) = 0.5545 x 24.846 mV = 13.778 mV at the micro-binned A1 of 9.442, so the simulation lies 6.9% below. The hand figure leaves out the R4 branch, in which Q1's current rises with the larger PTAT voltage and Q3's with the branch current, so VBE1 - VBE3 changes as well. The paper's 27.5 mV holds for its A of 15, and with A2 it would give 15.25 mV.
+
+The deviated block trims at code 0, the end of the trim, and stays 0.284% above 0.600 V. The example-1 deviation raises Vref by 2.14%, while the trim reaches 2.24% below mid-code in the continuous resistors, and in the micro-binned resistors the clean block already needs code 11 of 16. The TC still holds, because the study judges the rotation, but such a block would miss the 0.25% accuracy row. The trim range is sized for 3.3 sigma of mismatch plus the corner spread (1.957%), not for the paper's worst case, so this is recorded as finding N-6 of the design review and not as a miss.
+
+### Output-scale fault
+
+The fault `trim_on_output_scale` (tests/faults/trim_on_output_scale.patch) patches the netlist writer. The five switched shunts leave R_PTAT and go across R_OUT, each switch between its shunt and VSS. The mid-code shunt stays fixed across R_PTAT, and R_OUT grows from 61 to 77 units so that the untrimmed block keeps its A1 and its output. Its `[[fault]]` entry rebuilds the netlist and runs `make check-rotation`, which must print "past 50 ppm/K". The figures below come from the study at commit b39246e on a copy with the patch applied.
+
+| block | code | Vref at 27 C (V) | Vref at 125 C (V) | TC at 125 C (ppm/K) |
+| --- | --- | --- | --- | --- |
+| clean, trimmed | 13 | 0.597907 | 0.599582 | 28.49 |
+| deviated, untrimmed | 13 | 0.610620 | 0.616034 | 92.07 |
+| deviated, trimmed | 14 | 0.600548 | 0.605867 | 90.46 |
+
+The trim now scales the deviated curve instead of rotating it. The trimmed block reads 90.46 ppm/K, past the limit of 50 ppm/K, and lies 47.31 ppm/K from the clean curve rotated about 0 K. One code moves Vref by about 1.7% on the output scale, against 0.17% on A1.
+
+A probe of the study on a netlist in which only the shunts were moved, without the fixed mid-code shunt or the longer R_OUT, shows why the patch keeps them. There the block loses the mid-code conductance of R_PTAT, the clean block reaches only 0.588985 V at code 0 (1.836% low), and the deviated block at code 0 reads 13.30 ppm/K. The study failed that netlist only because the clean block could not be trimmed, not on the rotation.
 
 ## Tests
 
