@@ -104,12 +104,10 @@ proc sourb::check::limit {kit row figure} {
     return [sourb::kit::spec_max $kit $row]
 }
 
-# Judge the figures {corner {name value ...} ...} of the expected corners against the
-# limits {row {figure max} ...}, and return the worst corner of each row as {corner value}
-# and the reasons for failing
-proc sourb::check::verdict {figures corners limits} {
+# Return the reasons why figures {corner {name value ...} ...} do not cover exactly the
+# expected corners
+proc sourb::check::expected {figures corners} {
     set failing {}
-    set worst [dict create]
     if {![llength $corners]} {
         lappend failing "no corner is expected"
     }
@@ -123,6 +121,15 @@ proc sourb::check::verdict {figures corners limits} {
             lappend failing "corner $corner is not a corner of the specification"
         }
     }
+    return $failing
+}
+
+# Judge the figures {corner {name value ...} ...} of the expected corners against the
+# limits {row {figure max} ...}, and return the worst corner of each row as {corner value}
+# and the reasons for failing
+proc sourb::check::verdict {figures corners limits} {
+    set failing [expected $figures $corners]
+    set worst [dict create]
 
     # Take the greatest figure of each row over the corners that have one
     dict for {row limit} $limits {

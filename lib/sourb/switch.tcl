@@ -100,20 +100,7 @@ proc sourb::switch::collect {base folders bits currents} {
 # against the limits {ron share leakage share}. Return each corner's and bit's shares, the
 # worst corner of each share per bit as {corner share}, and the reasons for failing.
 proc sourb::switch::verdict {figures corners units limits} {
-    set failing {}
-    if {![llength $corners]} {
-        lappend failing "no corner is expected"
-    }
-    foreach corner $corners {
-        if {![dict exists $figures $corner]} {
-            lappend failing "corner $corner has no figures"
-        }
-    }
-    foreach corner [dict keys $figures] {
-        if {$corner ni $corners} {
-            lappend failing "corner $corner is not a corner of the specification"
-        }
-    }
+    set failing [sourb::check::expected $figures $corners]
     foreach key {ron leakage} {
         if {![dict exists $limits $key] || ![sourb::finite [dict get $limits $key]]} {
             error "the switch check has no numeric $key limit"
