@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set array [sourb::text [file join $cases study array.spice] "study case"]
-set limits {tc 50 reach 0.01 hand 0.2 rotation 10}
+set bounds {tc 50 reach 0.01 hand 0.2 rotation 10}
 
 # Return study figures of a block whose trim rotates exactly about 0 K, with one figure
 # replaced when asked: clean 0.6 V at 27 C and 12 ppm/K at 125 C, deviated 12 mV higher
@@ -24,7 +24,7 @@ proc figures {args} {
 
 # Judge figures and print what the judge found
 proc judge {figures} {
-    set verdict [sourb::study::verdict $figures $::limits]
+    set verdict [sourb::study::verdict $figures $::bounds]
     puts [format "study: trimmed %.3f ppm/K, rotated %.3f ppm/K, failing {%s}" [dict get $verdict trimmed_tc] \
         [dict get $verdict rotated_tc] [join [dict get $verdict failing] {; }]]
     return $verdict
@@ -128,7 +128,7 @@ test study-choose-extra "an output of a code beyond the trim fails" -body {
     failure {sourb::study::choose {0 0.599 1 0.601 2 0.62 3 0.63} 3 0.6}
 } -result {the search holds 4 outputs for 3 trim codes}
 
-# Figures by hand
+# Closed-form figures
 test study-tc "2.94 mV from 0.600 V at 27 C to 125 C is 50 ppm/K" -body {
     format %.6f [sourb::study::tc 0.6 0.60294 0.6 98]
 } -result 50.000000
@@ -141,7 +141,7 @@ test study-rotated "a clean 10 ppm/K rotated by +1.8009 mV at 27 C reads 20 ppm/
     format %.4f [sourb::study::rotated 10 0.6 [expr {0.6 + 0.6 * 300.15 * 10e-6}] 0.6 27]
 } -result 20.0000
 
-# Verdict just inside and just past each limit
+# Verdict just inside and just past each bound
 test study-verdict-clean "a trim that rotates the curve back about 0 K holds" -body {
     dict get [judge [figures]] failing
 } -result {}
@@ -177,11 +177,11 @@ foreach {label shift count} {inside 0.00961 0 past 0.00959 1 sense -0.012 1} {
 }
 
 test study-verdict-missing "figures without the trimmed output at 125 C fail" -body {
-    failure {sourb::study::verdict [dict remove [figures] trimmed_hot] $limits}
+    failure {sourb::study::verdict [dict remove [figures] trimmed_hot] $bounds}
 } -result {the study has no number for trimmed_hot}
 
 test study-verdict-garbled "a garbled output fails" -body {
-    failure {sourb::study::verdict [figures clean_hot 0.6.1] $limits}
+    failure {sourb::study::verdict [figures clean_hot 0.6.1] $bounds}
 } -result {the study has no number for clean_hot}
 
 # Printout of a run

@@ -149,8 +149,8 @@ proc sourb::study::rotated {clean_tc clean_trim trim nominal celsius} {
 # Judge the study's figures: both blocks trimmed within the reach of the nominal, the
 # deviated one within the TC limit at the hot temperature and on the clean curve rotated
 # about 0 K, and its untrimmed shift near the hand figure
-proc sourb::study::verdict {figures limits} {
-    sourb::need $limits {tc reach hand rotation} "the study's limits"
+proc sourb::study::verdict {figures bounds} {
+    sourb::need $bounds {tc reach hand rotation} "the study's bounds"
     set failing {}
     foreach key {clean_code deviated_code clean_trim clean_hot untrimmed_trim untrimmed_hot trimmed_trim trimmed_hot nominal span celsius hand} {
         if {![dict exists $figures $key] || ![sourb::finite [dict get $figures $key]]} {
@@ -168,27 +168,27 @@ proc sourb::study::verdict {figures limits} {
     foreach {block code value} [list clean $clean_code $clean_trim deviated $deviated_code $trimmed_trim] {
         set error [expr {abs($value - $nominal) / $nominal}]
         dict set result ${block}_error $error
-        if {$error > [dict get $limits reach]} {
+        if {$error > [dict get $bounds reach]} {
             lappend failing [format "no trim code brings the %s block within %g%% of %g V (%.3f%% at code %d)" \
-                $block [expr {100 * [dict get $limits reach]}] $nominal [expr {100 * $error}] $code]
+                $block [expr {100 * [dict get $bounds reach]}] $nominal [expr {100 * $error}] $code]
         }
     }
 
     # Hold the trimmed TC against the limit and against the rotated clean curve
-    set limit [dict get $limits tc]
+    set limit [dict get $bounds tc]
     if {abs([dict get $result trimmed_tc]) > $limit} {
         lappend failing [format "the trimmed TC at the hot temperature is %.2f ppm/K, past %g ppm/K" \
             [dict get $result trimmed_tc] $limit]
     }
     set apart [expr {[dict get $result trimmed_tc] - [dict get $result rotated_tc]}]
     dict set result apart $apart
-    if {abs($apart) > [dict get $limits rotation]} {
+    if {abs($apart) > [dict get $bounds rotation]} {
         lappend failing [format "the trimmed TC at the hot temperature lies %.2f ppm/K from the clean curve rotated about 0 K, past %g ppm/K" \
-            $apart [dict get $limits rotation]]
+            $apart [dict get $bounds rotation]]
     }
 
     # Compare the untrimmed shift with the hand figure
-    set tolerance [dict get $limits hand]
+    set tolerance [dict get $bounds hand]
     if {abs([dict get $result shift] - $hand) > $tolerance * abs($hand)} {
         lappend failing [format "the untrimmed shift of %.3f mV lies more than %g%% from the hand figure of %.3f mV" \
             [expr {1e3 * [dict get $result shift]}] [expr {100 * $tolerance}] [expr {1e3 * $hand}]]
@@ -228,7 +228,7 @@ proc sourb::study::rotation {kit command} {
     sourb::need $size {nominal counts nodes} "the sizing"
     set nominal [dict get $size nominal]
     set bits [dict get $size counts bits]
-    set limits [dict create tc [sourb::kit::spec_max $kit tc] reach [dict get $kit netlist reach] \
+    set bounds [dict create tc [sourb::kit::spec_max $kit tc] reach [dict get $kit netlist reach] \
         hand [dict get $settings hand] rotation [dict get $settings rotation]]
     lassign [list [dict get $settings shift] [dict get $settings reference] [dict get $settings ratio] \
         [dict get $settings trim] [dict get $settings hot]] shift reference ratio trim hot
@@ -317,7 +317,7 @@ proc sourb::study::rotation {kit command} {
         untrimmed_trim [dict get $points deviated study_${clean}_$trim] untrimmed_hot [dict get $points deviated study_${clean}_$hot] \
         trimmed_trim [dict get $points deviated study_${chosen}_$trim] trimmed_hot [dict get $points deviated study_${chosen}_$hot] \
         hand [hand $a1 $a2 $shift $reference $ratio $trim]]
-    set result [verdict $figures $limits]
+    set result [verdict $figures $bounds]
 
     # Print the figures beside the paper's
     set format "%-20s %4s %13s %13s %9s  %s"
@@ -339,12 +339,12 @@ proc sourb::study::rotation {kit command} {
             [dict get $result trimmed_tc] "7 ppm/K from 0.2% of A2 after calibration (example 3)"] \
         [format "deviation alone: %.2f ppm/K at %g C, untrimmed less clean" \
             [expr {[dict get $result untrimmed_tc] - [dict get $result clean_tc]}] $hot] \
-        [format "rotation: the clean curve rotated about 0 K to the trimmed output at %g C reads %.2f ppm/K at %g C, and the trimmed block lies %+.2f ppm/K from it (limit %g ppm/K)" \
-            $trim [dict get $result rotated_tc] $hot [dict get $result apart] [dict get $limits rotation]] \
-        [format "untrimmed shift at %g C: %.3f mV; by hand A2 (%g mV x T / %g K + A1 (kT/q) ln %g) = %.4f x %.3f mV = %.3f mV at A1 = %.3f, %+.1f%% (limit %g%%); A2 x 27.5 mV = %.3f mV at the paper's A = 15" \
+        [format "rotation: the clean curve rotated about 0 K to the trimmed output at %g C reads %.2f ppm/K at %g C, and the trimmed block lies %+.2f ppm/K from it (bound %g ppm/K)" \
+            $trim [dict get $result rotated_tc] $hot [dict get $result apart] [dict get $bounds rotation]] \
+        [format "untrimmed shift at %g C: %.3f mV; the hand figure A2 (%g mV x T / %g K + A1 (kT/q) ln %g) = %.4f x %.3f mV = %.3f mV at A1 = %.3f, %+.1f%% (bound %g%%); A2 x 27.5 mV = %.3f mV at the paper's A = 15" \
             $trim [expr {1e3 * [dict get $result shift]}] [expr {1e3 * $shift}] $reference $ratio $a2 \
             [expr {1e3 * [dict get $figures hand] / $a2}] [expr {1e3 * [dict get $figures hand]}] $a1 \
-            [expr {100 * ([dict get $result shift] / [dict get $figures hand] - 1)}] [expr {100 * [dict get $limits hand]}] \
+            [expr {100 * ([dict get $result shift] / [dict get $figures hand] - 1)}] [expr {100 * [dict get $bounds hand]}] \
             [expr {27.5 * $a2}]]]
     if {$chosen in [list 0 $bottom]} {
         lappend report [format "note: the deviated block is trimmed at code %d, an end of the trim, %.3f%% from %g V" \
@@ -355,5 +355,5 @@ proc sourb::study::rotation {kit command} {
         error "$report\nstudy: rotation fails: [join [dict get $result failing] {; }]"
     }
     return [format "%s\nstudy: rotation holds, trimmed TC at %g C %.2f ppm/K within %g ppm/K" $report $hot \
-        [dict get $result trimmed_tc] [dict get $limits tc]]
+        [dict get $result trimmed_tc] [dict get $bounds tc]]
 }

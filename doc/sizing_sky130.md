@@ -310,7 +310,7 @@ The figures below come from `bin/sourb study rotation sky130` at commit b39246e,
 | deviated, untrimmed | 11 | 0.613333 | 0.617852 | 76.85 | 74 ppm/K untrimmed (example 1) |
 | deviated, trimmed | 0 | 0.601701 | 0.602900 | 20.39 | 7 ppm/K from 0.2% of A2 after calibration (example 3) |
 
-The deviation alone adds 64.18 ppm/K at 125 C, beside the paper's 74 ppm/K for a 27.5 mV deviation of a 1.2 V reference. The clean curve rotated to the trimmed output reads 19.29 ppm/K, and the trimmed block lies 1.10 ppm/K from it, so the trim rotates the curve about 0 K. The untrimmed shift at 27 C is 12.825 mV. By hand it is A2 (20.01 mV + A1 x 0.512 mV) = 0.5545 x 24.846 mV = 13.778 mV at the micro-binned A1 of 9.442, so the simulation lies 6.9% below. The hand figure leaves out the R4 branch, in which Q1's current rises with the larger PTAT voltage and Q3's with the branch current, so VBE1 - VBE3 changes as well. The paper's 27.5 mV holds for its A of 15, and with A2 it would give 15.25 mV.
+The deviation alone adds 64.18 ppm/K at 125 C, beside the paper's 74 ppm/K for its deviation of 27.5 mV. The clean curve rotated to the trimmed output reads 19.29 ppm/K, and the trimmed block lies 1.10 ppm/K from it, so the trim rotates the curve about 0 K. The untrimmed shift at 27 C is 12.825 mV. The hand calculation gives A2 (20.01 mV + A1 x 0.512 mV) = 0.5545 x 24.846 mV = 13.778 mV at the micro-binned A1 of 9.442, so the simulation lies 6.9% below. The hand figure leaves out the R4 branch, in which Q1's current rises with the larger PTAT voltage and Q3's with the branch current, so VBE1 - VBE3 changes as well. The paper's 27.5 mV holds for its A of 15, and with A2 it would give 15.25 mV.
 
 The deviated block trims at code 0, the end of the trim, and stays 0.284% above 0.600 V. The example-1 deviation raises Vref by 2.14%, while the trim reaches 2.24% below mid-code in the continuous resistors, and in the micro-binned resistors the clean block already needs code 11 of 16. The TC still holds, because the study judges the rotation, but such a block would miss the 0.25% accuracy row. The trim range is sized for 3.3 sigma of mismatch plus the corner spread (1.957%), not for the paper's worst case, so this is recorded as finding N-6 of the design review and not as a miss.
 
