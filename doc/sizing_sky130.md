@@ -264,7 +264,7 @@ The slope at 27 C is compared at one point with a closed form from the fitted Vg
 
 `bin/sourb netlist sky130` writes the schematic of the block, `bandgap`, from build/sky130/size.tcl, and the tempco bench. `signoff run signoff/bandgap_sky130.toml` holds the schematic to the rows tc (five corners), tc_mismatch and accuracy (40 mismatch samples at tt). Until the layout exists, each row's schematic item carries its figure and the row itself stays open.
 
-The figures below come from the signoff stage of `.ci/run` on a fresh clone at commit 747eeb9 with an empty HOME, which ended in SIGNOFF OPEN and `588 passed, 0 failed` after 613 s on 8 cores. Signoff simulates the continuous models, whose res_xhigh_po is flat over temperature. The own tempco check, `bin/sourb check tempco sky130` at the same commit, runs the same bench at the five corners with the micro-binned res_xhigh_po, whose tc ngspice applies.
+The figures below come from the signoff stage of `.ci/run` on a fresh clone at commit f88f3d0 with an empty HOME on 8 cores, which ended in SIGNOFF OPEN and `659 passed, 0 failed`. The schematic is the same as at commit 747eeb9, and the corner figures and the two failing samples are the ones that the earlier run printed as well. Signoff simulates the continuous models, whose res_xhigh_po is flat over temperature. The own tempco check, `bin/sourb check tempco sky130` at commit 747eeb9, runs the same bench at the five corners with the micro-binned res_xhigh_po, whose tc ngspice applies.
 
 | corner | code | Vref at 27 C (V) | error (%) | TC (ppm/K) | 0 K intercept (V) | own check: code | error (%) | TC (ppm/K) | 0 K intercept (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -277,17 +277,32 @@ The figures below come from the signoff stage of `.ci/run` on a fresh clone at c
 | row | limit | signoff on the schematic | own check |
 | --- | --- | --- | --- |
 | tc | 50 ppm/K | met, 14.24 to 20.78 ppm/K, worst at ss_reslow_hot_highv | met, 7.45 to 14.79 ppm/K, worst at ff_hot_lowv |
-| tc_mismatch | 50 ppm/K, every sample | missed, 2 of 40 samples outside: 63.74 ppm/K at sample 9 and 50.41 ppm/K at sample 13; the others from 2.01 to 48.13 ppm/K, median 22.02 ppm/K | not run, since the own check has no mismatch samples |
-| accuracy | 0.25 % | met, 0.0015 to 0.0667 %, worst at sample 34 | met at the five corners, 0.0345 to 0.0847 % |
+| tc_mismatch | 50 ppm/K, every sample | missed, 2 of 40 samples outside: 63.74 ppm/K at sample 9 and 50.41 ppm/K at sample 13; the others from 2.01 to 48.13 ppm/K, median 22.20 ppm/K | not run, since the own check has no mismatch samples |
+| accuracy | 0.25 % | met, worst of 40 samples 0.0667 % at sample 34, least 0.0015 % at sample 24, median 0.0333 % | met at the five corners, 0.0345 to 0.0847 % |
 | tc_stretch | 15 ppm/K (stretch) | missed at four corners, 20.78 ppm/K at worst | |
 
 tc_mismatch is a miss of the design and stays in signoff/pending with these figures. It cannot be put down to the flat resistors, because the own check runs no mismatch samples. Signoff's nominal TC at tt under flat resistors, 16.28 ppm/K, already takes a third of the row before any mismatch.
 
 The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K intercept of 0.59966 V with the micro-binned tc it is sized for, 1.29 ppm/K and 0.59960 V with the micro-binned resistance, and 34.16 ppm/K and 0.60534 V with the flat resistors that signoff simulates. The schematic reads 14.21 ppm/K and 0.5972 V in the own check and 16.28 ppm/K and 0.60224 V under signoff. The prediction therefore misses the simulated curve by far more than the acceptance's 2 mV and factor of 1.5, in both resistor sets, and the comparison stays open in `sourb:accept:prediction_sky130`.
 
-Both faults of this step were caught by the schematic item of the accuracy row, each on all 40 samples: `emitter_ratio_one` at 21.78 to 21.94 % and `input_device_half_width` at 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V, so the bench tries only the two ends of the trim and skips the sweep. Signoff's faults check, which also runs `guard_ring_missing`, took 258 s and its spec check 209 s of the run's 468 s of signoff.
+Signoff's faults check caught all four faults in that run. `emitter_ratio_one` and `input_device_half_width` were caught by the schematic item of the accuracy row on all 40 samples, at 21.78 to 21.94 % and 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V, so the bench tries only the two ends of the trim and skips the sweep. `trim_on_output_scale` made `make check-rotation` exit with "past 50 ppm/K" (see Trim rotation study below), and `guard_ring_missing` made `make check-guard-ring` report one PNP group without a closed ring.
 
-Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. Seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out.
+### Cost of CI
+
+`.ci/run` prints the time of each stage. The run above took 693 s on 8 cores.
+
+| stage | time (s) |
+| --- | --- |
+| install and tools | 0 |
+| build (`make clean all`, with the switch check and the rotation study) | 91 |
+| fit of SG13G2 | 2 |
+| test (`make test`) | 70 |
+| signoff | 530 |
+| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 |
+| of which faults (a clean spec run, 80 sample runs of two faults, the rotation study twice and the guard ring rule) | 278 |
+| of which drc, lvs and pex of the PNP array | 101 |
+
+Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. In the run at commit 747eeb9, seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out. In the run at commit f88f3d0, points in six runs were solved again and none was left out either.
 
 ## Trim rotation study
 
