@@ -71,7 +71,7 @@ First review
      - One SKY130 signoff run starts about 230 ngspice processes, and SG13G2 adds more, which leaves little of the 60-minute CI limit on 2 cores.
      - medium
      - The R_PTAT short fault targets spec:tc, the trim sweep runs in ``make test`` at tt only, and CI prints the time of each stage.
-     - .ci/run prints the time of each stage from step 1. The fault and bench choices belong to steps 3 to 5.
+     - In part: .ci/run prints the time of each stage. With the 40-sample rows, the four faults and the rotation study in place, it took 693 s on 8 cores at commit f88f3d0 and 1879 s on two cores (``taskset -c 6,7``) at commit 482692b, of which signoff's spec check took 996 s and its faults check 634 s (section Cost of CI of Sizing on SKY130). The R_PTAT short fault, the trim sweep and SG13G2 are not built yet, so their cost is open with ``sourb:fault:ptat_resistor_short``, ``sourb:bench:trim_sweep`` and ``bandgap_sg13g2:*``.
 
 Second review
 -------------

@@ -289,18 +289,21 @@ Signoff's faults check caught all four faults in that run. `emitter_ratio_one` a
 
 ### Cost of CI
 
-`.ci/run` prints the time of each stage. The run above took 693 s on 8 cores.
+`.ci/run` prints the time of each stage. The run above took 693 s on 8 cores. A second `.ci/run` on a fresh clone at commit 482692b, with an empty HOME and held to two cores by `taskset -c 6,7`, took 1879 s and gave the same verdict and counts.
 
-| stage | time (s) |
-| --- | --- |
-| install and tools | 0 |
-| build (`make clean all`, with the switch check and the rotation study) | 91 |
-| fit of SG13G2 | 2 |
-| test (`make test`) | 70 |
-| signoff | 530 |
-| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 |
-| of which faults (a clean spec run, 80 sample runs of two faults, the rotation study twice and the guard ring rule) | 278 |
-| of which drc, lvs and pex of the PNP array | 101 |
+| stage | 8 cores, f88f3d0 (s) | 2 cores, 482692b (s) |
+| --- | --- | --- |
+| install and tools | 0 | 0 |
+| build (`make clean all`, with the switch check and the rotation study) | 91 | 154 |
+| fit of SG13G2 | 2 | 5 |
+| test (`make test`) | 70 | 90 |
+| signoff | 530 | 1630 |
+| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 | 996 |
+| of which faults (a clean spec run, 80 sample runs of two faults, the rotation study twice and the guard ring rule) | 278 | 634 |
+| of which drc, lvs and pex of the PNP array | 101 | 120 |
+| total | 693 | 1879 |
+
+On two cores CI takes 31.3 minutes, inside the 45 minutes that the plan allows before SG13G2 lands, with the 40-sample rows and their faults in place. The spec check's 45 tempco runs take over half of it. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
 
 Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. In the run at commit 747eeb9, seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out. In the run at commit f88f3d0, points in six runs were solved again and none was left out either.
 
