@@ -303,7 +303,7 @@ Signoff's faults check caught all four faults in that run. `emitter_ratio_one` a
 | of which drc, lvs and pex of the PNP array | 101 | 120 |
 | total | 693 | 1879 |
 
-On two cores CI takes 31.3 minutes, inside the 45 minutes that the plan allows before SG13G2 lands, with the 40-sample rows and their faults in place. The spec check's 45 tempco runs take over half of it. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
+On two cores CI takes 31.3 minutes, inside the 45 minutes that finding DR-11 of the design review sets, with the 40-sample rows and their faults in place. The spec check's 45 tempco runs take over half of it. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
 
 Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. In the run at commit 747eeb9, seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out. In the run at commit f88f3d0, points in six runs were solved again and none was left out either.
 
