@@ -255,8 +255,10 @@ dict set kit netlist {
 # The deviation of example 1 of section 4 of the reference paper: every PNP's saturation
 # current scaled by exp(-shift / VT) at the reference temperature, which raises each VBE by
 # shift x T / reference, and N changed by the ratio, both raising Vref. One trim at trim C on
-# the corner, then the TC at hot C. The untrimmed shift at trim C must lie within hand of
-# the first-order figure A2 (shift + A1 (kT/q) ln ratio).
+# the corner, then the TC at hot C, which must lie within rotation ppm/K of the clean curve
+# rotated about 0 K. The untrimmed shift at trim C must lie within hand of the first-order
+# figure A2 (shift + A1 (kT/q) ln ratio). The resistors are mapped to the micro-binned set as
+# in the own tempco check, because the flat ones leave the clean curve's TC to the lost tc.
 dict set kit study {
     rotation {shift 0.02 reference 300 ratio 1.02 trim 27 hot 125 corner tt hand 0.2 rotation 10 resistors micro}
 }
