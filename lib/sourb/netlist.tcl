@@ -249,6 +249,13 @@ proc sourb::netlist::solve {tolerance retry} {
     return $lines
 }
 
+# Return the control lines that set the trim sources by alter to the code in the variable code
+proc sourb::netlist::code {bits} {
+    return [list "let rest = \$code" "let bit = 0" "dowhile bit < $bits" \
+        "  let level = (rest - 2 * floor(rest / 2)) * supply" "  alter vtrim\$&bit dc = \$&level" \
+        "  let rest = floor(rest / 2)" "  let bit = bit + 1" "end"]
+}
+
 # Return the tempco bench: every trim code at 27 C, the code nearest the nominal output,
 # and the output from -40 to 125 C in 5 C steps at that code, with the box TC, the error at
 # 27 C and the 0 K intercept of the 27 C tangent
@@ -290,9 +297,7 @@ proc sourb::netlist::tempco {kit size command} {
     # the code tried first
     set reach [dict get $settings reach]
     set last [expr {$codes - 1}]
-    set step [list "  setplot const" "  let rest = \$code" "  let bit = 0" "  dowhile bit < $bits" \
-        "    let level = (rest - 2 * floor(rest / 2)) * supply" "    alter vtrim\$&bit dc = \$&level" \
-        "    let rest = floor(rest / 2)" "    let bit = bit + 1" "  end" \
+    set step [list "  setplot const" {*}[lmap line [code $bits] {format "  %s" $line}] \
         "  destroy all" "  op" "  let miss = abs(v(vref) - $nominal)" \
         "  set this = \"\$&miss\"" "  if \$this < \$least" "    set least = \$this" "    set best = \$code" \
         "    let kept = v(vref)" "    set found = \"\$&kept\"" "  end" "  let high = v(vref) gt $nominal" "  set side_\$code = \"\$&high\""]

@@ -1,15 +1,11 @@
 # Trim rotation study
 
-namespace eval sourb::study {
-    # Boltzmann constant over the elementary charge, in V/K
-    variable kq 8.617333262e-5
-}
+namespace eval sourb::study {}
 
 # Return the PNP array of a schematic with a source in series with every emitter, which
 # raises each VBE by shift x T / reference, and lowers each Q2 unit's VBE by (kT/q) ln ratio
 # as N times the ratio would. Dummies keep their emitter on the base.
 proc sourb::study::array {text shift reference ratio} {
-    variable kq
     foreach {name value} [list shift $shift reference $reference ratio $ratio] {
         if {![sourb::finite $value] || ($name ne "shift" && $value <= 0)} {
             error "the rotation study's $name '$value' is not a positive number"
@@ -39,7 +35,7 @@ proc sourb::study::array {text shift reference ratio} {
         set temp "(temper + 273.15)"
         set value [format "%.10g * %s / %.10g" $shift $temp $reference]
         if {$emitter eq "e2"} {
-            append value [format " - %.10g * %s" [expr {$kq * log($ratio)}] $temp]
+            append value [format " - %.10g * %s" [expr {$sourb::model::kq * log($ratio)}] $temp]
         }
         set inner ${emitter}_[string tolower [string range $label 1 end]]
         lappend result [join [list $label $collector $base $inner $model]] "b[string range $label 1 end] $emitter $inner v = {$value}"
@@ -71,9 +67,7 @@ proc sourb::study::search_deck {title header cells setup bits point netlist} {
     set lines [list "* $title" {*}$header {*}[lmap cell $cells {string trimright $cell \n}] {*}$setup]
     lappend lines ".control" "set noaskquit" [format "alterparam start_a = %.4f" $start] "reset" \
         "set celsius = $celsius" "foreach code [join [sourb::size::range 0 [expr {(1 << $bits) - 1}]]]" \
-        "  setplot const" "  let rest = \$code" "  let bit = 0" "  dowhile bit < $bits" \
-        "    let level = (rest - 2 * floor(rest / 2)) * supply" "    alter vtrim\$&bit dc = \$&level" \
-        "    let rest = floor(rest / 2)" "    let bit = bit + 1" "  end" \
+        "  setplot const" {*}[lmap line [sourb::netlist::code $bits] {format "  %s" $line}] \
         {*}[sourb::netlist::solve [dict get $netlist reltol] [dict get $netlist retry]] \
         "  echo \"study_code_\$code = \$&value\"" "end" ".endc" ".end"
     return [join $lines \n]\n
@@ -135,9 +129,8 @@ proc sourb::study::tc {trim hot nominal span} {
 
 # Return the first-order shift of the output at the trim temperature, A2 (shift + A1 (kT/q) ln ratio)
 proc sourb::study::hand {a1 a2 shift reference ratio celsius} {
-    variable kq
     set temp [expr {$celsius + 273.15}]
-    return [expr {$a2 * ($shift * $temp / $reference + $a1 * $kq * $temp * log($ratio))}]
+    return [expr {$a2 * ($shift * $temp / $reference + $a1 * $sourb::model::kq * $temp * log($ratio))}]
 }
 
 # Return the TC at the hot temperature of the clean curve rotated about 0 K by the
