@@ -237,7 +237,7 @@ test switch-ron-gds "Ron of bit 0 at ss_cold_lowv lies within 15% of 1/gds of th
     expr {abs($ratio - 1) <= 0.15}
 } -result 1
 
-test switch-leakage-route "the off current of bit 4 at ff_hot_lowv agrees within 2% with the sum of its source, bulk and gate currents" -body {
+test switch-leakage-terminals "the off current of bit 4 at ff_hot_lowv, read at the drain, equals within 2% the sum of its source, bulk and gate currents, so the deck reads the switch's own drain" -body {
     set corner ff_hot_lowv
     set nodes [dict get $check nodes $corner]
     set deck [sourb::switch::deck $kit [sourb::kit::named $kit $corner] $nodes $instances $unit \
@@ -259,6 +259,30 @@ test switch-leakage-route "the off current of bit 4 at ff_hot_lowv agrees within
     puts [format "switch: %.4g A from the drain, %.4g A from the other terminals" $ioff $other]
     list [expr {$ioff > 0}] [expr {abs($ioff / $other - 1) <= 0.02}]
 } -result {1 1}
+
+# Split the off current into gmin and the device's own leakage
+foreach corner {ff_hot_lowv tt} {
+    test switch-leakage-gmin-$corner "the off current of bit 4 at $corner falls, at gmin 1e-15 S, by (1e-12 - 1e-15) S x V(B) within 1%, the gmin that ngspice puts across the drain junction" -body {
+        set nodes [dict get $check nodes $corner]
+        set deck [sourb::switch::deck $kit [sourb::kit::named $kit $corner] $nodes $instances $unit \
+            [dict get $check on_vds] tests/switch.test]
+        set values {}
+        foreach gmin {1e-12 1e-15} {
+            puts "switch: running the check's deck at $corner with gmin $gmin S"
+            set lines [split $deck \n]
+            set index [lsearch -exact $lines .control]
+            set copy [join [linsert $lines $index ".options gmin=$gmin"] \n]
+            dict set values $gmin [dict get [sourb::spice::run [file join $runs gmin_$corner$gmin] $copy \
+                [sourb::switch::names {0 1 2 3 4}] [sourb::kit::init $kit]] ioff_4]
+        }
+        set drop [expr {[dict get $values 1e-12] - [dict get $values 1e-15]}]
+        set hand [expr {(1e-12 - 1e-15) * [dict get $nodes vb]}]
+        puts [format "switch: bit 4 at %s, off current %.4f pA at gmin 1e-12 S and %.4f pA at 1e-15 S; gmin takes %.4f pA (%.1f%%), hand %.4f pA at V(B) %.4f V" \
+            $corner [expr {1e12 * [dict get $values 1e-12]}] [expr {1e12 * [dict get $values 1e-15]}] [expr {1e12 * $drop}] \
+            [expr {100 * $drop / [dict get $values 1e-12]}] [expr {1e12 * $hand}] [dict get $nodes vb]]
+        expr {abs($drop / $hand - 1) <= 0.01}
+    } -result 1
+}
 
 removeDirectory runs
 cleanupTests
