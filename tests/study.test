@@ -161,7 +161,7 @@ foreach {label apart count} {inside 9.9 0 past 10.1 1 below -10.1 1} {
 }
 
 foreach {block key} {clean clean_trim deviated trimmed_trim} {
-    foreach {label value count} {inside 0.6059 0 past 0.6061 1} {
+    foreach {label value count} {inside 0.6059 0 past 0.6061 1 inside-low 0.5941 0 past-low 0.5939 1} {
         test study-verdict-reach-$block-$label "the $block block trimmed to $value V gives $count reach failure" -body {
             set verdict [judge [figures $key $value]]
             llength [lsearch -all -glob [dict get $verdict failing] "no trim code brings the $block block within 1%*"]
@@ -169,7 +169,7 @@ foreach {block key} {clean clean_trim deviated trimmed_trim} {
     }
 }
 
-foreach {label shift count} {inside 0.00961 0 past 0.00959 1 sense -0.012 1} {
+foreach {label shift count} {inside 0.00961 0 past 0.00959 1 inside-high 0.01439 0 past-high 0.01441 1 sense -0.012 1} {
     test study-verdict-hand-$label "an untrimmed shift of $shift V against the hand figure of 12 mV gives $count failure" -body {
         set verdict [judge [figures untrimmed_trim [expr {0.6 + $shift}]]]
         llength [lsearch -all -glob [dict get $verdict failing] "the untrimmed shift*"]

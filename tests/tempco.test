@@ -152,6 +152,25 @@ test tempco-reach-high-inside "code 0 at 0.99% above 0.600 V is searched and swe
     list [dict get $values trim_code] [format %.4f [dict get $values vref_error_pct]] [format %.3f [dict get $values tc_ppm]]
 } -result {0 0.9900 0.000}
 
+test tempco-reach-low-inside "code 31 at 0.99% below 0.600 V is searched and swept in full" -body {
+    puts "tempco: running the bench on reach_low_inside.sp"
+    set values [tempco_run reach_low_inside.sp]
+    puts "tempco:   printed: $values"
+    list [dict get $values trim_code] [format %.4f [dict get $values vref_error_pct]] [format %.3f [dict get $values tc_ppm]]
+} -result {31 0.9900 0.000}
+
+# Bench-side sink at the chosen code: 30 uA / (1 + exp((Vref - 0.45 V) / 5 mV))
+test tempco-sink "Vref of 0.47031 V at code 31 gives a sink of 30 uA / (1 + exp(20.31 mV / 5 mV)) = 0.5078 uA" -body {
+    puts "tempco: running the bench on sink.sp"
+    set cell [sourb::text [file join $::cases tempco sink.sp] "fixture cell"]
+    set deck [sourb::bench::compose [bench] {{.temp 27} {.param vdd=1.8}} [list $cell]]
+    set values [sourb::spice::run [folder sink.sp] $deck {trim_code vref_v sink_ua}]
+    set hand [expr {30.0 / (1 + exp(([dict get $values vref_v] - 0.45) / 0.005))}]
+    puts [format "tempco:   printed %s, hand %.5f uA" $values $hand]
+    list [dict get $values trim_code] [dict get $values vref_v] [expr {abs([dict get $values sink_ua] / $hand - 1) < 1e-4}] \
+        [format %.4f $hand]
+} -result {31 0.47031 1 0.5078}
+
 # A point outside the supply is solved once more from a lower V(A), and left out when it
 # stays outside
 test tempco-retry-once "the points at -40, -35 and -30 C, at 5 V at the exact temperature, are solved again 0.01 K higher and the sweep keeps every point" -body {
@@ -162,6 +181,15 @@ test tempco-retry-once "the points at -40, -35 and -30 C, at 5 V at the exact te
     list [dict get $values trim_code] [format %.3f [dict get $values tc_ppm]] \
         [regexp -all -line {^tempco: -?[0-9]+ C gives .* V outside the supply and is solved again$} $text]
 } -result {0 0.000 6}
+
+test tempco-retry-lower "the points at -40, -35 and -30 C, at 5 V at the exact temperature and 0.01 K higher, are solved again 0.01 K lower and the sweep keeps every point" -body {
+    puts "tempco: running the bench on retry_lower.sp"
+    set values [tempco_run retry_lower.sp]
+    set text [sourb::text [file join [folder retry_lower.sp] output.txt] "ngspice output file"]
+    puts "tempco:   printed: $values"
+    list [dict get $values trim_code] [format %.3f [dict get $values tc_ppm]] \
+        [regexp -all -line {^tempco: -?[0-9]+ C gives .* V outside the supply and is solved again$} $text]
+} -result {0 0.000 9}
 
 test tempco-retry-twice "points at 5 V at every tolerance are left out, and the run fails with no tc_ppm" -body {
     puts "tempco: running the bench on retry_twice.sp"
