@@ -211,7 +211,7 @@ proc sourb::netlist::write {kit command} {
 
 # Return the figures of the tempco bench's printout
 proc sourb::netlist::tempco_figures {} {
-    return {trim_code vref_v vref_error_pct tc_ppm intercept_v}
+    return {trim_code vref_v vref_error_pct sink_ua tc_ppm intercept_v}
 }
 
 # Return the temperature sweep of the tempco bench split into segments, each {temps V(A)}
@@ -284,10 +284,14 @@ proc sourb::netlist::tempco {kit size command} {
         lappend lines "v$pin $pin 0 {$pin*vdd}"
     }
     lassign [dict get $settings start] current threshold width
-    lappend lines "* The block has no start-up yet, so the bench sinks current from the mirror gate while Vref" \
-        "* lies below [format %g $threshold] V, out of the low-current states, and starts every operating point" \
-        "* from the predicted nodes. At the operating point the sink draws under 1 fA." \
-        [format "bstart xdut.gate 0 i = {%g / (1 + exp((v(vref) - %g) / %g))}" $current $threshold $width] \
+    set sink [format "%g / (1 + exp((v(vref) - %g) / %g))" $current $threshold $width]
+    set nominal_sink [expr {$current / (1 + exp(($nominal - $threshold) / $width))}]
+    set low_sink [expr {$current / (1 + exp(0.02 / $width))}]
+    lappend lines "* The block has no start-up yet, so the bench sinks current from the mirror gate, out of the" \
+        "* low-current states, and starts every operating point from the predicted nodes. The sink" \
+        [format "* draws %.2g A at %s V but %.2g uA at %g V, so its current at the chosen code is printed." \
+            $nominal_sink $nominal [expr {1e6 * $low_sink}] [expr {$threshold + 0.02}]] \
+        "bstart xdut.gate 0 i = {$sink}" \
         [format ".nodeset v(xdut.gate)={vdd-%.4f} v(xdut.cbias)={vdd-%.4f} v(xdut.pbias)={vdd-%.4f} v(xdut.nbias)=%.4f v(xdut.a)={start_a} v(xdut.b)={start_a} v(vref)=$nominal" \
         [dict get $nodes gate] [dict get $nodes cbias] [dict get $nodes pbias] [dict get $nodes nbias]] \
         ".options reltol=[dict get $settings reltol] [dict get $settings options]"
@@ -300,7 +304,8 @@ proc sourb::netlist::tempco {kit size command} {
     set step [list "  setplot const" {*}[lmap line [code $bits] {format "  %s" $line}] \
         "  destroy all" "  op" "  let miss = abs(v(vref) - $nominal)" \
         "  set this = \"\$&miss\"" "  if \$this < \$least" "    set least = \$this" "    set best = \$code" \
-        "    let kept = v(vref)" "    set found = \"\$&kept\"" "  end" "  let high = v(vref) gt $nominal" "  set side_\$code = \"\$&high\""]
+        "    let kept = v(vref)" "    set found = \"\$&kept\"" "    let drawn = 1e6 * $sink" \
+        "    set sunk = \"\$&drawn\"" "  end" "  let high = v(vref) gt $nominal" "  set side_\$code = \"\$&high\""]
 
     # Try both ends of the trim first. The trim is monotone in the code, so when both ends miss
     # the nominal output by more than the reach on the same side, the nearer end is the best
@@ -316,7 +321,7 @@ proc sourb::netlist::tempco {kit size command} {
     # Skip the sweep when no code comes near the nominal output, since such a block converges
     # slowly at every point and its TC means nothing
     lappend lines "setplot const" "let error = abs(\$found - $nominal) / $nominal * 100" \
-        "echo trim_code = \$best" "echo vref_v = \$found" "echo \"vref_error_pct = \$&error\"" \
+        "echo trim_code = \$best" "echo vref_v = \$found" "echo \"vref_error_pct = \$&error\"" "echo sink_ua = \$sunk" \
         "if error > [expr {100 * $reach}]" \
         "  echo tempco: no code lies within [expr {100 * $reach}]% of $nominal V and the temperature sweep is skipped" \
         "else"
