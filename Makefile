@@ -8,7 +8,7 @@ BUILD = build/$(KIT)
 GENERATED = $(wildcard $(BUILD)/cells/*.spice)
 BENCHES = $(wildcard $(BUILD)/benches/*.sp)
 
-.PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring check-rotation test signoff commit-generated clean
+.PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring check-rotation check-tempco test signoff commit-generated clean
 
 all: paper fit gmid size netlist layout check
 
@@ -33,7 +33,7 @@ layout: plan
 netlist:
 	$(SOURB) netlist $(KIT)
 
-check: check-centroid check-guard-ring check-rotation
+check: check-centroid check-guard-ring check-rotation check-tempco
 
 check-centroid:
 	$(SOURB) centroid $(BUILD)/plan.tcl
@@ -44,6 +44,11 @@ check-guard-ring:
 
 check-rotation:
 	$(SOURB) study rotation $(KIT)
+
+# Signoff's continuous res_xhigh_po is flat over temperature, so the tc row is also held with
+# the micro-binned resistor, whose tc ngspice applies
+check-tempco:
+	$(SOURB) check tempco $(KIT)
 
 test:
 	$(TCLSH) tests/all.tcl
