@@ -41,6 +41,48 @@ test centroid-one-step-down {centroids one grid step apart in y fail} -body {
     failure {centroid one_step_down}
 } -match glob -result {*not common-centroid*apart by 0.0000 -0.0050 um*}
 
+# Hold the centroids under one grid step on each side of each axis
+foreach {name apart} {
+    seven_eighths_left {-0.0044 0.0000}
+    seven_eighths_up {0.0000 0.0044}
+    seven_eighths_down {0.0000 -0.0044}
+} {
+    test centroid-[string map {_ -} $name] "centroids [join $apart { }] um apart, 7/8 of a grid step, pass" -body {
+        centroid $name
+    } -match glob -result "*apart by [join $apart { }] um"
+}
+
+foreach {name apart} {
+    one_step_left {-0.0050 0.0000}
+    one_step_up {0.0000 0.0050}
+} {
+    test centroid-[string map {_ -} $name] "centroids [join $apart { }] um apart, one grid step, fail" -body {
+        failure {centroid $name}
+    } -match glob -result "*not common-centroid*apart by [join $apart { }] um*"
+}
+
+# Return the check of the square plan with Q1 moved on an axis
+proc shifted {axis value} {
+    set plan [sourb::plan::read [file join $::cases centroid square.plan]]
+    set units [dict get $plan units]
+    set index [lsearch -index 3 $units q1]
+    lset units $index [dict replace [lindex $units $index] $axis $value]
+    dict set plan units $units
+    sourb::centroid::check $plan shifted
+}
+
+# Hold each unit within 1e-6 of a step of the grid, both ways
+foreach {label value off result} {
+    inside-high 1.0000000045 0.9e-6 pass
+    past-high 1.0000000055 1.1e-6 fail
+    inside-low 0.9999999955 0.9e-6 pass
+    past-low 0.9999999945 1.1e-6 fail
+} {
+    test centroid-grid-$label "Q1 at x = $value um, $off of a 0.005 um step off the grid, [expr {$result eq "pass" ? "passes" : "fails"}]" -body {
+        failure {shifted x $value}
+    } -result [expr {$result eq "pass" ? "no error" : "shifted: q1 has x = $value, off the 0.005 um grid"}]
+}
+
 test centroid-off-grid {a unit off the layout grid fails} -body {
     failure {centroid off_grid}
 } -match glob -result {*q2_1 has x = 0.0025, off the 0.005 um grid}

@@ -90,6 +90,28 @@ test fit-bumped {a point 3 mV high leaves a residue over 1 mV and fails} -body {
     list [expr {[dict get $fit residue] > 1e-3}] [sourb::fit::judge [list $fit [fit vbe_m1]]]
 } -match glob -result {1 {{largest residue at m = 0 is 2.80* mV, over 1.000 mV} *}}
 
+# Return the fit of the m = 0 table with its 45 C point moved by an offset in V
+proc bumped {offset} {
+    set points [table vbe_m0]
+    set index [lsearch -exact -index 0 $points 45]
+    lset points $index 1 [format %.10g [expr {[lindex $points $index 1] + $offset}]]
+    sourb::fit::junction $points 0
+}
+
+# Take the residue of a point high or low, just inside and past 1 mV
+foreach {label offset reasons} {
+    inside-high 1.0690e-3 {}
+    past-high 1.0712e-3 {{largest residue at m = 0 is 1.001 mV, over 1.000 mV}}
+    inside-low -1.0690e-3 {}
+    past-low -1.0712e-3 {{largest residue at m = 0 is 1.001 mV, over 1.000 mV}}
+} {
+    test fit-residue-point-$label "a 45 C point [format %+.4f [expr {1e3 * $offset}]] mV off leaves a residue [expr {[llength $reasons] ? "of 1.0010 mV and fails" : "of 0.9990 mV and passes"}]" -body {
+        set fit [bumped $offset]
+        puts [format "fit: a 45 C point %+.4f mV off leaves a residue of %.4f mV" [expr {1e3 * $offset}] [expr {1e3 * [dict get $fit residue]}]]
+        sourb::fit::judge [list $fit [fit vbe_m1]]
+    } -result $reasons
+}
+
 foreach {label fit} {
     missing {m 1 vg0 1.15 eta 4.2}
     nan {m 1 vg0 nan eta 4.2 residue 1e-6}
@@ -123,6 +145,20 @@ test fit-grid-nan {a nan in a table built in memory fails} -body {
     lset points 5 1 nan
     failure {sourb::fit::check_grid $points "sweep"}
 } -result {sweep holds 'nan', which is not a finite number}
+
+# Hold each sweep point within 1e-6 C of its step, both ways
+foreach {label celsius result} {
+    inside-high -14.9999991 {no error}
+    past-high -14.9999989 {sweep has -14.9999989 C where -15 C belongs}
+    inside-low -15.0000009 {no error}
+    past-low -15.0000011 {sweep has -15.0000011 C where -15 C belongs}
+} {
+    test fit-grid-$label "a point at $celsius C where -15 C belongs [expr {$result eq "no error" ? "passes" : "fails"}]" -body {
+        set points [table vbe_m0]
+        lset points 5 0 $celsius
+        failure {sourb::fit::check_grid $points sweep}
+    } -result $result
+}
 
 test fit-table-missing {a missing table fails} -body {
     failure {table absent}
@@ -389,6 +425,22 @@ foreach {label table message} {
     } -result $message
 }
 
+# Hold the steps of a table within 1e-6 of a whole number, both ways
+foreach {label last steps} {
+    inside-high 1.000000259e-05 +0.90e-6
+    past-high 1.000000317e-05 +1.10e-6
+    inside-low 9.99999741e-06 -0.90e-6
+    past-low 9.999996834e-06 -1.10e-6
+} {
+    test fit-currents-whole-$label "a table to $last A, 24 steps $steps off, [expr {[string match inside* $label] ? "gives 25 currents" : "fails"}]" -body {
+        if {[catch {sourb::fit::currents [list 1e-8 $last 8]} currents]} {
+            return $currents
+        }
+        list [llength $currents] [lindex $currents end]
+    } -result [expr {[string match inside* $label] ? {25 1e-05} \
+        : "current table from 1e-8 A to $last A is not a whole number of steps at 8 a decade"}]
+}
+
 # A natural spline through (0, 0), (1, 1), (2, 0) bends by 6 (y0 - 2 y1 + y2) / 4 = -3 at
 # x = 1, and through (0, 0), (1, 1), (2, 0), (3, 1) by -4 and +4, from 4 M1 + M2 = -12 and
 # M1 + 4 M2 = 12
@@ -462,6 +514,30 @@ test fit-table-limit-missing {a correction without its residue fails the judge} 
     failure {sourb::fit::judge_table {worst {1e-6 27 0.0}}}
 } -result {the correction table has no residue}
 
+# Return the correction of the synthetic sweeps with the 125 C point of the held-out 23.7 nA
+# sweep moved so that the corrected junction misses it by a misfit in V
+proc held_out {misfit} {
+    set sweeps [sweeps currents]
+    set junction [synthetic_junction]
+    set model [corrected $junction [sourb::fit::table $sweeps $::spec $junction]]
+    lassign [lindex $sweeps 3] current points
+    lassign [lindex $points end] celsius vbe
+    set clean [expr {[sourb::core::vbe $model $current [sourb::model::kelvin $celsius]] - $vbe}]
+    lset sweeps 3 1 end 1 [expr {$vbe + $clean - $misfit}]
+    sourb::fit::table $sweeps $::spec $junction
+}
+
+# Take the misfit of a held-out point either side of the corrected junction
+foreach {label misfit} {inside-high 0.999e-4 past-high 1.001e-4 inside-low -0.999e-4 past-low -1.001e-4} {
+    test fit-table-held-out-$label "a held-out point [format %.4f [expr {1e3 * abs($misfit)}]] mV [expr {$misfit > 0 ? "below" : "above"}] the corrected junction [expr {[string match inside* $label] ? "passes" : "fails"}]" -body {
+        set correction [held_out $misfit]
+        puts [format "fit: misfit %.5f mV at {%s}, held out %.5f mV" [expr {1e3 * [lindex [dict get $correction worst] 2]}] \
+            [lrange [dict get $correction worst] 0 1] [expr {1e3 * [dict get $correction held_out]}]]
+        sourb::fit::judge_table $correction
+    } -result [expr {[string match inside* $label] ? {} \
+        : {{the corrected junction misses ngspice by 0.1001 mV at 2.37137e-08 A and 125 C, over 0.100 mV}}}]
+}
+
 # Pick the worst point with it first and last
 foreach {order points} {
     first {{1e-8 -40 -3e-5} {1e-7 27 2e-5} {1e-6 125 1e-6}}
@@ -509,6 +585,19 @@ test fit-sweeps-nan {a nan in a current sweep built in memory fails} -body {
     failure {sourb::fit::order $sweeps [sourb::fit::currents $spec]}
 } -result {VBE sweep at 4.21697e-08 A holds 'nan', which is not a finite number}
 
+# Match a sweep to a current of the table within 1e-6 of it, both ways
+foreach {label at} {inside-high 1.0000009e-06 past-high 1.0000011e-06 inside-low 9.999991e-07 past-low 9.999989e-07} {
+    test fit-sweeps-match-$label "a sweep at $at A [expr {[string match inside* $label] ? "is" : "is not"}] the sweep at 1 uA" -body {
+        set sweeps [sweeps currents]
+        set index [lsearch -exact -index 0 $sweeps 1e-06]
+        lset sweeps $index 0 $at
+        if {[catch {sourb::fit::order $sweeps [sourb::fit::currents $spec]} tables]} {
+            return $tables
+        }
+        llength $tables
+    } -result [expr {[string match inside* $label] ? 25 : "the current sweeps have no sweep at 1e-06 A"}]
+}
+
 # Read a correction into the junction
 set synthetic_correction [sourb::fit::table [sweeps currents] $spec [synthetic_junction]]
 
@@ -532,6 +621,19 @@ test fit-junction-correction-no-eta {a correction whose base lacks eta fails in 
     set base [dict remove [dict get $synthetic_correction base] eta]
     failure {corrected [synthetic_junction] [dict replace $synthetic_correction base $base]}
 } -result {junction correction states no eta of the junction it corrects}
+
+# Hold the Vg0 that a correction states within 1e-9 of the junction's, both ways
+foreach {label factor} {inside-high 1.0000000009 past-high 1.0000000011 inside-low 0.9999999991 past-low 0.9999999989} {
+    test fit-junction-correction-vg0-$label "a correction fitted against $factor times the junction's Vg0 [expr {[string match inside* $label] ? "is read" : "fails"}]" -body {
+        set junction [synthetic_junction]
+        set vg0 [dict get $junction vg0]
+        set stated [expr {$factor * $vg0}]
+        set base [dict replace [dict get $synthetic_correction base] vg0 $stated]
+        set message [failure {corrected $junction [dict replace $synthetic_correction base $base]}]
+        puts "fit: Vg0 $stated stated against $vg0: $message"
+        expr {$message eq "junction correction was fitted against vg0 $stated, not $vg0" ? "fails" : $message}
+    } -result [expr {[string match inside* $label] ? "no error" : "fails"}]
+}
 
 test fit-junction-correction-nan {a correction with a nan coefficient fails in core::junction} -body {
     set coefficients [dict get $synthetic_correction coefficients]

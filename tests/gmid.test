@@ -98,6 +98,19 @@ test gmid-stack "L beyond the 20 um unit is a whole stack of units" -body {
         [failure {sourb::gmid::stack $settings 30}]
 } -result {1 1 2 3 {L = 30 um is longer than the 20 um unit and not a whole number of units}}
 
+# Hold a stack within 1e-9 um of whole units, both ways
+foreach {label length result} {
+    inside-high 40.0000000009 2
+    past-high 40.0000000011 {L = 40.0000000011 um is longer than the 20 um unit and not a whole number of units}
+    inside-low 39.9999999991 2
+    past-low 39.9999999989 {L = 39.9999999989 um is longer than the 20 um unit and not a whole number of units}
+} {
+    test gmid-stack-$label "L of $length um is [expr {[string is integer $result] ? "two units" : "no whole stack"}]" -body {
+        catch {sourb::gmid::stack $settings $length} count
+        set count
+    } -result $result
+}
+
 test gmid-lengths "the kit's L range starts at 0.5 um and reaches 40 um or more" -body {
     set lengths [dict get $settings lengths]
     list [lindex $lengths 0] [expr {[lindex $lengths end] >= 40}]
@@ -188,6 +201,95 @@ test gmid-swapped-second "rows with VGS and ID/W swapped disagree with the secon
     list [llength $problems] [regexp {from the slope of ln ID} [lindex $problems 0]] [regexp {outside 1 to 2} [lindex $problems 1]]
 } -result {2 1 1}
 
+# Return the synthetic table with the gm/ID of the two rows about gm/ID 10 at VDS 0.9 V
+# set 0.4 /V either side of a mean of a factor times the slope of ln ID between them
+proc slope_table {factor} {
+    set table [sourb::gmid::read [synthetic_table slope]]
+    set rows [sourb::gmid::sweep $table 0.9]
+    set point [dict get [sourb::gmid::at $table 0.9 10] vgs]
+    set index [lsearch -real -sorted -bisect [lmap row $rows {lindex $row 1}] $point]
+    lassign [lindex $rows $index] - vgs_a id_a
+    lassign [lindex $rows $index+1] - vgs_b id_b
+    set mean [expr {$factor * log($id_b / $id_a) / ($vgs_b - $vgs_a)}]
+    lset rows $index 3 [expr {$mean + 0.4}]
+    lset rows $index+1 3 [expr {$mean - 0.4}]
+    dict set table sweeps 0.9 $rows
+    return $table
+}
+
+# Hold gm/ID within 2% of the slope of ln ID, both ways
+foreach {label factor result} {
+    inside-high 1.0199 {}
+    past-high 1.0201 {gm/ID 10.244 /V at VGS 0.680 V against 10.042 /V from the slope of ln ID}
+    inside-low 0.9801 {}
+    past-low 0.9799 {gm/ID 9.840 /V at VGS 0.680 V against 10.042 /V from the slope of ln ID}
+} {
+    test gmid-second-slope-$label "gm/ID $factor times the slope of ln ID at VGS 0.680 V gives [llength $result] problem" -body {
+        set table [slope_table $factor]
+        set problems [dict get [sourb::gmid::second $table 0.9] problems]
+        puts "gmid: gm/ID at $factor times the slope of ln ID gives {$problems}"
+        string map [list "[dict get $table file]: " ""] $problems
+    } -result [expr {[llength $result] ? [list $result] : {}}]
+}
+
+# Return the synthetic table at VDS 0.9 V with VGS stretched by a factor and gm/ID shrunk by
+# it, a device whose n is the factor times the clean one
+proc stretched {factor} {
+    set table [sourb::gmid::read [synthetic_table stretched]]
+    set rows [lmap row [sourb::gmid::sweep $table 0.9] {
+        lassign $row vds vgs id_w gm_id
+        lreplace $row 1 3 [expr {$factor * $vgs}] $id_w [expr {$gm_id / $factor}]
+    }]
+    dict set table sweeps 0.9 $rows
+    return $table
+}
+
+# Hold n within 1 to 2
+foreach {label n result} {
+    inside-high 1.9999 {}
+    past-high 2.0001 {subthreshold slope 119.1 mV/decade gives n = 2.00, outside 1 to 2}
+    inside-low 1.0001 {}
+    past-low 0.9999 {subthreshold slope 59.6 mV/decade gives n = 1.00, outside 1 to 2}
+} {
+    test gmid-second-n-$label "a subthreshold slope that gives n = $n gives [llength $result] problem" -body {
+        set clean [dict get [sourb::gmid::second [sourb::gmid::read [synthetic_table base]] 0.9] n]
+        set table [stretched [expr {$n / $clean}]]
+        set figures [sourb::gmid::second $table 0.9]
+        puts [format "gmid: n %.4f from the clean %.4f" [dict get $figures n] $clean]
+        string map [list "[dict get $table file]: " ""] [dict get $figures problems]
+    } -result [expr {[llength $result] ? [list $result] : {}}]
+}
+
+# Return the synthetic table at VDS 0.9 V with every gm/ID above 15 /V, the weak-inversion
+# rows, scaled by a factor
+proc weak_table {factor} {
+    set table [sourb::gmid::read [synthetic_table weak]]
+    set rows [lmap row [sourb::gmid::sweep $table 0.9] {
+        if {[lindex $row 3] > 15} {
+            lset row 3 [expr {$factor * [lindex $row 3]}]
+        }
+        set row
+    }]
+    dict set table sweeps 0.9 $rows
+    return $table
+}
+
+# Hold the weak-inversion gm/ID within 3% of 1/(n UT), both ways
+foreach {label ratio result} {
+    inside-high 1.0299 {}
+    past-high 1.0301 {gm/ID 30.57 /V in weak inversion against 1/(n UT) = 29.68 /V with n = 1.303}
+    inside-low 0.9701 {}
+    past-low 0.9699 {gm/ID 28.78 /V in weak inversion against 1/(n UT) = 29.68 /V with n = 1.303}
+} {
+    test gmid-second-weak-$label "a weak-inversion gm/ID $ratio times 1/(n UT) gives [llength $result] problem" -body {
+        set clean [sourb::gmid::second [sourb::gmid::read [synthetic_table base]] 0.9]
+        set table [weak_table [expr {$ratio / ([dict get $clean table_weak] / [dict get $clean weak])}]]
+        set figures [sourb::gmid::second $table 0.9]
+        puts [format "gmid: weak-inversion gm/ID %.4f times 1/(n UT)" [expr {[dict get $figures table_weak] / [dict get $figures weak]}]]
+        string map [list "[dict get $table file]: " ""] [dict get $figures problems]
+    } -result [expr {[llength $result] ? [list $result] : {}}]
+}
+
 # Broken inputs
 test gmid-missing "a missing table fails naming it" -body {
     failure {sourb::gmid::read [file join $work nothing.tab]}
@@ -249,6 +351,65 @@ test gmid-sweep-short-line "a sweep line with five numbers fails with its line" 
     sourb::write $file [join $lines \n]\n
     failure {sourb::gmid::rows $settings $run 4}
 } -match glob -result {*short_line/sweep2.dat:11: '* * * * *' does not hold 6 numbers}
+
+# Hold every number of a sweep within 1e300 either way
+foreach {label field} {inside-high 9.99e299 past-high 1e300 inside-low -9.99e299 past-low -1e300} {
+    test gmid-numbers-$label "a sweep field of $field [expr {[string match inside* $label] ? "reads" : "fails"}]" -body {
+        catch {sourb::gmid::numbers sweep.dat 2 [list "0.5 $field"] 2} rows
+        set rows
+    } -result [expr {[string match inside* $label] ? [list [list 0.5 $field]] : "sweep.dat:2: '$field' is not a finite number"}]
+}
+
+# Hold the VGS of a sweep row within 1e-6 V of its grid, both ways
+foreach {label text vgs} {
+    inside-high 5.0000090000e-01 0.5000009
+    past-high 5.0000110000e-01 0.5000011
+    inside-low 4.9999910000e-01 0.4999991
+    past-low 4.9999890000e-01 0.4999989
+} {
+    test gmid-rows-vgs-$label "a sweep row at VGS $vgs V where 0.5 V belongs [expr {[string match inside* $label] ? "reads" : "fails"}]" -body {
+        set run [file join $work rows_$label]
+        synthetic $run
+        set file [file join $run sweep0.dat]
+        set lines [split [string trimright [sourb::text $file sweep] \n] \n]
+        lset lines 101 [lreplace [lindex $lines 101] 0 0 $text]
+        sourb::write $file [join $lines \n]\n
+        if {[catch {sourb::gmid::rows $settings $run 4} rows]} {
+            return $rows
+        }
+        llength $rows
+    } -match glob -result [expr {[string match inside* $label] ? 361 * [llength [dict get $settings vds]] \
+        : "*rows_$label/sweep0.dat has VGS $vgs V where 0.5 V belongs"}]
+}
+
+# Hold the VGS of a table row within 1e-6 V of its grid, both ways
+foreach {label vgs} {inside-high 0.5000009 past-high 0.5000011 inside-low 0.4999991 past-low 0.4999989} {
+    test gmid-read-vgs-$label "a table row at VGS $vgs V where 0.5 V belongs [expr {[string match inside* $label] ? "reads" : "fails"}]" -body {
+        set file [file join $work read_$label.tab]
+        sourb::write $file [string map [list "\n0.900 0.5000 " "\n0.900 $vgs "] [sourb::text [synthetic_table base] table]]
+        if {[catch {sourb::gmid::read $file} table]} {
+            return $table
+        }
+        llength [dict keys [dict get $table sweeps]]
+    } -match glob -result [expr {[string match inside* $label] ? [llength [dict get $settings vds]] \
+        : "*read_$label.tab has VGS $vgs V at VDS = 0.9 V where 0.5 V belongs"}]
+}
+
+# Match a VDS to its sweep within 1e-9 V, both ways
+foreach {label vds result} {
+    inside-high 0.9000000009 0.5000
+    past-high 0.9000000011 {*base.tab has no sweep at VDS = 0.9000000011 V}
+    inside-low 0.8999999991 0.5000
+    past-low 0.8999999989 {*base.tab has no sweep at VDS = 0.8999999989 V}
+} {
+    test gmid-sweep-vds-$label "VDS $vds V [expr {[string match inside* $label] ? "reads" : "does not read"}] the sweep at 0.9 V" -body {
+        set table [sourb::gmid::read [synthetic_table base]]
+        if {[catch {sourb::gmid::sweep $table $vds} rows]} {
+            return $rows
+        }
+        lindex $rows 100 1
+    } -match glob -result $result
+}
 
 # Tables from run folders
 proc run_folder {base device length} {

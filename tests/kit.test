@@ -124,6 +124,17 @@ test kit-init {the SKY130 .spiceinit sets the hsa compatibility mode} -body {
     lindex [sourb::kit::init $sky130] 0
 } -result {set ngbehavior=hsa}
 
+# Hold a finite number within 1e300 either way
+foreach {label text expected} {
+    inside-high 9.99e299 1
+    past-high 1e300 0
+    inside-low -9.99e299 1
+    past-low -1e300 0
+} {
+    test kit-finite-$label "a value of $text is [expr {$expected ? "finite" : "not finite"}]" -body {
+        sourb::finite $text
+    } -result $expected
+}
 
 # Read the upper bound of a spec row
 test kit-spec-max {the area row of the case file has max 40000, read past the rows before it} -body {

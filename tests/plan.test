@@ -55,6 +55,46 @@ test roles-q3-inside {Q3 inside the Q2 block is rejected} -body {
     failure {sourb::plan::roles [changed array q3 {1 1}]}
 } -result {Q3 lies inside the Q2 block}
 
+# Fit the 3 x 3 Q2 block against each edge of the 5 x 5 array
+foreach {label q1 q3 fits} {
+    top-inside {1 2} {4 2} 1
+    top-past {0 2} {4 2} 0
+    bottom-inside {3 2} {0 2} 1
+    bottom-past {4 2} {0 2} 0
+    left-inside {2 1} {0 2} 1
+    left-past {2 0} {0 2} 0
+    right-inside {2 3} {0 2} 1
+    right-past {2 4} {0 2} 0
+} {
+    test roles-fit-$label "Q1 at row and column {$q1} [expr {$fits ? "fits" : "does not fit"}] its Q2 block in the array" -body {
+        set copy [changed array q1 $q1]
+        dict set copy array q3 $q3
+        if {[catch {sourb::plan::roles $copy} roles]} {
+            return $roles
+        }
+        dict get $roles {*}$q1
+    } -result [expr {$fits ? "q1" : "the Q2 block around Q1 does not fit in 5 x 5 units"}]
+}
+
+# Keep Q3 one unit clear of the Q2 block on each side
+foreach {label q3 clear} {
+    below-inside {1 2} 0
+    below-past {0 2} 1
+    above-inside {3 2} 0
+    above-past {4 2} 1
+    left-inside {2 1} 0
+    left-past {2 0} 1
+    right-inside {2 3} 0
+    right-past {2 4} 1
+} {
+    test roles-q3-$label "Q3 at row and column {$q3} lies [expr {$clear ? "clear of" : "inside"}] the Q2 block" -body {
+        if {[catch {sourb::plan::roles [changed array q3 $q3]} roles]} {
+            return $roles
+        }
+        dict get $roles {*}$q3
+    } -result [expr {$clear ? "q3" : "Q3 lies inside the Q2 block"}]
+}
+
 test plan-ring {the guard ring box encloses every unit} -body {
     set plan [sourb::plan::array $kit]
     lassign [dict get $plan guard_ring box] x0 y0 x1 y1

@@ -36,6 +36,18 @@ proc closed_form {design} {
     return [expr {-[lindex [vbe_hand $design] 1] / ($::kq * log([dict get $design n]))}]
 }
 
+# Run a script with a proc of the tool replaced by another, and put the tool's proc back
+proc replaced {name arguments body script} {
+    rename $name ${name}_kept
+    proc $name $arguments $body
+    try {
+        uplevel 1 $script
+    } finally {
+        rename $name {}
+        rename ${name}_kept $name
+    }
+}
+
 # A1 against the closed form with no R4 and no resistor tc
 test size-a1-closed-form "A1 for zero slope with no R4 and no tc is -(dVBE1/dT)/((k/q) ln N)" -body {
     set design [sourb::core::level [core]]
@@ -128,6 +140,54 @@ test size-design-n-one "a core design with N = 1 fails before any solve" -body {
     failure {sourb::core::complete [dict replace [core] n 1]}
 } -match glob -result {emitter ratio N = 1 is not a number above 1}
 
+# Hold the residual of the branch equations within 1e-12 of the mirror current
+foreach {label residual} {inside-high 0.99e-18 past-high 1.01e-18 inside-low -0.99e-18 past-low -1.01e-18} {
+    test size-solve-residual-$label "a residual of $residual A on 1 uA [expr {[string match inside* $label] ? "is solved" : "fails"}]" -body {
+        set ::residual $residual
+        replaced sourb::core::residual {design celsius temp iq1 args} {
+            dict create residual $::residual ia 1e-6 iq1 $iq1
+        } {
+            catch {sourb::core::solve [core] 27.0} solution
+        }
+        puts "size: a residual of $residual A on 1 uA gives {$solution}"
+        expr {[dict exists $solution residual] ? [dict get $solution residual] : $solution}
+    } -result [expr {[string match inside* $label] ? $residual : "the branch equations do not converge at 27.0 C"}]
+}
+
+# Return f of the secant search by call count. The second value makes the first step the
+# given size, and halving f after that repeats the step.
+proc stepped {size design} {
+    incr ::calls
+    switch -- $::calls {
+        1 {set ::value 1.0}
+        2 {
+            set gap [expr {1.0 * 1.01 - 1.0}]
+            set ::value [expr {$size / ($gap + $size)}]
+        }
+        default {set ::value [expr {$::value / 2}]}
+    }
+    return $::value
+}
+
+# Hold the steps of the secant search within 1e-11 of the scale
+foreach {label ratio result} {
+    inside-high 0.99 3
+    past-high 1.01 {62 {the PTAT scale does not converge}}
+    inside-low -0.99 3
+    past-low -1.01 {62 {the PTAT scale does not converge}}
+} {
+    test size-search-step-$label "secant steps of $ratio times 1e-11 of the scale [expr {[string is integer $result] ? "converge" : "do not converge"}]" -body {
+        set ::calls 0
+        set size [expr {$ratio * 1e-11 * 1.01}]
+        if {[catch {sourb::core::search {scale 1.0} [list stepped $size]} design]} {
+            puts "size: the search fails after $::calls calls"
+            return [list $::calls $design]
+        }
+        puts [format "size: the search stops at scale 1.01 %+.4e after %d calls" [expr {[dict get $design scale] - 1.01}] $::calls]
+        set ::calls
+    } -result $result
+}
+
 # The A2 error (DR-13)
 test size-a2-under "A2 0.049% off passes" -body {
     set wanted [expr {104.0 / 184 / 1.00049}]
@@ -138,6 +198,11 @@ test size-a2-past "A2 0.051% off fails" -body {
     set wanted [expr {104.0 / 184 / 1.00051}]
     failure {sourb::size::a2_check $wanted 104 184 5e-4}
 } -match glob -result {A2 = 104/184 = 0.565217 is 0.0510% off*more than 0.050%}
+
+test size-a2-under-low "A2 0.049% low passes" -body {
+    set wanted [expr {104.0 / 184 / 0.99951}]
+    format %.5f [expr {100 * [sourb::size::a2_check $wanted 104 184 5e-4]}]
+} -result -0.04900
 
 test size-a2-past-low "A2 0.051% low fails as well" -body {
     set wanted [expr {104.0 / 184 / 0.99949}]
@@ -210,6 +275,18 @@ test size-shunts "the trim reaches its range each way with the mid-code on the e
 test size-shunts-range "a trim range outside 0 to 0.5 fails" -body {
     failure {sourb::size::shunts {body {3626.0 0 0} trim {73546.2 0 0}} 13.7e-6 0.6 5}
 } -result {trim range 0.6 is not between 0 and 0.5}
+
+# Hold the trim range within 0 to 0.5
+foreach {label range result} {
+    past-low 0 {trim range 0 is not between 0 and 0.5}
+    inside-low 0.0001 {no error}
+    inside-high 0.4999 {no error}
+    past-high 0.5 {trim range 0.5 is not between 0 and 0.5}
+} {
+    test size-shunts-range-$label "a trim range of $range [expr {$result eq "no error" ? "is placed" : "fails"}]" -body {
+        failure {sourb::size::shunts {body {3626.0 0 0} trim {73546.2 0 0}} 13.7e-6 $range 5}
+    } -result $result
+}
 
 test size-members "code 16 of a 5-bit trim switches in only the top shunt" -body {
     set units {body {1000.0 0 0} trim {5000.0 0 0}}
@@ -288,6 +365,45 @@ test size-inversion-mirror "a mirror at gm/ID 8.01 fails and at 7.99 passes" -bo
     list [failure {sourb::amplifier::inversion $settings {mirror {gm_id 8.01}}}] \
         [failure {sourb::amplifier::inversion $settings {mirror {gm_id 7.99}}}]
 } -result {{the inversion levels fail: mirror at gm/ID 8.01 /V is over 8} {no error}}
+
+# Bound one role's gm/ID on both sides
+foreach {label gmid result} {
+    past-low 9.99 {the inversion levels fail: fold at gm/ID 9.99 /V is under 10}
+    inside-low 10.01 {no error}
+    inside-high 19.99 {no error}
+    past-high 20.01 {the inversion levels fail: fold at gm/ID 20.01 /V is over 20}
+} {
+    test size-inversion-both-$label "a role bounded to gm/ID 10 to 20 at $gmid [expr {$result eq "no error" ? "passes" : "fails"}]" -body {
+        set settings {devices {fold {device pfet_01v8 vds 0.9 least 10 most 20}}}
+        failure {sourb::amplifier::inversion $settings [list fold [list gm_id $gmid]]}
+    } -result $result
+}
+
+# Read the working VDS of one corner until no VGS moves by 1 uV, with the tables replaced
+# by a mirror whose VGS moves by a step at every read
+foreach {label step} {inside-high 0.99e-6 past-high 1.01e-6 inside-low -0.99e-6 past-low -1.01e-6} {
+    test size-corner-settle-$label "a mirror VGS that moves by [format %.2f [expr {1e6 * $step}]] uV a read [expr {[string match inside* $label] ? "settles" : "fails"}]" -body {
+        set ::reads 0
+        set ::step $step
+        set settings {corners {vbe {tt 0.0} res {typ 1.0}} amplifier {reference 4 tail 2 fold 1}}
+        set devices {}
+        foreach role {mirror spare reference cascode reference_cascode diode bias input source source_diode fold load} {
+            dict set devices $role [list role $role]
+        }
+        set corner {name tt process tt res typ temp 27 vdd 1.8}
+        replaced sourb::transistor::at {tables device current corner {vds ""}} {
+            set vgs 0.5
+            if {[dict get $device role] eq "mirror"} {
+                set vgs [expr {1.0 + [incr ::reads] * $::step}]
+            }
+            dict create vgs $vgs vdsat 0.05 gm_id 10.0 gds_id 0.01
+        } {
+            catch {sourb::amplifier::corner {} $settings $devices [sourb::core::level [core 0.0 0.0 4.6]] $corner} state
+        }
+        puts "size: [expr {[dict exists $state points] ? "settled after $::reads mirror reads" : $state}]"
+        expr {[dict exists $state points] ? $::reads : $state}
+    } -result [expr {[string match inside* $label] ? 2 : "the working VDS of the devices do not settle at corner tt"}]
+}
 
 # The loop estimate against a closed-form figure
 test size-loop-hand "with no node capacitance and a far mirror pole, unity gain is gm gm (rB - rA) / (2 pi C)" -body {
@@ -464,6 +580,10 @@ test size-pair-inside "a model 19.9 uV from ngspice passes" -body {
     format %.1f [expr {1e6 * [sourb::size::pair_check 0.0544199 0.0544 20e-6]}]
 } -result 19.9
 
+test size-pair-inside-low "a model 19.9 uV below ngspice passes" -body {
+    format %.1f [expr {1e6 * [sourb::size::pair_check 0.0543801 0.0544 20e-6]}]
+} -result -19.9
+
 test size-pair-past-high "a model 20.1 uV above ngspice fails" -body {
     failure {sourb::size::pair_check 0.0544201 0.0544 20e-6}
 } -result {VBE1 - VBE2 of the model is 20.10 uV from ngspice's, more than 20.0 uV}
@@ -501,6 +621,14 @@ test size-coverage-above "a Q3 unit just over the table's 10 uA fails" -body {
     failure {sourb::size::coverage [solutions_of hot 1.1e-6 1.2e-6 1.001e-5] 8 {1e-8 1e-5}}
 } -result {a Q3 unit carries 1.001e-05 A at hot, outside the 1e-08 to 1e-05 A that the junction correction covers}
 
+test size-coverage-inside-low "a Q2 unit just over the table's 10 nA passes" -body {
+    sourb::size::coverage [solutions_of cold 0.5e-6 8.0008e-8 1.9e-6] 8 {1e-8 1e-5}
+} -result {{1.0001e-8 Q2 cold} {1.9e-6 Q3 cold}}
+
+test size-coverage-inside-high "a Q3 unit just under the table's 10 uA passes" -body {
+    sourb::size::coverage [solutions_of hot 1.1e-6 1.2e-6 9.999e-6] 8 {1e-8 1e-5}
+} -result {{1.5e-7 Q2 hot} {9.999e-6 Q3 hot}}
+
 test size-coverage-garbled "a garbled current fails" -body {
     failure {sourb::size::coverage [solutions_of hot 1.1e-6x 1.2e-6 1.5e-6] 8 {1e-8 1e-5}}
 } -result {the Q1 current at hot '1.1e-6x' is not a number}
@@ -508,5 +636,70 @@ test size-coverage-garbled "a garbled current fails" -body {
 test size-coverage-empty "no solution fails" -body {
     failure {sourb::size::coverage {} 8 {1e-8 1e-5}}
 } -result {no solution holds the junction currents}
+
+# Read the sizing of the build
+set kit [sourb::kit::load sky130]
+set inputs [sourb::size::inputs $kit]
+set built [sourb::size::load [file join $sourb::build sky130 size.tcl] size "sizing file"]
+
+# Hold the gds term of the mirrors within 1% of its last value, or 1e-7 /V, with the passes
+# replaced by a list of the figures that each pass gives
+foreach {label figures result} {
+    inside-high {1e-5 2e-5 3e-5 4e-5 5e-5 5.0500e-5} {6 5e-5}
+    past-high {1e-5 2e-5 3e-5 4e-5 5e-5 5.0510e-5} {the gds term does not settle: 0.0, 1e-5, 2e-5, 3e-5, 4e-5, 5e-5 /V}
+    inside-low {1e-5 2e-5 3e-5 4e-5 5e-5 4.9510e-5} {6 5e-5}
+    past-low {1e-5 2e-5 3e-5 4e-5 5e-5 4.9500e-5} {the gds term does not settle: 0.0, 1e-5, 2e-5, 3e-5, 4e-5, 5e-5 /V}
+    floor-inside-high {5e-6 4e-6 3e-6 2e-6 1e-6 1.099e-6} {6 1e-6}
+    floor-past-high {5e-6 4e-6 3e-6 2e-6 1e-6 1.101e-6} {the gds term does not settle: 0.0, 5e-6, 4e-6, 3e-6, 2e-6, 1e-6 /V}
+    floor-inside-low {5e-6 4e-6 3e-6 2e-6 1e-6 0.901e-6} {6 1e-6}
+    floor-past-low {5e-6 4e-6 3e-6 2e-6 1e-6 0.899e-6} {the gds term does not settle: 0.0, 5e-6, 4e-6, 3e-6, 2e-6, 1e-6 /V}
+} {
+    test size-gds-settle-$label "a sixth pass that gives [lindex $figures end] /V after [lindex $figures end-1] /V [expr {[string match *inside* $label] ? "settles" : "fails"}]" -body {
+        set ::figures $figures
+        replaced sourb::size::pass {inputs lambda} {
+            dict create states {} counts [dict get $::built counts]
+        } {
+            replaced sourb::size::lambda {states} {
+                set ::figures [lassign $::figures figure]
+                return $figure
+            } {
+                catch {sourb::size::sized $::inputs} result
+            }
+        }
+        if {![dict exists $result passes]} {
+            return $result
+        }
+        puts "size: settled after [dict get $result passes] passes at [dict get $result design lambda] /V"
+        list [dict get $result passes] [dict get $result design lambda]
+    } -result $result
+}
+
+# Hold the slope of the curve within 2% of its closed form, with the closed form replaced
+# by the model's slope over a factor
+foreach {label offset} {inside-high 0.0199 past-high 0.0201 inside-low -0.0199 past-low -0.0201} {
+    test size-hand-check-$label "a model slope [format %+.2f [expr {100 * $offset}]]% off the closed form [expr {[string match inside* $label] ? "passes" : "fails"}]" -setup {
+        set saved $sourb::build
+    } -body {
+        set ::offset $offset
+        set result [dict create counts [dict get $built counts] mid [sourb::size::mid 5] lambda [dict get $built lambda] \
+            devices [dict get $built devices]]
+        dict set result design [sourb::size::design $inputs [sourb::size::units $inputs sizing] [dict get $built counts] \
+            [dict get $result mid] [list lambda [dict get $built lambda]]]
+        set checks [dict create states {} compensation [dict get $built compensation]]
+        set sourb::build [makeDirectory forecast]
+        replaced sourb::size::hand_slope {design} {
+            expr {[sourb::core::slope $design] / (1 + $::offset)}
+        } {
+            set forecast [sourb::size::forecast $inputs $result $checks $kit]
+        }
+        set hand [dict get $forecast hand]
+        puts [format "size: slope %.4f uV/K from the curve, %.4f uV/K closed form, %+.3f%%" [expr {1e6 * [dict get $hand model]}] \
+            [expr {1e6 * [dict get $hand hand]}] [expr {100 * ([dict get $hand model] / [dict get $hand hand] - 1)}]]
+        expr {"the predicted slope disagrees with the closed form by more than 2%" in [dict get $forecast failing]}
+    } -cleanup {
+        set sourb::build $saved
+        removeDirectory forecast
+    } -result [expr {[string match inside* $label] ? 0 : 1}]
+}
 
 cleanupTests

@@ -112,6 +112,68 @@ foreach name {two_up two_down} {
         "*$name/$stem: VDS = 0.4001 V lies outside its sweeps from 0.2 to 0.4 V"]
 }
 
+# Snap a VDS within 1e-9 V of either end of the span onto its sweep
+foreach {name vds row} {
+    two_up 0.1999999991 0.2
+    two_up 0.4000000009 0.4
+    two_down 0.1999999991 0.2
+    two_down 0.4000000009 0.4
+} {
+    test transistor-snap-$name-$row "VDS $vds V, 0.9 nV from the end, reads the sweep at $row V ($name)" -body {
+        agrees [read_at $name $vds] [row_of $name $row 4e-8]
+    } -result 1
+}
+
+foreach name {two_up two_down} {
+    test transistor-snap-outside-$name "VDS 1.1 nV below or above the swept span fails ($name)" -body {
+        list [failure {read_at $name 0.1999999989}] [failure {read_at $name 0.4000000011}]
+    } -match glob -result [list "*$name/$stem: VDS = 0.1999999989 V lies outside its sweeps from 0.2 to 0.4 V" \
+        "*$name/$stem: VDS = 0.4000000011 V lies outside its sweeps from 0.2 to 0.4 V"]
+}
+
+# Hold ID/W within the rows of a sweep, 10 to 80 nA/um at VDS 0.2 V
+foreach {label id_w result} {
+    inside-low 1e-8 0.5
+    past-low 9.999e-9 {*two_up/pfet_01v8_l1_tt.tab: ID/W 9.999e-09 A/um lies outside its sweep at VDS = 0.2 V}
+    inside-high 8e-8 0.8
+    past-high 8.001e-8 {*two_up/pfet_01v8_l1_tt.tab: ID/W 8.001e-08 A/um lies outside its sweep at VDS = 0.2 V}
+} {
+    test transistor-density-$label "ID/W of $id_w A/um at VDS 0.2 V [expr {[string match inside* $label] ? "reads VGS $result V" : "fails"}]" -body {
+        if {[catch {sourb::transistor::point [tables two_up] pfet_01v8 1 tt 0.2 $id_w} point]} {
+            return $point
+        }
+        dict get $point vgs
+    } -match glob -result $result
+}
+
+# Hold VGS within the grid of a sweep, 0.5 to 0.8 V
+foreach {label vgs result} {
+    inside-low 0.5 1.00000e-08
+    past-low 0.4999 {pfet_01v8: VGS 0.4999 V lies outside the sweep of L = 1 um}
+    inside-high 0.7999 7.99446e-08
+    past-high 0.8001 {pfet_01v8: VGS 0.8001 V lies outside the sweep of L = 1 um}
+} {
+    test transistor-vgs-$label "VGS $vgs V at VDS 0.2 V [expr {[string match inside* $label] ? "reads ID/W $result A/um" : "fails"}]" -body {
+        if {[catch {sourb::transistor::density_at_vgs [tables two_up] pfet_01v8 1 tt 0.2 $vgs} density]} {
+            return $density
+        }
+        format %.5e $density
+    } -result $result
+}
+
+# Hold L within the tables' lengths, snapped within 1e-9 of L to the end lengths
+foreach {label length result} {
+    inside-low 0.49999999955 {0.5 0.5 0.0}
+    past-low 0.49999999945 {L = 0.49999999945 um lies outside the tables' lengths 0.5 to 100 um}
+    inside-high 100.00000009 {100 100 0.0}
+    past-high 100.00000011 {L = 100.00000011 um lies outside the tables' lengths 0.5 to 100 um}
+} {
+    test transistor-length-$label "L of $length um [expr {[string match inside* $label] ? "takes the end length" : "fails"}]" -body {
+        catch {sourb::transistor::bracket {0.5 1 2 100} $length} bracket
+        set bracket
+    } -result $result
+}
+
 test transistor-vds-garbled "a VDS that is not a number fails naming the file" -body {
     failure {read_at two_up 0.3x}
 } -match glob -result "*two_up/$stem: VDS '0.3x' is not a finite number"
@@ -144,6 +206,30 @@ test transistor-at "a sized device is read at its own VDS or at one passed" -bod
     set passed [sourb::transistor::at [tables two_up] $device 4e-7 tt 0.3]
     list [expr {$own eq [read_at two_up 0.2]}] [expr {$passed eq [read_at two_up 0.3]}]
 } -result {1 1}
+
+# Copy a device in whole fingers only where a length within the tables carries the current,
+# read from the SKY130 tables of the build. The current density may not pass the table's at
+# the shortest length or fall below it at the longest.
+set built [dict create folder [file join $sourb::build sky130 gmid] lengths [dict get $kit gmid lengths]]
+
+foreach {label edge factor result} {
+    short-inside 0.5 0.999999 {1 0.55}
+    short-past 0.5 1.000001 fails
+    long-inside 100 1.000001 {1 100.0}
+    long-past 100 0.999999 fails
+} {
+    test transistor-copy-$label "a copy at $factor times the current density of L = $edge um at VGS 0.6 V [expr {$result eq "fails" ? "fails" : "is drawn"}]" -body {
+        set density [sourb::transistor::density_at_vgs $built pfet_01v8 $edge tt 0.2 0.6]
+        set current [expr {2 * $density * $factor}]
+        puts [format "  %s um: ID/W %.6e A/um, copy current %.6e A in one finger of 2 um" $edge $density $current]
+        set device [dict create device pfet_01v8 vds 0.2 vgs 0.6 finger 2 l $edge]
+        if {[catch {sourb::transistor::copy $built {unit 20 length_grid 0.05} $device $current tt 1} copy]} {
+            set expected "pfet_01v8: no length within the tables carries [format %.4g $current] A in 1 fingers of 2 um"
+            return [expr {$copy eq $expected ? "fails" : $copy}]
+        }
+        list [dict get $copy fingers] [dict get $copy l]
+    } -result $result
+}
 
 # The kit's own device against an ngspice operating point: MP1 as the sizing draws it,
 # 12 fingers of 4.27 um, each a stack of 3 x 19.7 um, at 1.594 uA and VDS 0.326 V, tt,
