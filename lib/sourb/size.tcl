@@ -935,17 +935,17 @@ proc sourb::size::sized {inputs} {
     set settings [dict get $inputs settings]
     set lambda 0.0
     set used {}
-    for {set round 0} {$round < 6} {incr round} {
+    while 1 {
         set result [pass $inputs $lambda]
         lappend used $lambda
         set next [lambda [dict get $result states]]
         if {abs($next - $lambda) <= max(0.01 * $next, 1e-7)} {
             break
         }
+        if {[llength $used] == 6} {
+            error "the gds term does not settle: [join $used {, }] /V"
+        }
         set lambda $next
-    }
-    if {abs($next - $lambda) > max(0.01 * $next, 1e-7)} {
-        error "the gds term does not settle: [join $used {, }] /V"
     }
     set units [units $inputs sizing]
     set mid [mid [dict get $settings bits]]
