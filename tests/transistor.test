@@ -151,6 +151,7 @@ foreach {label vgs result} {
     inside-low 0.5 1.00000e-08
     past-low 0.4999 {pfet_01v8: VGS 0.4999 V lies outside the sweep of L = 1 um}
     inside-high 0.7999 7.99446e-08
+    at-high 0.8 8.00000e-08
     past-high 0.8001 {pfet_01v8: VGS 0.8001 V lies outside the sweep of L = 1 um}
 } {
     test transistor-vgs-$label "VGS $vgs V at VDS 0.2 V [expr {[string match inside* $label] ? "reads ID/W $result A/um" : "fails"}]" -body {

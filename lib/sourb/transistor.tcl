@@ -248,6 +248,11 @@ proc sourb::transistor::density_at_vgs {tables device length corner vds vgs} {
         set rows [sourb::gmid::sweep [table $folder $device $size $corner] $vds]
         set grid [lmap row $rows {lindex $row 1}]
         set index [lsearch -real -sorted -bisect $grid $vgs]
+
+        # Read a VGS on the last grid point from the last interval
+        if {$index == [llength $rows] - 1 && $vgs == [lindex $grid end]} {
+            incr index -1
+        }
         if {$index < 0 || $index >= [llength $rows] - 1} {
             error "$device: VGS $vgs V lies outside the sweep of L = $size um"
         }
