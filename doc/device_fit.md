@@ -49,11 +49,11 @@ Every deck of the tool loads the models through the same lines that signoff's he
 
 Every junction deck (the m = 0 and m = 1 sweeps, the current table and the pair check below) also carries the options line of the kit's fit section, `.options reltol=1e-7 vntol=1e-10 abstol=1e-16`.
 
-Loading the same section with `.lib` or with its includes gives identical VBE. The hsa behaviour does not, and it moves the SKY130 fit: VBE at 125 C moves by 26 uV, Vg0 by 0.1 mV and eta by 0.006 against the figures of commit 667ff21, which ran without it. The SG13G2 figures did not change.
+Loading the same section with `.lib` or with its includes gives identical VBE. The hsa behaviour does not, and it moves the SKY130 fit. Between `bin/sourb fit sky130` at commit 667ff21, which ran without it, and the same command at commit 513b3f5, VBE at 125 C moves by -26 uV at m = 0 and -21 uV at m = 1, Vg0 by +0.10 and +0.08 mV and eta by -0.007 and -0.006. The SG13G2 figures did not change.
 
 ## Junction figures
 
-The SKY130 figures come from `bin/sourb fit sky130` at commit 843d98c and the SG13G2 figures from `bin/sourb fit sg13g2` at the same commit, both with ngspice-45. The SKY130 kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The SG13G2 kit is ihp-sg13g2 whose changelog heading reads [Unreleased] 2024-10-14.
+The SKY130 figures come from `bin/sourb fit sky130` at commit 843d98c and the SG13G2 figures from `bin/sourb fit sg13g2` at the same commit, both with ngspice-45. The SKY130 kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811. The SG13G2 kit is ihp-sg13g2 whose changelog heading reads [Unreleased] 2024-10-14. Both commands print the same junction, current-table, pair and width figures at commit 895017a.
 
 | kit | m | Vg0 (V) | eta | VBE(27 C) (V) | largest residue (mV) | three-point Vg0, eta | card Vg0, eta |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -64,13 +64,13 @@ The SKY130 figures come from `bin/sourb fit sky130` at commit 843d98c and the SG
 
 The sizing values are Vg0 = 1.1097 V and eta = 5.617 on SKY130, and Vg0 = 0.9824 V and eta = 4.076 on SG13G2.
 
-The options line moved these figures against a run of commit c483391, which used ngspice's default tolerances and gave the figures of commit 513b3f5. On SKY130 the m = 1 sweep moved most: Vg0 by -34 uV (1.109923 to 1.109889 V) and eta by +0.0011 (5.6020 to 5.6031). The m = 0 sweep moved by -0.5 uV in Vg0, +0.00002 in eta and -0.6 uV in VBE(27 C). The sizing mean moved by -17 uV in Vg0 (1.109704 to 1.109687 V) and by +0.0006 in eta (5.61679 to 5.61734), which the four printed digits do not show. On SG13G2 no figure moved by more than 0.2 uV or 0.00001.
+The options line moved these figures against a run of commit c483391, which used ngspice's default tolerances and gave the figures of commit 513b3f5. On SKY130 the m = 1 sweep moved most: Vg0 by -34 uV (1.109923 to 1.109889 V) and eta by +0.0011 (5.6020 to 5.6031). The m = 0 sweep moved by -0.4 uV in Vg0, +0.00002 in eta and -0.6 uV in VBE(27 C). The sizing mean moved by -17 uV in Vg0 (1.109704 to 1.109687 V) and by +0.0006 in eta (5.61679 to 5.61734), which the four printed digits do not show. On SG13G2 no figure moved by more than 0.2 uV or 0.00001.
 
 ## Current table
 
 ### Tolerances
 
-With ngspice's default tolerances a `dc temp` sweep of sky130_fd_pr__pnp_05v5_W3p40L3p40 at a constant current lies up to 11 uV from the same sweep with `.options reltol=1e-7 vntol=1e-10 abstol=1e-16` (at 31.6 nA, and about 10 uV at 237 nA and 1.78 uA, measured at all 25 currents below). The tight sweep agrees with a tighter one (reltol=1e-9, vntol=1e-12, abstol=1e-18) within 6e-11 V at the five currents tried (10 nA, 31.6 nA, 237 nA, 1 uA and 10 uA). A sweep started at -45 C in place of -40 C gave the same value at every shared temperature to the last printed digit, with either set of tolerances, at all 25 currents at m = 0 and at three at m = 1. Since 11 uV is most of the 15 uV that the table leaves, every junction deck carries the tight line, which the kit names in its fit section (`options`).
+With ngspice's default tolerances a `dc temp` sweep of sky130_fd_pr__pnp_05v5_W3p40L3p40 at a constant current lies up to 11 uV from the same sweep with `.options reltol=1e-7 vntol=1e-10 abstol=1e-16` (at 31.6 nA, and about 10 uV at 237 nA and 1.78 uA, measured at all 25 currents below). The tight sweep agrees with a tighter one (reltol=1e-9, vntol=1e-12, abstol=1e-18) within 6e-11 V at the five currents tried (10 nA, 31.6 nA, 237 nA, 1 uA and 10 uA). A sweep started at -45 C in place of -40 C gave the same value at every shared temperature to the last printed digit, with either set of tolerances, at all 25 currents at m = 0 and at three at m = 1. You can reproduce these figures from the 25 current decks that `bin/sourb fit sky130` writes at commit 843d98c, run without the options line, with the tighter one or from -45 C. The same decks with the current made proportional to T (m = 1) also give unchanged points from -45 C, at all 25 currents. Since 11 uV is most of the 15 uV that the table leaves, every junction deck carries the tight line, which the kit names in its fit section (`options`).
 
 ### Method
 
@@ -121,6 +121,8 @@ The sizing solves the core with the corrected junction from commit 571c9bd on, a
 
 ## Resistor figures
 
+The figures below come from `bin/sourb fit sky130` and `bin/sourb fit sg13g2` at commit 843d98c.
+
 | kit | device | W (um) | R27 (kOhm) | tc1 (ppm/K) | tc2 (ppm/K^2) |
 | --- | --- | --- | --- | --- | --- |
 | SKY130 | res_xhigh_po__base, L = 100 um | 0.35 | 571.959 | -1468.5 | 2.697 |
@@ -141,16 +143,20 @@ The micro-binned card states tc1 = -1470 ppm/K and tc2 = 2.7 ppm/K^2 for the bod
 
 ### Resistor units on SKY130
 
-The sizing counts every resistor in whole units of res_xhigh_po. R1, R4, R_OUT and R_PTAT are built from the 2.85 x 5 um body unit, and the trim shunts from the 0.35 x 10 um trim unit. `bin/sourb fit sky130` sweeps both units in the micro-binned and the flat set over the same grid and writes them to build/sky130/fit.tcl as `dict set fit units {W L} {micro {...} flat {...}}`. The figures below come from `bin/sourb fit sky130` at commit cc5d890 with ngspice-45 on the SKY130 kit named above. The same run repeats the width figures above to the last digit.
+The sizing counts every resistor in whole units of res_xhigh_po. R1, R4, R_OUT and R_PTAT are built from the 2.85 x 10 um body unit, and the trim shunts from the 0.35 x 40 um trim unit (`units` in kits/sky130.tcl). Before commit dbf7e05 the units were 2.85 x 5 um and 0.35 x 10 um. `bin/sourb fit sky130` sweeps both units in the micro-binned and the flat set over the same grid and writes them to build/sky130/fit.tcl as `dict set fit units {W L} {micro {...} flat {...}}`. The figures below come from `bin/sourb fit sky130` with ngspice-45 on the SKY130 kit named above, at commit 895017a for the present units and at commit cc5d890 for the earlier ones. Both runs repeat the width figures above to the last digit.
 
-| W (um) | L (um) | set | R27 (kOhm) | tc1 (ppm/K) | tc2 (ppm/K^2) |
-| --- | --- | --- | --- | --- | --- |
-| 2.85 | 5 | micro-binned | 3.6396 | -1417.0 | 2.603 |
-| 2.85 | 5 | flat | 3.6260 | -11.9 | -0.321 |
-| 0.35 | 10 | micro-binned | 57.7247 | -1455.0 | 2.673 |
-| 0.35 | 10 | flat | 73.5462 | -1.5 | -0.040 |
+| W (um) | L (um) | set | R27 (kOhm) | tc1 (ppm/K) | tc2 (ppm/K^2) | commit |
+| --- | --- | --- | --- | --- | --- | --- |
+| 2.85 | 10 | micro-binned | 7.1480 | -1443.0 | 2.650 | 895017a |
+| 2.85 | 10 | flat | 7.2052 | -6.0 | -0.162 | 895017a |
+| 0.35 | 40 | micro-binned | 229.1361 | -1466.2 | 2.693 | 895017a |
+| 0.35 | 40 | flat | 294.8244 | -0.4 | -0.010 | 895017a |
+| 2.85 | 5 | micro-binned | 3.6396 | -1417.0 | 2.603 | cc5d890 |
+| 2.85 | 5 | flat | 3.6260 | -11.9 | -0.321 | cc5d890 |
+| 0.35 | 10 | micro-binned | 57.7247 | -1455.0 | 2.673 | cc5d890 |
+| 0.35 | 10 | flat | 73.5462 | -1.5 | -0.040 | cc5d890 |
 
-The sizing reads the units rather than the 100 um figures, because the layout repeats each unit as a whole segment and a resistor therefore takes the resistance at 27 C and the tc of that segment, heads included. The heads carry no temperature coefficient and weigh more in a short segment, which is why the body unit's micro-binned tc1 is -1417.0 ppm/K against -1467.3 ppm/K at 2.85 x 100 um. The sizing takes R27 from the flat set and tc1 and tc2 from the micro-binned set.
+The sizing reads the units rather than the 100 um figures, because the layout repeats each unit as a whole segment and a resistor therefore takes the resistance at 27 C and the tc of that segment, heads included. The heads carry no temperature coefficient and weigh more in a short segment, which is why the body unit's micro-binned tc1 is -1443.0 ppm/K at 10 um and was -1417.0 ppm/K at 5 um, against -1467.3 ppm/K at 2.85 x 100 um. The sizing takes R27 from the flat set and tc1 and tc2 from the micro-binned set.
 
 ## Running it
 
@@ -158,4 +164,4 @@ The sizing reads the units rather than the 100 um figures, because the layout re
     bin/sourb fit sky130
     bin/sourb fit sg13g2
 
-Each deck runs in its own folder under build/KIT/fit/ with one ngspice thread, the current sweeps as one job list through GNU parallel (SOURB_JOBS and SOURB_PARALLEL apply as for `bin/sourb gmid`). The SKY130 fit took 13.7 s in the run at commit 843d98c, and the SG13G2 fit 3.1 s, on 8 cores. The runner fails on a missing ngspice, a non-zero exit, an error line in the printout, and a missing, garbled or non-finite value.
+Each deck runs in its own folder under build/KIT/fit/ with one ngspice thread, the current sweeps as one job list through GNU parallel (SOURB_JOBS and SOURB_PARALLEL apply as for `bin/sourb gmid`). The SKY130 fit took 13.7 s in the run at commit 843d98c, and the SG13G2 fit 3.1 s, on 8 cores. These times depend on the load of the machine. The same two commands at that commit on 3 jobs (SOURB_JOBS=3), with other work running, took 11.7 s and 4.1 s, timed around make. The runner fails on a missing ngspice, a non-zero exit, an error line in the printout, and a missing, garbled or non-finite value.

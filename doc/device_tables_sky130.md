@@ -2,7 +2,7 @@
 
 The sizing step picks every transistor's W, L and fingers from gm/ID tables and every matched area from Pelgrom coefficients. `bin/sourb gmid sky130` makes both from the kit's own models, so you size with the figures that the sign-off simulation will see rather than with numbers from a paper or a data sheet. This page shows what the tables hold, how far you can trust them, and the mismatch that the kit's models give.
 
-Every figure here comes from `bin/sourb gmid sky130` at commit cc5d890, run with SOURB_JOBS=6 and ngspice-45, on sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811, unless its section names another run. The step ran 175 decks (165 sweeps and 10 Monte Carlo runs) in one GNU parallel job list in 8.3 s on this machine and wrote 165 tables. The L = 0.5 um rows, the second-source check and the mismatch figures are the same as those of commit 513b3f5, which stopped at L = 60 um.
+Every figure here comes from `bin/sourb gmid sky130` at commit cc5d890, run with SOURB_JOBS=6 and ngspice-45, on sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811, unless its section names another run. The step ran 175 decks (165 sweeps and 10 Monte Carlo runs) in one GNU parallel job list in 8.3 s on this machine and wrote 165 tables. The same command at that commit on 3 jobs (SOURB_JOBS=3), with other work running, printed the same figures and took 23.3 s in the job list, so the times on this page hold only for the load they were measured at. At commit 895017a it also prints the same figures. The L = 0.5 um rows, the second-source check and the mismatch figures are the same as those of commit 513b3f5, which stopped at L = 60 um.
 
 Commit 634a720 widened the VDS grid from 2 to 13 sweeps. With it, every row at 0.2 and 0.9 V is the same to the last digit as at commit c483391, so the figures below that read those VDS did not move, and `bin/sourb size sky130` prints the same report.
 
@@ -20,21 +20,21 @@ build/sky130/mismatch.tcl holds the Pelgrom coefficient of each device, measured
 | 0.4 to 0.9 | 0.5, 0.6, 0.75, 0.9 | 100 to 150 |
 | 0.9 to 1.8 | 1.2, 1.8 | 300 to 600 |
 
-The steps are 50 mV up to 0.4 V, because the core mirrors and the amplifier's sources work there, 77 to 143 mV above a Vdsat of about 0.2 V (the margins that `bin/sourb size sky130` prints), and that is where gds/ID changes fastest: MP1 reads 1.12 /V at 0.2 V (build/sky130/size.tcl) and 0.0365 /V at 0.326 V (below). Above 0.5 V every device is saturated and gds/ID changes slowly, so the steps widen. The grid reaches 1.8 V for the input pair and for the cascode-bias diode, whose VDS is its VGS of 1.445 V at tt. It must keep 0.2 and 0.9 V, the VDS that the sizing roles name. It is set by `vds` in the gmid section of kits/sky130.tcl, and the VDS of the ID/W table below by `listed`.
+The steps are 50 mV up to 0.4 V, because the core mirrors and the amplifier's sources work there, 77 to 143 mV above a Vdsat of about 0.2 V (the margins that `bin/sourb size sky130` printed at commit 634a720), and that is where gds/ID changes fastest: MP1 reads 1.12 /V at 0.2 V (build/sky130/size.tcl of the same run) and 0.0365 /V at 0.326 V (below). Above 0.5 V every device is saturated and gds/ID changes slowly, so the steps widen. The grid reaches 1.8 V for the input pair and for the cascode-bias diode, whose VDS is its VGS of 1.445 V at tt in the same run (1.470 V at commit 895017a). It must keep 0.2 and 0.9 V, the VDS that the sizing roles name. It is set by `vds` in the gmid section of kits/sky130.tcl, and the VDS of the ID/W table below by `listed`.
 
-The step takes 49.9 s on 3 jobs (SOURB_JOBS=3) at commit 634a720, against 35.1 s for the 2 VDS of commit c483391 on the same machine. Most of it is the ngspice job list (39.8 s against 23.1 s). An earlier pair of the same runs, while other work loaded the machine, took 60.7 s and 38.8 s. From commit 063907b on, the step's own tclsh writes the tables after the job list, with no worker processes of its own. `bin/sourb gmid sky130` at that commit took 36.7 s on 8 jobs, 16.5 s of it in the job list and most of the rest in writing the 165 tables.
+The step takes 49.9 s on 3 jobs (SOURB_JOBS=3) at commit 634a720, against 35.1 s for the 2 VDS of commit c483391 on the same machine. Most of it is the ngspice job list (39.8 s against 23.1 s). An earlier pair of the same runs, while other work loaded the machine, took 60.7 s and 38.8 s, and a later pair, timed around make with other work running, 58.2 s and 36.4 s (48.2 s and 27.1 s in the job list). From commit 063907b on, the step's own tclsh writes the tables after the job list, with no worker processes of its own. `bin/sourb gmid sky130` at that commit took 36.7 s on 8 jobs, 16.5 s of it in the job list and most of the rest in writing the 165 tables. That time could not be checked, because a rerun may use only 3 jobs on this shared machine. On 3 jobs with other work running, the step took 69.2 s, 45.1 s of it in the job list.
 
 ## Reading between sweeps
 
 A VDS that lies between two sweeps is read from both at the same ID/W, and the point is taken linearly in VDS for VGS, gm/ID and Vdsat and linearly in ln gds/ID. An exact VDS returns its own sweep. A VDS outside 0.1 to 1.8 V fails with the file and the VDS, and so does a gds/ID that is not positive on either side. The order of the sweeps in a file does not matter. sourb::transistor::point and sourb::transistor::at read this way, so the sizing can ask for any device at its working VDS.
 
-The test transistor-ngspice-mp1 holds one such read against the kit's own device. It takes MP1 as the sizing draws it, pfet_01v8 of 12 fingers of 4.27 um, each a stack of 3 x 19.7 um, at 1.594 uA and |VDS| = 0.326 V, tt, 27 C. The tables give gds/ID from the sweeps at 0.3 and 0.35 V and the lengths 40 and 60 um. To stay short, the test sweeps only those two VDS of the grid, and their rows are the same to the last digit as in the tables of the full step. ngspice finds the gate voltage for the current with a fine VGS sweep, then gives gds from an AC run at 1 Hz with 1 V on the drain, which uses no difference of two currents. The two must agree within 20%, which a factor of 2 either way fails:
+The test transistor-ngspice-mp1 holds one such read against the kit's own device. It takes MP1 as the sizing drew it at commit 634a720, pfet_01v8 of 12 fingers of 4.27 um, each a stack of 3 x 19.7 um, at 1.594 uA and |VDS| = 0.326 V, tt, 27 C. The sizing has since changed MP1 (10 fingers of 4.8 um, each a stack of 4 x 16.1 um, at 1.365 uA in `bin/sourb size sky130` at commit 895017a), and the test still holds the earlier device. The tables give gds/ID from the sweeps at 0.3 and 0.35 V and the lengths 40 and 60 um. To stay short, the test sweeps only those two VDS of the grid, and their rows are the same to the last digit as in the tables of the full step. ngspice finds the gate voltage for the current with a fine VGS sweep, then gives gds from an AC run at 1 Hz with 1 V on the drain, which uses no difference of two currents. The two must agree within 20%, which a factor of 2 either way fails:
 
 | device | W (um) | L (um) | I (uA) | VDS (V) | gds/ID tables (/V) | gds/ID ngspice (/V) | ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | pfet_01v8 | 51.24 | 59.1 | 1.594 | 0.326 | 0.0365 | 0.0340 | 1.072 |
 
-These figures come from `tclsh tests/transistor.test` at commit 634a720.
+These figures come from `tclsh tests/transistor.test` at commit 634a720, and the test prints the same at commit 895017a.
 
 ## gm/ID against ID/W
 
@@ -49,7 +49,7 @@ ID/W in A/um at |VDS| = 0.9 V, tt, 27 C, read from the tables at the gm/ID given
 | pfet_01v8 | 0.5 | 9.432e-06 | 3.689e-06 | 2.181e-06 | 5.279e-07 | 3.426e-09 | 4.389e-10 |
 | pfet_01v8 | 100 | 4.798e-08 | 1.643e-08 | 8.803e-09 | 1.116e-09 | 3.027e-11 | 3.770e-12 |
 
-Read it as a designer would: at 1 uA, an lvt input device at gm/ID of 20 needs W of about 1.1 um at L = 0.5 um and about 270 um at L = 100 um, so the pair's matching area, not its current, sets its size. The pfet's ID/W falls by more than two decades between gm/ID of 15 and 20, although its peak lies near 30 /V: a PMOS device held at gm/ID of 20 would sit at a few nA/um, where the tables are least certain. Keep PMOS devices at gm/ID of 15 or less, as the plan's mirrors at 8 already are.
+Read it as a designer would: at 1 uA, an lvt input device at gm/ID of 20 needs W of about 1.1 um at L = 0.5 um and about 270 um at L = 100 um, so the pair's matching area, not its current, sets its size. At L = 0.5 um the pfet's ID/W falls by more than two decades between gm/ID of 15 and 20 (by 1.6 decades at 100 um), although its peak lies near 30 /V: a PMOS device held at gm/ID of 20 would sit at a few nA/um, where the tables are least certain. Keep PMOS devices at gm/ID of 15 or less, as the plan's mirrors at 8 already are.
 
 ## The second source for gm/ID
 
@@ -98,13 +98,13 @@ Two checks use the statistical error of 200 samples. The standard error of ln si
 
 | device | ln(sigma ratio) measured | area scaling | bound |
 | --- | --- | --- | --- |
-| nfet_01v8 | -0.528 | -0.693 | 0.213 |
-| nfet_01v8_lvt | -0.714 | -0.693 | 0.213 |
-| pfet_01v8 | -0.777 | -0.693 | 0.213 |
-| res_xhigh_po at 0.35 um | -0.708 | -0.693 | 0.213 |
-| res_xhigh_po at 2.85 um | -0.599 | -0.693 | 0.213 |
+| nfet_01v8 | -0.5275 | -0.6931 | 0.213 |
+| nfet_01v8_lvt | -0.7135 | -0.6931 | 0.213 |
+| pfet_01v8 | -0.7765 | -0.6931 | 0.213 |
+| res_xhigh_po at 0.35 um | -0.7084 | -0.6931 | 0.213 |
+| res_xhigh_po at 2.85 um | -0.5985 | -0.6931 | 0.213 |
 
-The nfet_01v8 run at 4 x 4 um drew low: ln 0.878 = -0.130 is 2.6 standard errors below the stated figure, and the model's delvto expression multiplies the mismatch term by size factors that come to 1.037 at 4 x 4 um and 0.996 at 8 x 8 um, which the stated figure leaves out, so the draw is 3.3 standard errors below what the model applies. Six further seeds (2001 to 2006) of the same deck, run once outside the tool and not kept, gave ratios of 1.000 to 1.126 with a mean of 1.055, so the model is not at fault: seed 1301 drew low. The seed stays as it is, because moving it to a better draw would choose the result. The sizing therefore reads the greatest of the two measured coefficients and the stated one (avt_sizing_mv_um and ar_sizing_pct_um in build/sky130/mismatch.tcl), which for these runs are:
+The nfet_01v8 run at 4 x 4 um drew low: ln 0.878 = -0.130 is 2.6 standard errors below the stated figure, and the model's delvto expression multiplies the mismatch term by size factors that come to 1.037 at 4 x 4 um and 0.996 at 8 x 8 um, which the stated figure leaves out, so the draw is 3.3 standard errors below what the model applies. Six further seeds (2001 to 2006) of the same deck, run outside the tool, gave ratios of 1.000 to 1.126 with a mean of 1.055, and the deck of commit cc5d890 with only its seed changed repeats these figures. The model is therefore not at fault, and seed 1301 drew low. The seed stays as it is, because moving it to a better draw would choose the result. The sizing therefore reads the greatest of the two measured coefficients and the stated one (avt_sizing_mv_um and ar_sizing_pct_um in build/sky130/mismatch.tcl), which for these runs are:
 
 | device | sizing coefficient |
 | --- | --- |
