@@ -160,7 +160,7 @@ test tempco-reach-low-inside "code 31 at 0.99% below 0.600 V is searched and swe
 } -result {31 0.9900 0.000}
 
 # Bench-side sink at the chosen code: 30 uA / (1 + exp((Vref - 0.45 V) / 5 mV))
-test tempco-sink "Vref of 0.47031 V at code 31 gives a sink of 30 uA / (1 + exp(20.31 mV / 5 mV)) = 0.5078 uA" -body {
+test tempco-sink "Vref of 0.47031 V at code 31 gives a sink of 30 uA / (1 + exp(20.31 mV / 5 mV)) = 0.5077 uA" -body {
     puts "tempco: running the bench on sink.sp"
     set cell [sourb::text [file join $::cases tempco sink.sp] "fixture cell"]
     set deck [sourb::bench::compose [bench] {{.temp 27} {.param vdd=1.8}} [list $cell]]
@@ -169,7 +169,7 @@ test tempco-sink "Vref of 0.47031 V at code 31 gives a sink of 30 uA / (1 + exp(
     puts [format "tempco:   printed %s, hand %.5f uA" $values $hand]
     list [dict get $values trim_code] [dict get $values vref_v] [expr {abs([dict get $values sink_ua] / $hand - 1) < 1e-4}] \
         [format %.4f $hand]
-} -result {31 0.47031 1 0.5078}
+} -result {31 0.47031 1 0.5077}
 
 # A point outside the supply is solved once more from a lower V(A), and left out when it
 # stays outside
