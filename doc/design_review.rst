@@ -36,7 +36,7 @@ First review
      - The 40-sample TC row needs about 3.2 sigma. With sigma(Vos) of 0.5 mV only 11% of seed sets pass, and a 0.35 um res_xhigh_po gives 0.97% in R_OUT/R1, which is 32 ppm/K.
      - high
      - The budget of the plan (sigma(Vos) 0.19 mV, MP1/MP2 0.11%, MP3/MP1 0.15%, R_OUT/R1 0.15%). The tool prints the sum per sigma before it writes a netlist.
-     - In part: ``bin/sourb size sky130`` prints the budget term by term and derives each matched area from the measured coefficients (49.74 ppm/K at 3.3 sigma at commit 5923137 in doc/sizing_sky130.md, with R1A to R1B, cascode and folded-cascode terms that the plan's table lacks), and ``size-budget-*`` of tests/size.test cover the sum. The simulated Monte Carlo is open in ``sourb:bench:montecarlo``, ``sourb:cell:sky130_resistor_string``, ``sourb:cell:sky130_matched_pair`` and ``bandgap_sky130:spec:tc_mismatch``.
+     - In part: ``bin/sourb size sky130`` prints the budget term by term and derives each matched area from the measured coefficients (49.74 ppm/K at 3.3 sigma at commit 5923137 in doc/sizing_sky130.md, with R1A to R1B, cascode and folded-cascode terms that the plan's table lacks), and ``size-budget-*`` of tests/size.test cover the sum. Signoff runs the Monte Carlo as 40 fixed-seed samples at tt on the schematic for the tc_mismatch and accuracy rows. tc_mismatch misses there (2 of 40 samples past 50 ppm/K, section The schematic in signoff of Sizing on SKY130) and stays open in ``bandgap_sky130:spec:tc_mismatch/schematic``, and the laid-out groups in ``sourb:cell:sky130_resistor_string``, ``sourb:cell:sky130_matched_pair`` and ``bandgap_sky130:spec:tc_mismatch``.
    * - DR-5
      - Switches in series with R_PTAT vary by two orders of magnitude over the corners, so with a 20 um switch the MSB segment halves at -40 C and the TC at ss_cold_lowv is about 180 ppm/K.
      - high
@@ -136,7 +136,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - At 125 C the common mode is about 0.48 V, and a standard nfet_01v8 pair leaves its source within 0.06 V of ground, so the tail has no headroom. A pfet_01v8_lvt pair would need its source above the 1.62 V supply at ss and -40 C.
      - high
      - The SKY130 input pair is nfet_01v8_lvt, whose gm/ID tables and mismatch are measured beside the other devices. The sizing prints the tail margin at every corner and fails below zero.
-     - In part: ``bin/sourb size sky130`` prints the tail margin at every corner and fails below zero (56.6 mV at ss_reslow_hot_highv at commit 5923137, without the pair's body effect, in doc/sizing_sky130.md), and ``size-tail-above``, ``size-tail-below`` and ``size-tail-vdsat`` of tests/size.test put it either side of zero. The simulated margin is open in ``sourb:bench:tempco``.
+     - In part: ``bin/sourb size sky130`` prints the tail margin at every corner and fails below zero (56.6 mV at ss_reslow_hot_highv at commit 5923137, without the pair's body effect, in doc/sizing_sky130.md), and ``size-tail-above``, ``size-tail-below`` and ``size-tail-vdsat`` of tests/size.test put it either side of zero. No bench prints the simulated margin yet, which is open in ``sourb:size:amplifier``.
    * - DR-18
      - Signoff simulated the committed netlist while a fault's build rewrote only build/sky130/, so faults on the generator could never be caught.
      - high
@@ -161,7 +161,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - One step held the whole core netlist, the switch checks, the 32-code bench, three faults and a recorded signoff run.
      - medium
      - The work is split into two steps, each fault with its part, and the compensation capacitor is sized from the settling bandwidth and the phase margin.
-     - Planning only. The steps are open in ``sourb:size:trim`` and ``sourb:bench:trim_sweep``.
+     - Planning only. The core netlist and its trim landed in the first of the two steps (DR-5 and DR-9 name their coverage), and the trim sweep is open in ``sourb:bench:trim_sweep``.
    * - DR-23
      - The tool's decks loaded the micro-binned models under libs.tech/ngspice while signoff simulates the continuous set under libs.tech/combined, so tables, mismatch and fit would describe other models than the ones judged.
      - high
@@ -191,7 +191,7 @@ The sizing step of SKY130 (``bin/sourb size sky130`` at commit cc5d890) found th
      - The plan's five-transistor OTA drives the core mirror gate, which sits at 0.24 V at 1.62 V, ss and -40 C, while the source of the lvt input pair sits near 0.30 V there. The input pair's drain lies below its source, by 53 mV of margin in a sizing with that OTA.
      - high
      - The amplifier is the folded cascode of Figure 14(b) of the reference paper (section 5.2), whose input drains sit near VDD and whose NMOS mirror drives the gate.
-     - The ``input``, ``source``, ``fold_*`` and ``load_out`` margins of ``bin/sourb size sky130`` at five corners (doc/sizing_sky130.md), and ``size-margin-*`` and ``size-worst-*`` of tests/size.test. The simulated amplifier is open in ``sourb:bench:tempco``.
+     - The ``input``, ``source``, ``fold_*`` and ``load_out`` margins of ``bin/sourb size sky130`` at five corners (doc/sizing_sky130.md), and ``size-margin-*`` and ``size-worst-*`` of tests/size.test. The amplifier is simulated inside the block by the tempco bench in signoff and in the own tempco check, and its simulated margins are open in ``sourb:size:amplifier``.
    * - S-2
      - The textbook R1/R4 = (eta - m1)/(m1 - m3) leaves 7.74 ppm/K after an exact trim, because the R4 currents take 15 to 21% of Q3's bias and make it more PTAT as R4 falls.
      - medium
@@ -201,7 +201,7 @@ The sizing step of SKY130 (``bin/sourb size sky130`` at commit cc5d890) found th
      - A difference between R1A and R1B splits the current between Q1 and Q2 as an offset does, at 48 ppm/K per %, and the plan's budget had no such term. The measured Pelgrom coefficients are also larger than the plan's, so the areas reach 58,069 um2 against the 40,000 um2 stretch row.
      - medium
      - The budget holds R1A to R1B and R4A to R4B beside the plan's terms, and the area is printed against the stretch row, which gates nothing.
-     - The budget lines of ``bin/sourb size sky130``. The simulated Monte Carlo is open in ``sourb:bench:montecarlo``.
+     - The budget lines of ``bin/sourb size sky130``. Signoff runs the Monte Carlo as 40 fixed-seed samples at tt on the schematic for the tc_mismatch and accuracy rows. tc_mismatch misses there (2 of 40 samples past 50 ppm/K, section The schematic in signoff of Sizing on SKY130) and stays open in ``bandgap_sky130:spec:tc_mismatch/schematic``.
    * - S-4
      - The mirror areas that the budget asks for put over 100 pF on the mirror gate, and the unity-gain frequency falls to 13 kHz at hot corners, under the 36.6 kHz that settling in 20 us needs. The input gates on node B, whose impedance is twice node A's, cost up to 15 degrees of phase margin.
      - high
@@ -298,7 +298,7 @@ The fourth review read the folded-cascode sizing and its report. It used the too
      - The budget left out the core cascodes and the folded cascodes, whose VT mismatch reaches the output through the gds of the devices below them, and it read the mirrors' gds at VDS of 0.2 V, below where they work. The gds term added to A1 was 0.00278 per volt for that reason, against 3.29e-05 per volt at the tt working point of the present sizing.
      - medium
      - The gm/ID tables hold VDS from 0.1 to 1.8 V and are read between sweeps, every device is read at the VDS where it works at each corner, the gds term is taken at the tt working point, and the budget holds MC1 to MC4 and MF1 and MF2 (with MP4) beside its other terms, each at the greatest gds/ID over the corners. The cascodes and folded cascodes are sized by the budget like the other matched devices.
-     - In full for the sizing: ``bin/sourb size sky130`` at commit 5923137 prints each device's working VDS and gds/ID at five corners, and the budget closes at 6.08 + 3.3 x 13.23 = 49.74 ppm/K with MC1 to MC2 at 0.65, MC3 to MC1 at 0.35, MC4 to MC1 at 0.01 and MF1 to MF2 at 0.49 ppm/K (doc/sizing_sky130.md). ``size-budget-cascode-under``, ``size-budget-cascode-past``, ``size-gds-worst-*``, ``size-drains``, ``size-gds-term-cascode`` and ``size-fold-ratio`` of tests/size.test and the ``transistor-*`` cases of tests/transistor.test cover it, MP1's gds/ID among them against an ngspice operating point. The simulated Monte Carlo is open in ``sourb:bench:montecarlo`` and ``bandgap_sky130:spec:tc_mismatch``.
+     - In full for the sizing: ``bin/sourb size sky130`` at commit 5923137 prints each device's working VDS and gds/ID at five corners, and the budget closes at 6.08 + 3.3 x 13.23 = 49.74 ppm/K with MC1 to MC2 at 0.65, MC3 to MC1 at 0.35, MC4 to MC1 at 0.01 and MF1 to MF2 at 0.49 ppm/K (doc/sizing_sky130.md). ``size-budget-cascode-under``, ``size-budget-cascode-past``, ``size-gds-worst-*``, ``size-drains``, ``size-gds-term-cascode`` and ``size-fold-ratio`` of tests/size.test and the ``transistor-*`` cases of tests/transistor.test cover it, MP1's gds/ID among them against an ngspice operating point. Signoff runs the Monte Carlo as 40 fixed-seed samples at tt on the schematic for the tc_mismatch and accuracy rows. tc_mismatch misses there (2 of 40 samples past 50 ppm/K, section The schematic in signoff of Sizing on SKY130) and stays open in ``bandgap_sky130:spec:tc_mismatch/schematic``, and on the layout in ``bandgap_sky130:spec:tc_mismatch``.
    * - DR-29
      - At the sized currents the kit's PNP gives VBE1 - VBE2 about 0.64 mV above (kT/q) ln 8 at 27 C, because the recombination part of the base current weighs more in the Q2 units, and the junction model took the difference as exactly (kT/q) ln N.
      - high

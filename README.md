@@ -95,7 +95,7 @@ The tool writes generated files into build/KIT/ only, and signoff judges those. 
 
 ## Device sweeps on several hosts
 
-The gm/ID sweeps and the Monte Carlo runs of `bin/sourb gmid` form one job list, build/KIT/devices.jobs, that GNU parallel runs with one job a core. SOURB_JOBS sets another number of jobs, and SOURB_PARALLEL adds options to parallel. The tables are then written from the run folders by tclsh processes on the local host, as many as SOURB_JOBS names when it is a whole number, or else one a core. To spread the list over several hosts that share the working tree at the same path and have ngspice, GNU parallel and the kit installed, list the hosts in a file, one `user@host` a line (`8/user@host` limits a host to 8 jobs, and `:` is the local host), and run:
+The gm/ID sweeps and the Monte Carlo runs of `bin/sourb gmid` form one job list, build/KIT/devices.jobs, that GNU parallel runs with one job a core. SOURB_JOBS sets another number of jobs, and SOURB_PARALLEL adds options to parallel. The command then reads every run folder and writes the tables itself, in one tclsh process on the local host. To spread the list over several hosts that share the working tree at the same path and have ngspice, GNU parallel and the kit installed, list the hosts in a file, one `user@host` a line (`8/user@host` limits a host to 8 jobs, and `:` is the local host), and run:
 
     SOURB_PARALLEL="--sshloginfile $PWD/hosts --workdir ." bin/sourb gmid sky130
 
