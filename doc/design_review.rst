@@ -41,7 +41,7 @@ First review
      - Switches in series with R_PTAT vary by two orders of magnitude over the corners, so with a 20 um switch the MSB segment halves at -40 C and the TC at ss_cold_lowv is about 180 ppm/K.
      - high
      - Shunt resistors of 128 to 8 times R_PTAT, each with its own switch in series, binary in conductance. Every switch is checked against 0.5% of its shunt at every corner.
-     - In part: ``bin/sourb size sky130`` checks every drawn switch at the five corners with an ngspice operating point at its own source and fails at 0.5% of its shunt or 0.05% of the branch current. At commit d076eb0 the worst figures were 0.133% (bit 0 at ss_cold_lowv) and 0.0033% (bit 4 at ff_hot_lowv), in the section Switch check of Sizing on SKY130. ``switch-ron-*``, ``switch-leakage-*`` and ``switch-worst-*`` of tests/switch.test put a switch either side of each limit and pick the worst corner in both orders, and ``switch-ron-gds`` and ``switch-leakage-route`` hold the two figures against second ngspice runs. The trim sweep over temperature is open in ``sourb:bench:trim_sweep``.
+     - In part: ``bin/sourb size sky130`` checks every drawn switch at the five corners with an ngspice operating point at its own source and fails at 0.5% of its shunt or 0.05% of the branch current. At commit d076eb0 the worst figures were 0.133% (bit 0 at ss_cold_lowv) and 0.0033% (bit 4 at ff_hot_lowv), in the section Switch check of Sizing on SKY130. ``switch-ron-*``, ``switch-leakage-*`` and ``switch-worst-*`` of tests/switch.test put a switch either side of each limit and pick the worst corner in both orders, ``switch-ron-gds`` holds Ron against 1/gds of a second ngspice run, ``switch-leakage-terminals`` holds the off current read at the drain equal to the sum of the other terminal currents, and ``switch-leakage-gmin-ff_hot_lowv`` and ``switch-leakage-gmin-tt`` split it into gmin and the device's own leakage (finding P-3). The trim sweep over temperature is open in ``sourb:bench:trim_sweep``.
    * - DR-6
      - With about 20 pF on the mirror gate, the amplifier tail alone needs about 23 us to pull it 0.75 V after a 1 us ramp.
      - high
@@ -71,7 +71,7 @@ First review
      - One SKY130 signoff run starts about 230 ngspice processes, and SG13G2 adds more, which leaves little of the 60-minute CI limit on 2 cores.
      - medium
      - The R_PTAT short fault targets spec:tc, the trim sweep runs in ``make test`` at tt only, and CI prints the time of each stage.
-     - In part: .ci/run prints the time of each stage. With the 40-sample rows, the four faults and the rotation study in place, it took 693 s on 8 cores at commit f88f3d0 and 1879 s on two cores (``taskset -c 6,7``) at commit 482692b, of which signoff's spec check took 996 s and its faults check 634 s (section Cost of CI of Sizing on SKY130). The R_PTAT short fault, the trim sweep and SG13G2 are not built yet, so their cost is open with ``sourb:fault:ptat_resistor_short``, ``sourb:bench:trim_sweep`` and ``bandgap_sg13g2:*``.
+     - In part: .ci/run prints the time of each stage. With the 40-sample rows, the four faults and the rotation study in place, it took 693 s on 8 cores at commit f88f3d0 and 1879 s on two cores (``taskset -c 6,7``) at commit 482692b, of which signoff's spec check took 996 s and its faults check 634 s. With the own tempco check added to the build stage it took 1674 s on two cores at commit d2d24ad (section Cost of CI of Sizing on SKY130). The R_PTAT short fault, the trim sweep and SG13G2 are not built yet, so their cost is open with ``sourb:fault:ptat_resistor_short``, ``sourb:bench:trim_sweep`` and ``bandgap_sg13g2:*``.
 
 Second review
 -------------
@@ -171,7 +171,7 @@ The third review covers the mirror areas, the output scale, the acceptance compa
      - ngspice applies no tc1 or tc2 to the continuous res_xhigh_po body, so under signoff it is flat over temperature, against -1470 ppm/K in the micro-binned set and -2470 ppm/K stated by the continuous card.
      - high
      - The fit keeps all three sets. The sizing uses -1470 ppm/K, and the predictions are made with each set and compared with their own simulations.
-     - In part: ``fit-run-sky130-resistors``, ``fit-stated-*`` and ``fit-move-tc*`` of tests/fit.test and the three resistor tables of the device fit report. ``bin/sourb check tempco sky130`` runs the built tempco bench at the five corners with every res_xhigh_po mapped to the micro-binned sky130_fd_pr__res_xhigh_po__base, and tests/check.test holds its verdict, its mapping and one mapped unit against the fit at 27 and 125 C. Its figures beside signoff's are in the section The schematic in signoff of Sizing on SKY130. The predictions are open in ``sourb:accept:prediction_sky130``.
+     - In part: ``fit-run-sky130-resistors``, ``fit-stated-*`` and ``fit-move-tc*`` of tests/fit.test and the three resistor tables of the device fit report. ``bin/sourb check tempco sky130``, which ``make check`` and so CI run (finding P-1), runs the built tempco bench at the five corners with every res_xhigh_po mapped to the micro-binned sky130_fd_pr__res_xhigh_po__base, and tests/check.test holds its verdict, its mapping and one mapped unit against the fit at 27 and 125 C. Its figures beside signoff's are in the section The schematic in signoff of Sizing on SKY130. The predictions are open in ``sourb:accept:prediction_sky130``.
 
 Findings of the SKY130 sizing
 -----------------------------
@@ -314,3 +314,49 @@ The fourth review read the folded-cascode sizing and its report. It used the too
      - medium
      - doc/sizing_sky130.md is written again from the printout of one named run. The tool prints whether the area meets or misses the stretch row, read from the specification, and prints the pole in kHz.
      - doc/sizing_sky130.md is written from ``bin/sourb size sky130`` at commit 5923137. ``size-area-meets``, ``size-area-misses`` and ``size-area-garbled`` of tests/size.test and ``kit-spec-max*`` of tests/kit.test cover the area verdict.
+
+
+Findings of a read against the project's rules
+----------------------------------------------
+
+A read of the landed project at commit 895017a against its own rules found P-1 to P-4. The cases of each two-sided bound that were added at the same time found P-5 and P-6 in the tool itself. None of them changes the design, and the sizing at commit d2d24ad writes the same build/sky130/size.tcl as at 895017a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - Signoff loads the kit's continuous models, in which ngspice applies no tc1 or tc2 to the res_xhigh_po body, so signoff's tc row judges resistors that are flat over temperature. The own tempco check, which maps every res_xhigh_po to the micro-binned model whose tc ngspice applies, ran outside make and CI, so no gate held the tc row with the kit's characterised resistor tc.
+     - high
+     - ``make check`` runs ``bin/sourb check tempco sky130`` as ``make check-tempco`` inside ``make all``, so the build stage of CI fails when a corner passes the tc or accuracy limit or a run cannot be read. README.md and Sizing on SKY130 say which resistor each of the two figures judges.
+     - The build stage of ``.ci/run`` at commit d2d24ad on two cores, which printed 7.45 to 14.79 ppm/K (worst at ff_hot_lowv) and at most 0.0847% (tt) at the five corners. The verdict of the check is held by tests/check.test.
+   * - P-2
+     - tests/all.tcl excused every failure of a case that signoff/pending lists as a miss, so a listed case that raised an error read as the expected miss, and a listed case in a file that crashed was reported as not run.
+     - medium
+     - The runner excuses a listed miss only when tcltest reports that the case missed its expected result or output. An error, a setup or cleanup failure, a wrong return code and a crash count as failed. The runner takes another folder and pending list as options.
+     - ``runner-miss-assertion``, ``runner-miss-error``, ``runner-unlisted``, ``runner-miss-passes``, ``runner-miss-crash``, ``runner-garbled-option`` and ``runner-failures-kinds`` of tests/runner.test, on the fixture folders of tests/cases/runner/.
+   * - P-3
+     - The case that was meant to hold the switches' off current against a second run checked that the drain current of the off switch equals the sum of its other terminal currents, which Kirchhoff's law makes true of any figure, and nothing said how much of the off current is ngspice's gmin.
+     - low
+     - The case is named ``switch-leakage-terminals`` for what it checks. Two cases run the check's deck again at gmin = 1e-15 S and hold the fall of the off current of bit 4 within 1% of (1e-12 - 1e-15) S times V(B).
+     - ``switch-leakage-gmin-ff_hot_lowv`` and ``switch-leakage-gmin-tt`` of tests/switch.test. In ``make test`` of ``.ci/run`` at commit d2d24ad, gmin is 0.4833 pA of 60.4241 pA (0.8%) at ff_hot_lowv and 0.6670 pA of 0.6731 pA (99.1%) at tt (section Switch check of Sizing on SKY130).
+   * - P-4
+     - The tempco bench sinks current from the mirror gate until the block has a start-up. Its comment said that the sink draws current only near 0 V, which holds at 0.600 V, but at a Vref near 0.47 V, where a faulted block can rest, it draws about 0.5 uA, so a fault's figure is partly the bench's.
+     - medium
+     - The bench prints the sink's current at the chosen code as ``sink_ua``, and the account of each fault in Sizing on SKY130 states it. The sink and the nodesets stay open in ``sourb:bench:startup`` until the start-up replaces them.
+     - ``tempco-sink`` of tests/tempco.test holds sink_ua at 0.47031 V against the hand figure 30 uA / (1 + exp(20.31 mV / 5 mV)) = 0.5077 uA. In the signoff stage of ``.ci/run`` at commit d2d24ad the sink drew 0.618 to 0.748 uA at the chosen code in the 40 samples of ``emitter_ratio_one``, at a Vref of 0.4683 to 0.4693 V, and 2.6e-12 to 3.1e-12 uA at the five corners and the 40 clean samples (section The schematic in signoff of Sizing on SKY130).
+   * - P-5
+     - ``sourb::size::sized`` set the gds term to the last pass's result before it left its loop of six passes, and then compared that term with itself, so a term that never settled passed and the sizing was written at a term that no pass had used.
+     - medium
+     - The loop fails on the sixth pass that has not settled, before it takes the new term.
+     - ``size-gds-settle-*`` of tests/size.test put the sixth term 1% and 1e-7 /V either side of the fifth. The four cases past a bound failed before the fix.
+   * - P-6
+     - ``sourb::transistor::density_at_vgs`` read a VGS on the first point of a sweep's grid but refused one on the last point as outside the sweep.
+     - low
+     - A VGS on the last grid point is read from the last interval.
+     - ``transistor-vgs-at-high`` of tests/transistor.test, beside the cases just inside and past both ends.

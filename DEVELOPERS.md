@@ -24,7 +24,7 @@ The tool writes generated files only into build/KIT/, and signoff judges those b
 
 sourb::spice::run writes each deck with its own .spiceinit into a fresh run folder and runs `ngspice -b` there with one thread. It reads only `name = value` lines and fails on a non-zero exit, on any line that starts with `Error`, on a line that says the simulation was aborted, and on a missing, repeated, garbled or non-finite value, because ngspice exits 0 after many errors. A deck that prints a sweep prints one scalar per point (for example `value_12 = ...`) from a `while` loop in its control block, so no column format has to be parsed. SOURB_NGSPICE names another ngspice program.
 
-The continuous res_xhigh_po that signoff loads writes its body as an expression of the terminal voltages, so ngspice applies no tc1 or tc2 to it and the resistors stay flat over temperature. `bin/sourb check tempco KIT` therefore runs the tempco bench on a copy of the cells in which every instance is the micro-binned sky130_fd_pr__res_xhigh_po__base of the same nodes, w and l. Its model lines follow the continuous files in the deck, because ngspice keeps the first definition of a subcircuit. The mapping fails on any line that names the resistor in another form.
+The continuous res_xhigh_po that signoff loads writes its body as an expression of the terminal voltages, so ngspice applies no tc1 or tc2 to it and the resistors stay flat over temperature. `bin/sourb check tempco KIT` therefore runs the tempco bench on a copy of the cells in which every instance is the micro-binned sky130_fd_pr__res_xhigh_po__base of the same nodes, w and l. Its model lines follow the continuous files in the deck, because ngspice keeps the first definition of a subcircuit. The mapping fails on any line that names the resistor in another form. `make check` runs the check at the five corners, so `make` and CI fail when a corner passes the tc or accuracy limit with the resistor tc that the chip will have, while signoff judges the same rows with flat resistors.
 
 sourb::study::rotation runs on copies of the built cells in build/KIT/study/rotation/. It takes the tempco bench between its title and its `.control` line as the set-up, so the study starts and solves the block exactly as the bench does, and adds its own control block: every code by `alter` at 27 C, then the chosen codes by `alterparam` and `reset` at 27 C and 125 C. The code is chosen in Tcl from the printed outputs (sourb::study::choose), the first of equal misses. The deviated array is written by sourb::study::array, which puts a B source with `temper` in series with each emitter, so a change of the array's form fails there.
 
@@ -46,7 +46,7 @@ sourb::netlist::bandgap writes the block from the sizing's instance table (`inst
 
 A bench is a plain deck with a title line and no models or cells. sourb::bench::compose writes a run deck as signoff does: the title, the corner's models and parameters, the cells and the rest of the bench.
 
-In ngspice-45 every point of a DC sweep of this block costs as many iterations as an operating point from scratch, and the block has operating points near 0 V and 0.2 V of Vref besides its own at several corners and temperatures. The tempco bench therefore runs one operating point per temperature, in four segments of the sweep, and starts each segment from the sizing's predicted V(A) at its coldest point with `alterparam` and `reset`. The mirror gate and the bias nodes start from their predicted drops below VDD. Until the start-up exists, the bench also sinks current from the mirror gate while Vref lies below 0.45 V, through a B-source that draws under 1 fA at the operating point.
+In ngspice-45 every point of a DC sweep of this block costs as many iterations as an operating point from scratch, and the block has operating points near 0 V and 0.2 V of Vref besides its own at several corners and temperatures. The tempco bench therefore runs one operating point per temperature, in four segments of the sweep, and starts each segment from the sizing's predicted V(A) at its coldest point with `alterparam` and `reset`. The mirror gate and the bias nodes start from their predicted drops below VDD. Until the start-up exists, the bench also sinks current from the mirror gate through a B-source that falls with exp(-(Vref - 0.45 V)/5 mV). It draws about 3e-18 A at 0.600 V but 0.5 uA at 0.47 V, which a faulted block can settle at, so the bench prints its current at the chosen code as `sink_ua`.
 
 Every node of the bench has a shunt of 1e14 Ohm (`rshunt`), without which some operating points end on a singular matrix. A few points still settle at a Vref of kilovolts, where the voltage coefficient of the continuous res_xhigh_po body lets the chain hold any voltage. Such a point is solved again at a tolerance of 1e-5 and then 0.01 K higher, and a point that stays outside the supply is left out, so the sweep is short and the bench prints no TC. The bench tries both ends of the trim first, and when both miss 0.600 V by more than 1% on one side it tries no other code and skips the sweep, which keeps a broken block's run (for example under a fault) to two operating points. The bench prints each point of the sweep as `tempco: T C V V`, a line that signoff does not read as a figure.
 
@@ -60,9 +60,9 @@ Magic loads a stale .mag from its working folder in place of a new cell, so `bin
 
 ## Tests
 
-`make test` runs every tests/*.test file in its own tclsh and ends with the line `N passed, N failed`. Scratch files go to build/test/. Every own check has cases just past each limit, unequal values in both orders where it picks a worst, and a missing or garbled input, which must fail.
+`make test` runs every tests/*.test file in its own tclsh and ends with the line `N passed, N failed`. Scratch files go to build/test/. Every own check has cases just past each limit, on both sides of a two-sided one, unequal values in both orders where it picks a worst, and a missing or garbled input, which must fail.
 
-A case that fails stays in and gets a `miss:` row in signoff/pending. It is never replaced by one that passes.
+A case that fails stays in and gets a `miss:` row in signoff/pending. It is never replaced by one that passes. The runner excuses a listed miss only when tcltest reports that the case missed its expected result or output. A listed case that raises an error, a file that crashes and a listed case that no file runs all count as failed, and so does a listed case that passes. `tclsh tests/all.tcl -directory DIR -pending FILE` runs the files of another folder against another list, which tests/runner.test does on the fixture folders of tests/cases/runner/.
 
 ## Faults
 

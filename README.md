@@ -30,6 +30,8 @@ The sizing step derives every value of the SKY130 core, its trim shunts, the fol
 
 The netlist step writes the schematic of the whole reference except the start-up, the cell `bandgap`, with its 5-bit trim network, and the tempco bench. Signoff holds the schematic to the TC and accuracy rows at the five corners and over 40 mismatch samples. Its figures are in doc/sizing_sky130.md.
 
+Two runs judge the tc row, and they simulate different resistors. Signoff loads the kit's continuous models, in which ngspice applies no tc1 or tc2 to the res_xhigh_po body, so signoff's tc figure is the TC of the block with resistors that are flat over temperature. The own tempco check, `bin/sourb check tempco sky130`, runs the same bench at the five corners with every res_xhigh_po swapped for the kit's micro-binned model, whose characterised tc ngspice applies, so its tc figure is the TC with that resistor tc. `make` runs the check, and `make`, and with it CI, fails when a corner of the check passes the tc or accuracy limit. Both must pass. Only signoff runs the 40 mismatch samples.
+
 | port | function |
 | --- | --- |
 | vdd | supply, 1.62 to 1.98 V |
@@ -59,7 +61,7 @@ The SKY130 and SG13G2 kits must be installed under `$PDK_ROOT` (sky130A and ihp-
 
 ## Set-up
 
-Recompute the paper figures, fit the SKY130 devices, extract their gm/ID tables and mismatch, build every netlist and layout for SKY130 and run the project's own layout checks:
+Recompute the paper figures, fit the SKY130 devices, extract their gm/ID tables and mismatch, build every netlist and layout for SKY130 and run the project's own checks (the centroid, the guard ring, the trim rotation study and the tempco check with the micro-binned resistor):
 
     make
 
@@ -85,7 +87,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
 | `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice and bandgap.spice, the schematics that LVS compares and signoff simulates, and build/sky130/benches/tempco.sp, the tempco bench |
-| `bin/sourb check tempco sky130` | runs the built tempco bench at every corner of the specification in build/sky130/check/tempco/, on a copy of the netlist in which each res_xhigh_po is the micro-binned model whose tc ngspice applies, and fails when a corner misses the tc or accuracy limit |
+| `bin/sourb check tempco sky130` | runs the built tempco bench at every corner of the specification in build/sky130/check/tempco/, on a copy of the netlist in which each res_xhigh_po is the micro-binned model whose tc ngspice applies, and fails when a corner misses the tc or accuracy limit; `make check-tempco` runs it inside `make all` |
 | `bin/sourb study rotation sky130` | adds the deviation of example 1 of section 4 of the reference paper to a copy of the built schematic (20 mV x T/300 K in series with every emitter and N changed by 2%), trims at 27 C at tt as the tempco bench does, prints the untrimmed and trimmed TC at 125 C beside the paper's figures, and fails past 50 ppm/K, 10 ppm/K away from the clean curve rotated about 0 K, or 20% away from the hand figure of the untrimmed shift; `make check-rotation` runs it inside `make all` |
 | `make commit-generated` | copies the generated schematics and benches from build/sky130/ into cells/sky130/ and benches/sky130/ for a commit |
 | `bin/sourb centroid PLAN` | fails unless Q1 and Q2 share their centroid within one 0.005 um grid step |
@@ -103,13 +105,24 @@ The path of the hosts file must be absolute, because parallel starts in build/KI
 
 ## Status
 
-The figures below come from `signoff run signoff/bandgap_sky130.toml` on this commit:
+The figures below come from `.ci/run` on a fresh clone at commit d2d24ad with an empty HOME, held to two cores. Its signoff stage ended in SIGNOFF OPEN, and the run closed with `821 passed, 0 failed`.
 
-| check | pnp_array |
+| check | result |
 | --- | --- |
-| drc (kit KLayout deck and Magic full rules) | pass |
-| lvs (25 devices, 4 ports) | pass |
-| pex | pass |
-| fault guard_ring_missing | caught |
+| drc of pnp_array (kit KLayout deck and Magic full rules) | pass |
+| lvs of pnp_array (netgen: circuits match uniquely; port order) | pass |
+| pex of pnp_array | pass |
+| rebuilt (committed cells and benches equal to the built ones) | pass |
+| faults guard_ring_missing, emitter_ratio_one, input_device_half_width, trim_on_output_scale | all four caught |
 
-Every specification row (tc, tc_mismatch, accuracy, idd, line, psrr, startup) is open, because no bench and no top cell exist yet. The open items are in signoff/pending, which CI prints after every run. The findings of the design review and the test that covers each are in doc/design_review.rst.
+| row | signoff on the schematic, flat resistors | own tempco check, micro-binned resistors |
+| --- | --- | --- |
+| tc, five corners | met, 14.24 to 20.78 ppm/K | met, 7.45 to 14.79 ppm/K |
+| tc_mismatch, 40 samples at tt | missed, 2 of 40 past 50 ppm/K (63.74 ppm/K at worst) | not run |
+| accuracy, 40 samples at tt | met, 0.0667 % at worst | met at the five corners, 0.0847 % at worst |
+
+The rows tc, tc_mismatch and accuracy stay open until the block is laid out and its extracted netlist is simulated, and tc_mismatch also misses on the schematic. The rows idd, line, psrr and startup are open because their benches and the top cell do not exist yet. The open items are in signoff/pending, which CI prints after every run. The findings of the design review and the test that covers each are in doc/design_review.rst, and the figures of each row by corner and sample are in doc/sizing_sky130.md.
+
+## CI
+
+`.ci/run` prints the time of each stage. On two cores, held there by `taskset -c 6,7`, it took 1674 s (27.9 minutes) at commit d2d24ad, with the own tempco check in the build stage, and 1879 s at commit 482692b, before that check was added. The stage times of both runs are in the section Cost of CI of doc/sizing_sky130.md. They move with the load of the machine.

@@ -27,7 +27,7 @@ The body unit is res_xhigh_po 2.85 x 10 um, 7205.2 Ohm at 27 C in the continuous
 
 A1 is solved for zero slope of Vref at 27 C with the whole expression: the R4 branch, each unit's tc1 and tc2, Q1's current through R_PTAT(T), the junction at each unit's own current, and the gds term of the cascoded mirrors. R_OUT then sets Vref to 0.600 V at 27 C. With the A2 error of the whole units and the trim at mid-code, the sizing set predicts 0.59953 V (see the predicted curve below).
 
-The textbook ratio R1/R4 = (eta - m1)/(m1 - m3), with Q1's current exponent m1 = 1.4349 and Q3's m3 = 0.5326 at 27 C, is 4.50. It leaves 4.01 ppm/K after an exact trim. It assumes that Q3's bias does not depend on R4, but the R4 currents flow out of Q3's emitter node and make Q3's current more PTAT as R4 falls, so the ln T terms never cancel completely. The step therefore starts from the textbook ratio and takes the R1/R4 where the exactly trimmed curve is flattest, 5.68, which leaves 3.45 ppm/K (2.70 ppm/K with whole units). With Q3 biased at 40 times the branch current, the textbook ratio removes 97% of the curvature at 27 C, which `size-textbook` of tests/size.test checks.
+The textbook ratio R1/R4 = (eta - m1)/(m1 - m3), with Q1's current exponent m1 = 1.4349 and Q3's m3 = 0.5326 at 27 C, is 4.50. It leaves 4.01 ppm/K after an exact trim. It assumes that Q3's bias does not depend on R4, but the R4 currents flow out of Q3's emitter node and make Q3's current more PTAT as R4 falls, so the ln T terms never cancel completely. The step therefore starts from the textbook ratio and takes the R1/R4 where the exactly trimmed curve is flattest, 5.68, which leaves 3.45 ppm/K (2.70 ppm/K with whole units). With Q3 biased at 40 times the branch current, the textbook ratio leaves less than 3% of the curvature at 27 C, which `size-textbook` of tests/size.test checks.
 
 ## Junction at each device's current
 
@@ -50,7 +50,7 @@ The trim adds binary shunts of the trim unit in parallel with R_PTAT. R_PTAT alo
 | shunts, bit 4 to bit 0 | 7, 14, 28, 56 and 112 trim units (22.0 to 352.5 times R_PTAT) |
 | mid-code | 16, -0.093% off the exact conductance |
 | step | 0.260% of the PTAT conductance, 0.137% of Vref |
-| range | -4.25% to +3.80% of the PTAT conductance, -2.24% to +2.01% of Vref |
+| range | -4.25% to +3.80% of the PTAT conductance, -2.24% to +2.01% of Vref (the second figure printed from commit d076eb0 on) |
 
 Each shunt is switched by an nfet_01v8 of L 0.5 um between the shunt and the Q2 emitters. The switches are sized at ss_cold_lowv, where the shunts take the +15% resistor shift and the switch source sits at 0.747 V. Each switch is as wide as it must be for an on-resistance of 0.25% of its shunt, half the 0.5% limit. The on-resistance comes from the gm/ID tables, 107,637 Ohm um at that corner. The tables hold VSB = 0, so their VGS is lowered by the body shift of 0.155 V that kits/sky130.tcl states from an ngspice operating point. ID/VDS is read at the tables' VDS of 0.1 V, where it lies below the conductance at zero VDS, so the figure errs high.
 
@@ -112,13 +112,22 @@ The figures below come from `bin/sourb size sky130` at commit d076eb0, which giv
 | 3 | 0.0923 | ss_cold_lowv | 0.001677 | ff_hot_lowv |
 | 4 | 0.0918 | ss_cold_lowv | 0.003327 | ff_hot_lowv |
 
-The micro-binned trim unit lies 19% to 26% below the continuous one at every corner, so it sets every shunt in the check. At ss_cold_lowv ngspice reads Ron 2.3 times (bit 0) to 3.4 times (bit 4) below the figure from the gm/ID tables, so each switch is wider than the 0.25% share needs. The tables are read at their least VDS of 0.1 V, where a switch with about 0.1 V of overdrive is close to saturation, while the check reads it at 10 mV. Ron at 10 mV still errs high, since a drop of 1 mV reads 7% less and a switch drops under 0.1 mV in the block. At tt and the cold corners the off current is mostly ngspice's gmin of 1e-12 S across the drain junction times V(B), so those figures also err high. `switch-ron-gds` of tests/switch.test holds the check's Ron of bit 0 at ss_cold_lowv within 15% of 1/gds from a second ngspice run (ratio 1.074), and `switch-leakage-route` holds the off current of bit 4 at ff_hot_lowv against the sum of its other terminal currents. `switch-ron-table`, which holds the same Ron within 25% of the tables' figure, fails at a ratio of 0.434 for the reason above and is listed as a miss in signoff/pending.
+The micro-binned trim unit lies 19% to 26% below the continuous one at every corner, so it sets every shunt in the check. At ss_cold_lowv ngspice reads Ron 2.3 times (bit 0) to 3.4 times (bit 4) below the figure from the gm/ID tables, so each switch is wider than the 0.25% share needs. The tables are read at their least VDS of 0.1 V, where a switch with about 0.1 V of overdrive is close to saturation, while the check reads it at 10 mV. Ron at 10 mV still errs high, since a drop of 1 mV reads 7% less and a switch drops under 0.1 mV in the block (the shunt current (V(B) - V(e2)) over the shunt, times Ron, in the tables above). `switch-ron-gds` of tests/switch.test holds the check's Ron of bit 0 at ss_cold_lowv within 15% of 1/gds from a second ngspice run (ratio 1.074), and `switch-leakage-terminals` holds the off current of bit 4 at ff_hot_lowv equal to the sum of its source, bulk and gate currents, which shows that the deck reads the switch's own drain.
+
+ngspice puts its gmin of 1e-12 S across the drain junction, so part of every off current is gmin times V(B). `switch-leakage-gmin-ff_hot_lowv` and `switch-leakage-gmin-tt` run the check's deck again at gmin = 1e-15 S and hold the difference within 1% of (1e-12 - 1e-15) S times V(B). In `make test` of `.ci/run` at commit d2d24ad they printed these figures for bit 4:
+
+| corner | V(B) (V) | off current at gmin 1e-12 S (pA) | at gmin 1e-15 S (pA) | gmin's part (pA) | gmin's part (%) |
+| --- | --- | --- | --- | --- | --- |
+| ff_hot_lowv | 0.4838 | 60.4241 | 59.9408 | 0.4833 | 0.8 |
+| tt | 0.6676 | 0.6731 | 0.0062 | 0.6670 | 99.1 |
+
+At ff_hot_lowv, where the check reads its largest off current, the figure is the device's own leakage. At tt it is almost all gmin, and the switch itself leaks about 6 fA, so the off currents of the cold corners and tt in the tables above err high. `switch-ron-table`, which holds the same Ron within 25% of the tables' figure, fails at a ratio of 0.434 for the reason above and is listed as a miss in signoff/pending.
 
 The check covers Ron and the off current of each switch at the sizing's predicted node voltages. It does not simulate the switches inside the block, and it leaves out mismatch and the voltage coefficient of a shunt chain, whose units each carry only a fraction of V(B) - V(e2).
 
 ## Amplifier and mirrors
 
-The amplifier is the folded cascode of Figure 14(b) of "Smart voltage measurement systems and bandgap references" (section 5.2): an nfet_01v8_lvt input pair in weak inversion whose drains fold into PMOS current sources MS1 and MS2 near VDD, PMOS cascodes MF1 and MF2, and an NMOS mirror ML1 and ML2 at the bottom, whose output drives the core mirror gate. A five-transistor OTA with a PMOS load does not fit, because the core mirror gate sits near 0.24 V at 1.62 V, ss and -40 C, below the input pair's source.
+The amplifier is the folded cascode of Figure 14(b) of "Smart voltage measurement systems and bandgap references" (section 5.2): an nfet_01v8_lvt input pair in weak inversion whose drains fold into PMOS current sources MS1 and MS2 near VDD, PMOS cascodes MF1 and MF2, and an NMOS mirror ML1 and ML2 at the bottom, whose output drives the core mirror gate. A five-transistor OTA with a PMOS load does not fit, because the core mirror gate then sits below the input pair's source at 1.62 V, ss and -40 C (finding S-1 of the design review).
 
 | role | instances | device | W (um) | L (um) | fingers x width (um) | stack | I (uA) | gm/ID (/V) | VGS (V) | Vdsat (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -155,7 +164,7 @@ Each margin is VDS minus the saturation voltage, the larger of the model's Vdsat
 | ss_reslow_hot_highv | 143.1 | 871.3 | 871.3 | 759.9 | 859.0 | 769.5 | 361.9 | 660.6 | 59.2 | 1210.9 | 161.8 | 552.7 | 589.6 | 459.0 |
 | ff_reshigh_cold_highv | 75.7 | 845.8 | 845.8 | 1029.9 | 829.3 | 999.9 | 438.1 | 610.0 | 324.7 | 1244.8 | 88.8 | 885.6 | 948.5 | 525.6 |
 
-The least margin is the bias sink's at ff_hot_lowv, 32.7 mV. The NMOS unit under MPB sits at VDD less the diode's VGS of about 1.47 V, which is high because MPB runs at gm/ID of 4.44. The tail keeps 59.2 mV at ss_reslow_hot_highv. The tables hold VSB = 0, so the input pair's body effect is not in these figures. Its source sits 0.1 to 0.3 V above VSS, which raises its VGS by some tens of mV and takes that from the tail margin at 125 C. The schematic benches measure it.
+The least margin is the bias sink's at ff_hot_lowv, 32.7 mV. The NMOS unit under MPB sits at VDD less the diode's VGS of about 1.47 V, which is high because MPB runs at gm/ID of 4.44. The tail keeps 59.2 mV at ss_reslow_hot_highv. The tables hold VSB = 0, so the input pair's body effect is not in these figures. Its source sits above VSS, which raises its VGS and takes that from the tail margin at 125 C. No bench prints the simulated margins yet, and `sourb:size:amplifier` in signoff/pending holds them open.
 
 ## Working points and the gds term
 
@@ -264,7 +273,9 @@ The slope at 27 C is compared at one point with a closed form from the fitted Vg
 
 `bin/sourb netlist sky130` writes the schematic of the block, `bandgap`, from build/sky130/size.tcl, and the tempco bench. `signoff run signoff/bandgap_sky130.toml` holds the schematic to the rows tc (five corners), tc_mismatch and accuracy (40 mismatch samples at tt). Until the layout exists, each row's schematic item carries its figure and the row itself stays open.
 
-The figures below come from the signoff stage of `.ci/run` on a fresh clone at commit f88f3d0 with an empty HOME on 8 cores, which ended in SIGNOFF OPEN and `659 passed, 0 failed`. The schematic is the same as at commit 747eeb9, and the corner figures and the two failing samples are the ones that the earlier run printed as well. Signoff simulates the continuous models, whose res_xhigh_po is flat over temperature. The own tempco check, `bin/sourb check tempco sky130` at commit 747eeb9, runs the same bench at the five corners with the micro-binned res_xhigh_po, whose tc ngspice applies.
+The figures below come from `.ci/run` on a fresh clone at commit d2d24ad with an empty HOME, held to two cores: signoff's columns from its signoff stage, which ended in SIGNOFF OPEN, and the own check's from its build stage, which runs `bin/sourb check tempco sky130` as `make check-tempco`. The run closed with `821 passed, 0 failed`. Every figure is the same as in the runs at commits 747eeb9 and f88f3d0, whose schematic is the same. The bench of d2d24ad also prints the current of its start-up sink at the chosen code, which the earlier bench did not.
+
+The two columns judge different resistors. Signoff loads the kit's continuous res_xhigh_po, whose body ngspice keeps flat over temperature, so signoff's TC is that of a block whose resistors have no tc. The own check maps every res_xhigh_po to the micro-binned model, whose characterised tc ngspice applies (-1443.0 ppm/K for the body unit), so its TC is that of a block with the kit's resistor tc. Both must meet the rows, and `make` and CI fail when a corner of the own check passes 50 ppm/K or 0.25%.
 
 | corner | code | Vref at 27 C (V) | error (%) | TC (ppm/K) | 0 K intercept (V) | own check: code | error (%) | TC (ppm/K) | 0 K intercept (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -283,29 +294,31 @@ The figures below come from the signoff stage of `.ci/run` on a fresh clone at c
 
 tc_mismatch is a miss of the design and stays in signoff/pending with these figures. It cannot be put down to the flat resistors, because the own check runs no mismatch samples. Signoff's nominal TC at tt under flat resistors, 16.28 ppm/K, already takes a third of the row before any mismatch.
 
-The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K intercept of 0.59966 V with the micro-binned tc it is sized for, 1.29 ppm/K and 0.59960 V with the micro-binned resistance, and 34.16 ppm/K and 0.60534 V with the flat resistors that signoff simulates. The schematic reads 14.21 ppm/K and 0.5972 V in the own check and 16.28 ppm/K and 0.60224 V under signoff. The prediction therefore misses the simulated curve by far more than the acceptance's 2 mV and factor of 1.5, in both resistor sets, and the comparison stays open in `sourb:accept:prediction_sky130`.
+The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K intercept of 0.59966 V with the micro-binned tc it is sized for, 1.29 ppm/K and 0.59960 V with the micro-binned resistance, and 34.16 ppm/K and 0.60534 V with the flat resistors that signoff simulates. The schematic reads 14.21 ppm/K and 0.5972 V in the own check and 16.28 ppm/K and 0.60224 V under signoff. The predicted TC therefore misses the simulated one by a factor of 2.1 with flat resistors and 11 with micro-binned ones, far past the acceptance's factor of 1.5, and the intercepts lie 3.1 mV and 2.4 mV away, past its 2 mV. The comparison stays open in `sourb:accept:prediction_sky130`.
 
-Signoff's faults check caught all four faults in that run. `emitter_ratio_one` and `input_device_half_width` were caught by the schematic item of the accuracy row on all 40 samples, at 21.78 to 21.94 % and 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V, so the bench tries only the two ends of the trim and skips the sweep. `trim_on_output_scale` made `make check-rotation` exit with "past 50 ppm/K" (see Trim rotation study below), and `guard_ring_missing` made `make check-guard-ring` report one PNP group without a closed ring.
+Signoff's faults check caught all four faults in that run. `emitter_ratio_one` and `input_device_half_width` were caught by the schematic item of the accuracy row on all 40 samples, at 21.78 to 21.94 % and 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V. In 79 of the 80 sample runs both ends of the trim missed on the same side, so the bench tried only those two codes and skipped the sweep. In sample 23 of `input_device_half_width` it solved every code, chose code 1 at 60.15 % and skipped the sweep.
+
+The bench-side sink draws a share of the fault's current. With one Q2 unit the block rests at a Vref of 0.4683 to 0.4693 V, where the sink draws 0.618 to 0.748 uA from the mirror gate at the chosen code, against a branch current of 1.364 uA in the sized block. The accuracy figure of `emitter_ratio_one` therefore describes the block with that sink, and the start-up that replaces it may leave the faulted block in another state. With a halved input device Vref lies at 0.950 to 0.962 V and the sink draws under 1.2e-42 uA. At the five corners and the 40 clean samples it draws 2.6e-12 to 3.1e-12 uA. These figures are the bench's `sink_ua` lines in the run logs of the same signoff stage. `trim_on_output_scale` made `make check-rotation` exit with "past 50 ppm/K" (see Trim rotation study below), and `guard_ring_missing` made `make check-guard-ring` report one PNP group without a closed ring.
 
 ### Cost of CI
 
-`.ci/run` prints the time of each stage. The run above took 693 s on 8 cores. A second `.ci/run` on a fresh clone at commit 482692b, with an empty HOME and held to two cores by `taskset -c 6,7`, took 1879 s and gave the same verdict and counts.
+`.ci/run` prints the time of each stage. The run above took 1674 s on two cores, held there by `taskset -c 6,7` while other work ran on the other cores of the machine. The earlier runs are kept beside it. The run at commit f88f3d0 had 8 cores, and the one at commit 482692b two, held the same way. Signoff runs its checks side by side, so its parts add up to more than its own time.
 
-| stage | 8 cores, f88f3d0 (s) | 2 cores, 482692b (s) |
-| --- | --- | --- |
-| install and tools | 0 | 0 |
-| build (`make clean all`, with the switch check and the rotation study) | 91 | 154 |
-| fit of SG13G2 | 2 | 5 |
-| test (`make test`) | 70 | 90 |
-| signoff | 530 | 1630 |
-| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 | 996 |
-| of which faults (a clean spec run, 80 sample runs of two faults, the rotation study twice and the guard ring rule) | 278 | 634 |
-| of which drc, lvs and pex of the PNP array | 101 | 120 |
-| total | 693 | 1879 |
+| stage | 8 cores, f88f3d0 (s) | 2 cores, 482692b (s) | 2 cores, d2d24ad (s) |
+| --- | --- | --- | --- |
+| install and tools | 0 | 0 | 0 |
+| build (`make clean all`, with the switch check and the rotation study, and from d2d24ad on the own tempco check at five corners) | 91 | 154 | 265 |
+| fit of SG13G2 | 2 | 5 | 4 |
+| test (`make test`) | 70 | 90 | 97 |
+| signoff | 530 | 1630 | 1308 |
+| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 | 996 | 772 |
+| of which faults (the rotation study and the guard ring rule, each clean and patched, and 80 sample runs of two faults) | 278 | 634 | 536 |
+| of which drc, lvs and pex of the PNP array | 101 | 120 | 118 |
+| total | 693 | 1879 | 1674 |
 
-On two cores CI takes 31.3 minutes, inside the 45 minutes that finding DR-11 of the design review sets, with the 40-sample rows and their faults in place. The spec check's 45 tempco runs take over half of it. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
+On two cores CI takes 27.9 minutes at commit d2d24ad, inside the 45 minutes that finding DR-11 of the design review sets, with the own tempco check in the build stage. The 40-sample rows of the spec check take about half of it. The time of a stage moves with the load of the machine, which is why the spec check of d2d24ad, with the same 45 runs, took less than that of 482692b. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
 
-Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. In the run at commit 747eeb9, seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out. In the run at commit f88f3d0, points in six runs were solved again and none was left out either.
+Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. In the runs at commits 747eeb9 and d2d24ad, seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out. In the run at commit f88f3d0, points in six runs were solved again and none was left out either.
 
 ## Trim rotation study
 
@@ -342,9 +355,9 @@ The fault `trim_on_output_scale` (tests/faults/trim_on_output_scale.patch) patch
 | deviated, untrimmed | 13 | 0.610620 | 0.616034 | 92.07 |
 | deviated, trimmed | 14 | 0.600548 | 0.605867 | 90.46 |
 
-The trim now scales the deviated curve instead of rotating it. The trimmed block reads 90.46 ppm/K, past the limit of 50 ppm/K, and lies 47.31 ppm/K from the clean curve rotated about 0 K. One code moves Vref by about 1.7% on the output scale, against 0.17% on A1.
+The trim now scales the deviated curve instead of rotating it. The trimmed block reads 90.46 ppm/K, past the limit of 50 ppm/K, and lies 47.31 ppm/K from the clean curve rotated about 0 K.
 
-A probe of the study on a netlist in which only the shunts were moved, without the fixed mid-code shunt or the longer R_OUT, shows why the patch keeps them. There the block loses the mid-code conductance of R_PTAT, the clean block reaches only 0.588985 V at code 0 (1.836% low), and the deviated block at code 0 reads 13.30 ppm/K. The study failed that netlist only because the clean block could not be trimmed, not on the rotation.
+A probe of the study at commit b39246e on a netlist in which only the shunts were moved, without the fixed mid-code shunt or the longer R_OUT, shows why the patch keeps them. There the block loses the mid-code conductance of R_PTAT, the clean block reaches only 0.588985 V at code 0 (1.836% low), and the deviated block at code 0 reads 13.30 ppm/K. The study failed that netlist only because the clean block could not be trimmed, not on the rotation.
 
 ## Tests
 
