@@ -146,14 +146,14 @@ test study-verdict-clean "a trim that rotates the curve back about 0 K holds" -b
     dict get [judge [figures]] failing
 } -result {}
 
-foreach {label tc count} {inside 49.9 0 past 50.1 1 negative -50.1 1} {
+foreach {label tc count} {inside 49.9 0 past 50.1 1 negative-inside -49.9 0 negative -50.1 1} {
     test study-verdict-tc-$label "a trimmed TC of $tc ppm/K at 125 C on the rotated curve gives $count failure" -body {
         set verdict [judge [figures clean_hot [hot $tc] trimmed_hot [hot $tc]]]
         list [llength [dict get $verdict failing]] [string match "*past 50 ppm/K*" [dict get $verdict failing]]
     } -result [list $count $count]
 }
 
-foreach {label apart count} {inside 9.9 0 past 10.1 1 below -10.1 1} {
+foreach {label apart count} {inside 9.9 0 past 10.1 1 below-inside -9.9 0 below -10.1 1} {
     test study-verdict-rotation-$label "a trimmed block $apart ppm/K off the rotated clean curve gives $count failure" -body {
         set verdict [judge [figures trimmed_hot [hot [expr {12 + $apart}]]]]
         list [llength [dict get $verdict failing]] [string match "*from the clean curve rotated about 0 K*" [dict get $verdict failing]]

@@ -49,6 +49,10 @@ test switch-leakage-past "an off current of 501 pA at ff_hot, 0.0501% of ib, fai
     dict get [judge [figures ff_hot ioff_4 501e-12]] failing
 } -result {{bit 4: off current/ib 0.0501% at ff_hot, at or past the limit of 0.05%}}
 
+test switch-leakage-inside-negative "an off current of -499 pA, sourced into node B, meets the limit" -body {
+    dict get [judge [figures ff_hot ioff_4 -499e-12]] failing
+} -result {}
+
 test switch-leakage-past-negative "an off current of -501 pA, sourced into node B, fails as well" -body {
     dict get [judge [figures ff_hot ioff_4 -501e-12]] failing
 } -result {{bit 4: off current/ib 0.0501% at ff_hot, at or past the limit of 0.05%}}

@@ -182,6 +182,15 @@ test tempco-retry-once "the points at -40, -35 and -30 C, at 5 V at the exact te
         [regexp -all -line {^tempco: -?[0-9]+ C gives .* V outside the supply and is solved again$} $text]
 } -result {0 0.000 6}
 
+test tempco-retry-negative "the points at -40, -35 and -30 C, at -5 V at the exact temperature, are solved again 0.01 K higher and the sweep keeps every point" -body {
+    puts "tempco: running the bench on retry_negative.sp"
+    set values [tempco_run retry_negative.sp]
+    set text [sourb::text [file join [folder retry_negative.sp] output.txt] "ngspice output file"]
+    puts "tempco:   printed: $values"
+    list [dict get $values trim_code] [format %.3f [dict get $values tc_ppm]] \
+        [regexp -all -line {^tempco: -?[0-9]+ C gives .* V outside the supply and is solved again$} $text]
+} -result {0 0.000 6}
+
 test tempco-retry-lower "the points at -40, -35 and -30 C, at 5 V at the exact temperature and 0.01 K higher, are solved again 0.01 K lower and the sweep keeps every point" -body {
     puts "tempco: running the bench on retry_lower.sp"
     set values [tempco_run retry_lower.sp]
