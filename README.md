@@ -30,7 +30,7 @@ The sizing step derives every value of the SKY130 core, its trim shunts, the fol
 
 The netlist step writes the schematic of the whole reference except the start-up, the cell `bandgap`, with its 5-bit trim network, and the tempco bench. Signoff holds the schematic to the TC and accuracy rows at the five corners and over 40 mismatch samples. Its figures are in doc/sizing_sky130.md.
 
-Two runs judge the tc row, and they simulate different resistors. Signoff loads the kit's continuous models, in which ngspice applies no tc1 or tc2 to the res_xhigh_po body, so signoff's tc figure is the TC of the block with resistors that are flat over temperature. The own tempco check, `bin/sourb check tempco sky130`, runs the same bench at the five corners with every res_xhigh_po swapped for the kit's micro-binned model, whose characterised tc ngspice applies, so its tc figure is the TC with that resistor tc. `make` runs the check, and `make`, and with it CI, fails when a corner of the check passes the tc or accuracy limit. Both must pass. Only signoff runs the 40 mismatch samples.
+Two runs judge the tc row, and they simulate different resistors. Signoff loads the kit's continuous models, in which ngspice applies no tc1 or tc2 to the res_xhigh_po body, so signoff's tc figure is the TC of the block with resistors that are flat over temperature. The own tempco check, `bin/sourb check tempco sky130`, runs the same bench at the five corners with every res_xhigh_po swapped for the kit's micro-binned model, whose characterised tc ngspice applies, so its tc figure is the TC with that resistor tc. `make` runs the check and fails, and CI with it, when a corner of the check passes the tc or accuracy limit. Both must pass. Only signoff runs the 40 mismatch samples.
 
 | port | function |
 | --- | --- |
