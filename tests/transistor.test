@@ -154,7 +154,7 @@ foreach {label vgs result} {
     at-high 0.8 8.00000e-08
     past-high 0.8001 {pfet_01v8: VGS 0.8001 V lies outside the sweep of L = 1 um}
 } {
-    test transistor-vgs-$label "VGS $vgs V at VDS 0.2 V [expr {[string match inside* $label] ? "reads ID/W $result A/um" : "fails"}]" -body {
+    test transistor-vgs-$label "VGS $vgs V at VDS 0.2 V [expr {[string match past* $label] ? "fails" : "reads ID/W $result A/um"}]" -body {
         if {[catch {sourb::transistor::density_at_vgs [tables two_up] pfet_01v8 1 tt 0.2 $vgs} density]} {
             return $density
         }
