@@ -230,21 +230,30 @@ dict set kit mismatch {
 }
 
 # Netlists and benches
-# The tempco bench starts each operating point from the predicted V(A) of its segment of the
-# sweep, and takes the 27 C tangent between the two temperatures below. Its options line sets
-# the tolerance that the 0.13% trim step and the tangent need, and a shunt of 1e14 Ohm from
-# every node, without which some operating points end on a singular matrix and a Vref of
-# volts; at about 2,000 nodes it moves Vref by some microvolts. A point whose Vref still lies
-# outside the supply is solved again at the retry tolerance. A run whose best code misses the
-# nominal output by more than reach skips the sweep. Until the block has a start-up,
-# the bench sinks {current threshold width} from the mirror gate, a current that falls with
-# exp(-(Vref - threshold)/width), because operating points near 0 and 0.2 V of Vref exist at
-# several corners and temperatures.
+# The tempco bench trims at the trim temperature and then sweeps from it in steps of step
+# kelvin up to the last and down to the first temperature of the sizing's table, each point
+# started from its neighbour's solution, and takes the tangent at the trim temperature
+# between the two temperatures of tangent. A point more than band of the nominal output off
+# it, or more than line volts off the line through its two neighbours, is solved again from
+# its other side, and voids the sweep if it stays. The nets that the sizing does not predict
+# are tied to their nodesets through the first value of link, or the second while the bench
+# has no solution of its own yet. Its options line sets the tolerance that the 0.13% trim
+# step and the tangent need, and a shunt of 1e14 Ohm from every node, without which some
+# operating points end on a singular matrix and a Vref of volts; at about 2,000 nodes it
+# moves Vref by some microvolts. A point whose Vref lies outside the supply is solved again
+# at the retry tolerance. A run whose best code misses the nominal output by more than reach
+# skips the sweep. Until the block has a start-up, the bench sinks {current threshold width}
+# from the mirror gate, a current that falls with exp(-(Vref - threshold)/width), because
+# operating points near 0 and 0.2 V of Vref exist at several corners and temperatures.
 dict set kit netlist {
     resistor sky130_fd_pr__res_xhigh_po
     start {30e-6 0.45 0.005}
-    segments 4
+    trim 27
+    step 5
     tangent {22 32}
+    band 0.1
+    line 2e-4
+    link {1 1e15}
     reltol 1e-6
     options {rshunt=1e14}
     reach 0.01

@@ -97,26 +97,48 @@ test netlist-nokit "a kit named nokit fails" -body {
 } -match glob -result {unknown kit 'nokit'*}
 
 # Bench
-test netlist-tempco-codes "the tempco bench tries both ends, then 32 codes, and sweeps 34 temperatures in four segments" -body {
+test netlist-tempco-codes "the tempco bench tries both ends, then the 30 other codes, and sweeps 35 temperatures from 27 C up to 125 C and down to -40 C, each after a reset" -body {
     set text [sourb::netlist::tempco $kit $size test]
-    set searches [lmap line [lines_of $text "foreach code"] {lrange $line 2 end}]
-    set ends [lindex $searches 0]
-    set codes [lindex [lines_of [string map {"\n  " "\n"} $text] "foreach code"] 1]
-    set sweeps [lines_of $text "foreach celsius"]
-    set temps {}
-    foreach line $sweeps {
-        if {[llength $line] > 4} {
-            lappend temps {*}[lrange $line 2 end]
-        }
+    set lines [split $text \n]
+    set codes [lmap index [lsearch -all -regexp $lines {^ *foreach code }] {lrange [string trim [lindex $lines $index]] 2 end}]
+    set halves {}
+    foreach index [lsearch -all -regexp $lines {^ *foreach celsius }] {
+        set line [string trim [lindex $lines $index]]
+        set body [lrange $lines $index+1 [lsearch -start $index -regexp $lines {^ *rusage totiter$}]]
+        lappend halves [list [lrange $line 2 end] [expr {[lsearch -regexp $body {^ *reset$}] >= 0}]]
     }
-    puts "  ends $ends, then [expr {[llength $codes] - 2}] codes, [llength $temps] temperatures from [lindex $temps 0] to [lindex $temps end]"
-    list $ends [expr {[llength $codes] - 2}] [llength $temps] [lindex $temps 0] [lindex $temps end] \
-        [llength [lines_of $text "alterparam start_a"]]
-} -result {{0 31} 32 34 -40 125 4}
+    lassign $halves up down
+    puts "  codes [lindex $codes 0], then [llength [lindex $codes 1]]; up [lindex $up 0]; down [lindex $down 0]"
+    list [lindex $codes 0] [llength [lindex $codes 1]] [lindex $up 0 0] [lindex $up 0 end] [llength [lindex $up 0]] \
+        [lindex $down 0 0] [lindex $down 0 end] [llength [lindex $down 0]] [lindex $up 1] [lindex $down 1] \
+        [llength [lines_of $text "alterparam link = 1"]]
+} -result {{0 31} 30 32 125 20 22 -40 14 1 1 1}
 
-test netlist-segments-short "a node table shorter than the segments fails" -body {
-    failure {sourb::netlist::segments {temps {-40 0} va {0.8 0.7}} 4}
-} -result {the sizing's node table holds 2 temperatures and 2 values of V(A), too few for 4 segments}
+test netlist-tempco-nets "the bench starts the 22 named nets of the block, six from the sizing's prediction" -body {
+    set nets [sourb::netlist::nets 5]
+    set text [sourb::netlist::tempco $kit $size test]
+    list [llength $nets] $nets [llength [regexp -all -inline -line {^rset_\w+ xdut\.\w+ set_\w+ \{link\}$} $text]]
+} -result {22 {a b cbias d1 d2 d3 d4 d5 e2 e3 f1 f2 gate nbias nmir pbias s0 s1 s2 s3 s4 tail} 16}
+
+test netlist-grid "the sweep runs from 27 C in 5 K steps, with shorter last steps to -40 and 125 C" -body {
+    sourb::netlist::grid -40 125 27 5
+} -result {-40 -38 -33 -28 -23 -18 -13 -8 -3 2 7 12 17 22 27 32 37 42 47 52 57 62 67 72 77 82 87 92 97 102 107 112 117 122 125}
+
+test netlist-grid-even "a span that the steps meet takes no shorter step" -body {
+    sourb::netlist::grid -40 125 25 5
+} -result {-40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125}
+
+foreach {label first last trim step} {below -40 125 -40 5 above -40 125 125 5 step -40 125 27 0} {
+    test netlist-grid-$label "a sweep from -40 to 125 C that starts at $trim C in steps of $step K fails" -body {
+        failure {sourb::netlist::grid $first $last $trim $step}
+    } -result "the sweep from $first to $last C cannot start at $trim C in steps of $step K"
+}
+
+test netlist-tangent-off-grid "a tangent point that is not a temperature of the sweep fails" -body {
+    set broken $kit
+    dict set broken netlist tangent {20 32}
+    failure {sourb::netlist::tempco $broken $size test}
+} -match glob -result {the tangent point 20 C is not a temperature of the sweep -40, -38, *}
 
 # Sizing parts
 test netlist-switch-share "every switch is sized to half the 0.5% limit of its shunt at ss_cold_lowv" -body {

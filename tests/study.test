@@ -92,7 +92,7 @@ test study-setup-no-control "a bench without a control section fails" -body {
 
 test study-search-deck "the search deck starts from V(A), sets every code by alter and retries a point outside the supply" -body {
     set deck [sourb::study::search_deck "study search" {.temp 27} {} {} 5 {27 0.6713} {reltol 1e-6 retry 1e-5}]
-    list [regexp -line {^alterparam start_a = 0.6713$} $deck] [regexp -line {^foreach code 0 1 2 .* 31$} $deck] \
+    list [regexp -line {^alterparam ns_a = 0.6713\nalterparam ns_b = 0.6713$} $deck] [regexp -line {^foreach code 0 1 2 .* 31$} $deck] \
         [regexp -line {alter vtrim\$&bit dc = } $deck] [regexp {option reltol=1e-5} $deck] \
         [regexp -line {echo "study_code_\$code = \$&value"} $deck]
 } -result {1 1 1 1 1}
@@ -102,7 +102,7 @@ test study-point-deck "the point deck holds each code by parameter at each tempe
     list [llength [regexp -all -line -inline {^alterparam trim1 = 1$} $deck]] \
         [llength [regexp -all -line -inline {^alterparam trim4 = 1$} $deck]] \
         [llength [regexp -all -line -inline {^alterparam trim0 = 0$} $deck]] \
-        [regexp -line {^alterparam start_a = 0.4900$} $deck] [regexp -line {echo "study_18_125 = } $deck]
+        [regexp -line {^alterparam ns_a = 0.4900\nalterparam ns_b = 0.4900$} $deck] [regexp -line {echo "study_18_125 = } $deck]
 } -result {2 2 2 1 1}
 
 # Trim choice

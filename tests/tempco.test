@@ -2,9 +2,10 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# The bench keeps every Vref as a string of six significant digits, so a figure is good to
-# about 1 uV of Vref, 0.01 ppm/K of box TC and 30 uV of intercept
-set tolerance {trim_code 0 vref_v 1e-6 vref_error_pct 2e-4 tc_ppm 0.02 intercept_v 5e-5}
+# The bench keeps every Vref in double precision and prints six significant digits; the
+# printed Vref at the chosen code is the text that the trim search compares, so a figure is
+# good to about 1 uV of Vref, 0.001 ppm/K of TC and 2 uV of intercept
+set tolerance {trim_code 0 vref_v 1e-6 vref_error_pct 2e-4 tc_ppm 1e-3 slope_ppm 1e-3 intercept_v 2e-6}
 
 # Return the tempco bench of the SKY130 kit and the built sizing, written once
 proc bench {} {
@@ -57,43 +58,47 @@ proc misses {fixture hand} {
 # Return the hand figures of a fixture that is flat in temperature
 proc flat {code vref} {
     dict create trim_code $code vref_v $vref vref_error_pct [expr {abs($vref - 0.600) / 0.600 * 100}] \
-        tc_ppm 0.0 intercept_v $vref
+        tc_ppm 0.0 slope_ppm 0.0 intercept_v $vref
 }
 
-# Box TC with the maximum first: Vref = 0.6 V - 0.1 uV/K^2 (T + 10 C)^2, top at -10 C and
-# bottom at 125 C, tangent slope over 22 and 32 C
-test tempco-box-falling "a Vref falling from its top at -10 C to 125 C gives a box TC of 1.8225 mV / (0.600 V x 165 K) = 18.409 ppm/K" -body {
+# Box TC with the maximum first: Vref = 0.6 V - 0.1 uV/K^2 (T + 10 C)^2, top at -10 C between
+# the sweep's points at -13 and -8 C, so the highest point is -8 C; bottom at 125 C; tangent
+# slope over 22 and 32 C
+test tempco-box-falling "a Vref falling from its top at -10 C to 125 C gives a box TC of 0.1 uV/K^2 x (135^2 - 2^2) K^2 / (0.600 V x 165 K) = 18.405 ppm/K over the points at -8 and 125 C" -body {
     set vref [expr {0.6 - 1e-7 * 37**2}]
     set slope [expr {-1e-7 * (42**2 - 32**2) / 10.0}]
     misses falling.sp [dict create trim_code 9 vref_v $vref vref_error_pct [expr {(0.6 - $vref) / 0.6 * 100}] \
-        tc_ppm [expr {1e-7 * 135**2 / (0.600 * 165) * 1e6}] intercept_v [expr {$vref - 300.15 * $slope}]]
+        tc_ppm [expr {1e-7 * (135**2 - 2**2) / (0.600 * 165) * 1e6}] \
+        slope_ppm [expr {-1e-7 * (135**2 - 30**2) / (0.600 * 165) * 1e6}] intercept_v [expr {$vref - 300.15 * $slope}]]
 } -result {}
 
-# Box TC with the minimum first: Vref = 0.6 V + 0.1 uV/K^2 (T - 20 C)^2, bottom at 20 C and
-# top at 125 C
-test tempco-box-rising "a Vref rising from its bottom at 20 C to 125 C gives a box TC of 1.1025 mV / (0.600 V x 165 K) = 11.136 ppm/K" -body {
+# Box TC with the minimum first: Vref = 0.6 V + 0.1 uV/K^2 (T - 20 C)^2, bottom at 20 C
+# between the points at 17 and 22 C, so the lowest point is 22 C; top at 125 C
+test tempco-box-rising "a Vref rising from its bottom at 20 C to 125 C gives a box TC of 0.1 uV/K^2 x (105^2 - 2^2) K^2 / (0.600 V x 165 K) = 11.132 ppm/K over the points at 22 and 125 C" -body {
     set vref [expr {0.6 + 1e-7 * 7**2}]
     set slope [expr {1e-7 * (12**2 - 2**2) / 10.0}]
     misses rising.sp [dict create trim_code 22 vref_v $vref vref_error_pct [expr {($vref - 0.6) / 0.6 * 100}] \
-        tc_ppm [expr {1e-7 * 105**2 / (0.600 * 165) * 1e6}] intercept_v [expr {$vref - 300.15 * $slope}]]
+        tc_ppm [expr {1e-7 * (105**2 - 2**2) / (0.600 * 165) * 1e6}] \
+        slope_ppm [expr {1e-7 * (105**2 - 60**2) / (0.600 * 165) * 1e6}] intercept_v [expr {$vref - 300.15 * $slope}]]
 } -result {}
 
-# Intercept of a line whose slope moves 10 uV/K a code, so a sweep at any other code than
-# the chosen one would move the intercept by 3 mV a code
-test tempco-intercept-ctat "a line of -2 mV/K from 1.2 V at 0 K gives the intercept 1.2 V at code 20 and 2 mV x 165 K / (0.600 V x 165 K) = 3333.3 ppm/K" -body {
-    set vref [expr {1.2 - 2e-3 * 300.15}]
+# Intercept of a line whose slope moves 1 uV/K a code, so a sweep at any other code than the
+# chosen one would move the intercept by 0.3 mV a code. Both tangent points, 22 and 32 C, are
+# good points of the sweep, and the lines stay within 10% of 0.600 V from -40 to 125 C.
+test tempco-intercept-ctat "a line of -0.3 mV/K from 0.69 V at 0 K gives the intercept 0.69 V at code 20 and 0.3 mV x 165 K / (0.600 V x 165 K) = 500 ppm/K" -body {
+    set vref [expr {0.69 - 3e-4 * 300.15}]
     misses ctat.sp [dict create trim_code 20 vref_v $vref vref_error_pct [expr {(0.6 - $vref) / 0.6 * 100}] \
-        tc_ppm [expr {2e-3 / 0.600 * 1e6}] intercept_v 1.2]
+        tc_ppm [expr {3e-4 / 0.600 * 1e6}] slope_ppm [expr {-3e-4 / 0.600 * 1e6}] intercept_v 0.69]
 } -result {}
 
-test tempco-intercept-ptat "a line of 2 mV/K from 0 V at 0 K gives the intercept 0 V at code 5 and 3333.3 ppm/K" -body {
-    set vref [expr {2e-3 * 300.15}]
+test tempco-intercept-ptat "a line of 0.3 mV/K from 0.51 V at 0 K gives the intercept 0.51 V at code 5 and 500 ppm/K" -body {
+    set vref [expr {0.51 + 3e-4 * 300.15}]
     misses ptat.sp [dict create trim_code 5 vref_v $vref vref_error_pct [expr {($vref - 0.6) / 0.6 * 100}] \
-        tc_ppm [expr {2e-3 / 0.600 * 1e6}] intercept_v 0.0]
+        tc_ppm [expr {3e-4 / 0.600 * 1e6}] slope_ppm [expr {3e-4 / 0.600 * 1e6}] intercept_v 0.51]
 } -result {}
 
 # Code search at both ends
-test tempco-code-first "a Vref falling 1 mV a code from 0.5997 V keeps code 0 at 0.050 % error" -body {
+test tempco-code-first "a Vref rising 1 mV a code from 0.5997 V keeps code 0 at 0.050 % error" -body {
     misses first.sp [flat 0 0.5997]
 } -result {}
 
@@ -111,8 +116,9 @@ test tempco-code-tie-narrow "codes 12 at 0.5998 V and 13 at 0.6002 V tie at 0.2 
     misses tie_narrow.sp [flat 12 0.5998]
 } -result {}
 
-# Sweep with no operating point from 105 to 125 C, 29 of the 34 points left
-test tempco-short-sweep "a sweep whose operating point fails above 102.5 C fails the run, holds 29 of 34 points and prints no tc_ppm, but the trim figures" -body {
+# Sweep with no operating point above 102.5 C: the points at 107 to 125 C fail, 107 C is
+# solved again from the 112 C start and fails again, and the sweep is void
+test tempco-short-sweep "a sweep whose operating point fails above 102.5 C voids the sweep and prints no tc_ppm, but the trim figures" -body {
     puts "tempco: running the bench on stop.sp"
     set message [failure {tempco_run stop.sp}]
     set text [sourb::text [file join [folder stop.sp] output.txt] "ngspice output file"]
@@ -121,8 +127,10 @@ test tempco-short-sweep "a sweep whose operating point fails above 102.5 C fails
         puts "tempco:   printed: $line"
     }
     list [string match "ngspice *" $message] [regexp -all -line {^tc_ppm = } $text] \
-        [regexp -line {^tempco: the temperature sweep holds 29 of 34 points$} $text] [regexp -all -line {^vref_error_pct = } $text]
-} -result {1 0 1 1}
+        [regexp -all -line {^tempco: 1[0-2][0-9] C has no operating point and is solved again$} $text] \
+        [regexp -line {^tempco: 107 C at 1000 V lies outside 10% of 0.600 V and the sweep is void$} $text] \
+        [regexp -all -line {^vref_error_pct = } $text]
+} -result {1 0 18 1 1}
 
 # Reach of the trim: both ends on one side, just inside and just past 1% of the nominal output
 proc skipped {fixture} {
@@ -200,14 +208,104 @@ test tempco-retry-lower "the points at -40, -35 and -30 C, at 5 V at the exact t
         [regexp -all -line {^tempco: -?[0-9]+ C gives .* V outside the supply and is solved again$} $text]
 } -result {0 0.000 9}
 
-test tempco-retry-twice "points at 5 V at every tolerance are left out, and the run fails with no tc_ppm" -body {
+test tempco-retry-twice "points at 5 V at every tolerance and from either side void the sweep, and the run prints no tc_ppm" -body {
     puts "tempco: running the bench on retry_twice.sp"
     set message [failure {tempco_run retry_twice.sp}]
     set text [sourb::text [file join [folder retry_twice.sp] output.txt] "ngspice output file"]
     puts "tempco:   run: $message"
-    list [regexp -all -line {^tc_ppm = } $text] [regexp -all -line {lies outside the supply again} $text] \
-        [regexp -line {^tempco: the temperature sweep holds 32 of 34 points$} $text]
-} -result {0 2 1}
+    list [regexp -all -line {^tc_ppm = } $text] [regexp -all -line {^tempco: -33 C gives 5 V outside the supply and is solved again$} $text] \
+        [regexp -line {^tempco: -33 C at 5 V lies outside 10% of 0.600 V and is solved again from -38 C$} $text] \
+        [regexp -line {^tempco: -33 C at 5 V lies outside 10% of 0.600 V and the sweep is void$} $text]
+} -result {0 6 1 1}
+
+# Points checked against their neighbours. Run a fixture, print the bench's own lines, and
+# return its figures and whether it printed each line of a list
+proc checked {fixture lines} {
+    puts "tempco: running the bench on $fixture"
+    set message [failure {tempco_run $fixture}]
+    set text [sourb::text [file join [folder $fixture] output.txt] "ngspice output file"]
+    foreach line [regexp -all -inline -line {^(?:\w+ = |tempco: (?!-?[0-9]+ C [0-9.e-]+ V$)).*$} $text] {
+        puts "tempco:   printed: $line"
+    }
+    set result [list [regexp -all -line {^tc_ppm = } $text] [regexp -all -line {^intercept_v = } $text]]
+    foreach line $lines {
+        lappend result [regexp -line -- "^[string map {. \\. ( \\( ) \\)} $line]\$" $text]
+    }
+    return $result
+}
+
+test tempco-lone-point "a lone point at 1.656 V at 77 C among points at 0.600 V is solved again from 82 C, stays and voids the sweep" -body {
+    checked lone.sp {{tempco: 77 C at 1.656 V lies outside 10% of 0.600 V and is solved again from 82 C}
+        {tempco: 77 C at 1.656 V lies outside 10% of 0.600 V and the sweep is void}}
+} -result {0 0 1 1}
+
+test tempco-point-recovers "a point 0.25 mV above its neighbours when solved from 72 C lies on them when solved again from 82 C, and the sweep passes" -body {
+    set result [checked recover.sp {{tempco: 77 C at 0.60025 V lies 0.25 mV off the line through its neighbours and is solved again from 82 C}
+        {tempco: 77 C 0.6 V}}]
+    lappend result {*}[misses recover.sp [flat 0 0.6]]
+} -result {1 1 1 1}
+
+test tempco-point-stays "a point 0.25 mV above its neighbours from every start voids the sweep" -body {
+    checked stay.sp {{tempco: 77 C at 0.60025 V lies 0.25 mV off the line through its neighbours and the sweep is void}}
+} -result {0 0 1}
+
+# The line limit of 0.2 mV just inside and just past, above and below the neighbours. A point
+# inside stays in the curve and sets the box TC, 0.199 mV / (0.600 V x 165 K) = 2.0101 ppm/K.
+test tempco-line-high-inside "a point 0.199 mV above its neighbours passes and gives a box TC of 2.0101 ppm/K" -body {
+    misses line_high_inside.sp [dict create trim_code 0 vref_v 0.6 tc_ppm [expr {0.199e-3 / (0.600 * 165) * 1e6}] slope_ppm 0.0 intercept_v 0.6]
+} -result {}
+
+test tempco-line-low-inside "a point 0.199 mV below its neighbours passes and gives a box TC of 2.0101 ppm/K" -body {
+    misses line_low_inside.sp [dict create trim_code 0 vref_v 0.6 tc_ppm [expr {0.199e-3 / (0.600 * 165) * 1e6}] slope_ppm 0.0 intercept_v 0.6]
+} -result {}
+
+test tempco-line-high-past "a point 0.201 mV above its neighbours is solved again, stays and voids the sweep" -body {
+    checked line_high_past.sp {{tempco: 77 C at 0.600201 V lies 0.201 mV off the line through its neighbours and the sweep is void}}
+} -result {0 0 1}
+
+test tempco-line-low-past "a point 0.201 mV below its neighbours is solved again, stays and voids the sweep" -body {
+    checked line_low_past.sp {{tempco: 77 C at 0.599799 V lies 0.201 mV off the line through its neighbours and the sweep is void}}
+} -result {0 0 1}
+
+# A tangent point outside the supply from every start voids the figure; the cases with both
+# tangent points good are tempco-intercept-ctat and tempco-intercept-ptat
+test tempco-tangent-bad "a tangent point of 5 V at 22 C is solved again from 17 C, stays, and the bench prints no intercept_v" -body {
+    checked tangent_high.sp {{tempco: 22 C at 5 V lies outside 10% of 0.600 V and is solved again from 17 C}
+        {tempco: 22 C at 5 V lies outside 10% of 0.600 V and the sweep is void}}
+} -result {0 0 1 1}
+
+# The trim scan in order. Run a fixture and return the chosen code and Vref, or the failure,
+# and whether the bench printed each line of a list
+proc scanned {fixture lines} {
+    puts "tempco: running the bench on $fixture"
+    if {[catch {tempco_run $fixture} values]} {
+        set result [list "no figures"]
+    } else {
+        set result [list [dict get $values trim_code] [dict get $values vref_v]]
+    }
+    set text [sourb::text [file join [folder $fixture] output.txt] "ngspice output file"]
+    foreach line [regexp -all -inline -line {^(?:\w+ = |tempco: (?!-?[0-9]+ C [0-9.e-]+ V$)).*$} $text] {
+        puts "tempco:   printed: $line"
+    }
+    foreach line $lines {
+        lappend result [regexp -line -- "^$line\$" $text]
+    }
+    return $result
+}
+
+test tempco-scan-recovers "code 5, 10 mV low when solved from code 0, is solved again from code 6 and lies in order, and code 16 is chosen" -body {
+    scanned scan_recover.sp {{tempco: code 4 is solved again from the solution of code 3}
+        {tempco: code 5 is solved again from the solution of code 6} {tempco: code 5 gives 0.5989 V}}
+} -result {16 0.6 1 1 1}
+
+test tempco-scan-stays "code 5, 10 mV low from every start, leaves the scan out of order and the run prints no figure" -body {
+    scanned scan_stay.sp {{tempco: codes 4 and 5 stay out of order after they are solved again}
+        {tempco: the trim scan stays out of order and the run is void}}
+} -result {{no figures} 1 1}
+
+test tempco-scan-best "the best code 16, 10 mV low when solved from code 0, is solved again from code 17 and chosen, not its neighbour 15 or 17" -body {
+    scanned scan_best.sp {{tempco: code 16 is solved again from the solution of code 17} {tempco: code 16 gives 0.6 V}}
+} -result {16 0.6 1 1}
 
 # Missing or garbled input
 test tempco-missing-fixture "a missing fixture cell fails before ngspice runs" -body {

@@ -209,42 +209,66 @@ proc sourb::netlist::write {kit command} {
     return $files
 }
 
+
 # Return the figures of the tempco bench's printout
 proc sourb::netlist::tempco_figures {} {
-    return {trim_code vref_v vref_error_pct sink_ua tc_ppm intercept_v}
+    return {trim_code vref_v vref_error_pct sink_ua tc_ppm slope_ppm intercept_v}
 }
 
-# Return the temperature sweep of the tempco bench split into segments, each {temps V(A)}
-# with V(A) predicted at its coldest point, in the order of the sweep
-proc sourb::netlist::segments {nodes count} {
-    set temps [dict get $nodes temps]
-    set va [dict get $nodes va]
-    set total [llength $temps]
-    if {$total < $count || $total != [llength $va]} {
-        error "the sizing's node table holds $total temperatures and [llength $va] values of V(A), too few for $count segments"
+# Return the named nets of the block that the tempco bench starts from a solution: every net
+# of the mirrors, the amplifier, the bias, the core and the trim, without the supply and the
+# ports. The nets inside a stack of units and a resistor string are left to the solver.
+proc sourb::netlist::nets {bits} {
+    variable wiring
+    variable ports
+    set list {a b e2 e3 tail}
+    dict for {name terminals} $wiring {
+        lappend list {*}$terminals
     }
-    set list {}
-    set first 0
-    for {set index 0} {$index < $count} {incr index} {
-        set last [expr {($index + 1) * $total / $count - 1}]
-        lappend list [list [lrange $temps $first $last] [lindex $va $first]]
-        set first [expr {$last + 1}]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend list s$bit
     }
-    return $list
+    set kept {}
+    foreach net [lsort -unique $list] {
+        if {$net ni $ports} {
+            lappend kept $net
+        }
+    }
+    return $kept
 }
 
-# Return the control lines that solve the bench at one temperature of a sweep into the
-# vector value. An operating point whose Vref lies outside the supply is no state of the
-# block but a point where the resistor's voltage coefficient lets ngspice settle at
-# kilovolts. Such a point is solved again at the looser tolerance of the retry, then also
-# 0.01 K higher and 0.01 K lower, which moves Vref by well under 1 uV.
+# Return the temperatures of the sweep in rising order: the trim temperature, and from it in
+# steps down to the first and up to the last, each end reached by a shorter step where the
+# steps do not meet it
+proc sourb::netlist::grid {first last trim step} {
+    if {!($first < $trim && $trim < $last) || $step <= 0} {
+        error "the sweep from $first to $last C cannot start at $trim C in steps of $step K"
+    }
+    set below {}
+    for {set celsius [expr {$trim - $step}]} {$celsius > $first} {set celsius [expr {$celsius - $step}]} {
+        set below [linsert $below 0 $celsius]
+    }
+    set above {}
+    for {set celsius [expr {$trim + $step}]} {$celsius < $last} {set celsius [expr {$celsius + $step}]} {
+        lappend above $celsius
+    }
+    return [list $first {*}$below $trim {*}$above $last]
+}
+
+# Return the control lines that solve the bench at the temperature in the variable celsius
+# into the vector value. An operating point that fails leaves value at 1e3 V. An operating
+# point whose Vref lies outside the supply is no state of the block but a point where the
+# resistor's voltage coefficient lets ngspice settle at kilovolts. Either is solved again
+# from the same start at the looser tolerance of the retry, then also 0.01 K higher and
+# 0.01 K lower, which moves Vref by well under 1 uV.
 proc sourb::netlist::solve {tolerance retry} {
-    set lines [list "  option temp=\$celsius" "  destroy all" "  op" "  let value = v(vref)"]
+    set lines [list "  option temp=\$celsius" "  destroy all" "  let value = 1e3" "  op" "  let value = v(vref)"]
     foreach offset {0 0.01 -0.01} {
-        lappend lines "  if (value lt 0) | (value gt supply)" \
-            "    echo tempco: \$celsius C gives \$&value V outside the supply and is solved again" \
+        lappend lines "  if (value lt 0) | (value gt supply)" "    if value = 1e3" \
+            "      echo tempco: \$celsius C has no operating point and is solved again" "    else" \
+            "      echo tempco: \$celsius C gives \$&value V outside the supply and is solved again" "    end" \
             "    option reltol=$retry" "    let shifted = \$celsius + $offset" "    option temp=\$&shifted" \
-            "    destroy all" "    op" "    let value = v(vref)" "    option reltol=$tolerance" "  end"
+            "    destroy all" "    let value = 1e3" "    op" "    let value = v(vref)" "    option reltol=$tolerance" "  end"
     }
     return $lines
 }
@@ -256,26 +280,77 @@ proc sourb::netlist::code {bits} {
         "  let rest = floor(rest / 2)" "  let bit = bit + 1" "end"]
 }
 
-# Return the tempco bench: every trim code at 27 C, the code nearest the nominal output,
-# and the output from -40 to 125 C in 5 C steps at that code, with the box TC, the error at
-# 27 C and the 0 K intercept of the 27 C tangent
+# Return the control lines that keep the solution of the last operating point in the
+# vectors STORE_NET at the index in the variable named by index, or, when the point lies
+# outside the supply, the start that it was solved from, at the index in the variable from
+proc sourb::netlist::keep {nets store index from} {
+    set lines [list "if (value lt 0) | (value gt supply)" "  foreach net [join $nets]" \
+        "    let ${store}_{\$net}\[\$$index\] = ${store}_{\$net}\[\$$from\]" "  end" \
+        "  let ${store}_vref\[\$$index\] = ${store}_vref\[\$$from\]" "else" "  foreach net [join $nets]" \
+        "    let ${store}_{\$net}\[\$$index\] = v(xdut.\$net)" "  end" "  let ${store}_vref\[\$$index\] = v(vref)" "end"]
+    return $lines
+}
+
+# Return the control lines that set every nodeset to the solution kept in the vectors
+# STORE_NET at the index in the variable from, and read the circuit again
+proc sourb::netlist::begin {nets store from} {
+    return [list "foreach net [join $nets]" "  let start = ${store}_{\$net}\[\$$from\]" \
+        "  alterparam ns_\$net = \$&start" "end" "let start = ${store}_vref\[\$$from\]" \
+        "alterparam ns_vref = \$&start" "reset"]
+}
+
+# Return the lines that indent each line of a list by a prefix
+proc sourb::netlist::indent {prefix lines} {
+    return [lmap line $lines {string cat $prefix $line}]
+}
+
+# Return the tempco bench: every trim code at the trim temperature, each started from the
+# solution of code 0, with each code of a pair that breaks the rising order solved again from
+# its neighbour; then the output at the chosen code from the trim temperature in steps up to
+# the last and down to the first temperature, each point started from its neighbour's
+# solution and checked against its neighbours; and the box TC, the end slope, the error at
+# the trim temperature and the 0 K intercept of its tangent
 proc sourb::netlist::tempco {kit size command} {
     variable ports
     sourb::need $size {nominal nodes counts} "the sizing"
     set nominal [format %.3f [dict get $size nominal]]
     set nodes [dict get $size nodes]
     set settings [dict get $kit netlist]
+    sourb::need $settings {start trim step tangent reltol retry options reach band line link} "the kit's netlist settings"
     set bits [dict get $size counts bits]
-    set codes [expr {1 << $bits}]
-    set segments [segments $nodes [dict get $settings segments]]
+    set last [expr {(1 << $bits) - 1}]
     set temps [dict get $nodes temps]
-    set span [expr {[lindex $temps end] - [lindex $temps 0]}]
-    set count [llength $temps]
+    set trim [dict get $settings trim]
+    set reach [dict get $settings reach]
+    lassign [dict get $settings link] held free
     set pins [lrange $ports 3 end]
-    lassign [dict get $settings tangent] below above
-    set start [lindex [dict get $nodes va] [lsearch -exact $temps 25]]
+    set nets [nets $bits]
+
+    # The start of the first operating point: the nets that the sizing predicts, with V(A)
+    # and V(B) both at V(A) of the tabled temperature nearest the trim temperature
+    set nearest 0
+    for {set index 1} {$index < [llength $temps]} {incr index} {
+        if {abs([lindex $temps $index] - $trim) < abs([lindex $temps $nearest] - $trim)} {
+            set nearest $index
+        }
+    }
+    set start [format %.4f [lindex [dict get $nodes va] $nearest]]
+    set predicted [dict create a $start b $start gate [format "{vdd-%.4f}" [dict get $nodes gate]] \
+        cbias [format "{vdd-%.4f}" [dict get $nodes cbias]] pbias [format "{vdd-%.4f}" [dict get $nodes pbias]] \
+        nbias [format %.4f [dict get $nodes nbias]]]
+    set others {}
+    foreach net $nets {
+        if {![dict exists $predicted $net]} {
+            lappend others $net
+        }
+    }
+    if {[llength $others] + [dict size $predicted] != [llength $nets]} {
+        error "the block has no net [join [lmap net [dict keys $predicted] {expr {$net in $nets ? [continue] : $net}}] {, }] that the sizing predicts"
+    }
+
     set lines [list "* SOURB tempco bench of bandgap, generated by $command; do not edit" \
-        ".param [join [lmap pin $pins {format %s=0 $pin}]] start_a=[format %.4f $start]" \
+        ".param [join [lmap pin $pins {format %s=0 $pin}]]" \
+        ".param [join [lmap net $nets {expr {[dict exists $predicted $net] ? "ns_$net=[dict get $predicted $net]" : "ns_$net=0"}}]] ns_vref=$nominal link=$free" \
         ".csparam supply={vdd}" \
         "vsupply vdd 0 {vdd}" \
         "xdut vdd 0 vref [join $pins] bandgap" \
@@ -284,80 +359,170 @@ proc sourb::netlist::tempco {kit size command} {
         lappend lines "v$pin $pin 0 {$pin*vdd}"
     }
     lassign [dict get $settings start] current threshold width
-    set sink [format "%g / (1 + exp((v(vref) - %g) / %g))" $current $threshold $width]
+    set sink [format "%g / (1 + exp((%%s - %g) / %g))" $current $threshold $width]
     set nominal_sink [expr {$current / (1 + exp(($nominal - $threshold) / $width))}]
     set low_sink [expr {$current / (1 + exp(0.02 / $width))}]
     lappend lines "* The block has no start-up yet, so the bench sinks current from the mirror gate, out of the" \
-        "* low-current states, and starts every operating point from the predicted nodes. The sink" \
-        [format "* draws %.2g A at %s V but %.2g uA at %g V, so its current at the chosen code is printed." \
+        [format "* low-current states. The sink draws %.2g A at %s V but %.2g uA at %g V, so its current at the" \
             $nominal_sink $nominal [expr {1e6 * $low_sink}] [expr {$threshold + 0.02}]] \
-        "bstart xdut.gate 0 i = {$sink}" \
-        [format ".nodeset v(xdut.gate)={vdd-%.4f} v(xdut.cbias)={vdd-%.4f} v(xdut.pbias)={vdd-%.4f} v(xdut.nbias)=%.4f v(xdut.a)={start_a} v(xdut.b)={start_a} v(vref)=$nominal" \
-        [dict get $nodes gate] [dict get $nodes cbias] [dict get $nodes pbias] [dict get $nodes nbias]] \
+        "* chosen code is printed." \
+        "bstart xdut.gate 0 i = {[format $sink v(vref)]}" \
+        "* Every operating point starts from nodesets on the named nets of the block. The nets that the" \
+        "* sizing predicts start there. Each other net is tied by link to a node of the bench that" \
+        "* carries its nodeset, free at $free Ohm until code 0 is solved and held at $held Ohm after it." \
+        "* Such a node carries no current once the nodesets are released, so the tie moves no figure." \
+        ".nodeset [join [lmap net [dict keys $predicted] {format "v(xdut.%s)={ns_%s}" $net $net}]] v(vref)={ns_vref}"
+    foreach net $others {
+        lappend lines "rset_$net xdut.$net set_$net {link}"
+    }
+    lappend lines ".nodeset [join [lmap net $others {format "v(set_%s)={ns_%s}" $net $net}]]" \
         ".options reltol=[dict get $settings reltol] [dict get $settings options]"
 
-    # Set the trim sources to one code by alter and solve it at 27 C, holding the least miss
-    # as printed text, so that each new miss is compared in the same rounding and a tie keeps
-    # the code tried first
-    set reach [dict get $settings reach]
-    set last [expr {$codes - 1}]
-    set step [list "  setplot const" {*}[lmap line [code $bits] {format "  %s" $line}] \
-        "  destroy all" "  op" "  let miss = abs(v(vref) - $nominal)" \
-        "  set this = \"\$&miss\"" "  if \$this < \$least" "    set least = \$this" "    set best = \$code" \
-        "    let kept = v(vref)" "    set found = \"\$&kept\"" "    let drawn = 1e6 * $sink" \
-        "    set sunk = \"\$&drawn\"" "  end" "  let high = v(vref) gt $nominal" "  set side_\$code = \"\$&high\""]
+    # Solve the code in the variable code at the trim temperature, set by alter, into scan and
+    # code_NET; an operating point that fails or lies outside the supply keeps code 0's start.
+    # The temperature is set before each operating point, since reset restores the deck's own.
+    set store [list "option temp=$trim" "destroy all" "let value = 1e3" "op" "let value = v(vref)" "let scan\[\$code\] = value" \
+        {*}[keep $nets code code zero]]
+    lappend lines ".control" "set noaskquit" "set zero = 0" "setplot const" "let scan = vector([expr {$last + 1}]) * 0" \
+        "let redone = vector([expr {$last + 1}]) * 0" "foreach net [join $nets]" \
+        "  let code_{\$net} = vector([expr {$last + 1}]) * 0" "end" "let code_vref = vector([expr {$last + 1}]) * 0" \
+        "set code = 0" {*}[code $bits] {*}$store \
+        "echo tempco: code 0 gives \$&value V at $trim C from the predicted start" \
+        "setplot const" "alterparam link = $held" {*}[begin $nets code zero] \
+        "set code = $last" {*}[code $bits] {*}$store
 
-    # Try both ends of the trim first. The trim is monotone in the code, so when both ends miss
+    # Choose the code with the least miss among those listed, holding the least miss as
+    # printed text, so that each new miss is compared in the same rounding and a tie keeps
+    # the code tried first
+    set choose [list "set least = 1e9" "set best = -1" "foreach code @" "  setplot const" \
+        "  let miss = abs(scan\[\$code\] - $nominal)" "  set this = \"\$&miss\"" "  if \$this < \$least" \
+        "    set least = \$this" "    set best = \$code" "  end" "end"]
+
+    # Try both ends of the trim first. The trim rises with the code, so when both ends miss
     # the nominal output by more than the reach on the same side, the nearer end is the best
     # code and the other codes are not tried, which keeps a broken block's run short.
-    lappend lines ".control" "set noaskquit" "set least = 1e9" "set best = -1" "set found = 0" "option temp=27" \
-        "foreach code 0 $last" {*}$step "end" \
-        "setplot const" \
-        "if (\$side_0 = \$side_$last) & (\$least > [expr {$reach * $nominal}])" \
+    lappend lines "setplot const" "let side = (scan\[0\] gt $nominal) - (scan\[$last\] gt $nominal)" \
+        {*}[lmap line $choose {string map [list @ "0 $last"] $line}] "set scanned = 1" \
+        "if (side = 0) & (\$least > [expr {$reach * $nominal}])" \
         "  echo tempco: both ends of the trim miss $nominal V by more than [expr {100 * $reach}]% on one side and the other codes are not tried" \
-        "else" "  set least = 1e9" "  set best = -1" \
-        "  foreach code [join [sourb::size::range 0 $last]]" {*}[lmap line $step {format "  %s" $line}] "  end" "end"
+        "  set scanned = 0" "else" "  foreach code [join [sourb::size::range 1 [expr {$last - 1}]]]" "    setplot const" \
+        {*}[indent "    " [code $bits]] {*}[indent "    " $store] "  end" "end"
 
-    # Skip the sweep when no code comes near the nominal output, since such a block converges
-    # slowly at every point and its TC means nothing
-    lappend lines "setplot const" "let error = abs(\$found - $nominal) / $nominal * 100" \
-        "echo trim_code = \$best" "echo vref_v = \$found" "echo \"vref_error_pct = \$&error\"" "echo sink_ua = \$sunk" \
-        "if error > [expr {100 * $reach}]" \
-        "  echo tempco: no code lies within [expr {100 * $reach}]% of $nominal V and the temperature sweep is skipped" \
-        "else"
+    # Solve each code of a pair that breaks the rising order again, once, from its neighbour
+    # on the side away from the pair, or from the pair's other code at an end of the trim
+    set again [list "if redone\[\$which\] = 0" "  echo tempco: code \$which is solved again from the solution of code \$from" \
+        {*}[indent "  " [begin $nets code from]] "  set code = \$which" {*}[indent "  " [code $bits]] \
+        "  option temp=$trim" "  destroy all" "  let value = 1e3" "  op" "  let value = v(vref)" "  let scan\[\$code\] = value" \
+        {*}[indent "  " [keep $nets code code from]] "  echo tempco: code \$which gives \$&value V" \
+        "  setplot const" "  let redone\[\$which\] = 1" "end"]
+    set order [list "foreach code [join [sourb::size::range 1 $last]]" "  setplot const" "  let lower = \$code - 1" \
+        "  if scan\[\$code\] le scan\[lower\]"]
+    lappend lines "set ordered = 1" "if \$scanned = 1" {*}[indent "  " $order] \
+        "      set upper = \$code" "      set which = \"\$&lower\"" "      let origin = lower - 1" \
+        "      if origin lt 0" "        let origin = \$upper" "      end" "      set from = \"\$&origin\"" \
+        {*}[indent "      " $again] "      set which = \$upper" "      let origin = \$upper + 1" \
+        "      if origin gt $last" "        let origin = \$upper - 1" "      end" "      set from = \"\$&origin\"" \
+        {*}[indent "      " $again] "    end" "  end" {*}[indent "  " $order] "      set ordered = 0" \
+        "      echo tempco: codes \$&lower and \$code stay out of order after they are solved again" "    end" "  end" "end"
 
-    # Hold the chosen code by parameter, since reset reads the circuit again
-    lappend lines "let rest = \$best" "let bit = 0" "dowhile bit < $bits" \
-        "  let level = rest - 2 * floor(rest / 2)" "  alterparam trim\$&bit = \$&level" \
-        "  let rest = floor(rest / 2)" "  let bit = bit + 1" "end" "set values = ( )"
+    # Print the trim figures of an ordered scan, and sweep unless no code comes near the
+    # nominal output, since such a block converges slowly at every point and its TC means
+    # nothing
+    lappend lines "if \$ordered = 0" "  echo tempco: the trim scan stays out of order and the run is void" "else" \
+        "  if \$scanned = 1" {*}[indent "    " [lmap line $choose {string map [list @ [join [sourb::size::range 0 $last]]] $line}]] \
+        "  end" "  setplot const" "  let kept = scan\[\$best\]" "  set found = \"\$&kept\"" \
+        "  let drawn = 1e6 * [format $sink "scan\[\$best\]"]" "  let error = abs(\$found - $nominal) / $nominal * 100" \
+        "  echo trim_code = \$best" "  echo vref_v = \$found" "  echo \"vref_error_pct = \$&error\"" "  echo \"sink_ua = \$&drawn\"" \
+        "  if error > [expr {100 * $reach}]" \
+        "    echo tempco: no code lies within [expr {100 * $reach}]% of $nominal V and the temperature sweep is skipped" \
+        "  else" {*}[indent "    " [sweep $settings $nets $bits $nominal $temps]] "  end" "end" ".endc" ".end"
+    return [join $lines \n]\n
+}
 
-    # Sweep each segment from its own starting V(A), and take the tangent at 27 C in the
-    # segment that holds it
-    foreach segment $segments {
-        lassign $segment list start
-        lappend lines [format "alterparam start_a = %.4f" $start] "reset" "foreach celsius [join $list]" \
-            {*}[solve [dict get $settings reltol] [dict get $settings retry]] "  if (value lt 0) | (value gt supply)" \
-            "    echo tempco: \$celsius C lies outside the supply again and is left out" \
-            "    set values = ( \$values \"\" )" "  else" "    set values = ( \$values \"\$&value\" )" "  end" \
-            "  echo tempco: \$celsius C \$&value V" "end"
-        if {[lindex $list 0] <= 27 && [lindex $list end] >= 27} {
-            lappend lines "foreach celsius $below $above" {*}[solve [dict get $settings reltol] [dict get $settings retry]] \
-                "  set tangent_\$celsius = \"\$&value\"" "  echo tempco: \$celsius C \$&value V" "end"
+# Return the control lines that say why the point in the variable celsius, at the vector
+# value, fails the check, and what follows
+proc sourb::netlist::reason {percent nominal next} {
+    return [list "if worst_out = 1" "  echo tempco: \$celsius C at \$&value V lies outside $percent% of $nominal V and $next" \
+        "else" "  echo tempco: \$celsius C at \$&value V lies \$&miss mV off the line through its neighbours and $next" "end"]
+}
+
+# Return the control lines of the temperature sweep at the code in the variable best: the
+# point at the trim temperature from the scan, the points above it and below it each started
+# from its neighbour's solution, the check of every point against its neighbours, and the
+# figures of a sweep that passes it
+proc sourb::netlist::sweep {settings nets bits nominal temps} {
+    set trim [dict get $settings trim]
+    set grid [grid [lindex $temps 0] [lindex $temps end] $trim [dict get $settings step]]
+    set count [llength $grid]
+    set end [expr {$count - 1}]
+    set span [expr {[lindex $grid end] - [lindex $grid 0]}]
+    set middle [lsearch -exact $grid $trim]
+    set tangent {}
+    foreach celsius [dict get $settings tangent] {
+        set index [lsearch -exact $grid $celsius]
+        if {$index < 0} {
+            error "the tangent point $celsius C is not a temperature of the sweep [join $grid {, }]"
         }
+        lappend tangent $index
+    }
+    lassign $tangent below above
+    set band [expr {[dict get $settings band] * $nominal}]
+    set percent [format %g [expr {100 * [dict get $settings band]}]]
+    set limit [dict get $settings line]
+    set solve [solve [dict get $settings reltol] [dict get $settings retry]]
+
+    # Hold the chosen code by parameter, since reset reads the circuit again, and take the
+    # point at the trim temperature from the scan
+    set lines [list "let rest = \$best" "let bit = 0" "dowhile bit < $bits" \
+        "  let level = rest - 2 * floor(rest / 2)" "  alterparam trim\$&bit = \$&level" \
+        "  let rest = floor(rest / 2)" "  let bit = bit + 1" "end" "setplot const" \
+        "let temps = vector($count) * 0" {*}[lmap celsius $grid {format "let temps\[%d\] = %s" [lsearch -exact $grid $celsius] $celsius}] "let curve = vector($count) * 0" "let resolved = vector($count) * 0" \
+        "foreach net [join $nets]" "  let point_{\$net} = vector($count) * 0" "  let point_{\$net}\[$middle\] = code_{\$net}\[\$best\]" "end" \
+        "let point_vref = vector($count) * 0" "let point_vref\[$middle\] = code_vref\[\$best\]" "let curve\[$middle\] = scan\[\$best\]"]
+
+    # Solve each half from the trim temperature outwards, each point from its neighbour's
+    # solution; the iteration count runs from the reset before the point
+    foreach {step list} [list 1 [lrange $grid [expr {$middle + 1}] end] -1 [lreverse [lrange $grid 0 [expr {$middle - 1}]]]] {
+        lappend lines "set index = $middle" "foreach celsius [join $list]" "  setplot const" "  let next = \$index [expr {$step > 0 ? "+" : "-"}] 1" \
+            "  set from = \$index" "  set index = \"\$&next\"" {*}[indent "  " [begin $nets point from]] {*}$solve \
+            "  let curve\[\$index\] = value" {*}[indent "  " [keep $nets point index from]] \
+            "  echo tempco: \$celsius C \$&value V" "  rusage totiter" "end"
     }
 
-    # Take the box TC over the nominal output and the span. A failed operating point leaves an
-    # empty word in the list, which is not counted, so a short sweep prints no TC and no
-    # intercept; the trim figures above stand on their own.
-    lappend lines "setplot const" "set most = -1e9" "set fewest = 1e9" "let count = 0" "foreach value \$values" \
-        "  strcmp blank \"\$value\" \"\"" "  if \$blank <> 0" "    if \$value > \$most" "      set most = \$value" "    end" \
-        "    if \$value < \$fewest" "      set fewest = \$value" "    end" "    let count = count + 1" "  end" "end" \
-        "if count = $count" \
-        "  let tc = (\$most - \$fewest) / ($nominal * $span) * 1e6" \
-        "  let slope = (\$tangent_$above - \$tangent_$below) / [expr {$above - $below}]" \
-        "  let intercept = \$found - 300.15 * slope" \
-        "  echo \"tc_ppm = \$&tc\"" "  echo \"intercept_v = \$&intercept\"" \
-        "else" "  echo tempco: the temperature sweep holds \$&count of $count points" "end" \
-        "end" ".endc" ".end"
-    return [join $lines \n]\n
+    # Check every point against the line through its two neighbours, an end point against the
+    # line through the two points next to it, and against the band about the nominal output.
+    # The point that lies furthest off is solved again from its other side, an end point from
+    # the point beyond its neighbour, until every point lies within the line limit; a point
+    # that stays off after it is solved again, or the point at the trim temperature, voids the
+    # sweep
+    lappend lines "set checking = 1" "set void = 0" "while \$checking = 1" "  setplot const" "  let most = -1" \
+        "  let worst = -1" "  let worst_off = 0" "  let worst_out = 0" "  foreach point [join [sourb::size::range 0 $end]]" \
+        "    let lower = \$point - 1" "    let upper = \$point + 1" "    if lower lt 0" "      let lower = 1" "      let upper = 2" "    end" \
+        "    if upper gt $end" "      let lower = [expr {$end - 1}]" "      let upper = [expr {$end - 2}]" "    end" \
+        "    let line = curve\[lower\] + (curve\[upper\] - curve\[lower\]) * (temps\[\$point\] - temps\[lower\]) / (temps\[upper\] - temps\[lower\])" \
+        "    let off = abs(curve\[\$point\] - line)" "    let out = abs(curve\[\$point\] - $nominal) gt $band" \
+        "    let rank = off + 1e6 * out" "    if rank gt most" "      let most = rank" "      let worst = \$point" \
+        "      let worst_off = off" "      let worst_out = out" "    end" "  end" \
+        "  if (worst_out = 0) & (worst_off le $limit)" "    set checking = 0" "  else" \
+        "    set which = \"\$&worst\"" "    let held = temps\[worst\]" "    set celsius = \"\$&held\"" \
+        "    let value = curve\[worst\]" "    let miss = 1e3 * worst_off" \
+        "    if (worst = $middle) | (resolved\[worst\] = 1)" {*}[indent "      " [reason $percent $nominal "the sweep is void"]] \
+        "      set void = 1" "      set checking = 0" "    else" "      let origin = worst + 1" \
+        "      if worst lt $middle" "        let origin = worst - 1" "      end" "      if worst = 0" "        let origin = 2" "      end" \
+        "      if worst = $end" "        let origin = [expr {$end - 2}]" "      end" "      set from = \"\$&origin\"" \
+        "      let other = temps\[origin\]" \
+        {*}[indent "      " [reason $percent $nominal "is solved again from \$&other C"]] \
+        {*}[indent "      " [begin $nets point from]] {*}[indent "    " $solve] "      let curve\[\$which\] = value" \
+        {*}[indent "      " [keep $nets point which from]] "      echo tempco: \$celsius C \$&value V" "      rusage totiter" \
+        "      setplot const" "      let resolved\[\$which\] = 1" "    end" "  end" "end"
+
+    # Take the box TC over the nominal output and the span, the end slope, and the tangent at
+    # the trim temperature from the two checked points about it
+    lappend lines "if \$void = 0" "  setplot const" "  let most = vecmax(curve)" "  let fewest = vecmin(curve)" \
+        "  let tc = (most - fewest) / ($nominal * $span) * 1e6" \
+        "  let slope = (curve\[$end\] - curve\[0\]) / ($nominal * $span) * 1e6" \
+        "  let tangent = (curve\[$above\] - curve\[$below\]) / [expr {[lindex $grid $above] - [lindex $grid $below]}]" \
+        "  let intercept = curve\[$middle\] - [expr {$trim + 273.15}] * tangent" \
+        "  echo \"tc_ppm = \$&tc\"" "  echo \"slope_ppm = \$&slope\"" "  echo \"intercept_v = \$&intercept\"" "end"
+    return $lines
 }

@@ -59,13 +59,19 @@ proc sourb::study::setup {bench} {
     return [lrange $lines 1 [expr {$stop - 1}]]
 }
 
-# Return the deck that solves every trim code at the trim temperature {celsius start_a}, as
+# Return the control lines that start the nets A and B of the tempco bench from one V(A),
+# the other nets of the block from the bench's predicted start
+proc sourb::study::start {va} {
+    return [list [format "alterparam ns_a = %.4f" $va] [format "alterparam ns_b = %.4f" $va]]
+}
+
+# Return the deck that solves every trim code at the trim temperature {celsius V(A)}, as
 # the tempco bench sets each code, with the bench's retry of a point outside the supply, and
 # prints study_code_N
 proc sourb::study::search_deck {title header cells setup bits point netlist} {
     lassign $point celsius start
     set lines [list "* $title" {*}$header {*}[lmap cell $cells {string trimright $cell \n}] {*}$setup]
-    lappend lines ".control" "set noaskquit" [format "alterparam start_a = %.4f" $start] "reset" \
+    lappend lines ".control" "set noaskquit" {*}[start $start] "reset" \
         "set celsius = $celsius" "foreach code [join [sourb::size::range 0 [expr {(1 << $bits) - 1}]]]" \
         "  setplot const" {*}[lmap line [sourb::netlist::code $bits] {format "  %s" $line}] \
         {*}[sourb::netlist::solve [dict get $netlist reltol] [dict get $netlist retry]] \
@@ -73,7 +79,7 @@ proc sourb::study::search_deck {title header cells setup bits point netlist} {
     return [join $lines \n]\n
 }
 
-# Return the deck that solves some codes at some temperatures {celsius start_a ...}, each
+# Return the deck that solves some codes at some temperatures {celsius V(A) ...}, each
 # from its own starting V(A) as the tempco bench sweeps, and prints study_CODE_CELSIUS
 proc sourb::study::point_deck {title header cells setup bits codes temps netlist} {
     set lines [list "* $title" {*}$header {*}[lmap cell $cells {string trimright $cell \n}] {*}$setup]
@@ -83,7 +89,7 @@ proc sourb::study::point_deck {title header cells setup bits codes temps netlist
             for {set bit 0} {$bit < $bits} {incr bit} {
                 lappend lines "alterparam trim$bit = [expr {($code >> $bit) & 1}]"
             }
-            lappend lines [format "alterparam start_a = %.4f" $start] "reset" "foreach celsius $celsius" \
+            lappend lines {*}[start $start] "reset" "foreach celsius $celsius" \
                 {*}[sourb::netlist::solve [dict get $netlist reltol] [dict get $netlist retry]] \
                 "  echo \"study_${code}_$celsius = \$&value\"" "end"
         }
