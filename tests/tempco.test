@@ -249,6 +249,13 @@ test tempco-point-stays "a point 0.25 mV above its neighbours from every start v
     checked stay.sp {{tempco: 77 C at 0.60025 V lies 0.25 mV off the line through its neighbours and the sweep is void}}
 } -result {0 0 1}
 
+# The largest distance from the line through the neighbours on a parabola of 0.1 uV/K^2:
+# half the second difference at 5 K steps, 0.1 uV/K^2 x (5 K)^2 = 2.5 uV, at every inner
+# point; at the ends, extrapolated over 2 and 3 K, 1.4 and 2.4 uV
+test tempco-line-parabola "the points of a parabola of 0.1 uV/K^2 lie at most 2.5 uV off the lines through their neighbours" -body {
+    checked falling.sp {{tempco: every point lies within 0.0025 mV of the line through its neighbours and within 10% of 0.600 V}}
+} -result {1 1 1}
+
 # The line limit of 0.2 mV just inside and just past, above and below the neighbours. A point
 # inside stays in the curve and sets the box TC, 0.199 mV / (0.600 V x 165 K) = 2.0101 ppm/K.
 test tempco-line-high-inside "a point 0.199 mV above its neighbours passes and gives a box TC of 2.0101 ppm/K" -body {

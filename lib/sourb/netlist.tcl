@@ -503,7 +503,9 @@ proc sourb::netlist::sweep {settings nets bits nominal temps} {
         "    let off = abs(curve\[\$point\] - line)" "    let out = abs(curve\[\$point\] - $nominal) gt $band" \
         "    let rank = off + 1e6 * out" "    if rank gt most" "      let most = rank" "      let worst = \$point" \
         "      let worst_off = off" "      let worst_out = out" "    end" "  end" \
-        "  if (worst_out = 0) & (worst_off le $limit)" "    set checking = 0" "  else" \
+        "  if (worst_out = 0) & (worst_off le $limit)" "    let miss = 1e3 * worst_off" \
+        "    echo tempco: every point lies within \$&miss mV of the line through its neighbours and within $percent% of $nominal V" \
+        "    set checking = 0" "  else" \
         "    set which = \"\$&worst\"" "    let held = temps\[worst\]" "    set celsius = \"\$&held\"" \
         "    let value = curve\[worst\]" "    let miss = 1e3 * worst_off" \
         "    if (worst = $middle) | (resolved\[worst\] = 1)" {*}[indent "      " [reason $percent $nominal "the sweep is void"]] \
