@@ -256,6 +256,19 @@ test tempco-line-parabola "the points of a parabola of 0.1 uV/K^2 lie at most 2.
     checked falling.sp {{tempco: every point lies within 0.0025 mV of the line through its neighbours and within 10% of 0.600 V}}
 } -result {1 1 1}
 
+# Two points off their neighbours: the one further off is solved again first, in both orders
+test tempco-worst-cold "of 0.30 mV at 77 C and 0.25 mV at 102 C, the point at 77 C is solved again first and voids the sweep" -body {
+    checked two_cold_worse.sp {{tempco: 77 C at 0.6003 V lies 0.3 mV off the line through its neighbours and is solved again from 82 C}
+        {tempco: 77 C at 0.6003 V lies 0.3 mV off the line through its neighbours and the sweep is void}
+        {tempco: 102 C at 0.60025 V lies 0.25 mV off the line through its neighbours and is solved again from 107 C}}
+} -result {0 0 1 1 0}
+
+test tempco-worst-hot "of 0.25 mV at 77 C and 0.30 mV at 102 C, the point at 102 C is solved again first and voids the sweep" -body {
+    checked two_hot_worse.sp {{tempco: 102 C at 0.6003 V lies 0.3 mV off the line through its neighbours and is solved again from 107 C}
+        {tempco: 102 C at 0.6003 V lies 0.3 mV off the line through its neighbours and the sweep is void}
+        {tempco: 77 C at 0.60025 V lies 0.25 mV off the line through its neighbours and is solved again from 82 C}}
+} -result {0 0 1 1 0}
+
 # The line limit of 0.2 mV just inside and just past, above and below the neighbours. A point
 # inside stays in the curve and sets the box TC, 0.199 mV / (0.600 V x 165 K) = 2.0101 ppm/K.
 test tempco-line-high-inside "a point 0.199 mV above its neighbours passes and gives a box TC of 2.0101 ppm/K" -body {
