@@ -269,6 +269,13 @@ test tempco-worst-hot "of 0.25 mV at 77 C and 0.30 mV at 102 C, the point at 102
         {tempco: 77 C at 0.60025 V lies 0.25 mV off the line through its neighbours and is solved again from 82 C}}
 } -result {0 0 1 1 0}
 
+# The point at the trim temperature comes from the scan and decides the trim, so it is not
+# solved again: off its neighbours, it voids the sweep
+test tempco-trim-point "a point at 27 C 0.25 mV above its neighbours at every code voids the sweep without being solved again" -body {
+    checked trim_point.sp {{tempco: 27 C at 0.60025 V lies 0.25 mV off the line through its neighbours and the sweep is void}
+        {tempco: 27 C at 0.60025 V lies 0.25 mV off the line through its neighbours and is solved again from 32 C}}
+} -result {0 0 1 0}
+
 # The line limit of 0.2 mV just inside and just past, above and below the neighbours. A point
 # inside stays in the curve and sets the box TC, 0.199 mV / (0.600 V x 165 K) = 2.0101 ppm/K.
 test tempco-line-high-inside "a point 0.199 mV above its neighbours passes and gives a box TC of 2.0101 ppm/K" -body {
