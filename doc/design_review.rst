@@ -360,3 +360,34 @@ A read of the landed project at commit 895017a against its own rules found P-1 t
      - low
      - A VGS on the last grid point is read from the last interval.
      - ``transistor-vgs-at-high`` of tests/transistor.test, beside the cases just inside and past both ends.
+
+
+Review of the mismatch budget and the repairs: the tempco bench
+---------------------------------------------------------------
+
+The review of the mismatch budget and the repairs raised DR-34 to DR-39. The step on the tempco bench takes DR-34 and DR-37, and the part of DR-38 that the bench's own time sets. The rest of DR-38 (a three-temperature deck for the budget's sensitivity runs, and resistor area by unit size rather than count) and DR-35, DR-36 and DR-39 belong to the budget step and the core sized again, and stay open there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-34
+     - The bench solved each temperature afresh from the sizing's predicted nodes, and the only guard rejected a Vref outside the supply. A point that Newton carried into a false state inside the supply became a figure: in the review's rerun of tt sample 2 with only the PNP mismatch kept, the 75 C point settled at 1.656 V and the sample read 10,673 ppm/K, while its neighbours lay within 0.1 mV of 0.600 V.
+     - high
+     - Each point starts from its neighbour's solution. Every point is then held against the line through its two neighbours (an end point against the line through the two points next to it) and against 10% of 0.600 V. The point furthest off is solved again from its other side, and a point that stays off, or the 27 C point, voids the sweep, so the bench prints no tc_ppm, slope_ppm or intercept_v. The tangent points 22 and 32 C are points of the sweep and pass the same check.
+     - ``tempco-lone-point`` (1.656 V at 77 C among points at 0.600 V), ``tempco-point-recovers``, ``tempco-point-stays``, ``tempco-line-high-inside``, ``tempco-line-high-past``, ``tempco-line-low-inside``, ``tempco-line-low-past``, ``tempco-line-parabola``, ``tempco-worst-cold``, ``tempco-worst-hot``, ``tempco-trim-point``, ``tempco-tangent-bad``, ``tempco-short-sweep`` and ``tempco-retry-twice`` of tests/tempco.test. Runs: the signoff stage of ``.ci/run`` at commit 21cad96 on two cores, in which no point of the 45 runs (five corners and 40 samples) was solved again, each point took 10 to 19 iterations, and every point lay within 6.55 uV of the line through its neighbours (Sizing on SKY130, section The schematic in signoff). Samples 9 and 13 miss tc_mismatch there at 63.73 and 50.42 ppm/K on smooth curves, so that miss is the design's.
+   * - DR-37
+     - Under the kit's compatibility mode ``ngbehavior=hs``, ngspice solves every step of a dc sweep afresh from the junction guess (a diode and a resistor swept in 0.1 mV steps took 14 iterations a step, as many as a fresh operating point, against 6 without hs), so ``dc temp`` is no continuation. The bench's operating points had nodesets on 7 of about 1,900 nodes; the 16 other named nets of the block began at the junction guess, and away from 27 C even the 7 were off, so Newton failed and dynamic gmin stepping took 400 to 2,200 iterations. The 32 trim codes were solved afresh each, and a false state at the best code could hand the trim to a neighbour within 1%.
+     - high
+     - Both halves of the sweep start at 27 C from the chosen code's own solution and go in 5 K steps to 125 and -40 C. Before each point the bench sets nodesets on all 22 named nets of the block and on Vref from the neighbour's solution, by alterparam and reset. The 6 nets that the sizing predicts carry nodesets directly; the 16 others are tied through 1 Ohm to nodes of the bench that carry theirs, and that tie is 1e15 Ohm until code 0 is solved. In the trim scan every code starts from code 0's solution, Vref must rise with the code, each code of a pair that breaks the order is solved again from its neighbour, and a scan still out of order voids the run. Each point's Newton iteration count is printed.
+     - ``tempco-scan-recovers``, ``tempco-scan-stays`` and ``tempco-scan-best`` of tests/tempco.test; ``netlist-tempco-codes``, ``netlist-tempco-nets``, ``netlist-grid``, ``netlist-grid-even``, ``netlist-grid-below``, ``netlist-grid-above``, ``netlist-grid-step`` and ``netlist-tangent-off-grid`` of tests/netlist.test. The trials and their counts are in section Tempco bench of Sizing on SKY130.
+   * - DR-38
+     - One tempco run at tt took 45.6 s in the review's measurement, and 55.04 to 64.47 s in ``signoff sim`` on one core with the bench of commit 578e77b, so the 45 tempco runs of the spec check took 866 s of the 1863 s of a two-core CI.
+     - medium
+     - The neighbour's start takes 10 to 19 iterations a point where a fresh point took hundreds. One tt run takes 18.63 to 25.43 s on one core with the bench of commit 21cad96, 34 to 39% of the old bench's time beside it, and past the goal of 15 s: the 34 resets alone take about 8.5 s. The miss stands in ``sourb:bench:tempco`` with its figure, and the trials in section Tempco bench of Sizing on SKY130.
+     - ``signoff sim`` of tt on one core with the benches of commits 578e77b and 21cad96 side by side, and ``.ci/run`` on two cores at 578e77b (1863 s, spec check 866 s) and at 21cad96 (1145 s, spec check 441 s), README section CI. The parts of DR-38 that belong to the budget step stay open there.

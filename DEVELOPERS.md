@@ -26,7 +26,7 @@ sourb::spice::run writes each deck with its own .spiceinit into a fresh run fold
 
 The continuous res_xhigh_po that signoff loads writes its body as an expression of the terminal voltages, so ngspice applies no tc1 or tc2 to it and the resistors stay flat over temperature. `bin/sourb check tempco KIT` therefore runs the tempco bench on a copy of the cells in which every instance is the micro-binned sky130_fd_pr__res_xhigh_po__base of the same nodes, w and l. Its model lines follow the continuous files in the deck, because ngspice keeps the first definition of a subcircuit. The mapping fails on any line that names the resistor in another form. `make check` runs the check at the five corners, so `make` and CI fail when a corner passes the tc or accuracy limit with the resistor tc that the chip will have, while signoff judges the same rows with flat resistors.
 
-sourb::study::rotation runs on copies of the built cells in build/KIT/study/rotation/. It takes the tempco bench between its title and its `.control` line as the set-up, so the study starts and solves the block exactly as the bench does, and adds its own control block: every code by `alter` at 27 C, then the chosen codes by `alterparam` and `reset` at 27 C and 125 C. The code is chosen in Tcl from the printed outputs (sourb::study::choose), the first of equal misses. The deviated array is written by sourb::study::array, which puts a B source with `temper` in series with each emitter, so a change of the array's form fails there.
+sourb::study::rotation runs on copies of the built cells in build/KIT/study/rotation/. It takes the tempco bench between its title and its `.control` line as the set-up, so the study starts the block from the bench's predicted nodesets, with V(A) and V(B) set for each temperature and the 16 other named nets left free, and solves each point with the bench's retry. It does not start a point from a neighbour's solution as the bench's scan and sweep do. It adds its own control block: every code by `alter` at 27 C, then the chosen codes by `alterparam` and `reset` at 27 C and 125 C. The code is chosen in Tcl from the printed outputs (sourb::study::choose), the first of equal misses. The deviated array is written by sourb::study::array, which puts a B source with `temper` in series with each emitter, so a change of the array's form fails there.
 
 ## Sizing
 
@@ -46,9 +46,13 @@ sourb::netlist::bandgap writes the block from the sizing's instance table (`inst
 
 A bench is a plain deck with a title line and no models or cells. sourb::bench::compose writes a run deck as signoff does: the title, the corner's models and parameters, the cells and the rest of the bench.
 
-In ngspice-45 every point of a DC sweep of this block costs as many iterations as an operating point from scratch, and the block has operating points near 0 V and 0.2 V of Vref besides its own at several corners and temperatures. The tempco bench therefore runs one operating point per temperature, in four segments of the sweep, and starts each segment from the sizing's predicted V(A) at its coldest point with `alterparam` and `reset`. The mirror gate and the bias nodes start from their predicted drops below VDD. Until the start-up exists, the bench also sinks current from the mirror gate through a B-source that falls with exp(-(Vref - 0.45 V)/5 mV). It draws about 3e-18 A at 0.600 V but 0.5 uA at 0.47 V, which a faulted block can settle at, so the bench prints its current at the chosen code as `sink_ua`.
+Under the kit's compatibility mode (`set ngbehavior=hsa`) ngspice solves every step of a DC sweep afresh from the junction guess, so `dc temp` carries nothing from one temperature to the next, and the block has operating points near 0 V and 0.2 V of Vref besides its own at several corners and temperatures. The tempco bench therefore runs one operating point per temperature and starts each from nodesets that it moves with `alterparam` and `reset`, since ngspice reads new nodesets only when it reads the circuit again. sourb::netlist::nets lists the 22 named nets of the block that the bench starts: every net of the wiring, the core and the trim, without the ports and the nets inside stacks and strings. The sizing predicts six of them (V(A) and V(B), the mirror gate and the three bias nets), and those carry nodesets from the start. The other 16 are tied by a resistor `link` to bench nodes that carry their nodesets; the tie is 1e15 Ohm until code 0 has been solved from the prediction and 1 Ohm after, and carries no current once the nodesets are released. After code 0 every code and every temperature point starts from a solution the bench has kept in vectors: the scan from code 0's, a code solved again from its neighbour's, and each point of the sweep from the point before it, outwards from 27 C. `rusage totiter` after each point prints its Newton iterations, counted from the reset.
 
-Every node of the bench has a shunt of 1e14 Ohm (`rshunt`), without which some operating points end on a singular matrix. A few points still settle at a Vref of kilovolts, where the voltage coefficient of the continuous res_xhigh_po body lets the chain hold any voltage. Such a point is solved again at a tolerance of 1e-5 and then 0.01 K higher, and a point that stays outside the supply is left out, so the sweep is short and the bench prints no TC. The bench tries both ends of the trim first, and when both miss 0.600 V by more than 1% on one side it tries no other code and skips the sweep, which keeps a broken block's run (for example under a fault) to two operating points. The bench prints each point of the sweep as `tempco: T C V V`, a line that signoff does not read as a figure.
+The bench checks what it solved. Vref must rise with the trim code, and each point of the sweep must lie within 0.2 mV of the line through its two neighbours and within 10% of 0.600 V. A code or a point that fails is solved again once from its other side, and a scan or a sweep that still fails is void: a void scan prints no figure, a void sweep only the trim figures. The kit's netlist settings (`trim`, `step`, `tangent`, `band`, `line`, `link`) set these numbers.
+
+Until the start-up exists, the bench also sinks current from the mirror gate through a B-source that falls with exp(-(Vref - 0.45 V)/5 mV). It draws about 3e-18 A at 0.600 V but 0.5 uA at 0.47 V, which a faulted block can settle at, so the bench prints its current at the chosen code as `sink_ua`.
+
+Every node of the bench has a shunt of 1e14 Ohm (`rshunt`), without which some operating points end on a singular matrix. A point can still settle at a Vref of kilovolts, where the voltage coefficient of the continuous res_xhigh_po body lets the chain hold any voltage, and an operating point can fail, which the bench records as 1e3 V. Such a point is solved again from the same start at a tolerance of 1e-5 and then 0.01 K higher and lower before the check sees it. The bench tries both ends of the trim first, and when both miss 0.600 V by more than 1% on one side it tries no other code and skips the sweep, which keeps a broken block's run (for example under a fault) to two operating points. The bench prints each point of the sweep as `tempco: T C V V`, a line that signoff does not read as a figure.
 
 ## Layout
 

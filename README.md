@@ -39,7 +39,7 @@ Two runs judge the tc row, and they simulate different resistors. Signoff loads 
 | vref | output, 0.600 V after trim, for a load of 1 pF and no DC current |
 | trim4 to trim0 | trim code, trim4 the top bit, high at VDD; mid-code 16 is nominal |
 
-The start-up, the layout of `bandgap` (its resistor string, matched MOS groups and capacitors) and the other benches are not built yet. Until the start-up exists, the tempco bench starts each operating point from the node voltages that the sizing predicts, and sinks current from the mirror gate while Vref lies below 0.45 V. Every part that is missing is listed in signoff/pending.
+The start-up, the layout of `bandgap` (its resistor string, matched MOS groups and capacitors) and the other benches are not built yet. Until the start-up exists, the tempco bench starts its first operating point from the node voltages that the sizing predicts and every later one from a neighbouring solution, and sinks current from the mirror gate while Vref lies below 0.45 V. Every part that is missing is listed in signoff/pending.
 
 ## Tools
 
@@ -105,7 +105,7 @@ The path of the hosts file must be absolute, because parallel starts in build/KI
 
 ## Status
 
-The figures below come from `.ci/run` on a fresh clone at commit d2d24ad with an empty HOME, held to two cores. Its signoff stage ended in SIGNOFF OPEN, and the run closed with `821 passed, 0 failed`.
+The figures below come from `.ci/run` on a fresh clone at commit 21cad96 with an empty HOME, held to two cores. Its signoff stage ended in SIGNOFF OPEN, and the run closed with `843 passed, 0 failed`.
 
 | check | result |
 | --- | --- |
@@ -117,12 +117,14 @@ The figures below come from `.ci/run` on a fresh clone at commit d2d24ad with an
 
 | row | signoff on the schematic, flat resistors | own tempco check, micro-binned resistors |
 | --- | --- | --- |
-| tc, five corners | met, 14.24 to 20.78 ppm/K | met, 7.45 to 14.79 ppm/K |
-| tc_mismatch, 40 samples at tt | missed, 2 of 40 past 50 ppm/K (63.74 ppm/K at worst) | not run |
+| tc, five corners | met, 14.25 to 20.79 ppm/K | met, 7.45 to 14.78 ppm/K |
+| tc_mismatch, 40 samples at tt | missed, 2 of 40 past 50 ppm/K (63.73 ppm/K at worst) | not run |
 | accuracy, 40 samples at tt | met, 0.0667 % at worst | met at the five corners, 0.0847 % at worst |
 
 The rows tc, tc_mismatch and accuracy stay open until the block is laid out and its extracted netlist is simulated, and tc_mismatch also misses on the schematic. The rows idd, line, psrr and startup are open because their benches and the top cell do not exist yet. The open items are in signoff/pending, which CI prints after every run. The findings of the design review and the test that covers each are in doc/design_review.rst, and the figures of each row by corner and sample are in doc/sizing_sky130.md.
 
 ## CI
 
-`.ci/run` prints the time of each stage. On two cores, held there by `taskset -c 6,7`, it took 1674 s (27.9 minutes) at commit d2d24ad, with the own tempco check in the build stage, and 1879 s at commit 482692b, before that check was added. The stage times of both runs are in the section Cost of CI of doc/sizing_sky130.md. They move with the load of the machine.
+`.ci/run` prints the time of each stage. On two cores, held there by taskset while other work ran on the other cores, it took 1863 s (31.1 minutes) at commit 578e77b and 1145 s (19.1 minutes) at commit 21cad96, where the tempco bench starts every point from its neighbour's solution. Its spec check, 45 tempco runs, fell from 866 s to 441 s. The earlier runs took 1674 s at commit d2d24ad and 1879 s at commit 482692b. The stage times are in the section Cost of CI of Sizing on SKY130, and they move with the load of the machine.
+
+One tempco run at tt, `signoff sim signoff/bandgap_sky130.toml tempco --corner tt --samples 0 -j 1` held to one core, took 55.04 s with the bench of commit 578e77b and 18.63 s with that of commit 21cad96, the two run side by side on two cores; a second such pair took 64.47 s and 25.43 s, and two more runs of the new bench 24.62 and 24.59 s, so the machine's speed moved by about a third between them. The goal of 15 s is missed in every run and stays in signoff/pending as `sourb:bench:tempco`; the section Tempco bench of Sizing on SKY130 gives where the time goes.

@@ -269,62 +269,117 @@ The report prints every 5 C step. The prediction takes any PTAT conductance, so 
 
 The slope at 27 C is compared at one point with a closed form from the fitted Vg0 and eta: with the analytic junction alone, the R4 branch open, no resistor tc and no gds term, the slope is A2 (dVBE1/dT + A1 (k/q) ln N), with dVBE1/dT of eq. (11) at m = 1. The curve gives -120.520 uV/K and the closed form -120.520 uV/K. The step fails when they differ by more than 2%.
 
+## Tempco bench
+
+`bin/sourb netlist sky130` writes the tempco bench, build/sky130/benches/tempco.sp. Signoff runs it at the five corners and the 40 samples, and the own tempco check runs it at the five corners with the micro-binned resistors.
+
+Trim scan. Code 0 is solved first at 27 C from the sizing's predicted nodes: V(A) and V(B) at V(A) of 25 C, the mirror gate, the three bias nets and Vref. Its solution then sets the nodesets of all 22 named nets of the block (a, b, cbias, d1 to d5, e2, e3, f1, f2, gate, nbias, nmir, pbias, s0 to s4 and tail) and of Vref, and every other code starts from it: code 31 first and, unless both ends miss 0.600 V by more than 1% on one side, codes 1 to 30. Vref must rise with the code. Each code of a pair that does not rise is solved once more, from its neighbour on the far side of the pair (an end code from its partner), and a scan still out of order voids the run, which then prints no figure. The code with the least |Vref - 0.600 V| is chosen, the first of equal misses in six printed digits.
+
+Sweep. Both halves start at 27 C from the chosen code's own solution: 32, 37, ... 122 and 125 C up, 22, 17, ... -38 and -40 C down, 35 points with 27 C. Before each point the bench moves the nodesets to the solution of the point before it by alterparam and reset, and prints the point's Newton iteration count (`rusage totiter`, which counts from the reset). A point with no operating point or with Vref outside the supply is solved again from the same start at reltol 1e-5 and 0.01 K either side, as before.
+
+Check. Every point is held against the line through its two neighbours, an end point against the line through the two points next to it, and against 10% of 0.600 V. The point furthest off is solved again from its other side (an end point from the point beyond its neighbour), and a point that stays off, or the 27 C point itself, voids the sweep: the bench then prints the trim figures but no tc_ppm, slope_ppm or intercept_v. A sweep that passes prints the largest distance it found. The tangent at 27 C is taken from the 22 and 32 C points of the sweep, so it passes the same check.
+
+Figures. tc_ppm is the box TC, (max - min) / (0.600 V x 165 K). slope_ppm is the trimmed end slope, (Vref(125 C) - Vref(-40 C)) / (0.600 V x 165 K). intercept_v is Vref(27 C) - 300.15 K x (Vref(32 C) - Vref(22 C)) / 10 K.
+
+Six of the 22 nets have a predicted voltage. The other 16 are tied by 1 Ohm to nodes of the bench that carry their nodesets; the tie is 1e15 Ohm while code 0 is solved from the prediction alone, and 1 Ohm from then on. Such a node carries only the 1e-14 S of rshunt once the nodesets are released, so the tie moves no figure. The nets inside the stacks of units are left to the solver, because they carry no name on an extracted netlist.
+
+### What set the long Newton paths
+
+The bench before this step solved every point afresh from nodesets on 7 nets, and a fresh point away from 27 C took 400 to 2,200 iterations (finding DR-37). The trials below were run on signoff's own deck of tt at commit 578e77b, on one core each unless the row says otherwise, with the bench's control section replaced by the trial.
+
+| trial | result |
+| --- | --- |
+| `dc temp 27 125 5` at code 18 | 4,941 iterations for 19 steps, with dynamic gmin stepping |
+| a diode and a resistor, `dc` in 0.1 mV steps, with and without `set ngbehavior=hs` | 14 iterations a step with hs, as many as a fresh operating point, and 6 without: under the kit's compatibility mode every dc step starts again from the junction guess |
+| the whole bench with `.options klu` | 48.1 s against 48.3 s with Sparse |
+| three operating points with every res_xhigh_po body replaced by a linear resistor (a probe, not the design) | matrix load 0.014 s against 0.549 s for the same 54 iterations: 97% of each iteration is the kit's behavioural resistor body |
+| `dc vsupply` in 10 mV steps at reltol 1e-4, 1e-5 and 1e-6, and at abstol 1e-15 or vntol 1e-9 | 128 to 131 iterations for 6 points: the tolerance does not set the count |
+| each point of the sweep from its neighbour's solution, after a reset, with nodesets on 6 nets (a, b, the mirror gate and the three bias nets) | 2,553 iterations for 34 points, 18 to 516 a point, with gmin stepping |
+| the same on the 22 named nets | 399 iterations, 10 to 14 a point |
+| the same on 44 nets, the nets inside the stacks of units added | 310 iterations, 7 to 10 a point |
+| one point solved from its own solution, 22 nets | 10 iterations: the floor of an operating point from nodesets |
+| ten resets in a row | 2.51 s, 0.25 s each |
+
+The long paths therefore came from the start: 16 of the block's 22 named nets began at ngspice's junction guess, and away from 27 C the predicted 6 were off too, so direct Newton failed and gmin stepping took over. A start on all 22 nets from the neighbour's solution removes them, in the bench, with no change of tolerance. What remains is the floor of about 10 iterations, each 10 to 13 ms because of the resistor bodies, and a reset of 0.25 s before every point, since ngspice takes new nodesets only when it reads the circuit again.
+
+### Time of one run
+
+One run of the bench at tt under `signoff sim signoff/bandgap_sky130.toml tempco --corner tt --samples 0 -j 1`, held to one core by taskset, took 55.04 s with the bench of commit 578e77b and 18.63 s with that of commit 21cad96, the two run side by side; a second pair took 64.47 s and 25.43 s, and two more runs of the new bench 24.62 and 24.59 s. The speed of the machine moved by about a third between the pairs, but the new bench took 34 to 39% of the old one's time in each pair. In signoff's deck of tt at commit 21cad96 with three lines added that print the elapsed time, ngspice took 20.0 s: 0.9 s to load, 6.2 s for the trim scan (code 0 from the prediction, one reset, and 31 codes from code 0's solution at about 12 iterations each), and 12.9 s for the sweep and its check, of which about 8.5 s are the 34 resets. The goal of 15 s is missed, and the miss stands in signoff/pending as `sourb:bench:tempco`. At the floor, 34 points of 0.25 s and 10 iterations, 31 codes of 12 iterations and the load would still take about 17 s. Nodesets on the nets inside the stacks would save about 2 s but name nets that an extracted netlist does not have, a reset every second point (15.3 s for the sweep alone on 44 nets) would start half the points from two steps away, and the search window of the plan would save about 3 s where this step keeps the full scan.
+
+### Figures before and after
+
+Each bench was run by `signoff sim` at the five corners, the one of commit 578e77b and the one of commit 160438e, each copy with one line added that prints every point in microvolts. The points that both grids hold, -40, 22, 32 and 125 C, moved by 0.70 uV at most (22 C, ff_hot_lowv). Vref of the chosen code printed the same six digits at four corners and 1 uV more in the last digit at ss_reslow_hot_highv (0.600132 to 0.600133 V). The box TC, recomputed from the printed microvolts, moved by 0.0025 ppm/K at most. The printed intercept moved by 0 to 27 uV: it is 30 times the change of the 22 and 32 C points, and each point is converged only to about 1.6 uV (reltol 1e-6 of 0.6 V plus vntol 1 uV). A run of the new bench at tt with reltol 1e-8 and vntol 1e-9 gives 0.602243 V, 7 uV from the 0.602236 V that both benches print.
+
+| corner | code | Vref at 27 C (V), before / after | TC (ppm/K), before / after | 0 K intercept (V), before / after |
+| --- | --- | --- | --- | --- |
+| tt | 18 | 0.600105 / 0.600105 | 16.2828 / 16.2793 | 0.602236 / 0.602236 |
+| ss_cold_lowv | 17 | 0.599683 / 0.599683 | 17.7778 / 17.7778 | 0.602084 / 0.602069 |
+| ff_hot_lowv | 19 | 0.599802 / 0.599802 | 14.2424 / 14.2454 | 0.601543 / 0.601516 |
+| ss_reslow_hot_highv | 18 | 0.600132 / 0.600133 | 20.7778 / 20.7873 | 0.603103 / 0.603083 |
+| ff_reshigh_cold_highv | 17 | 0.599794 / 0.599794 | 15.6566 / 15.6575 | 0.601835 / 0.601826 |
+
+The TC before was taken from points printed in six digits, so it carries up to 0.01 ppm/K of rounding; from the same points in microvolts it reads 16.2781, 17.7759, 14.2440, 20.7849 and 15.6562 ppm/K, against 16.2792, 17.7778, 14.2454, 20.7874 and 15.6575 after. The own tempco check at the five corners (`bin/sourb check tempco sky130`, five jobs) printed 14.2121, 12.3434, 14.7879, 7.45455 and 10.5758 ppm/K before and 14.2154, 12.344, 14.7831, 7.4472 and 10.5794 after, with the same codes and Vref; it took 77 s before and 27 s after. The rotation study printed the same table as at commit b39246e.
+
+On the nominal tt run every point lies within 5.14 uV of the line through its neighbours, at the 125 C end (the bench's line `tempco: every point lies within 0.00514383 mV ...` in the run of commit 21cad96 above), and the largest second difference of the curve at 5 K steps, from the microvolts of the run at commit 160438e, is 6.77 uV, at 117 C. The limit of 0.2 mV is 30 times that second difference.
+
 ## The schematic in signoff
 
 `bin/sourb netlist sky130` writes the schematic of the block, `bandgap`, from build/sky130/size.tcl, and the tempco bench. `signoff run signoff/bandgap_sky130.toml` holds the schematic to the rows tc (five corners), tc_mismatch and accuracy (40 mismatch samples at tt). Until the layout exists, each row's schematic item carries its figure and the row itself stays open.
 
-The figures below come from `.ci/run` on a fresh clone at commit d2d24ad with an empty HOME, held to two cores: signoff's columns from its signoff stage, which ended in SIGNOFF OPEN, and the own check's from its build stage, which runs `bin/sourb check tempco sky130` as `make check-tempco`. The run closed with `821 passed, 0 failed`. Every figure is the same as in the runs at commits 747eeb9 and f88f3d0, whose schematic is the same. The bench of d2d24ad also prints the current of its start-up sink at the chosen code, which the earlier bench did not.
+The figures below come from `.ci/run` on a fresh clone at commit 21cad96 with an empty HOME, held to two cores: signoff's columns from its signoff stage, which ended in SIGNOFF OPEN, and the own check's from its build stage, which runs `bin/sourb check tempco sky130` as `make check-tempco`. The run closed with `838 passed, 0 failed`. The schematic is the same as at commits 747eeb9, f88f3d0 and d2d24ad; the bench is the one of section Tempco bench, which moved the figures as that section shows (the TC by 0.01 ppm/K at most, the intercept by up to 27 uV). No point of the 45 signoff runs was solved again, each took 10 to 19 Newton iterations, and every point lay within 6.55 uV of the line through its neighbours (ff_reshigh_cold_highv).
 
 The two columns judge different resistors. Signoff loads the kit's continuous res_xhigh_po, whose body ngspice keeps flat over temperature, so signoff's TC is that of a block whose resistors have no tc. The own check maps every res_xhigh_po to the micro-binned model, whose characterised tc ngspice applies (-1443.0 ppm/K for the body unit), so its TC is that of a block with the kit's resistor tc. Both must meet the rows, and `make` and CI fail when a corner of the own check passes 50 ppm/K or 0.25%.
 
 | corner | code | Vref at 27 C (V) | error (%) | TC (ppm/K) | 0 K intercept (V) | own check: code | error (%) | TC (ppm/K) | 0 K intercept (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 18 | 0.600105 | 0.0175 | 16.28 | 0.60224 | 11 | 0.0847 | 14.21 | 0.5972 |
-| ss_cold_lowv | 17 | 0.599683 | 0.0528 | 17.78 | 0.60208 | 11 | 0.0785 | 12.34 | 0.5975 |
-| ff_hot_lowv | 19 | 0.599802 | 0.0330 | 14.24 | 0.60154 | 11 | 0.0345 | 14.79 | 0.5964 |
-| ss_reslow_hot_highv | 18 | 0.600132 | 0.0220 | 20.78 | 0.60310 | 10 | 0.0373 | 7.45 | 0.5977 |
-| ff_reshigh_cold_highv | 17 | 0.599794 | 0.0343 | 15.66 | 0.60184 | 10 | 0.0613 | 10.58 | 0.5971 |
+| tt | 18 | 0.600105 | 0.0175 | 16.28 | 0.60224 | 11 | 0.0847 | 14.22 | 0.5972 |
+| ss_cold_lowv | 17 | 0.599683 | 0.0528 | 17.78 | 0.60207 | 11 | 0.0785 | 12.34 | 0.5975 |
+| ff_hot_lowv | 19 | 0.599802 | 0.0330 | 14.25 | 0.60152 | 11 | 0.0345 | 14.78 | 0.5964 |
+| ss_reslow_hot_highv | 18 | 0.600133 | 0.0222 | 20.79 | 0.60308 | 10 | 0.0373 | 7.45 | 0.5977 |
+| ff_reshigh_cold_highv | 17 | 0.599794 | 0.0343 | 15.66 | 0.60183 | 10 | 0.0613 | 10.58 | 0.5971 |
+
+The trimmed end slope that the bench now prints reads -20.79 to -14.25 ppm/K at the corners, equal to minus the TC, since each curve falls from -40 to 125 C, and -63.73 to 27.25 ppm/K in the 40 samples.
 
 | row | limit | signoff on the schematic | own check |
 | --- | --- | --- | --- |
-| tc | 50 ppm/K | met, 14.24 to 20.78 ppm/K, worst at ss_reslow_hot_highv | met, 7.45 to 14.79 ppm/K, worst at ff_hot_lowv |
-| tc_mismatch | 50 ppm/K, every sample | missed, 2 of 40 samples outside: 63.74 ppm/K at sample 9 and 50.41 ppm/K at sample 13; the others from 2.01 to 48.13 ppm/K, median 22.20 ppm/K | not run, since the own check has no mismatch samples |
+| tc | 50 ppm/K | met, 14.25 to 20.79 ppm/K, worst at ss_reslow_hot_highv | met, 7.45 to 14.78 ppm/K, worst at ff_hot_lowv |
+| tc_mismatch | 50 ppm/K, every sample | missed, 2 of 40 samples outside: 63.73 ppm/K at sample 9 and 50.42 ppm/K at sample 13; the others from 2.01 to 48.14 ppm/K, median 22.20 ppm/K | not run, since the own check has no mismatch samples |
 | accuracy | 0.25 % | met, worst of 40 samples 0.0667 % at sample 34, least 0.0015 % at sample 24, median 0.0333 % | met at the five corners, 0.0345 to 0.0847 % |
-| tc_stretch | 15 ppm/K (stretch) | missed at four corners, 20.78 ppm/K at worst | |
+| tc_stretch | 15 ppm/K (stretch) | missed at four corners, 20.79 ppm/K at worst | |
 
-tc_mismatch is a miss of the design and stays in signoff/pending with these figures. It cannot be put down to the flat resistors, because the own check runs no mismatch samples. Signoff's nominal TC at tt under flat resistors, 16.28 ppm/K, already takes a third of the row before any mismatch.
+tc_mismatch is a miss of the design and stays in signoff/pending with these figures. It cannot be put down to the flat resistors, because the own check runs no mismatch samples, nor to a false operating point: samples 9 and 13 were swept from their neighbours' solutions, no point was solved again, and every point lay within 6.55 uV of its neighbours' line. Signoff's nominal TC at tt under flat resistors, 16.28 ppm/K, already takes a third of the row before any mismatch.
 
-The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K intercept of 0.59966 V with the micro-binned tc it is sized for, 1.29 ppm/K and 0.59960 V with the micro-binned resistance, and 34.16 ppm/K and 0.60534 V with the flat resistors that signoff simulates. The schematic reads 14.21 ppm/K and 0.5972 V in the own check and 16.28 ppm/K and 0.60224 V under signoff. The predicted TC therefore misses the simulated one by a factor of 2.1 with flat resistors and 11 with micro-binned ones, far past the acceptance's factor of 1.5, and the intercepts lie 3.1 mV and 2.4 mV away, past its 2 mV. The comparison stays open in `sourb:accept:prediction_sky130`.
+The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K intercept of 0.59966 V with the micro-binned tc it is sized for, 1.29 ppm/K and 0.59960 V with the micro-binned resistance, and 34.16 ppm/K and 0.60534 V with the flat resistors that signoff simulates. The schematic reads 14.22 ppm/K and 0.5972 V in the own check and 16.28 ppm/K and 0.60224 V under signoff (run of commit 21cad96 above). The predicted TC therefore misses the simulated one by a factor of 2.1 with flat resistors and 11 with micro-binned ones, far past the acceptance's factor of 1.5, and the intercepts lie 3.1 mV and 2.4 mV away, past its 2 mV. The comparison stays open in `sourb:accept:prediction_sky130`.
 
-Signoff's faults check caught all four faults in that run. `emitter_ratio_one` and `input_device_half_width` were caught by the schematic item of the accuracy row on all 40 samples, at 21.78 to 21.94 % and 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V. In 79 of the 80 sample runs both ends of the trim missed on the same side, so the bench tried only those two codes and skipped the sweep. In sample 23 of `input_device_half_width` it solved every code, chose code 1 at 60.15 % and skipped the sweep.
+Signoff's faults check caught all four faults in that run. `emitter_ratio_one` and `input_device_half_width` were caught by the schematic item of the accuracy row on all 40 samples, at 21.78 to 21.92 % and 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V. In 79 of the 80 sample runs both ends of the trim missed on the same side, so the bench tried only those two codes and skipped the sweep. In sample 2 of `input_device_half_width` it solved every code, found them in order, chose code 1 at 59.94 % and skipped the sweep. In the run at commit d2d24ad that sample was sample 23, since code 31 then started from the prediction and now starts from code 0's solution, which moves an end's Vref by microvolts.
 
-The bench-side sink draws a share of the fault's current. With one Q2 unit the block rests at a Vref of 0.4683 to 0.4693 V, where the sink draws 0.618 to 0.748 uA from the mirror gate at the chosen code, against a branch current of 1.364 uA in the sized block. The accuracy figure of `emitter_ratio_one` therefore describes the block with that sink, and the start-up that replaces it may leave the faulted block in another state. With a halved input device Vref lies at 0.950 to 0.962 V and the sink draws under 1.2e-42 uA. At the five corners and the 40 clean samples it draws 2.6e-12 to 3.1e-12 uA. These figures are the bench's `sink_ua` lines in the run logs of the same signoff stage. `trim_on_output_scale` made `make check-rotation` exit with "past 50 ppm/K" (see Trim rotation study below), and `guard_ring_missing` made `make check-guard-ring` report one PNP group without a closed ring.
+The bench-side sink draws a share of the fault's current. With one Q2 unit the block rests at a Vref of 0.4685 to 0.4693 V, where the sink draws 0.618 to 0.729 uA from the mirror gate at the chosen code, against a branch current of 1.364 uA in the sized block. The accuracy figure of `emitter_ratio_one` therefore describes the block with that sink, and the start-up that replaces it may leave the faulted block in another state. With a halved input device Vref lies at 0.950 to 0.962 V and the sink draws under 1.2e-42 uA. At the five corners and the 40 clean samples it draws 2.6e-12 to 3.1e-12 uA. These figures are the bench's `sink_ua` lines in the run logs of the same signoff stage. `trim_on_output_scale` made `make check-rotation` exit with "past 50 ppm/K" (see Trim rotation study below), and `guard_ring_missing` made `make check-guard-ring` report one PNP group without a closed ring.
 
 ### Cost of CI
 
-`.ci/run` prints the time of each stage. The run above took 1674 s on two cores, held there by `taskset -c 6,7` while other work ran on the other cores of the machine. The earlier runs are kept beside it. The run at commit f88f3d0 had 8 cores, and the one at commit 482692b two, held the same way. Signoff runs its checks side by side, so its parts add up to more than its own time.
+`.ci/run` prints the time of each stage. The run above took 1145 s on two cores, held there by `taskset -c 4,5`. The run at commit 578e77b, the last before this step's bench, took 1863 s on `taskset -c 6,7`; the two overlapped for their first minutes, and other work ran on the other cores during the earlier one. The earlier runs are kept beside them. The run at commit f88f3d0 had 8 cores, and those at commits 482692b and d2d24ad two, held the same way. Signoff runs its checks side by side, so its parts add up to more than its own time.
 
-| stage | 8 cores, f88f3d0 (s) | 2 cores, 482692b (s) | 2 cores, d2d24ad (s) |
-| --- | --- | --- | --- |
-| install and tools | 0 | 0 | 0 |
-| build (`make clean all`, with the switch check and the rotation study, and from d2d24ad on the own tempco check at five corners) | 91 | 154 | 265 |
-| fit of SG13G2 | 2 | 5 | 4 |
-| test (`make test`) | 70 | 90 | 97 |
-| signoff | 530 | 1630 | 1308 |
-| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 | 996 | 772 |
-| of which faults (the rotation study and the guard ring rule, each clean and patched, and 80 sample runs of two faults) | 278 | 634 | 536 |
-| of which drc, lvs and pex of the PNP array | 101 | 120 | 118 |
-| total | 693 | 1879 | 1674 |
+| stage | 8 cores, f88f3d0 (s) | 2 cores, 482692b (s) | 2 cores, d2d24ad (s) | 2 cores, 578e77b (s) | 2 cores, 21cad96 (s) |
+| --- | --- | --- | --- | --- | --- |
+| install and tools | 0 | 0 | 0 | 0 | 0 |
+| build (`make clean all`, with the switch check and the rotation study, and from d2d24ad on the own tempco check at five corners) | 91 | 154 | 265 | 301 | 227 |
+| fit of SG13G2 | 2 | 5 | 4 | 5 | 4 |
+| test (`make test`) | 70 | 90 | 97 | 94 | 118 |
+| signoff | 530 | 1630 | 1308 | 1463 | 796 |
+| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 | 996 | 772 | 866 | 441 |
+| of which faults (the rotation study and the guard ring rule, each clean and patched, and 80 sample runs of two faults) | 278 | 634 | 536 | 597 | 354 |
+| of which drc, lvs and pex of the PNP array | 101 | 120 | 118 | 113 | 64 |
+| total | 693 | 1879 | 1674 | 1863 | 1145 |
 
-On two cores CI takes 27.9 minutes at commit d2d24ad, inside the 45 minutes that finding DR-11 of the design review sets, with the own tempco check in the build stage. The 40-sample rows of the spec check take about half of it. The time of a stage moves with the load of the machine, which is why the spec check of d2d24ad, with the same 45 runs, took less than that of 482692b. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
+On two cores CI takes 19.1 minutes at commit 21cad96, inside the 45 minutes that finding DR-19 of the design review sets. The spec check halved with the bench; the test stage grew by the bench's new fixture cases. The time of a stage moves with the load of the machine, which is why the drc, lvs and pex checks, which this step did not touch, took 64 s against 113 s. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
 
-Every operating point of the bench starts from the sizing's predicted nodes, and a bench-side sink holds the block out of its low-current states until the start-up exists. In the runs at commits 747eeb9 and d2d24ad, seven operating points in six of the 45 signoff runs settled outside the supply at first and were solved again, and none was left out. In the run at commit f88f3d0, points in six runs were solved again and none was left out either.
+In the run at commit 21cad96 no point of the 45 signoff runs lay outside the supply or was solved again. In the runs at commits 747eeb9 and d2d24ad, whose bench solved every point afresh, seven operating points in six of the 45 runs settled outside the supply at first and were solved again, and none was left out.
 
 ## Trim rotation study
 
 The trim changes A1 only, so one trim at 27 C should rotate the output curve about its 0 K point, as section 4 of "Smart voltage measurement systems and bandgap references" describes. `bin/sourb study rotation sky130` (also `make check-rotation`, part of `make all`) shows this on the built schematic. It writes a copy of the PNP array in which every emitter of Q1, the eight Q2 units and Q3 has a B source in series whose value is 20 mV x T/300 K. That raises each VBE as a saturation current scaled by exp(-20 mV/VT) at 300 K would, which is the VBE deviation of example 1. Each Q2 unit's source is lowered by (kT/q) ln 1.02, which is N changed by 2%, the 0.5 mV deviation of V_PTAT. Both raise Vref. `study-array-ngspice` of tests/study.test shows that ngspice raises VBE at 1 uA and 27 C by 20.010 mV for Q1 and by 19.498 mV for a Q2 unit.
 
-The study runs at tt with the resistors mapped to the micro-binned res_xhigh_po__base, as the own tempco check does. Under signoff's flat resistors the clean block's TC at 125 C comes from the missing resistor tc and not from the trim. The block is set up exactly as the tempco bench sets it, including its nodesets, start-up sink and options. Every code is then solved at 27 C with the bench's retry of a point outside the supply, and the code nearest 0.600 V is taken, the first of equal misses, as the bench takes it. The deviated block starts from V(A) raised by Q1's source, because from the clean block's V(A) some codes settled at false states near 0.49 V and at kilovolts. The clean block is solved at 27 C and 125 C at its own code. The deviated block is solved at the same two temperatures at the clean block's code (untrimmed) and at its own code (trimmed). The TC at 125 C is (Vref(125 C) - Vref(27 C)) / (0.600 V x 98 K).
+The study runs at tt with the resistors mapped to the micro-binned res_xhigh_po__base, as the own tempco check does. Under signoff's flat resistors the clean block's TC at 125 C comes from the missing resistor tc and not from the trim. The block is set up from the tempco bench's set-up, with its predicted nodesets, start-up sink and options; V(A) and V(B) start from the value below at each temperature, the 16 other named nets start free, and no point starts from a neighbour's solution as in the bench. Every code is then solved at 27 C with the bench's retry of a point outside the supply, and the code nearest 0.600 V is taken, the first of equal misses, as the bench takes it. The deviated block starts from V(A) raised by Q1's source, because from the clean block's V(A) some codes settled at false states near 0.49 V and at kilovolts. The clean block is solved at 27 C and 125 C at its own code. The deviated block is solved at the same two temperatures at the clean block's code (untrimmed) and at its own code (trimmed). The TC at 125 C is (Vref(125 C) - Vref(27 C)) / (0.600 V x 98 K).
 
 The study fails in each of these cases:
 
@@ -333,7 +388,7 @@ The study fails in each of these cases:
 - no code brings either block within 1% of 0.600 V, the reach of the tempco bench,
 - the untrimmed shift at 27 C lies more than 20% from the first-order hand figure A2 (20 mV x T/300 K + A1 (kT/q) ln 1.02).
 
-The figures below come from `bin/sourb study rotation sky130` at commit b39246e, which took 26 s on 8 cores.
+The figures below come from `bin/sourb study rotation sky130` at commit b39246e, which took 26 s on 8 cores. The build stage of `.ci/run` at commit 21cad96, whose study starts from the bench's new set-up, printed the same table.
 
 | block | code | Vref at 27 C (V) | Vref at 125 C (V) | TC at 125 C (ppm/K) | the paper, section 4 |
 | --- | --- | --- | --- | --- | --- |
