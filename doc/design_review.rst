@@ -385,7 +385,7 @@ The review of the mismatch budget and the repairs raised DR-34 to DR-39. The ste
      - Under the kit's compatibility mode ``ngbehavior=hs``, ngspice solves every step of a dc sweep afresh from the junction guess (a diode and a resistor swept in 0.1 mV steps took 14 iterations a step, as many as a fresh operating point, against 6 without hs), so ``dc temp`` is no continuation. The bench's operating points had nodesets on 7 of about 1,900 nodes; the 16 other named nets of the block began at the junction guess, and away from 27 C even the 7 were off, so Newton failed and dynamic gmin stepping took 400 to 2,200 iterations. The 32 trim codes were solved afresh each, and a false state at the best code could hand the trim to a neighbour within 1%.
      - high
      - Both halves of the sweep start at 27 C from the chosen code's own solution and go in 5 K steps to 125 and -40 C. Before each point the bench sets nodesets on all 22 named nets of the block and on Vref from the neighbour's solution, by alterparam and reset. The 6 nets that the sizing predicts carry nodesets directly; the 16 others are tied through 1 Ohm to nodes of the bench that carry theirs, and that tie is 1e15 Ohm until code 0 is solved. In the trim scan every code starts from code 0's solution, Vref must rise with the code, each code of a pair that breaks the order is solved again from its neighbour, and a scan still out of order voids the run. Each point's Newton iteration count is printed.
-     - ``tempco-scan-recovers``, ``tempco-scan-stays`` and ``tempco-scan-best`` of tests/tempco.test; ``netlist-tempco-codes``, ``netlist-tempco-nets``, ``netlist-grid``, ``netlist-grid-even``, ``netlist-grid-below``, ``netlist-grid-above``, ``netlist-grid-step`` and ``netlist-tangent-off-grid`` of tests/netlist.test. The trials and their counts are in section Tempco bench of Sizing on SKY130.
+     - ``tempco-scan-recovers``, ``tempco-scan-stays`` and ``tempco-scan-best`` of tests/tempco.test; ``netlist-tempco-codes``, ``netlist-tempco-nets``, ``netlist-grid``, ``netlist-grid-even``, ``netlist-grid-below``, ``netlist-grid-above``, ``netlist-grid-step``, ``netlist-nodes-short``, ``netlist-nodes-unequal`` and ``netlist-tangent-off-grid`` of tests/netlist.test. The trials and their counts are in section Tempco bench of Sizing on SKY130.
    * - DR-38
      - One tempco run at tt took 45.6 s in the review's measurement, and 55.04 to 64.47 s in ``signoff sim`` on one core with the bench of commit 578e77b, so the 45 tempco runs of the spec check took 866 s of the 1863 s of a two-core CI.
      - medium

@@ -134,6 +134,15 @@ foreach {label first last trim step} {below -40 125 -40 5 above -40 125 125 5 st
     } -result "the sweep from $first to $last C cannot start at $trim C in steps of $step K"
 }
 
+foreach {label temps va} {short {-40} {0.8} unequal {-40 0 125} {0.8 0.7}} {
+    test netlist-nodes-$label "a node table with temperatures {$temps} and V(A) {$va} fails" -body {
+        set broken $size
+        dict set broken nodes temps $temps
+        dict set broken nodes va $va
+        failure {sourb::netlist::tempco $kit $broken test}
+    } -result "the sizing's node table holds [llength $temps] temperatures and [llength $va] values of V(A), not one V(A) for each of two or more temperatures"
+}
+
 test netlist-tangent-off-grid "a tangent point that is not a temperature of the sweep fails" -body {
     set broken $kit
     dict set broken netlist tangent {20 32}

@@ -299,6 +299,15 @@ proc sourb::netlist::begin {nets store from} {
         "alterparam ns_vref = \$&start" "reset"]
 }
 
+# Return the control lines that solve the code in the variable code at the trim temperature,
+# set by alter, into scan and code_NET; an operating point that fails or lies outside the
+# supply keeps the start of the code in the variable from. The temperature is set before each
+# operating point, since reset restores the deck's own.
+proc sourb::netlist::measure {nets trim from} {
+    return [list "option temp=$trim" "destroy all" "let value = 1e3" "op" "let value = v(vref)" \
+        "let scan\[\$code\] = value" {*}[keep $nets code code $from]]
+}
+
 # Return the lines that indent each line of a list by a prefix
 proc sourb::netlist::indent {prefix lines} {
     return [lmap line $lines {string cat $prefix $line}]
@@ -328,6 +337,9 @@ proc sourb::netlist::tempco {kit size command} {
 
     # The start of the first operating point: the nets that the sizing predicts, with V(A)
     # and V(B) both at V(A) of the tabled temperature nearest the trim temperature
+    if {[llength $temps] < 2 || [llength $temps] != [llength [dict get $nodes va]]} {
+        error "the sizing's node table holds [llength $temps] temperatures and [llength [dict get $nodes va]] values of V(A), not one V(A) for each of two or more temperatures"
+    }
     set nearest 0
     for {set index 1} {$index < [llength $temps]} {incr index} {
         if {abs([lindex $temps $index] - $trim) < abs([lindex $temps $nearest] - $trim)} {
@@ -378,11 +390,7 @@ proc sourb::netlist::tempco {kit size command} {
     lappend lines ".nodeset [join [lmap net $others {format "v(set_%s)={ns_%s}" $net $net}]]" \
         ".options reltol=[dict get $settings reltol] [dict get $settings options]"
 
-    # Solve the code in the variable code at the trim temperature, set by alter, into scan and
-    # code_NET; an operating point that fails or lies outside the supply keeps code 0's start.
-    # The temperature is set before each operating point, since reset restores the deck's own.
-    set store [list "option temp=$trim" "destroy all" "let value = 1e3" "op" "let value = v(vref)" "let scan\[\$code\] = value" \
-        {*}[keep $nets code code zero]]
+    set store [measure $nets $trim zero]
     lappend lines ".control" "set noaskquit" "set zero = 0" "setplot const" "let scan = vector([expr {$last + 1}]) * 0" \
         "let redone = vector([expr {$last + 1}]) * 0" "foreach net [join $nets]" \
         "  let code_{\$net} = vector([expr {$last + 1}]) * 0" "end" "let code_vref = vector([expr {$last + 1}]) * 0" \
@@ -412,8 +420,7 @@ proc sourb::netlist::tempco {kit size command} {
     # on the side away from the pair, or from the pair's other code at an end of the trim
     set again [list "if redone\[\$which\] = 0" "  echo tempco: code \$which is solved again from the solution of code \$from" \
         {*}[indent "  " [begin $nets code from]] "  set code = \$which" {*}[indent "  " [code $bits]] \
-        "  option temp=$trim" "  destroy all" "  let value = 1e3" "  op" "  let value = v(vref)" "  let scan\[\$code\] = value" \
-        {*}[indent "  " [keep $nets code code from]] "  echo tempco: code \$which gives \$&value V" \
+        {*}[indent "  " [measure $nets $trim from]] "  echo tempco: code \$which gives \$&value V" \
         "  setplot const" "  let redone\[\$which\] = 1" "end"]
     set order [list "foreach code [join [sourb::size::range 1 $last]]" "  setplot const" "  let lower = \$code - 1" \
         "  if scan\[\$code\] le scan\[lower\]"]

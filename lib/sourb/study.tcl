@@ -80,7 +80,7 @@ proc sourb::study::search_deck {title header cells setup bits point netlist} {
 }
 
 # Return the deck that solves some codes at some temperatures {celsius V(A) ...}, each
-# from its own starting V(A) as the tempco bench sweeps, and prints study_CODE_CELSIUS
+# from its own starting V(A), and prints study_CODE_CELSIUS
 proc sourb::study::point_deck {title header cells setup bits codes temps netlist} {
     set lines [list "* $title" {*}$header {*}[lmap cell $cells {string trimright $cell \n}] {*}$setup]
     lappend lines ".control" "set noaskquit"
