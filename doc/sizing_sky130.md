@@ -308,7 +308,7 @@ One run of the bench at tt under `signoff sim signoff/bandgap_sky130.toml tempco
 
 ### Figures before and after
 
-Each bench was run by `signoff sim` at the five corners, the one of commit 578e77b and the one of commit 160438e, each copy with one line added that prints every point in microvolts. The points that both grids hold, -40, 22, 32 and 125 C, moved by 0.70 uV at most (22 C, ff_hot_lowv). Vref of the chosen code printed the same six digits at four corners and 1 uV more in the last digit at ss_reslow_hot_highv (0.600132 to 0.600133 V). The box TC, recomputed from the printed microvolts, moved by 0.0025 ppm/K at most. The printed intercept moved by 0 to 27 uV: it is 30 times the change of the 22 and 32 C points, and each point is converged only to about 1.6 uV (reltol 1e-6 of 0.6 V plus vntol 1 uV). A run of the new bench at tt with reltol 1e-8 and vntol 1e-9 gives 0.602243 V, 7 uV from the 0.602236 V that both benches print.
+Each bench was run by `signoff sim` at the five corners, the one of commit 578e77b and the one of commit 160438e (with one message of its trim scan still worded as before that commit), each copy with one line added that prints every point in microvolts. The points that both grids hold, -40, 22, 32 and 125 C, moved by 0.70 uV at most (22 C, ff_hot_lowv). Vref of the chosen code printed the same six digits at four corners and 1 uV more in the last digit at ss_reslow_hot_highv (0.600132 to 0.600133 V). The box TC, recomputed from the printed microvolts, moved by 0.0025 ppm/K at most. The printed intercept moved by 0 to 27 uV: it is 30 times the change of the 22 and 32 C points, and each point is converged only to about 1.6 uV (reltol 1e-6 of 0.6 V plus vntol 1 uV). A run of the new bench at tt with reltol 1e-8 and vntol 1e-9 gives 0.602243 V, 7 uV from the 0.602236 V that both benches print.
 
 | corner | code | Vref at 27 C (V), before / after | TC (ppm/K), before / after | 0 K intercept (V), before / after |
 | --- | --- | --- | --- | --- |
@@ -318,7 +318,7 @@ Each bench was run by `signoff sim` at the five corners, the one of commit 578e7
 | ss_reslow_hot_highv | 18 | 0.600132 / 0.600133 | 20.7778 / 20.7873 | 0.603103 / 0.603083 |
 | ff_reshigh_cold_highv | 17 | 0.599794 / 0.599794 | 15.6566 / 15.6575 | 0.601835 / 0.601826 |
 
-The TC before was taken from points printed in six digits, so it carries up to 0.01 ppm/K of rounding; from the same points in microvolts it reads 16.2781, 17.7759, 14.2440, 20.7849 and 15.6562 ppm/K, against 16.2792, 17.7778, 14.2454, 20.7874 and 15.6575 after. The own tempco check at the five corners (`bin/sourb check tempco sky130`, five jobs) printed 14.2121, 12.3434, 14.7879, 7.45455 and 10.5758 ppm/K before and 14.2154, 12.344, 14.7831, 7.4472 and 10.5794 after, with the same codes and Vref; it took 77 s before and 27 s after. The rotation study printed the same table as at commit b39246e.
+The TC before was taken from points printed in six digits, so it carries up to 0.01 ppm/K of rounding; from the same points in microvolts it reads 16.2781, 17.7759, 14.2440, 20.7849 and 15.6562 ppm/K, against 16.2792, 17.7778, 14.2454, 20.7874 and 15.6575 after. The own tempco check at the five corners (`bin/sourb check tempco sky130`, five jobs) printed 14.2121, 12.3434, 14.7879, 7.45455 and 10.5758 ppm/K with the bench of commit 578e77b and 14.2154, 12.344, 14.7831, 7.4472 and 10.5794 with that of commit 160438e, with the same codes and Vref; it took 77 s before and 27 s after. The rotation study printed the same table as at commit b39246e with the bench of 160438e.
 
 On the nominal tt run every point lies within 5.14 uV of the line through its neighbours, at the 125 C end (the bench's line `tempco: every point lies within 0.00514383 mV ...` in the run of commit 21cad96 above), and the largest second difference of the curve at 5 K steps, from the microvolts of the run at commit 160438e, is 6.77 uV, at 117 C. The limit of 0.2 mV is 30 times that second difference.
 
