@@ -89,6 +89,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice and bandgap.spice, the schematics that LVS compares and signoff simulates, and build/sky130/benches/tempco.sp, the tempco bench |
 | `bin/sourb check tempco sky130` | runs the built tempco bench at every corner of the specification in build/sky130/check/tempco/, on a copy of the netlist in which each res_xhigh_po is the micro-binned model whose tc ngspice applies, and fails when a corner misses the tc or accuracy limit; `make check-tempco` runs it inside `make all` |
 | `bin/sourb study rotation sky130` | adds the deviation of example 1 of section 4 of the reference paper to a copy of the built schematic (20 mV x T/300 K in series with every emitter and N changed by 2%), trims at 27 C at tt as the tempco bench does, prints the untrimmed and trimmed TC at 125 C beside the paper's figures, and fails past 50 ppm/K, 10 ppm/K away from the clean curve rotated about 0 K, or 20% away from the hand figure of the untrimmed shift; `make check-rotation` runs it inside `make all` |
+| `bin/sourb samples sky130` | compares the mean and sigma of slope_ppm and intercept_v over the tt mismatch samples of the last signoff run with the figures that the TC budget expects (`samples flat` in build/sky130/size.tcl), prints the odds that 40 of 40 samples pass 50 ppm/K at both sigmas, and fails when a sampled sigma lies outside 0.75 to 1.25 of the budget's or a sampled mean more than one budget sigma from the budget's, unless signoff/pending lists the miss as `miss:budget-samples`; CI runs it after signoff |
 | `make commit-generated` | copies the generated schematics and benches from build/sky130/ into cells/sky130/ and benches/sky130/ for a commit |
 | `bin/sourb centroid PLAN` | fails unless Q1 and Q2 share their centroid within one 0.005 um grid step |
 | `make check-guard-ring` | fails unless every PNP group lies in a closed substrate tap ring |
