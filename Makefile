@@ -8,7 +8,7 @@ BUILD = build/$(KIT)
 GENERATED = $(wildcard $(BUILD)/cells/*.spice)
 BENCHES = $(wildcard $(BUILD)/benches/*.sp)
 
-.PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring check-rotation check-tempco test signoff commit-generated clean
+.PHONY: all paper fit gmid size plan layout netlist check check-centroid check-guard-ring check-rotation check-tempco check-samples test signoff commit-generated clean
 
 all: paper fit gmid size netlist layout check
 
@@ -49,6 +49,11 @@ check-rotation:
 # the micro-binned resistor, whose tc ngspice applies
 check-tempco:
 	$(SOURB) check tempco $(KIT)
+
+# Run the tempco bench on the 40 mismatch samples with the micro-binned resistor, for a report
+# only and never in all or CI, since it takes about 40 runs of 20 to 30 s
+check-samples:
+	$(SOURB) check tempco $(KIT) samples
 
 test:
 	$(TCLSH) tests/all.tcl

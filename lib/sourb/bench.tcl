@@ -2,10 +2,10 @@
 
 namespace eval sourb::bench {}
 
-# Return the lines that signoff writes ahead of a bench at one corner: the models, the
-# temperature and the supply parameters
-proc sourb::bench::header {kit corner {extra {}}} {
-    set lines [sourb::kit::models $kit $corner]
+# Return the lines that signoff writes ahead of a bench at one corner: the models, with the
+# mismatch switch on when asked, the temperature and the supply parameters
+proc sourb::bench::header {kit corner {extra {}} {mismatch 0}} {
+    set lines [sourb::kit::models $kit $corner $mismatch]
     lappend lines {*}$extra
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     dict for {name value} [dict get $corner params] {

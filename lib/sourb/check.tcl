@@ -9,6 +9,11 @@ namespace eval sourb::check {
 
     # Passive corner names of the specification and of the kit's r+c files
     variable passive {typ typical high high low low}
+
+    # Mismatch row, its corner and the figures read from each sample
+    variable mismatch_row tc_mismatch
+    variable sampled tt
+    variable sample_figures {trim_code tc_ppm slope_ppm intercept_v}
 }
 
 # Return a netlist with every continuous res_xhigh_po instance swapped for the micro-binned
@@ -53,8 +58,8 @@ proc sourb::check::map {text} {
 }
 
 # Return the lines that load the micro-binned resistor after the continuous models, with the
-# r+c files of the corner's res and cap
-proc sourb::check::resistor_models {kit corner} {
+# r+c files of the corner's res and cap and the mismatch switch set as asked
+proc sourb::check::resistor_models {kit corner {mismatch 0}} {
     variable passive
     if {![dict exists $kit fit resistor_models]} {
         error "kit [dict get $kit name] lists no micro-binned resistor models"
@@ -69,6 +74,10 @@ proc sourb::check::resistor_models {kit corner} {
     set lines {}
     set swapped 0
     foreach line [sourb::fit::lines $kit resistor_models] {
+        # Set the switch to the deck's own, because ngspice keeps the last .param of a name
+        # and a 0 here would turn off the mismatch of every device in a sample
+        regsub -nocase -all {(\ymc_mm_switch\s*=\s*)[^\s]+} $line "\\1$mismatch" line
+
         if {[string first res_typical__cap_typical $line] >= 0} {
             set line [string map [list res_typical__cap_typical res_${res}__cap_$cap] $line]
             incr swapped
@@ -85,9 +94,18 @@ proc sourb::check::resistor_models {kit corner} {
 }
 
 # Return the run deck of a bench at one corner: the corner's header with the micro-binned
-# resistor lines, and the cells with every resistor mapped
-proc sourb::check::deck {kit corner bench cells} {
-    set header [sourb::bench::header $kit $corner [resistor_models $kit $corner]]
+# resistor lines, and the cells with every resistor mapped. A seed makes it the deck of that
+# mismatch sample, with the mismatch models and the seed line that signoff writes.
+proc sourb::check::deck {kit corner bench cells {seed {}}} {
+    set mismatch [expr {$seed ne ""}]
+    set extra [resistor_models $kit $corner $mismatch]
+    if {$mismatch} {
+        if {![string is digit -strict $seed] || $seed < 1} {
+            error "seed '$seed' is not a positive whole number"
+        }
+        lappend extra ".option seed=$seed"
+    }
+    set header [sourb::bench::header $kit $corner $extra $mismatch]
     return [sourb::bench::compose $bench $header [list [map [join [lmap cell $cells {string trimright $cell \n}] \n]]]]
 }
 
@@ -254,4 +272,197 @@ proc sourb::check::tempco {kit command} {
         error "$report\ncheck fails: [join $failing {; }]"
     }
     return "$report\ncheck: tempco meets tc and accuracy at [llength $corners] corners"
+}
+
+# Return the number of mismatch samples of a spec row, failing when it names none
+proc sourb::check::sample_count {kit row} {
+    set file [file join $sourb::root [dict get $kit limits]]
+    set found {}
+    foreach entry [sourb::kit::entries $file spec {name samples} 0] {
+        if {[dict exists $entry name] && [dict get $entry name] eq $row} {
+            lappend found $entry
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$file holds [llength $found] spec rows named $row, not one"
+    }
+    set entry [lindex $found 0]
+    if {![dict exists $entry samples] || ![string is digit -strict [dict get $entry samples]] \
+            || [dict get $entry samples] < 2} {
+        error "$file:[dict get $entry line]: the spec row $row has no count of two or more samples"
+    }
+    return [dict get $entry samples]
+}
+
+# Reduce the figures {sample {name value ...} ...} of the expected samples: the mean and
+# sample sigma of slope_ppm and intercept_v, the worst tc_ppm with its sample (the first of
+# equal ones) and the count of samples within the limit. Fails on a missing sample, figure or
+# number.
+proc sourb::check::reduce {figures samples limit} {
+    variable sample_figures
+    if {[llength $samples] < 2} {
+        error "a sigma needs two samples or more, not [llength $samples]"
+    }
+    if {![sourb::finite $limit]} {
+        error "the limit '$limit' is not a number"
+    }
+    foreach sample [dict keys $figures] {
+        if {$sample ni $samples} {
+            error "sample $sample is not one of the expected samples"
+        }
+    }
+
+    # Check every figure before any arithmetic
+    foreach sample $samples {
+        if {![dict exists $figures $sample]} {
+            error "sample $sample has no figures"
+        }
+        foreach name $sample_figures {
+            if {![dict exists $figures $sample $name]} {
+                error "sample $sample has no $name"
+            }
+            set value [dict get $figures $sample $name]
+            if {![sourb::finite $value]} {
+                error "sample $sample has $name '$value', which is not a number"
+            }
+        }
+        if {![string is integer -strict [dict get $figures $sample trim_code]]} {
+            error "sample $sample has trim_code '[dict get $figures $sample trim_code]', which is not a code"
+        }
+    }
+
+    # Take the mean and the sigma over n - 1
+    set count [llength $samples]
+    set result [dict create count $count limit $limit]
+    foreach name {slope_ppm intercept_v} {
+        set sum 0.0
+        foreach sample $samples {
+            set sum [expr {$sum + [dict get $figures $sample $name]}]
+        }
+        set mean [expr {$sum / $count}]
+        set squares 0.0
+        foreach sample $samples {
+            set squares [expr {$squares + ([dict get $figures $sample $name] - $mean) ** 2}]
+        }
+        dict set result $name [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}]]
+    }
+
+    # Find the worst tc and count the samples within the limit
+    set worst {}
+    set meeting 0
+    foreach sample $samples {
+        set tc [dict get $figures $sample tc_ppm]
+        if {![llength $worst] || $tc > [lindex $worst 1]} {
+            set worst [list $sample $tc]
+        }
+        if {$tc <= $limit} {
+            incr meeting
+        }
+    }
+    dict set result worst [dict create sample [lindex $worst 0] tc_ppm [lindex $worst 1]]
+    dict set result meeting $meeting
+    return $result
+}
+
+# Write the sample figures and their reduction as a generated file of `dict set samples` lines
+proc sourb::check::save {file command corner figures reduction} {
+    set lines [list "# Generated by `$command` (lib/sourb/check.tcl); do not edit" \
+        "# Each sample runs with .option seed equal to its number and the micro-binned res_xhigh_po"]
+    lappend lines [list dict set samples corner $corner]
+    dict for {key value} $reduction {
+        lappend lines [list dict set samples $key $value]
+    }
+    dict for {sample values} $figures {
+        lappend lines [list dict set samples sample $sample [dict merge [dict create seed $sample] $values]]
+    }
+    sourb::write $file [join $lines \n]\n
+    return $file
+}
+
+# Run the built tempco bench on every mismatch sample of the specification with the
+# micro-binned resistor, print the table and its reduction, write them to
+# build/KIT/check/samples.tcl and fail when a sample cannot be read or misses the limit
+proc sourb::check::samples {kit command} {
+    variable mismatch_row
+    variable sampled
+    variable sample_figures
+    set name [dict get $kit name]
+    set build [file join $sourb::build $name]
+    set hint "run bin/sourb netlist $name"
+    set cells [lmap cell {pnp_array bandgap} {
+        sourb::text [file join $build cells $cell.spice] "netlist (${hint})"
+    }]
+    set bench [sourb::text [file join $build benches tempco.sp] "tempco bench (${hint})"]
+
+    # Read the row's limit and count before anything runs
+    set limit [limit $kit $mismatch_row tc_ppm]
+    set count [sample_count $kit $mismatch_row]
+    set corner [sourb::kit::named $kit $sampled]
+    set samples {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        lappend samples $sample
+    }
+
+    # Write one run folder per sample, its seed the sample's number as in signoff
+    set base [sourb::kit::build $name check samples]
+    set folders {}
+    foreach sample $samples {
+        set folder ${sampled}_sample_$sample
+        sourb::spice::prepare [file join $base $folder] [deck $kit $corner $bench $cells $sample] [sourb::kit::init $kit]
+        lappend folders $folder
+    }
+
+    # Run them as one job list and read every folder
+    set failing {}
+    if {[catch {sourb::spice::batch $base $folders samples} message]} {
+        lappend failing $message
+    }
+    set figures [dict create]
+    foreach sample $samples folder $folders {
+        if {[catch {sourb::spice::figures [file join $base $folder] $sample_figures} values]} {
+            lappend failing "sample $sample: $values"
+        } else {
+            dict set figures $sample $values
+        }
+    }
+
+    # Tabulate each sample
+    set report [list "command: $command" "runs: [file join build $name check samples]" \
+        [format "corner %s, samples 1 to %d with .option seed equal to the sample, limit %s %s ppm/K" \
+            $sampled $count $mismatch_row $limit] \
+        [format "%6s %4s %9s %12s %11s  %s" sample code tc/ppm/K slope/ppm/K intercept/V result]]
+    foreach sample $samples {
+        set values [expr {[dict exists $figures $sample] ? [dict get $figures $sample] : {}}]
+        if {![dict exists $values tc_ppm] || ![sourb::finite [dict get $values tc_ppm]]} {
+            set result "no tc"
+        } elseif {[dict get $values tc_ppm] > $limit} {
+            set result misses
+        } else {
+            set result meets
+        }
+        lappend report [format "%6d %4s %9s %12s %11s  %s" $sample [show $values trim_code %.0f] \
+            [show $values tc_ppm %.2f] [show $values slope_ppm %.2f] [show $values intercept_v %.5f] $result]
+    }
+
+    # Reduce and save only a complete set
+    if {![llength $failing] && [catch {reduce $figures $samples $limit} reduction]} {
+        lappend failing $reduction
+    }
+    if {[llength $failing]} {
+        error "[join $report \n]\ncheck fails: [join $failing {; }]"
+    }
+    set file [save [file join $build check samples.tcl] $command $sampled $figures $reduction]
+    foreach key {slope_ppm intercept_v} unit {ppm/K V} digits {%.3f %.6f} {
+        lappend report [format "%s: mean $digits %s, sample sigma $digits %s" $key \
+            [dict get $reduction $key mean] $unit [dict get $reduction $key sigma] $unit]
+    }
+    lappend report [format "tc_ppm: worst sample %d, %.2f ppm/K" [dict get $reduction worst sample] \
+        [dict get $reduction worst tc_ppm]] \
+        [format "%s: %d of %d samples meet %s ppm/K" $mismatch_row [dict get $reduction meeting] $count $limit] \
+        "figures: [file join build $name check samples.tcl]"
+    set report [join $report \n]
+    if {[dict get $reduction meeting] < $count} {
+        error "$report\ncheck fails: [expr {$count - [dict get $reduction meeting]}] of $count samples miss $mismatch_row"
+    }
+    return "$report\ncheck: $mismatch_row meets at $count samples"
 }
