@@ -204,5 +204,147 @@ test check-unit-temperature {one mapped body unit at 27 C and 125 C follows the 
     return $result
 } -result {1 1}
 
+# Compose the deck of one mismatch sample
+set sample_bench "* SOURB bench\n.temp 27\nxdut a 0 cell\n.end\n"
+set sample_cell ".subckt cell a vss\nXR1 a b vss sky130_fd_pr__res_xhigh_po w=2.85 l=10\nXR2 b vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=40\nXM1 a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=4\n.ends cell"
+
+# Return the value of the last mismatch switch that a deck sets
+proc last_switch {lines} {
+    set value -
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s.*\ymc_mm_switch\s*=\s*(\S+)} $line -> found]} {
+            set value $found
+        }
+    }
+    return $value
+}
+
+test check-models-mismatch {the resistor lines of a sample set the mismatch switch on} -body {
+    puts "check: resistor lines of a sample at tt"
+    lindex [sourb::check::resistor_models $kit [sourb::kit::named $kit tt] 1] 0
+} -result {.param mc_mm_switch = 1 mc_pr_switch = 0}
+
+test check-sample-deck {the deck of sample 9 holds its seed once, the switch on to the end and only mapped resistors} -body {
+    puts "check: composing the deck of sample 9 at tt"
+    set lines [split [sourb::check::deck $kit [sourb::kit::named $kit tt] $sample_bench [list $sample_cell] 9] \n]
+    set seed [lsearch -all -regexp $lines {^\.option\s+seed}]
+    set base [lsearch -glob $lines {*sky130_fd_pr__res_xhigh_po__base.model.spice*}]
+    set temp [lsearch -exact $lines {.temp 27}]
+    list [lmap index $seed {lindex $lines $index}] [expr {$base < [lindex $seed 0] && [lindex $seed 0] < $temp}] \
+        [lindex $lines 1] [last_switch $lines] [lsearch -all -inline -glob $lines XR*] \
+        [llength [lsearch -all -regexp $lines {sky130_fd_pr__res_xhigh_po\s}]]
+} -result {{{.option seed=9}} 1 {.param MC_MM_SWITCH=1} 1 {{XR1 a b vss sky130_fd_pr__res_xhigh_po__base w=2.85 l=10} {XR2 b vss vss sky130_fd_pr__res_xhigh_po__base w=0.35 l=40}} 0}
+
+test check-nominal-deck {the deck of a corner has no seed line and leaves the switch off} -body {
+    puts "check: composing the deck of tt without a sample"
+    set lines [split [sourb::check::deck $kit [sourb::kit::named $kit tt] $sample_bench [list $sample_cell]] \n]
+    list [llength [lsearch -all -regexp $lines {^\.option\s+seed}]] [lindex $lines 1] [last_switch $lines]
+} -result {0 {.param MC_MM_SWITCH=0} 0}
+
+foreach seed {0 -3 9.5 x} {
+    test check-sample-seed-$seed "seed '$seed' is refused" -body {
+        puts "check: composing a deck with seed '$seed'"
+        failure {sourb::check::deck $kit [sourb::kit::named $kit tt] $sample_bench [list $sample_cell] $seed}
+    } -result "seed '$seed' is not a positive whole number"
+}
+
+test check-sample-count {the tc_mismatch row of SKY130 asks for 40 samples, and the tc row for none} -body {
+    puts "check: reading the sample counts"
+    list [sourb::check::sample_count $kit tc_mismatch] [failure {sourb::check::sample_count $kit tc}]
+} -match glob -result {40 {*: the spec row tc has no count of two or more samples}}
+
+# Reduce the figures of the samples
+proc samples {args} {
+    set figures [dict create \
+        1 {trim_code 14 tc_ppm 12.0 slope_ppm 10.0 intercept_v 0.600} \
+        2 {trim_code 16 tc_ppm 49.99 slope_ppm 14.0 intercept_v 0.602} \
+        3 {trim_code 18 tc_ppm 50.01 slope_ppm 18.0 intercept_v 0.607}]
+    foreach {sample name value} $args {
+        dict set figures $sample $name $value
+    }
+    return $figures
+}
+
+# Return a reduction with its numbers rounded for comparison
+proc reduced {figures {samples {1 2 3}}} {
+    set result [sourb::check::reduce $figures $samples 50]
+    puts "check: reduced to {$result}"
+    set rounded {}
+    foreach key {slope_ppm intercept_v} {
+        lappend rounded [format %.6f [dict get $result $key mean]] [format %.7f [dict get $result $key sigma]]
+    }
+    return [list {*}$rounded [dict get $result worst] [dict get $result meeting] [dict get $result count]]
+}
+
+test check-reduce-hand {slopes 10, 14, 18 and intercepts 0.600, 0.602, 0.607 give the hand figures} -body {
+    reduced [samples]
+} -result {14.000000 4.0000000 0.603000 0.0036056 {sample 3 tc_ppm 50.01} 2 3}
+
+foreach {label first third} {rising 12.0 50.01 falling 50.01 12.0 equal 50.01 50.01} {
+    test check-reduce-worst-$label "tc_ppm $first at sample 1 and $third at sample 3 give the greater, the first of equals" -body {
+        dict get [sourb::check::reduce [samples 1 tc_ppm $first 3 tc_ppm $third] {1 2 3} 50] worst
+    } -result [expr {$third > $first ? {sample 3 tc_ppm 50.01} : {sample 1 tc_ppm 50.01}}]
+}
+
+test check-reduce-limit {49.99 and 50.00 meet 50 ppm/K and 50.01 misses} -body {
+    dict get [sourb::check::reduce [samples 1 tc_ppm 50.00] {1 2 3} 50] meeting
+} -result 2
+
+foreach {label name text} {garbled slope_ppm 1.2.3 nan intercept_v nan empty tc_ppm {} word trim_code many} {
+    test check-reduce-$label "$name '$text' at sample 2 fails the reduction" -body {
+        failure {sourb::check::reduce [samples 2 $name $text] {1 2 3} 50}
+    } -result "sample 2 has $name '$text', which is not a number"
+}
+
+test check-reduce-code {a trim_code that is not whole fails the reduction} -body {
+    failure {sourb::check::reduce [samples 3 trim_code 14.5] {1 2 3} 50}
+} -result {sample 3 has trim_code '14.5', which is not a code}
+
+test check-reduce-missing-figure {a sample without slope_ppm fails the reduction} -body {
+    set figures [samples]
+    dict set figures 2 [dict remove [dict get $figures 2] slope_ppm]
+    failure {sourb::check::reduce $figures {1 2 3} 50}
+} -result {sample 2 has no slope_ppm}
+
+test check-reduce-missing-sample {figures without sample 3 fail the reduction} -body {
+    failure {sourb::check::reduce [dict remove [samples] 3] {1 2 3} 50}
+} -result {sample 3 has no figures}
+
+test check-reduce-extra-sample {figures of a sample that was not run fail the reduction} -body {
+    failure {sourb::check::reduce [samples] {1 2} 50}
+} -result {sample 3 is not one of the expected samples}
+
+test check-reduce-one {one sample has no sigma} -body {
+    failure {sourb::check::reduce [dict remove [samples] 2 3] {1} 50}
+} -result {a sigma needs two samples or more, not 1}
+
+test check-save {the saved figures start with the generated line and read back} -body {
+    puts "check: saving the figures of three samples"
+    set file [makeFile {} samples.tcl]
+    sourb::check::save $file "bin/sourb check tempco sky130 samples" tt [samples] \
+        [sourb::check::reduce [samples] {1 2 3} 50]
+    set text [sourb::text $file samples]
+    set saved [sourb::evaluate $text samples]
+    list [lindex [split $text \n] 0] [dict get $saved corner] [dict get $saved meeting] \
+        [dict get $saved sample 2]
+} -result {{# Generated by `bin/sourb check tempco sky130 samples` (lib/sourb/check.tcl); do not edit} tt 2 {seed 2 trim_code 16 tc_ppm 49.99 slope_ppm 14.0 intercept_v 0.602}}
+
+# Draw the mismatch of one mapped unit
+test check-sample-unit {a mapped body unit reads another resistance in sample 9 than at tt, and the same twice} -body {
+    set corner [sourb::kit::named $kit tt]
+    set readings {}
+    foreach {label seed} {nominal {} first 9 second 9} {
+        set bench "* SOURB check test, one mapped unit\nvr a 0 dc 0.1\n.control\nop\nlet resistance = -0.1 / i(vr)\nprint resistance\nquit\n.endc\n.end\n"
+        set cell "xr a 0 0 sky130_fd_pr__res_xhigh_po w=2.85 l=10"
+        puts "check: running ngspice on one mapped unit, $label"
+        set deck [sourb::check::deck $kit $corner $bench [list $cell] {*}$seed]
+        set values [sourb::spice::run [file join $unit_folder $label] $deck resistance [sourb::kit::init $kit]]
+        lappend readings [dict get $values resistance]
+    }
+    lassign $readings nominal first second
+    puts "check: $nominal Ohm at tt, $first and $second Ohm in sample 9"
+    list [expr {abs($first / $nominal - 1) > 1e-4}] [expr {$first == $second}]
+} -result {1 1}
+
 removeDirectory unit
 cleanupTests
