@@ -26,6 +26,12 @@ sourb::spice::run writes each deck with its own .spiceinit into a fresh run fold
 
 The continuous res_xhigh_po that signoff loads writes its body as an expression of the terminal voltages, so ngspice applies no tc1 or tc2 to it and the resistors stay flat over temperature. `bin/sourb check tempco KIT` therefore runs the tempco bench on a copy of the cells in which every instance is the micro-binned sky130_fd_pr__res_xhigh_po__base of the same nodes, w and l. Its model lines follow the continuous files in the deck, because ngspice keeps the first definition of a subcircuit. The mapping fails on any line that names the resistor in another form. `make check` runs the check at the five corners, so `make` and CI fail when a corner passes the tc or accuracy limit with the resistor tc that the chip will have, while signoff judges the same rows with flat resistors.
 
+`bin/sourb check tempco KIT samples` runs the same mapped bench on the mismatch samples of the tc_mismatch row, 40 at tt, in build/KIT/check/samples/. Signoff's deck of a sample differs from its nominal deck in two lines only: `.param MC_MM_SWITCH=1` in place of 0, written both ahead of the models and again in the parameters after the bench, and `.option seed=N`, where N is the number of the sample. The nominal deck carries seed 1, so sample 1 differs in the switch alone. MC_PR_SWITCH, corner_factor, process_mc_factor, mismatch_factor and the cells stay as in the nominal deck. The check's deck of a sample therefore loads the kit's tt_mm section, which differs from tt only in the switch, and adds the seed line after the resistor lines. The resistor lines set mc_mm_switch too, and in a sample they must set it to 1, because ngspice keeps the last .param of a name for every device and a 0 there turns off the mismatch of the whole block.
+
+The micro-binned subcircuit draws two terms per instance: its body with a sigma of 0.0347/sqrt(W L) and its lumped contact resistance with 0.0472/sqrt(W). The continuous one draws its body with 0.0464/sqrt(W L) and one head term, shared by both heads, with 0.063/sqrt(W). ngspice draws the AGAUSS terms instance by instance in deck order, and a mapped resistor leaves the generator in another state than the continuous one, so a sample of the check is not signoff's sample with other resistors. With seed 9 the 25 PNP units, which come before every resistor in the netlist, draw the same values as in signoff's sample 9, while all 65 MOS devices and all 40 MIM capacitors draw other values. A run keeps its draws across `reset`, so the trim scan and the sweep of a sample see one instance of the block.
+
+The command fails on a run that fails and on a trim_code, tc_ppm, slope_ppm or intercept_v that is missing or garbled. It writes every sample's figures, the mean and sample sigma of slope_ppm and intercept_v, the worst tc_ppm and the count of samples within the limit to build/KIT/check/samples.tcl, and then fails when a sample misses the limit. Neither `make` nor CI runs it (`make check-samples` does).
+
 sourb::study::rotation runs on copies of the built cells in build/KIT/study/rotation/. It takes the tempco bench between its title and its `.control` line as the set-up, so the study starts the block from the bench's predicted nodesets, with V(A) and V(B) set for each temperature and the 16 other named nets left free, and solves each point with the bench's retry. It does not start a point from a neighbour's solution as the bench's scan and sweep do. It adds its own control block: every code by `alter` at 27 C, then the chosen codes by `alterparam` and `reset` at 27 C and 125 C. The code is chosen in Tcl from the printed outputs (sourb::study::choose), the first of equal misses. The deviated array is written by sourb::study::array, which puts a B source with `temper` in series with each emitter, so a change of the array's form fails there.
 
 ## Sizing

@@ -30,7 +30,7 @@ The sizing step derives every value of the SKY130 core, its trim shunts, the fol
 
 The netlist step writes the schematic of the whole reference except the start-up, the cell `bandgap`, with its 5-bit trim network, and the tempco bench. Signoff holds the schematic to the TC and accuracy rows at the five corners and over 40 mismatch samples. Its figures are in doc/sizing_sky130.md.
 
-Two runs judge the tc row, and they simulate different resistors. Signoff loads the kit's continuous models, in which ngspice applies no tc1 or tc2 to the res_xhigh_po body, so signoff's tc figure is the TC of the block with resistors that are flat over temperature. The own tempco check, `bin/sourb check tempco sky130`, runs the same bench at the five corners with every res_xhigh_po swapped for the kit's micro-binned model, whose characterised tc ngspice applies, so its tc figure is the TC with that resistor tc. `make` runs the check and fails, and CI with it, when a corner of the check passes the tc or accuracy limit. Both must pass. Only signoff runs the 40 mismatch samples.
+Two runs judge the tc row, and they simulate different resistors. Signoff loads the kit's continuous models, in which ngspice applies no tc1 or tc2 to the res_xhigh_po body, so signoff's tc figure is the TC of the block with resistors that are flat over temperature. The own tempco check, `bin/sourb check tempco sky130`, runs the same bench at the five corners with every res_xhigh_po swapped for the kit's micro-binned model, whose characterised tc ngspice applies, so its tc figure is the TC with that resistor tc. `make` runs the check and fails, and CI with it, when a corner of the check passes the tc or accuracy limit. Both must pass. Signoff judges the 40 mismatch samples, and `bin/sourb check tempco sky130 samples` runs the same 40 samples with the micro-binned resistor for a report, outside `make` and CI.
 
 | port | function |
 | --- | --- |
@@ -88,6 +88,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
 | `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice and bandgap.spice, the schematics that LVS compares and signoff simulates, and build/sky130/benches/tempco.sp, the tempco bench |
 | `bin/sourb check tempco sky130` | runs the built tempco bench at every corner of the specification in build/sky130/check/tempco/, on a copy of the netlist in which each res_xhigh_po is the micro-binned model whose tc ngspice applies, and fails when a corner misses the tc or accuracy limit; `make check-tempco` runs it inside `make all` |
+| `bin/sourb check tempco sky130 samples` | runs the built tempco bench on the 40 mismatch samples at tt in build/sky130/check/samples/, with signoff's seeds and mismatch switch and the micro-binned resistor, prints each sample, the mean and sample sigma of the end slope and the 0 K intercept, the worst TC and the count within 50 ppm/K, writes them to build/sky130/check/samples.tcl, and fails on a missing or garbled figure or a sample past the limit; `make check-samples` runs it, `make all` and CI do not |
 | `bin/sourb study rotation sky130` | adds the deviation of example 1 of section 4 of the reference paper to a copy of the built schematic (20 mV x T/300 K in series with every emitter and N changed by 2%), trims at 27 C at tt as the tempco bench does, prints the untrimmed and trimmed TC at 125 C beside the paper's figures, and fails past 50 ppm/K, 10 ppm/K away from the clean curve rotated about 0 K, or 20% away from the hand figure of the untrimmed shift; `make check-rotation` runs it inside `make all` |
 | `bin/sourb samples sky130` | compares the mean and sigma of slope_ppm and intercept_v over the tt mismatch samples of the last signoff run with the figures that the TC budget expects (`samples flat` in build/sky130/size.tcl), prints the odds that 40 of 40 samples pass 50 ppm/K at both sigmas, and fails when a sampled sigma lies outside 0.75 to 1.25 of the budget's or a sampled mean more than one budget sigma from the budget's, unless signoff/pending lists the miss as `miss:budget-samples`; CI runs it after signoff |
 | `make commit-generated` | copies the generated schematics and benches from build/sky130/ into cells/sky130/ and benches/sky130/ for a commit |
@@ -119,7 +120,7 @@ The figures below come from `.ci/run` on a fresh clone at commit 21cad96 with an
 | row | signoff on the schematic, flat resistors | own tempco check, micro-binned resistors |
 | --- | --- | --- |
 | tc, five corners | met, 14.25 to 20.79 ppm/K | met, 7.45 to 14.78 ppm/K |
-| tc_mismatch, 40 samples at tt | missed, 2 of 40 past 50 ppm/K (63.73 ppm/K at worst) | not run |
+| tc_mismatch, 40 samples at tt | missed, 2 of 40 past 50 ppm/K (63.73 ppm/K at worst) | missed, 2 of 40 past 50 ppm/K (68.52 ppm/K at worst), from `bin/sourb check tempco sky130 samples` at commit 921e071 outside CI |
 | accuracy, 40 samples at tt | met, 0.0667 % at worst | met at the five corners, 0.0847 % at worst |
 
 The rows tc, tc_mismatch and accuracy stay open until the block is laid out and its extracted netlist is simulated, and tc_mismatch also misses on the schematic. The rows idd, line, psrr and startup are open because their benches and the top cell do not exist yet. The open items are in signoff/pending, which CI prints after every run. The findings of the design review and the test that covers each are in doc/design_review.rst, and the figures of each row by corner and sample are in doc/sizing_sky130.md.
