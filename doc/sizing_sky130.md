@@ -343,17 +343,43 @@ The trimmed end slope that the bench now prints reads -20.79 to -14.25 ppm/K at 
 | row | limit | signoff on the schematic | own check |
 | --- | --- | --- | --- |
 | tc | 50 ppm/K | met, 14.25 to 20.79 ppm/K, worst at ss_reslow_hot_highv | met, 7.45 to 14.78 ppm/K, worst at ff_hot_lowv |
-| tc_mismatch | 50 ppm/K, every sample | missed, 2 of 40 samples outside: 63.73 ppm/K at sample 9 and 50.42 ppm/K at sample 13; the others from 2.01 to 48.14 ppm/K, median 22.20 ppm/K | not run, since the own check has no mismatch samples |
+| tc_mismatch | 50 ppm/K, every sample | missed, 2 of 40 samples outside: 63.73 ppm/K at sample 9 and 50.42 ppm/K at sample 13; the others from 2.01 to 48.14 ppm/K, median 22.20 ppm/K | missed, 2 of 40 samples outside: 68.52 ppm/K at sample 10 and 52.54 ppm/K at sample 7; the others from 1.18 to 46.79 ppm/K, median 12.52 ppm/K (see Mismatch samples with the micro-binned resistor) |
 | accuracy | 0.25 % | met, worst of 40 samples 0.0667 % at sample 34, least 0.0015 % at sample 24, median 0.0333 % | met at the five corners, 0.0345 to 0.0847 % |
 | tc_stretch | 15 ppm/K (stretch) | missed at four corners, 20.79 ppm/K at worst | |
 
-tc_mismatch is a miss of the design and stays in signoff/pending with these figures. It cannot be put down to the flat resistors, because the own check runs no mismatch samples, nor to a false operating point: samples 9 and 13 were swept from their neighbours' solutions, no point was solved again, and every point lay within 6.55 uV of its neighbours' line. Signoff's nominal TC at tt under flat resistors, 16.28 ppm/K, already takes a third of the row before any mismatch.
+tc_mismatch is a miss of the design and stays in signoff/pending with these figures. It cannot be put down to the flat resistors, because the samples with the micro-binned resistor miss as well, nor to a false operating point: samples 9 and 13 were swept from their neighbours' solutions, no point was solved again, and every point lay within 6.55 uV of its neighbours' line. Signoff's nominal TC at tt under flat resistors, 16.28 ppm/K, already takes a third of the row before any mismatch.
 
 The sizing step predicted, after an exact trim of A1 at tt, 1.64 ppm/K and a 0 K intercept of 0.59966 V with the micro-binned tc it is sized for, 1.29 ppm/K and 0.59960 V with the micro-binned resistance, and 34.16 ppm/K and 0.60534 V with the flat resistors that signoff simulates. The schematic reads 14.22 ppm/K and 0.5972 V in the own check and 16.28 ppm/K and 0.60224 V under signoff (run of commit 21cad96 above). The predicted TC therefore misses the simulated one by a factor of 2.1 with flat resistors and 11 with micro-binned ones, far past the acceptance's factor of 1.5, and the intercepts lie 3.1 mV and 2.4 mV away, past its 2 mV. The comparison stays open in `sourb:accept:prediction_sky130`.
 
 Signoff's faults check caught all four faults in that run. `emitter_ratio_one` and `input_device_half_width` were caught by the schematic item of the accuracy row on all 40 samples, at 21.78 to 21.92 % and 58.31 to 60.39 %. With one Q2 unit or a halved input device no trim code reaches within 1% of 0.600 V. In 79 of the 80 sample runs both ends of the trim missed on the same side, so the bench tried only those two codes and skipped the sweep. In sample 2 of `input_device_half_width` it solved every code, found them in order, chose code 1 at 59.94 % and skipped the sweep. In the run at commit d2d24ad that sample was sample 23, since code 31 then started from the prediction and now starts from code 0's solution, which moves an end's Vref by microvolts.
 
 The bench-side sink draws a share of the fault's current. With one Q2 unit the block rests at a Vref of 0.4685 to 0.4693 V, where the sink draws 0.618 to 0.729 uA from the mirror gate at the chosen code, against a branch current of 1.364 uA in the sized block. The accuracy figure of `emitter_ratio_one` therefore describes the block with that sink, and the start-up that replaces it may leave the faulted block in another state. With a halved input device Vref lies at 0.950 to 0.962 V and the sink draws under 1.2e-42 uA. At the five corners and the 40 clean samples it draws 2.6e-12 to 3.1e-12 uA. These figures are the bench's `sink_ua` lines in the run logs of the same signoff stage. `trim_on_output_scale` made `make check-rotation` exit with "past 50 ppm/K" (see Trim rotation study below), and `guard_ring_missing` made `make check-guard-ring` report one PNP group without a closed ring.
+
+### Mismatch samples with the micro-binned resistor
+
+`bin/sourb check tempco sky130 samples` runs the tempco bench on the 40 samples of tc_mismatch at tt with every res_xhigh_po mapped to the micro-binned model, as the own check maps the corners. Each deck carries signoff's settings of its sample: the kit's tt_mm models, in which MC_MM_SWITCH is 1 and every other switch and factor is as at tt, and `.option seed=N` for sample N. From the first resistor of the netlist onwards ngspice's draws no longer follow signoff's (Working on SOURB, section Simulation), so a sample of the check holds the PNP draws of signoff's sample of the same number but other MOS and MIM capacitor draws. The two columns of tc_mismatch above therefore compare two sets of 40 samples, not the samples one by one.
+
+The run at commit 921e071 took 458 s on two cores (`taskset -c 3,4`, two jobs), 18.8 to 27.3 s a run. No point was solved again, no sweep was void, and every point lay within 5.88 uV of the line through its neighbours. The trim codes lie from 6 to 14, and 22 of the 40 curves rise from -40 to 125 C.
+
+| figure | 40 samples, micro-binned resistor |
+| --- | --- |
+| end slope, mean | 9.017 ppm/K |
+| end slope, sample sigma | 22.888 ppm/K |
+| 0 K intercept, mean | 0.597669 V |
+| 0 K intercept, sample sigma | 0.004001 V |
+| worst TC | 68.52 ppm/K at sample 10 |
+| within 50 ppm/K | 38 of 40 (sample 7 misses at 52.54 ppm/K) |
+
+The sigma of the end slope is 1.7 times the 13.34 ppm/K per sigma of the TC budget. To see which draws set signoff's worst sample, signoff's own deck of sample 9 was run again with a copy of one model file in which that group's mismatch terms are multiplied by zero, so every other group keeps its draws. The run repeats signoff's 63.74 ppm/K.
+
+| mismatch terms set to zero | code | TC (ppm/K) | end slope (ppm/K) |
+| --- | --- | --- | --- |
+| none | 14 | 63.74 | -63.74 |
+| PNPs | 14 | 39.35 | -39.35 |
+| resistors | 15 | 58.16 | -58.16 |
+| MOS devices | 16 | 50.45 | -50.45 |
+
+That deck prints no slope_ppm, so the end slope is taken from its printed points at -40 and 125 C as the bench takes it. The PNP draws move sample 9 by about 24 ppm/K, the MOS draws by 13 ppm/K and the resistor draws by 6 ppm/K, of its 47 ppm/K above the nominal 16.28 ppm/K. The TC budget holds no PNP term.
 
 ### Cost of CI
 
