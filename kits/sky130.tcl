@@ -182,6 +182,14 @@ dict set kit budget {
 # so one deck of many pairs gives that many samples. A run's seed is the seed below plus its
 # place in the job list. The constants are single-device figures in V um (MOS) and in
 # fractions of R times um (resistor body) or times sqrt(um) (resistor head).
+# The PNP runs follow the others in the job list. Each pairs two units of the subcircuit at
+# Q1's and at a Q2 unit's emitter current (the fit's pair) and at each temperature, in three
+# variants: both draws, the IS draw alone and the beta draw alone. A variant drops a draw by
+# setting its global constant to 0 after the library lines, which ngspice applies: with both
+# constants at 0 the two units of every pair agree within 1 nV. The card scales is and xti
+# by one mm_is and bf, ise and vaf by one mm_bf, but ngspice evaluates a subcircuit .param
+# that holds AGAUSS afresh at each use, so each of those terms draws its own value (draws
+# separate). With the IS draw alone at -40 C the pair sigma is 5.6 times the joint figure.
 dict set kit mismatch {
     seed 1301
     samples 200
@@ -226,6 +234,15 @@ dict set kit mismatch {
             head sw_mm_sky130_fd_pr__res_generic_po_head
             nodes {t1 t2}
         }
+    }
+    pnp {
+        model sky130_fd_pr__pnp_05v5_W3p40L3p40
+        subcircuit {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice}
+        global {$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice}
+        variables {is mm_is bf mm_bf}
+        draws separate
+        currents {7.5e-7 9.4e-8}
+        temperatures {-40 27 125}
     }
 }
 

@@ -156,11 +156,12 @@ test stated-kit {the kit's file states the constants named in kits/sky130.tcl} -
 } -result {3.356e-03 5.456e-03 5.856e-03}
 
 # Decks and jobs
-test jobs-kit {ten runs, each in its own folder with its own seed} -body {
+test jobs-kit {ten device runs and 18 PNP runs, each in its own folder with its own seed} -body {
     set jobs [sourb::mismatch::jobs $kit]
     set seeds [lmap job $jobs {regexp -inline {seed=\d+} [lindex $job 1]}]
-    list [llength $jobs] [llength [lsort -unique [lmap job $jobs {lindex $job 0}]]] [llength [lsort -unique $seeds]]
-} -result {10 10 10}
+    list [llength $jobs] [llength [lsort -unique [lmap job $jobs {lindex $job 0}]]] [llength [lsort -unique $seeds]] \
+        [lindex $seeds 9] [lindex $seeds 10] [lindex $seeds end]
+} -result {28 28 28 seed=1310 seed=1311 seed=1328}
 
 test deck-seed-pairs {a deck draws 200 pairs from the kit's mismatch section with its seed written} -body {
     set run [lindex [sourb::mismatch::runs $kit] 0]
@@ -312,5 +313,291 @@ test ngspice-repeat {a fixed seed repeats its draw, another seed draws another} 
     list [expr {$first eq $again}] [expr {$first ne $second}] [expr {[llength [lsort -unique $first]] == 20}] \
         [expr {$sigma > 0.3 * [sourb::mismatch::pair_sigma 5.456e-3 4 4] && $sigma < 3 * [sourb::mismatch::pair_sigma 5.456e-3 4 4]}]
 } -result {1 1 1 1}
+
+# PNP card reader
+set pnp_models [file join $cases mismatch pnp_models.spice]
+set pnp_global [file join $cases mismatch pnp_global.spice]
+set pnp_variables {is mm_is bf mm_bf}
+
+test pnp-card-read {the fixture card gives 0.2 x 1% and 0.5 x 4%, nf 1.000 x 1.002 and the plain card values} -body {
+    set card [sourb::mismatch::card $pnp_models $pnp_global test_pnp $pnp_variables]
+    list [dict get $card card] [dict get $card pins] [dict get $card variables is parameter] \
+        [lmap key {sigma_is sigma_bf nf xti tnom_c ise ne eg xtb} {format %.6g [dict get $card $key]}]
+} -result {test_pnp_model {c b e} sw_mm_test_pnp_is {0.002 0.02 1.002 4 25 8e-16 1.6 1.12 1.7}}
+
+test pnp-card-factor {a mismatch_factor of 2 doubles both sigmas} -body {
+    set card [sourb::mismatch::card $pnp_models $pnp_global test_pnp $pnp_variables 2.0]
+    list [format %.6g [dict get $card sigma_is]] [format %.6g [dict get $card sigma_bf]]
+} -result {0.004 0.04}
+
+foreach {name subcircuit message} {
+    pnp-card-no-nf test_pnp_no_nf "*test_pnp_no_nf_model*states no nf"
+    pnp-card-garbled-xti test_pnp_garbled_xti "xti of the card test_pnp_garbled_xti_model '4.0x*( 1+mm_is)' is garbled"
+    pnp-card-twice-tref test_pnp_twice_tref "*states tref more than once"
+    pnp-card-absent-constant test_pnp_absent_constant "*states no parameter sw_mm_test_pnp_absent_is"
+    pnp-card-twice-constant test_pnp_twice_constant "*states parameter sw_mm_test_pnp_twice_is more than once"
+    pnp-card-garbled-constant test_pnp_garbled_constant "*sw_mm_test_pnp_garbled_is*not a plain number"
+    pnp-card-garbled-variable test_pnp_garbled_variable "*states mm_is = '*AGAUSS(0,1.0,3)*', not FACTOR*"
+    pnp-card-twice-variable test_pnp_twice_variable "*states mm_bf more than once"
+    pnp-card-fixed-xti test_pnp_fixed_xti "*states xti = '4.0', not scaled by (1+mm_is)"
+    pnp-card-tlev test_pnp_tlev "*states tlev = 1, not the default 0*"
+    pnp-card-absent-subcircuit test_pnp_absent "*has no subcircuit test_pnp_absent"
+} {
+    test $name "the card reader fails on $subcircuit" -body {
+        failure {sourb::mismatch::card $pnp_models $pnp_global $subcircuit $pnp_variables}
+    } -match glob -result $message
+}
+
+test pnp-card-no-file {a missing model file fails} -body {
+    failure {sourb::mismatch::card [file join $work absent.spice] $pnp_global test_pnp $pnp_variables}
+} -match glob -result "*absent.spice is missing"
+
+test pnp-card-kit {the kit's PNP: 0.13 x 1.662% and 0.45 x 5.537%, nf 1.0009, xti 5, tref 30 C, mismatch_factor 1} -body {
+    set card [sourb::mismatch::pnp_card $kit]
+    list [dict get $card variables is factor] [dict get $card variables bf factor] \
+        [lmap key {sigma_is sigma_bf nf xti tnom_c mismatch_factor} {format %.6g [dict get $card $key]}]
+} -result {0.13 0.45 {0.0021606 0.0249165 1.0009 5 30 1}}
+
+test pnp-kit-currents {the kit checks the PNP at the fit's pair of currents} -body {
+    expr {[dict get $kit mismatch pnp currents] eq [dict get $kit fit pair]}
+} -result 1
+
+# Shifts: (k/q) 398.15 K = 34.310 mV, 1 + 5 ln(398.15 / 303.15) = 2.36301, so 1e-3 gives
+# -81.075 uV; (k/q) 233.15 K = 20.091 mV times 0.025 x 0.1 gives 50.228 uV
+test is-shift-hand {IS and XTI raised by 1e-3 at 125 C, nf 1, xti 5, tref 30 C, -81.075 uV} -body {
+    format %.3f [expr {1e6 * [sourb::mismatch::is_shift 1e-3 1.0 5.0 303.15 398.15]}]
+} -result -81.075
+
+test is-shift-at-tnom {at tref the xti part vanishes: -(k/q) 303.15 K x 1e-3 = -26.123 uV} -body {
+    format %.3f [expr {1e6 * [sourb::mismatch::is_shift 1e-3 1.0 5.0 303.15 303.15]}]
+} -result -26.123
+
+test beta-shift-hand {beta raised by 2.5% at -40 C with IB/IE 0.1, nf 1, 50.228 uV} -body {
+    format %.3f [expr {1e6 * [sourb::mismatch::beta_shift 0.025 1.0 0.1 233.15]}]
+} -result 50.228
+
+foreach {name script message} {
+    is-shift-garbled {sourb::mismatch::is_shift 1e-3 nan 5.0 303.15 398.15} "IS shift nf 'nan' is not a number"
+    is-shift-zero-kelvin {sourb::mismatch::is_shift 1e-3 1.0 5.0 303.15 0} "IS shift temperatures 303.15 K and 0 K are not both above 0 K"
+    beta-shift-garbled {sourb::mismatch::beta_shift 0.025 1.0 0.1x 233.15} "beta shift ratio '0.1x' is not a number"
+    beta-shift-ratio-one {sourb::mismatch::beta_shift 0.025 1.0 1.0 233.15} "beta shift IB/IE 1.0 is not from 0 up to 1"
+    beta-shift-ratio-negative {sourb::mismatch::beta_shift 0.025 1.0 -0.01 233.15} "beta shift IB/IE -0.01 is not from 0 up to 1"
+} {
+    test $name "a shift with a bad input fails" -body {
+        failure $script
+    } -result $message
+}
+
+# The fixture card at 100 nA, 0.62 V and 27 C: factlog = (300.15/298.15 - 1) 1.12 / 25.865 mV
+# + 4 ln(300.15/298.15) = 0.31721, ISE(T) = 8e-16 exp(0.31721/1.6) / 1.00671^1.7 = 9.6440e-16 A,
+# times exp(0.62/(1.6 x 25.865 mV)) - 1 over 100 nA gives 0.030954
+test ise-share-hand {the non-ideal base current of the fixture card carries 3.0954% of IE} -body {
+    set card [sourb::mismatch::card $pnp_models $pnp_global test_pnp $pnp_variables]
+    format %.5f [sourb::mismatch::ise_share $card 1e-7 0.62 300.15]
+} -result 0.03095
+
+# The fixture card at -40 C, IB/IE 0.1 and an ISE share of 0.02. Joint: sqrt(2) x 1.002 x
+# 20.091 mV x 2e-3 x (1 + 4 ln(233.15/298.15)) = 0.9305 uV for IS and sqrt(2) x 1.002 x
+# 20.091 mV x 0.02 x 0.1 = 56.940 uV for beta. Separate: sqrt(2) x 40.263 uV x
+# sqrt(1 + (4 ln(233.15/298.15))^2) = 79.871 uV for IS and 56.940 uV x sqrt(0.08^2 + 0.02^2)
+# / 0.1 = 46.954 uV for beta
+test expected-hand {the expected pair sigmas of each variant, joint and separate draws} -body {
+    set card [sourb::mismatch::card $pnp_models $pnp_global test_pnp $pnp_variables]
+    lmap draws {joint separate} {
+        lmap variant {is bf both} {
+            format %.4f [expr {1e6 * [sourb::mismatch::pnp_expected $variant $card $draws 0.1 0.02 233.15]}]
+        }
+    }
+} -result {{0.9305 56.9405 56.9481} {79.8707 46.9543 92.6501}}
+
+test expected-share-past-ratio {an ISE share above IB/IE fails} -body {
+    set card [sourb::mismatch::card $pnp_models $pnp_global test_pnp $pnp_variables]
+    failure {sourb::mismatch::pnp_expected bf $card separate 0.1 0.11 233.15}
+} -result "the ISE share 0.11 of IE is not from 0 up to IB/IE 0.1"
+
+test expected-unknown-draws {draws other than joint and separate fail} -body {
+    set card [sourb::mismatch::card $pnp_models $pnp_global test_pnp $pnp_variables]
+    failure {sourb::mismatch::pnp_expected bf $card shared 0.1 0.02 233.15}
+} -result "PNP draws 'shared' are not joint or separate"
+
+# PNP settings and decks
+set pnp_kit [dict replace $test_kit mismatch [dict merge [dict get $test_kit mismatch] [dict create pnp [dict create \
+    model test_pnp subcircuit $pnp_models global $pnp_global variables $pnp_variables draws separate \
+    currents {7.5e-7 9.4e-8} temperatures {-40 27 125}]]]]
+
+foreach {name key value message} {
+    pnp-settings-no-draws draws "" "the PNP mismatch section of kit sky130 has no draws"
+    pnp-settings-bad-draws draws shared "the PNP mismatch draws of kit sky130 are 'shared', not joint or separate"
+    pnp-settings-negative-current currents {7.5e-7 -9.4e-8} "PNP mismatch current '-9.4e-8' of kit sky130 is not a positive number"
+    pnp-settings-below-zero-kelvin temperatures {-40 -300} "PNP mismatch temperature '-300' C of kit sky130 is not above 0 K"
+    pnp-settings-no-variable variables {is mm_is} "the PNP mismatch variables of kit sky130 name no bf variable"
+} {
+    test $name "a PNP section with a bad $key fails" -body {
+        set bad $pnp_kit
+        if {$value eq ""} {
+            dict unset bad mismatch pnp $key
+        } else {
+            dict set bad mismatch pnp $key $value
+        }
+        failure {sourb::mismatch::pnp_runs $bad}
+    } -result $message
+}
+
+test pnp-runs {18 PNP runs follow the four device runs, seeds 11 to 28} -body {
+    set runs [sourb::mismatch::pnp_runs $pnp_kit]
+    list [llength $runs] [dict get [lindex $runs 0] seed] [dict get [lindex $runs end] seed] \
+        [dict get [lindex $runs 0] folder] [dict get [lindex $runs end] folder]
+} -result {18 11 28 mismatch/test_pnp_i750n_tm40_both mismatch/test_pnp_i94n_t125_bf}
+
+test pnp-deck {each variant zeroes the other draw's constant after the library lines} -body {
+    set card [sourb::mismatch::pnp_card $kit]
+    set runs [lrange [sourb::mismatch::pnp_runs $kit] 0 2]
+    lmap run $runs {
+        set lines [split [sourb::mismatch::pnp_deck $kit $run $card] \n]
+        set library [lsearch -all -regexp $lines {^\.include }]
+        set zeroed [lsearch -all -inline -regexp $lines {^\.param sw_mm_}]
+        set place [lsearch -regexp $lines {^\.param sw_mm_}]
+        list [dict get $run variant] [lmap line $zeroed {regsub {^\.param sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_} $line ""}] \
+            [expr {$place < 0 || $place > [lindex $library end]}] \
+            [llength [lsearch -all -regexp $lines {^x[ab]_\d+ 0 base e[ab]_\d+ sky130_fd_pr__pnp_05v5_W3p40L3p40$}]] \
+            [llength [lsearch -all -regexp $lines {^print a_\d+ b_\d+$}]] [expr {[lsearch -exact $lines ".temp -40"] > 0}] \
+            [lsearch -inline -regexp $lines {^\.option seed=}] [lsearch -inline -regexp $lines {^let ratio}]
+    }
+} -result {{both {} 1 400 200 1 {.option seed=1311} {let ratio = i(vbase) / (400 * 7.5e-7)}} {is {{bf = 0}} 1 400 200 1 {.option seed=1312} {let ratio = i(vbase) / (400 * 7.5e-7)}} {bf {{is = 0}} 1 400 200 1 {.option seed=1313} {let ratio = i(vbase) / (400 * 7.5e-7)}}}
+
+# Write the output of every PNP run at factor times the expected sigma, IB/IE 0.08 and a VBE
+# of 0.62 V at 27 C falling by 1.9 mV/K
+proc fill_pnp {kit base {factors {}}} {
+    set card [sourb::mismatch::pnp_card $kit]
+    set draws [dict get $kit mismatch pnp draws]
+    foreach run [sourb::mismatch::pnp_runs $kit] {
+        dict with run {}
+        set temp [sourb::model::kelvin $celsius]
+        set vbe [expr {0.62 - 1.9e-3 * ($celsius - 27)}]
+        set share [sourb::mismatch::ise_share $card $current $vbe $temp]
+        set expected [sourb::mismatch::pnp_expected $variant $card $draws 0.08 $share $temp]
+        set key [format %g,%s,%s $current $celsius $variant]
+        set factor [expr {[dict exists $factors $key] ? [dict get $factors $key] : 1.0}]
+        set lines [list "Circuit: * test" "No. of Data Rows : 1"]
+        set pair 0
+        foreach difference [differences $samples [expr {$factor * $expected}]] {
+            incr pair
+            lappend lines [format "a_%d = %.12e" $pair [expr {$vbe + $difference / 2}]] \
+                [format "b_%d = %.12e" $pair [expr {$vbe - $difference / 2}]]
+        }
+        lappend lines "ratio = 8.0e-02" "ngspice-45 done"
+        file mkdir [file join $base $folder]
+        sourb::write [file join $base $folder output.txt] [join $lines \n]\n
+    }
+}
+
+test pnp-reduce-hand {PNP runs at their expected sigma pass with a ratio of 1 and fill the entry} -body {
+    set base [file join $work pnp]
+    fill_pnp $pnp_kit $base
+    set result [sourb::mismatch::pnp_reduce $pnp_kit $base]
+    set entry [dict get $result entry]
+    set columns [dict get $entry check_columns]
+    list [dict get $result failing] [llength [dict get $entry check]] \
+        [lsort -unique [lmap row [dict get $entry check] {format %.4f [lindex $row [lsearch $columns ratio]]}]] \
+        [dict get $entry draws] [format %.6g [dict get $entry sigma_is]] [format %.6g [dict get $entry sigma_bf]] \
+        [dict get $entry tnom_c]
+} -result {{} 18 1.0000 separate 0.002 0.02 25.0}
+
+# Stated against measured: bound 3 / sqrt(398) = 0.15038 on the log, on the IS run at 750 nA
+# and -40 C and the beta run at 94 nA and 125 C
+foreach {name key ln verdict} {
+    pnp-inside-high 7.5e-07,-40,is 0.1500 pass pnp-past-high 7.5e-07,-40,is 0.1510 fail
+    pnp-inside-low 7.5e-07,-40,is -0.1500 pass pnp-past-low 7.5e-07,-40,is -0.1510 fail
+    pnp-beta-inside-high 9.4e-08,125,bf 0.1500 pass pnp-beta-past-high 9.4e-08,125,bf 0.1510 fail
+    pnp-beta-inside-low 9.4e-08,125,bf -0.1500 pass pnp-beta-past-low 9.4e-08,125,bf -0.1510 fail
+} {
+    test $name "a PNP run at exp([format %+.4f $ln]) times its expected sigma [expr {$verdict eq "pass" ? "passes" : "fails"}]" -body {
+        set base [file join $work $name]
+        fill_pnp $pnp_kit $base [list $key [expr {exp($ln)}]]
+        set failing [dict get [sourb::mismatch::pnp_reduce $pnp_kit $base] failing]
+        if {![llength $failing]} {
+            return pass
+        }
+        lassign [split $key ,] current celsius variant
+        list fail [llength $failing] [string match "pnp at $current A, $celsius C, $variant: measured sigma is *" [lindex $failing 0]]
+    } -result [expr {$verdict eq "pass" ? "pass" : {fail 1 1}}]
+}
+
+test pnp-joint-misses {runs filled at the separate draws' sigma fail when judged as joint draws} -body {
+    set base [file join $work pnp_joint]
+    fill_pnp $pnp_kit $base
+    set joint $pnp_kit
+    dict set joint mismatch pnp draws joint
+    set failing [dict get [sourb::mismatch::pnp_reduce $joint $base] failing]
+    expr {[llength $failing] > 0}
+} -result 1
+
+test pnp-missing-run {a PNP run that did not print fails, naming it} -body {
+    set base [file join $work pnp_missing]
+    fill_pnp $pnp_kit $base
+    file delete [file join $base mismatch test_pnp_i94n_t27_is output.txt]
+    failure {sourb::mismatch::pnp_reduce $pnp_kit $base}
+} -match glob -result "pnp at 9.4e-08 A, 27 C, is: *output.txt*"
+
+test pnp-no-ratio {a PNP run without IB/IE fails} -body {
+    set base [file join $work pnp_no_ratio]
+    fill_pnp $pnp_kit $base
+    set file [file join $base mismatch test_pnp_i750n_t27_bf output.txt]
+    sourb::write $file [string map {"ratio = " "ratios = "} [sourb::text $file run]]
+    failure {sourb::mismatch::pnp_reduce $pnp_kit $base}
+} -match glob -result "pnp at 7.5e-07 A, 27 C, bf: *no value for 'ratio'*"
+
+test pnp-negative-ratio {a PNP run whose IB/IE is negative fails} -body {
+    set base [file join $work pnp_negative]
+    fill_pnp $pnp_kit $base
+    set file [file join $base mismatch test_pnp_i750n_t27_bf output.txt]
+    sourb::write $file [string map {"ratio = 8" "ratio = -8"} [sourb::text $file run]]
+    failure {sourb::mismatch::pnp_reduce $pnp_kit $base}
+} -result "pnp at 7.5e-07 A, 27 C, bf: IB/IE -8.0e-02 is not between 0 and 1"
+
+test pnp-reduce-entries {the PNP entry follows the device entries, which stay as they were} -body {
+    set plain [file join $work entries_plain]
+    set with [file join $work entries_pnp]
+    fill $test_kit $plain
+    fill $test_kit $with
+    fill_pnp $pnp_kit $with
+    sourb::mismatch::reduce $test_kit $plain "test line"
+    sourb::mismatch::reduce $pnp_kit $with "test line"
+    set before [split [string trim [sourb::text [file join $plain mismatch.tcl] result]] \n]
+    set after [split [string trim [sourb::text [file join $with mismatch.tcl] result]] \n]
+    set mismatch {}
+    eval [join [lrange $after 1 end] \n]
+    list [expr {[lrange $after 0 [llength $before]-1] eq $before}] [llength $after] [llength $before] [dict keys $mismatch]
+} -result {1 8 6 {nfet res pnp}}
+
+# Two short ngspice runs of 20 pairs at 750 nA and -40 C
+test ngspice-pnp-override {zeroing both global constants after the library leaves every pair within 1 nV} -body {
+    set short [dict replace $kit mismatch [dict merge [dict get $kit mismatch] [dict create samples 20]]]
+    set card [sourb::mismatch::pnp_card $short]
+    set runs [lrange [sourb::mismatch::pnp_runs $short] 0 1]
+    set base [file join $work ngspice_pnp]
+    set both [sourb::mismatch::pnp_deck $short [lindex $runs 0] $card]
+    set none [string map [list ".option seed" ".param [dict get $card variables is parameter] = 0\n.option seed"] \
+        [sourb::mismatch::pnp_deck $short [lindex $runs 1] $card]]
+    foreach folder {both none} deck [list $both $none] {
+        sourb::spice::prepare [file join $base $folder] $deck [sourb::kit::init $short]
+    }
+    sourb::spice::batch $base {both none} override
+    set read_both [sourb::mismatch::pairs [file join $base both] q 20]
+    set read_none [sourb::mismatch::pairs [file join $base none] q 20]
+    set largest [tcl::mathfunc::max {*}[lmap difference [dict get $read_none differences] {expr {abs($difference)}}]]
+    list [expr {[sourb::mismatch::sigma [dict get $read_both differences]] > 20e-6}] [expr {$largest < 1e-9}] \
+        [expr {[dict get $read_both ratio] > 0.05 && [dict get $read_both ratio] < 0.2}]
+} -result {1 1 1}
+
+# The kit's draws separate rest on this
+test ngspice-redraw {a subcircuit .param that holds AGAUSS draws again at each use} -body {
+    set lines {"* SOURB AGAUSS use test" ".option seed=5" ".subckt pair a b" ".param draw = {AGAUSS(0,1.0,1)}"
+        "r1 a 0 {1000*(1+0.1*draw)}" "r2 b 0 {1000*(1+0.1*draw)}" ".ends" "x1 a b pair"
+        "i1 0 a dc 1m" "i2 0 b dc 1m" ".control" "op" "let first = v(a)" "let second = v(b)"
+        "print first second" "quit" ".endc" ".end"}
+    set values [sourb::spice::run [file join $work redraw] [join $lines \n]\n {first second} [sourb::kit::init $kit]]
+    expr {abs([dict get $values first] - [dict get $values second]) > 1e-6}
+} -result 1
 
 cleanupTests

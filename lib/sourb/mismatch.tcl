@@ -172,9 +172,269 @@ proc sourb::mismatch::deck {kit run} {
     return [join $lines \n]\n
 }
 
-# Return the run folders and decks of a kit's Monte Carlo
+# Return the PNP part of a kit's mismatch settings with the section's seed and samples, or
+# an empty dictionary when the kit has none
+proc sourb::mismatch::pnp_settings {kit} {
+    set settings [settings $kit]
+    if {![dict exists $settings pnp]} {
+        return {}
+    }
+    set name [dict get $kit name]
+    set pnp [dict get $settings pnp]
+    foreach key {model subcircuit global variables draws currents temperatures} {
+        if {![dict exists $pnp $key]} {
+            error "the PNP mismatch section of kit $name has no $key"
+        }
+    }
+    if {[dict get $pnp draws] ni {joint separate}} {
+        error "the PNP mismatch draws of kit $name are '[dict get $pnp draws]', not joint or separate"
+    }
+    foreach key {is bf} {
+        if {[catch {dict get $pnp variables $key} variable] || ![regexp {^[A-Za-z_]\w*$} $variable]} {
+            error "the PNP mismatch variables of kit $name name no $key variable"
+        }
+    }
+    if {![llength [dict get $pnp currents]]} {
+        error "the PNP mismatch section of kit $name lists no current"
+    }
+    foreach current [dict get $pnp currents] {
+        if {![sourb::finite $current] || $current <= 0} {
+            error "PNP mismatch current '$current' of kit $name is not a positive number"
+        }
+    }
+    if {![llength [dict get $pnp temperatures]]} {
+        error "the PNP mismatch section of kit $name lists no temperature"
+    }
+    foreach celsius [dict get $pnp temperatures] {
+        if {![sourb::finite $celsius] || $celsius <= -273.15} {
+            error "PNP mismatch temperature '$celsius' C of kit $name is not above 0 K"
+        }
+    }
+    return [dict merge $pnp [dict filter $settings key seed samples]]
+}
+
+# Return the mismatch_factor that the kit's mismatch models of tt set
+proc sourb::mismatch::factor {kit} {
+    set lines [sourb::kit::models $kit [sourb::kit::named $kit tt] 1]
+    set found {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s+mismatch_factor\s*=\s*(\S+)\s*$} $line -> value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] != 1} {
+        error "the mismatch models of kit [dict get $kit name] set mismatch_factor [llength $found] times, not once"
+    }
+    set value [lindex $found 0]
+    if {![sourb::finite $value]} {
+        error "the mismatch models of kit [dict get $kit name] set mismatch_factor to '$value', not a number"
+    }
+    return $value
+}
+
+# Return the PNP mismatch constants and card values of a kit
+proc sourb::mismatch::pnp_card {kit} {
+    set pnp [pnp_settings $kit]
+    if {![dict size $pnp]} {
+        error "kit [dict get $kit name] has no PNP mismatch section"
+    }
+    return [card [sourb::kit::path [dict get $pnp subcircuit]] [sourb::kit::path [dict get $pnp global]] \
+        [dict get $pnp model] [dict get $pnp variables] [factor $kit]]
+}
+
+# Return the PNP runs of a kit in job order after the other runs, each with its current,
+# temperature, variant, folder and seed
+proc sourb::mismatch::pnp_runs {kit} {
+    set pnp [pnp_settings $kit]
+    if {![dict size $pnp]} {
+        return {}
+    }
+    set index [llength [runs $kit]]
+    set short [regsub {^.*__} [dict get $pnp model] ""]
+    set runs {}
+    foreach current [dict get $pnp currents] {
+        foreach celsius [dict get $pnp temperatures] {
+            foreach variant {both is bf} {
+                set folder [format "mismatch/%s_i%sn_t%s_%s" $short [string map {. p} [format %g [expr {1e9 * $current}]]] \
+                    [string map {- m . p} $celsius] $variant]
+                lappend runs [dict create model [dict get $pnp model] current $current celsius $celsius \
+                    variant $variant folder $folder seed [expr {[dict get $pnp seed] + $index}] \
+                    samples [dict get $pnp samples]]
+                incr index
+            }
+        }
+    }
+    return $runs
+}
+
+# Return the deck of one PNP run: samples pairs, each unit fed from its own current source,
+# all bases in one 0 V source that gives IB/IE, base and collector at ground
+proc sourb::mismatch::pnp_deck {kit run card} {
+    dict with run {}
+    set names {both "both draws" is "the IS draw alone" bf "the beta draw alone"}
+    if {![dict exists $names $variant]} {
+        error "PNP mismatch variant '$variant' is not both, is or bf"
+    }
+    set title [format "* SOURB PNP mismatch Monte Carlo, %s, %s at %g A and %s C, %s, %d pairs, seed %d" \
+        [dict get $kit name] $model $current $celsius [dict get $names $variant] $samples $seed]
+    set lines [list $title]
+    lappend lines {*}[sourb::kit::models $kit [sourb::kit::named $kit tt] 1]
+
+    # Drop the other draw by its global constant, which this line after the library overrides
+    switch -- $variant {
+        is {lappend lines "* drop the beta draw" ".param [dict get $card variables bf parameter] = 0"}
+        bf {lappend lines "* drop the IS draw" ".param [dict get $card variables is parameter] = 0"}
+    }
+    lappend lines ".option seed=$seed" [sourb::fit::options $kit] ".temp $celsius"
+
+    # Place the pairs
+    lappend lines "vbase base 0 dc 0"
+    for {set pair 1} {$pair <= $samples} {incr pair} {
+        foreach side {a b} {
+            set wiring [dict create c 0 b base e e${side}_$pair]
+            set nodes [lmap pin [dict get $card pins] {
+                if {![dict exists $wiring $pin]} {
+                    error "PNP subcircuit $model has a pin '$pin' besides c, b and e"
+                }
+                dict get $wiring $pin
+            }]
+            lappend lines "i${side}_$pair 0 e${side}_$pair dc $current"
+            lappend lines "x${side}_$pair [join $nodes] $model"
+        }
+    }
+
+    # Print VBE of every unit and the mean IB/IE
+    lappend lines ".control" "op"
+    for {set pair 1} {$pair <= $samples} {incr pair} {
+        lappend lines "let a_$pair = v(ea_$pair)" "let b_$pair = v(eb_$pair)" "print a_$pair b_$pair"
+    }
+    lappend lines "let ratio = i(vbase) / ([expr {2 * $samples}] * $current)" "print ratio"
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Return the sigma in V that a variant's pair difference should have at a temperature in K,
+# sqrt(2) times the VBE shift of one sigma of each draw, summed in squares over the draws.
+# With draws joint, one draw moves is with xti and one moves bf with ise, as the card is
+# written. With draws separate, each of those terms draws its own value: ngspice evaluates
+# a subcircuit .param that holds AGAUSS afresh at each use (issue 435 of IHP-Open-PDK on GitHub), so is
+# and xti move apart, and so do the ideal base current (bf) and the non-ideal one (ise),
+# whose share of IE is share.
+proc sourb::mismatch::pnp_expected {variant card draws ratio share temp} {
+    set sqrt2 [expr {sqrt(2.0)}]
+    set tnom [sourb::model::kelvin [dict get $card tnom_c]]
+    lassign [lmap key {sigma_is sigma_bf nf xti} {dict get $card $key}] sigma_is sigma_bf nf xti
+    switch -- $draws {
+        joint {
+            set is [expr {$sqrt2 * abs([is_shift $sigma_is $nf $xti $tnom $temp])}]
+            set beta [expr {$sqrt2 * abs([beta_shift $sigma_bf $nf $ratio $temp])}]
+        }
+        separate {
+            if {![sourb::finite $share] || $share < 0 || $share > $ratio} {
+                error "the ISE share $share of IE is not from 0 up to IB/IE $ratio"
+            }
+            set plain [is_shift $sigma_is $nf 0.0 $tnom $temp]
+            set tilt [expr {[is_shift $sigma_is $nf $xti $tnom $temp] - $plain}]
+            set is [expr {$sqrt2 * hypot($plain, $tilt)}]
+            set beta [expr {$sqrt2 * hypot([beta_shift $sigma_bf $nf [expr {$ratio - $share}] $temp], \
+                [beta_shift $sigma_bf $nf $share $temp])}]
+        }
+        default {error "PNP draws '$draws' are not joint or separate"}
+    }
+    switch -- $variant {
+        both {return [expr {hypot($is, $beta)}]}
+        is {return $is}
+        bf {return $beta}
+        default {error "PNP mismatch variant '$variant' is not both, is or bf"}
+    }
+}
+
+# Reduce the PNP runs of a kit and return the report lines, the failures and the entry of
+# build/KIT/mismatch.tcl. Each run is judged against the draws that the kit names and
+# printed beside the joint figure, the shift that one draw of each variable would give.
+proc sourb::mismatch::pnp_reduce {kit base} {
+    variable spread
+    set runs [pnp_runs $kit]
+    if {![llength $runs]} {
+        return [dict create report {} failing {} entry {}]
+    }
+    set card [pnp_card $kit]
+    set pnp [pnp_settings $kit]
+    set draws [dict get $pnp draws]
+    set samples [dict get $pnp samples]
+    set report [list [format "pnp mismatch: %s, card %s in %s" [dict get $card model] [dict get $card card] \
+        [dict get $card subcircuit]]]
+    foreach key {is bf} {
+        set variable [dict get $card variables $key]
+        lappend report [format "pnp mismatch: sigma of %s %.4f%% = %g x %s %g (%s) x mismatch_factor %g" \
+            [dict get $variable name] [expr {100 * [dict get $card sigma_$key]}] [dict get $variable factor] \
+            [dict get $variable parameter] [dict get $variable value] [dict get $card global] [dict get $card mismatch_factor]]
+    }
+    lappend report [format "pnp mismatch: nf %g, xti %g, tref %g C, ise %g A, ne %g, eg %g, xtb %g; %d pairs a run, seeds %d to %d" \
+        [dict get $card nf] [dict get $card xti] [dict get $card tnom_c] [dict get $card ise] [dict get $card ne] \
+        [dict get $card eg] [dict get $card xtb] $samples [dict get [lindex $runs 0] seed] [dict get [lindex $runs end] seed]]
+    lappend report "pnp mismatch: judged with $draws draws; joint is the figure of one draw moving is with xti and bf with ise"
+    lappend report [format "%8s %6s %7s %10s %12s %7s %10s %7s %8s %8s" \
+        I/nA T/C variant sigma/uV expected/uV ratio joint/uV ratio IB/IE ISE/IE]
+    set failing {}
+    set rows {}
+    foreach run $runs {
+        dict with run {}
+        set what [format "pnp at %g A, %s C, %s" $current $celsius $variant]
+        try {
+            set read [pairs [file join $base $folder] q $samples]
+        } on error {message} {
+            error "$what: $message"
+        }
+        set sigma [sigma [dict get $read differences]]
+        set ratio [dict get $read ratio]
+        if {$ratio <= 0 || $ratio >= 1} {
+            error "$what: IB/IE $ratio is not between 0 and 1"
+        }
+        set temp [sourb::model::kelvin $celsius]
+        set share [ise_share $card $current [dict get $read mean] $temp]
+        set expected [pnp_expected $variant $card $draws $ratio $share $temp]
+        set joint [pnp_expected $variant $card joint $ratio $share $temp]
+        if {[catch {agreement $what $sigma $expected $samples} message]} {
+            lappend failing $message
+        }
+        lappend report [format "%8.4g %6s %7s %10.2f %12.2f %7.3f %10.2f %7.3f %8.4f %8.4f" [expr {1e9 * $current}] \
+            $celsius $variant [expr {1e6 * $sigma}] [expr {1e6 * $expected}] [expr {$sigma / $expected}] \
+            [expr {1e6 * $joint}] [expr {$sigma / $joint}] $ratio $share]
+        lappend rows [list $current $celsius $variant $sigma $expected [expr {$sigma / $expected}] $joint $ratio $share $seed]
+    }
+    lappend report [format "pnp check: ln(measured / expected sigma) within %.1f / sqrt(2 x (%d - 1)) = %.3f for every run" \
+        $spread $samples [expr {$spread * [log_error $samples]}]]
+    set entry [dict create model [dict get $card model] card [dict get $card card] \
+        subcircuit [dict get $card subcircuit] global [dict get $card global] \
+        variables [dict get $pnp variables] draws $draws \
+        factors [list is [dict get $card variables is factor] bf [dict get $card variables bf factor]] \
+        parameters [list is [dict get $card variables is parameter] bf [dict get $card variables bf parameter]] \
+        constants [list is [dict get $card variables is value] bf [dict get $card variables bf value]] \
+        mismatch_factor [dict get $card mismatch_factor] \
+        sigma_is [dict get $card sigma_is] sigma_bf [dict get $card sigma_bf]]
+    foreach key {nf xti tnom_c ise ne eg xtb} {
+        dict set entry $key [dict get $card $key]
+    }
+    dict set entry currents [dict get $pnp currents]
+    dict set entry temperatures [dict get $pnp temperatures]
+    dict set entry samples $samples
+    dict set entry check_columns {current_a celsius variant sigma_v expected_v ratio joint_v ib_ie ise_ie seed}
+    dict set entry check $rows
+    return [dict create report $report failing $failing entry $entry]
+}
+
+# Return the run folders and decks of a kit's Monte Carlo, the PNP runs last
 proc sourb::mismatch::jobs {kit} {
-    return [lmap run [runs $kit] {list [dict get $run folder] [deck $kit $run]}]
+    set jobs [lmap run [runs $kit] {list [dict get $run folder] [deck $kit $run]}]
+    set runs [pnp_runs $kit]
+    if {[llength $runs]} {
+        set card [pnp_card $kit]
+        foreach run $runs {
+            lappend jobs [list [dict get $run folder] [pnp_deck $kit $run $card]]
+        }
+    }
+    return $jobs
 }
 
 # Return a number that a model file states by parameter name
@@ -195,12 +455,285 @@ proc sourb::mismatch::stated {file name} {
     return $value
 }
 
-# Read one run's printout and return its pair differences, the mean of side a and the
-# head share of a resistor run
+# Return the VBE shift at a fixed current when IS and XTI both move by the fraction delta,
+# -nf (kT/q) delta (1 + xti ln(T/Tnom)), with the temperatures in K. Its xti part grows with
+# ln(T/Tnom), so a trim at one temperature leaves it at every other.
+proc sourb::mismatch::is_shift {delta nf xti tnom temp} {
+    foreach {name value} [list delta $delta nf $nf xti $xti tnom $tnom temp $temp] {
+        if {![sourb::finite $value]} {
+            error "IS shift $name '$value' is not a number"
+        }
+    }
+    if {$tnom <= 0 || $temp <= 0} {
+        error "IS shift temperatures $tnom K and $temp K are not both above 0 K"
+    }
+    return [expr {-$nf * $sourb::model::kq * $temp * $delta * (1 + $xti * log(double($temp) / $tnom))}]
+}
+
+# Return the VBE shift at a fixed emitter current when the beta variable moves by the
+# fraction delta, with base and collector grounded so that vaf plays no part. The card
+# scales bf by (1 + delta) and ise by (1 - delta), so the whole base current falls by
+# delta IB, the collector current takes it up, and VBE rises by nf (kT/q) delta IB/IE.
+# This first-order form leaves out the delta^2 terms, the slower rise of the non-ideal base
+# current (ise at ne above nf) with VBE, which makes the true shift about 1% larger at the
+# SKY130 unit currents, and the change of the base current's drop across rb.
+proc sourb::mismatch::beta_shift {delta nf ratio temp} {
+    foreach {name value} [list delta $delta nf $nf ratio $ratio temp $temp] {
+        if {![sourb::finite $value]} {
+            error "beta shift $name '$value' is not a number"
+        }
+    }
+    if {$ratio < 0 || $ratio >= 1} {
+        error "beta shift IB/IE $ratio is not from 0 up to 1"
+    }
+    if {$temp <= 0} {
+        error "beta shift temperature $temp K is not above 0 K"
+    }
+    return [expr {$nf * $sourb::model::kq * $temp * $delta * $ratio}]
+}
+
+# Return the share of the emitter current that the non-ideal base current carries,
+# ISE(T) (exp(VBE/(ne kT/q)) - 1) / IE, with ngspice's law for tlev 0:
+# ISE(T) = ISE exp(factlog/ne) / (T/Tnom)^xtb, factlog = (T/Tnom - 1) eg q/kT + xti ln(T/Tnom).
+# VBE is the terminal voltage, which the drops across re and rb leave a few uV above the
+# junction's.
+proc sourb::mismatch::ise_share {card current vbe temp} {
+    foreach key {ise ne eg xtb xti tnom_c} {
+        if {![dict exists $card $key] || ![sourb::finite [dict get $card $key]]} {
+            error "the PNP card has no number $key"
+        }
+    }
+    foreach {name value} [list current $current vbe $vbe temp $temp] {
+        if {![sourb::finite $value]} {
+            error "ISE share $name '$value' is not a number"
+        }
+    }
+    if {$current <= 0 || $temp <= 0} {
+        error "ISE share current $current A and temperature $temp K are not both positive"
+    }
+    lassign [lmap key {ise ne eg xtb xti tnom_c} {dict get $card $key}] ise ne eg xtb xti tnom_c
+    set thermal [expr {$sourb::model::kq * $temp}]
+    set scale [expr {$temp / [sourb::model::kelvin $tnom_c]}]
+    set factlog [expr {($scale - 1) * $eg / $thermal + $xti * log($scale)}]
+    set saturation [expr {$ise * exp($factlog / $ne) / pow($scale, $xtb)}]
+    return [expr {$saturation * (exp($vbe / ($ne * $thermal)) - 1) / $current}]
+}
+
+# Return the statements of one subcircuit of a model file, continuation lines joined and
+# comments dropped
+proc sourb::mismatch::statements {file name} {
+    set text [sourb::text $file "model file"]
+    set statements {}
+    set found 0
+    set inside 0
+    set closed 0
+    foreach line [split $text \n] {
+        set line [string trim [regsub {(^|\s);.*$} $line ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            incr found
+            set inside 1
+            lappend statements $line
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            lset statements end "[lindex $statements end] [string range $line 1 end]"
+        } elseif {$first eq ".ends"} {
+            set inside 0
+            set closed 1
+        } else {
+            lappend statements $line
+        }
+    }
+    if {$found == 0} {
+        error "$file has no subcircuit $name"
+    }
+    if {$found > 1} {
+        error "$file states subcircuit $name more than once"
+    }
+    if {!$closed} {
+        error "subcircuit $name of $file has no .ends"
+    }
+    return $statements
+}
+
+# Return the name and value pairs of one statement, names in lower case, with the quotes or
+# braces of a value removed
+proc sourb::mismatch::assignments {statement} {
+    set pairs {}
+    set pattern {(?:^|\s)([A-Za-z_]\w*)\s*=\s*('[^']*'|\{[^\}]*\}|[^\s'\{]+)}
+    foreach {- name value} [regexp -all -inline $pattern $statement] {
+        lappend pairs [string tolower $name] [string trim [string trim $value "'\{\}"]]
+    }
+    return $pairs
+}
+
+# Return the value that a list of assignments gives a name exactly once
+proc sourb::mismatch::once {pairs name where} {
+    set values {}
+    foreach {key value} $pairs {
+        if {$key eq [string tolower $name]} {
+            lappend values $value
+        }
+    }
+    if {![llength $values]} {
+        error "$where states no $name"
+    }
+    if {[llength $values] > 1} {
+        error "$where states $name more than once"
+    }
+    return [lindex $values 0]
+}
+
+# Return a card expression with its numbers written out, the subcircuit's own numeric
+# parameters put in and the mismatch variables at 0. Any other name fails, or stays as it
+# is when kept is set (a global parameter that ngspice will resolve).
+proc sourb::mismatch::substitute {expression locals zeros what {kept 0}} {
+    set text $expression
+    set formula ""
+    set pattern {^\s*(?:((?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(?![\w.])|([A-Za-z_]\w*)|([-+*/()]))(.*)$}
+    while {[string trim $text] ne ""} {
+        if {![regexp $pattern $text -> number name operator text]} {
+            error "$what '$expression' is garbled"
+        }
+        if {$number ne ""} {
+            append formula [format %.17g [scan $number %g]]
+        } elseif {$name ne ""} {
+            set key [string tolower $name]
+            if {$key in $zeros} {
+                append formula 0.0
+            } elseif {[dict exists $locals $key]} {
+                append formula [format %.17g [scan [dict get $locals $key] %g]]
+            } elseif {$kept} {
+                append formula $name
+            } else {
+                error "$what '$expression' names $name, which the subcircuit states as no number"
+            }
+        } else {
+            append formula " $operator "
+        }
+    }
+    return $formula
+}
+
+# Return the value of a card expression of numbers, the subcircuit's own numeric parameters
+# and the mismatch variables at 0
+proc sourb::mismatch::evaluate {expression locals zeros what} {
+    set formula [substitute $expression $locals $zeros $what]
+    if {[catch {expr "double($formula)"} value] || ![sourb::finite [format %.17g $value]]} {
+        error "$what '$expression' is garbled"
+    }
+    return $value
+}
+
+# Read a PNP subcircuit's mismatch: for each variable (is and bf) the factor and global
+# constant of its expression in the subcircuit and the constant's value in the global file,
+# and nf, xti, tref, ise, ne, eg and xtb of the card with the variables at 0. Fail on
+# anything missing, garbled or stated twice, and when the card no longer scales its terms
+# as the shift formulas assume.
+proc sourb::mismatch::card {subcircuit global model variables {factor 1.0}} {
+    set statements [statements $subcircuit $model]
+    set where "subcircuit $model of $subcircuit"
+
+    # Take the pins, parameters, device and card
+    set pins [lmap word [lrange [regexp -all -inline {[^\s=]+(?:\s*=\s*\S+)?} [lindex $statements 0]] 2 end] {
+        if {[string match *=* $word]} continue
+        string tolower $word
+    }]
+    set params {}
+    set devices {}
+    foreach statement $statements {
+        set first [string tolower [lindex [regexp -all -inline {\S+} $statement] 0]]
+        if {$first eq ".param"} {
+            lappend params {*}[assignments [string range $statement 6 end]]
+        } elseif {[string match q* $first]} {
+            lappend devices $statement
+        }
+    }
+    if {[llength $devices] != 1} {
+        error "$where holds [llength $devices] bipolar devices, not one"
+    }
+    set name [lindex [regexp -all -inline {\S+} [lindex $devices 0]] end]
+    set cards [lsearch -all -inline -regexp $statements "(?i)^\\.model\\s+[string map {. \\.} $name]\\s"]
+    if {[llength $cards] != 1} {
+        error "$where holds [llength $cards] cards named $name, not one"
+    }
+    set words [regexp -all -inline {\S+} [lindex $cards 0]]
+    if {[string tolower [lindex $words 2]] ne "pnp"} {
+        error "the card $name of $where is '[lindex $words 2]', not pnp"
+    }
+    set terms [assignments [join [lrange $words 3 end]]]
+    set locals {}
+    foreach {key value} $params {
+        if {[sourb::finite $value]} {
+            dict set locals $key $value
+        }
+    }
+
+    # Read each variable's factor and global constant
+    set result [dict create model $model card $name pins $pins subcircuit $subcircuit global $global \
+        mismatch_factor $factor]
+    foreach key {is bf} {
+        if {![dict exists $variables $key]} {
+            error "the PNP variables '$variables' name no $key variable"
+        }
+        set variable [dict get $variables $key]
+        set expression [once $params $variable $where]
+        set compact [string map {" " ""} $expression]
+        if {![regexp -nocase {^(?:([^*]+)\*)?([A-Za-z_]\w*)\*mismatch_factor\*MC_MM_SWITCH\*AGAUSS\(0,1(?:\.0*)?,1\)/sqrt\(mult\)$} \
+                $compact -> scale constant] || ($scale ne "" && ![sourb::finite $scale])} {
+            error "$where states $variable = '$expression', not FACTOR*CONSTANT*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(mult)"
+        }
+        if {$scale eq ""} {
+            set scale 1.0
+        }
+        set value [stated $global $constant]
+        dict set result variables $key [dict create name $variable factor $scale parameter $constant value $value]
+        dict set result sigma_$key [expr {$scale * $value * $factor}]
+    }
+
+    # Check that the card scales its terms by the variables as the shift formulas assume
+    set is [dict get $variables is]
+    set bf [dict get $variables bf]
+    foreach {term scaling} [list is "(1+$is)" xti "(1+$is)" bf "(1+$bf)" ise "(1-$bf)" vaf "(1-$bf)"] {
+        set compact [string map {" " ""} [once $terms $term "the card $name of $where"]]
+        if {![string match -nocase "*\\*$scaling" $compact]} {
+            error "the card $name of $where states $term = '$compact', not scaled by $scaling"
+        }
+    }
+
+    # Take the card values with the variables at 0, and hold the card to the temperature law
+    # of ise that ise_share applies
+    foreach term {nf xti tref ise ne eg xtb} key {nf xti tnom_c ise ne eg xtb} {
+        dict set result $key [evaluate [once $terms $term "the card $name of $where"] $locals \
+            [list [string tolower $is] [string tolower $bf]] "$term of the card $name"]
+    }
+    foreach {key value} $terms {
+        if {$key eq "tlev" && (![sourb::finite $value] || $value != 0)} {
+            error "the card $name of $where states tlev = $value, not the default 0 whose temperature law ise_share applies"
+        }
+    }
+    dict set result is_expression [substitute [once $terms is "the card $name of $where"] $locals \
+        [list [string tolower $is] [string tolower $bf]] "is of the card $name" 1]
+    return $result
+}
+
+# Read one run's printout and return its pair differences, the mean of side a, the head
+# share of a resistor run and the IB/IE of a PNP run (type q)
 proc sourb::mismatch::pairs {folder type samples} {
     set patterns {a_* b_*}
     if {$type eq "r"} {
         lappend patterns head
+    }
+    if {$type eq "q"} {
+        lappend patterns ratio
     }
     set values [sourb::spice::figures $folder $patterns]
     set count [llength [dict keys $values a_*]]
@@ -230,6 +763,9 @@ proc sourb::mismatch::pairs {folder type samples} {
     set result [dict create differences $differences mean [expr {$sum / $samples}]]
     if {$type eq "r"} {
         dict set result head [dict get $values head]
+    }
+    if {$type eq "q"} {
+        dict set result ratio [dict get $values ratio]
     }
     return $result
 }
@@ -348,6 +884,11 @@ proc sourb::mismatch::reduce {kit base line} {
     if {[dict exists $results nfet_01v8]} {
         lappend report "nfet_01v8: the model scales its mismatch term by the size factors of its delvto expression, which the stated pair sigma leaves out"
     }
+
+    # Check the PNP runs against the VBE shifts of their draws
+    set pnp [pnp_reduce $kit $base]
+    lappend report {*}[dict get $pnp report]
+    lappend failing {*}[dict get $pnp failing]
     if {[llength $failing]} {
         error "[join $report \n]\nmismatch fails: [join $failing {; }]"
     }
@@ -397,6 +938,12 @@ proc sourb::mismatch::reduce {kit base line} {
             [expr {$scale * $pelgrom_stated}]]
         dict set entry file $file
         lappend lines [list dict set mismatch $device $entry]
+    }
+    if {[dict size [dict get $pnp entry]]} {
+        lappend lines "# pnp: sigma_is and sigma_bf are the relative sigmas of one unit's IS and beta draws,\
+            draws says whether each card term draws its own value, and each check row holds the columns\
+            of check_columns, sigmas of the pair difference in V"
+        lappend lines [list dict set mismatch pnp [dict get $pnp entry]]
     }
     set output [file join $base mismatch.tcl]
     sourb::write $output [join $lines \n]\n
