@@ -702,4 +702,35 @@ foreach {label offset} {inside-high 0.0199 past-high 0.0201 inside-low -0.0199 p
     } -result [expr {[string match inside* $label] ? 0 : 1}]
 }
 
+# The xti part of the IS shift against ngspice: a plain PNP card with the IS, NF, XTI and tref
+# of the kit's card beside a copy with IS and XTI both raised by 1%, each unit fed 1 uA at its
+# emitter with base and collector grounded. The first-order is_shift leaves out the -delta^2/2
+# of ln(1 + delta), which is 1.6% of the shift at -40 C, where the xti part nearly cancels the
+# IS part, and 0.2% at 125 C.
+foreach {label celsius} {m40 -40 125 125} {
+    test size-is-shift-ngspice-$label "is_shift of IS and XTI raised by 1% at $celsius C within 2% of ngspice" -body {
+        set pnp_kit [sourb::kit::load sky130]
+        set card [sourb::mismatch::pnp_card $pnp_kit]
+        set delta 1e-2
+        set is [dict get $card is_expression]
+        set terms [format "nf=%s tnom=%s" [dict get $card nf] [dict get $card tnom_c]]
+        set lines [list "* SOURB IS and XTI shift of a plain PNP card at $celsius C"]
+        lappend lines {*}[sourb::kit::models $pnp_kit [sourb::kit::named $pnp_kit tt]]
+        lappend lines [sourb::fit::options $pnp_kit] ".temp $celsius"
+        lappend lines ".model plain pnp is={$is} xti=[dict get $card xti] $terms"
+        lappend lines ".model moved pnp is={($is)*(1+$delta)} xti=[expr {[dict get $card xti] * (1 + $delta)}] $terms"
+        lappend lines "i1 0 e1 dc 1e-6" "q1 0 0 e1 plain" "i2 0 e2 dc 1e-6" "q2 0 0 e2 moved"
+        lappend lines ".control" "op" "let vbe_plain = v(e1)" "let vbe_moved = v(e2)" \
+            "print vbe_plain vbe_moved" "quit" ".endc" ".end"
+        set values [sourb::spice::run [makeDirectory is_shift_$label] [join $lines \n]\n {vbe_*} \
+            [sourb::kit::init $pnp_kit]]
+        set measured [expr {[dict get $values vbe_moved] - [dict get $values vbe_plain]}]
+        set hand [sourb::mismatch::is_shift $delta [dict get $card nf] [dict get $card xti] \
+            [sourb::model::kelvin [dict get $card tnom_c]] [sourb::model::kelvin $celsius]]
+        puts [format "size: IS and XTI +1%% at %s C: ngspice %.3f uV, is_shift %.3f uV, %+.2f%%" $celsius \
+            [expr {1e6 * $measured}] [expr {1e6 * $hand}] [expr {100 * ($measured / $hand - 1)}]]
+        expr {abs($measured / $hand - 1) < 0.02}
+    } -result 1
+}
+
 cleanupTests
