@@ -114,15 +114,67 @@ The nfet_01v8 run at 4 x 4 um drew low: ln 0.878 = -0.130 is 2.6 standard errors
 | res_xhigh_po at 0.35 um | 6.551 % um (stated) |
 | res_xhigh_po at 2.85 um | 6.784 % um (measured at 2.85 x 80 um) |
 
+## PNP mismatch
+
+The continuous model of sky130_fd_pr__pnp_05v5_W3p40L3p40 gives every instance two mismatch variables. mm_is scales is and xti up, and mm_bf scales bf up and ise and vaf down. The step reads their factors and global constants from the subcircuit's own expressions, the constants from the global parameters file of the continuous set, and the card values with both variables at 0. The mismatch models of tt set mismatch_factor to 1. The reader fails on a value that is missing, garbled or stated twice, and also on a card that no longer scales is, xti, bf, ise and vaf this way.
+
+| figure | value | from the kit |
+| --- | --- | --- |
+| sigma of mm_is (sigma_is) | 0.2161% | 0.13 x sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is = 1.662e-02 |
+| sigma of mm_bf (sigma_bf) | 2.4916% | 0.45 x sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_bf = 5.537e-02 |
+| nf | 1.0009 | 1.000 x dknfpp5x |
+| xti | 5 | card |
+| tref | 30 C | card |
+| ise, ne, eg, xtb | 7.681e-16 A, 1.64, 1.125, 1.692 | card, for the non-ideal base current |
+
+A relative move delta of is and xti together shifts VBE at a fixed current by -nf (kT/q) delta (1 + xti ln(T/Tnom)), where Tnom is tref (sourb::mismatch::is_shift). The xti part changes sign with ln(T/Tnom), so a trim at 27 C cannot remove it. A move delta of the beta variable lowers the whole base current by delta IB. With base and collector grounded and the emitter current fixed, the collector current takes that current up and VBE rises by nf (kT/q) delta IB/IE (sourb::mismatch::beta_shift). This first-order form leaves out the delta^2 terms and the slower rise of the ise current with VBE. Operating points of a copy of the card, moved by 1e-3 and 1e-2 and run outside the tool, gave shifts 0.7 to 1.2% above beta_shift and -0.2 to +4.4% off is_shift at the two currents and three temperatures below. The test size-is-shift-ngspice holds is_shift within 2% of a plain card at -40 and 125 C, and it lies 1.59% and -0.21% off.
+
+### How ngspice draws them
+
+ngspice does not draw mm_is once per instance. It evaluates a subcircuit .param that holds AGAUSS afresh at each use, which issue 435 of IHP-Open-PDK on GitHub also reports. So is and xti draw separately, and so do bf, ise and vaf. With separate draws, the IS part of one unit's shift has a sigma of nf (kT/q) sigma_is sqrt(1 + (xti ln(T/Tnom))^2). The beta part has a sigma of nf (kT/q) sigma_bf sqrt(r_bf^2 + r_ise^2), where r_bf and r_ise are the shares of IE in the ideal and the non-ideal base current. The step takes r_ise from ise, ne, eg, xtb and xti with ngspice's temperature law for tlev 0, at the mean VBE of the run. The kit states this with `draws separate` in its PNP mismatch section, and the test ngspice-redraw fails if ngspice ever draws once per instance. With `draws joint` the step judges the runs against the joint form instead, and today it would fail.
+
+Each variant drops a draw by setting its global constant to 0 on a `.param` line after the library lines, and ngspice applies it. With both constants at 0, the two units of every pair agree within 1 nV (test ngspice-pnp-override). In a deck of 200 pairs at 750 nA and 27 C with seed 1311, run outside the tool, the pair sigma was 96.58 uV with both draws, 81.28 uV with the beta constant at 0 and 55.03 uV with the IS constant at 0.
+
+### Monte Carlo
+
+Every run is one deck of 200 pairs at one emitter current and temperature, with the models of section tt_mm. The currents are Q1's and a Q2 unit's emitter current, the fit's pair. Both emitters are fed by their own current sources, and every base goes to ground through one 0 V source, which gives the mean IB/IE of the run. The 18 runs follow the device runs in the job list and have seeds 1311 to 1328. Each measured sigma of the pair difference must lie within 3 standard errors of ln sigma (0.150) of sqrt(2) times the shift of one sigma of every draw, summed in squares. The table gives that figure for separate draws (expected) and for joint draws, the form that the card is written for. Every run passes against the separate draws.
+
+| I (nA) | T (C) | variant | sigma (uV) | expected (uV) | ratio | joint (uV) | ratio | IB/IE | ise share of IE |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 750 | -40 | both | 114.11 | 120.74 | 0.945 | 74.14 | 1.539 | 0.1011 | 0.0090 |
+| 750 | -40 | is | 107.83 | 101.40 | 1.063 | 19.22 | 5.612 | 0.1010 | 0.0090 |
+| 750 | -40 | bf | 72.90 | 65.61 | 1.111 | 71.66 | 1.017 | 0.1011 | 0.0090 |
+| 750 | 27 | both | 91.69 | 96.47 | 0.950 | 96.31 | 0.952 | 0.0660 | 0.0059 |
+| 750 | 27 | is | 69.37 | 79.20 | 0.876 | 75.17 | 0.923 | 0.0661 | 0.0059 |
+| 750 | 27 | bf | 54.29 | 55.02 | 0.987 | 60.15 | 0.903 | 0.0659 | 0.0059 |
+| 750 | 125 | both | 187.88 | 182.81 | 1.028 | 252.62 | 0.744 | 0.0399 | 0.0036 |
+| 750 | 125 | is | 179.67 | 177.38 | 1.013 | 247.95 | 0.725 | 0.0400 | 0.0036 |
+| 750 | 125 | bf | 47.15 | 44.27 | 1.065 | 48.40 | 0.974 | 0.0400 | 0.0036 |
+| 94 | -40 | both | 115.99 | 120.57 | 0.962 | 80.13 | 1.448 | 0.1098 | 0.0199 |
+| 94 | -40 | is | 105.93 | 101.40 | 1.045 | 19.22 | 5.513 | 0.1098 | 0.0199 |
+| 94 | -40 | bf | 61.81 | 65.26 | 0.947 | 77.82 | 0.794 | 0.1098 | 0.0199 |
+| 94 | 27 | both | 93.84 | 96.43 | 0.973 | 99.79 | 0.940 | 0.0719 | 0.0131 |
+| 94 | 27 | is | 86.91 | 79.20 | 1.097 | 75.17 | 1.156 | 0.0719 | 0.0131 |
+| 94 | 27 | bf | 54.94 | 54.96 | 1.000 | 65.58 | 0.838 | 0.0719 | 0.0131 |
+| 94 | 125 | both | 183.38 | 182.76 | 1.003 | 253.46 | 0.724 | 0.0434 | 0.0079 |
+| 94 | 125 | is | 180.52 | 177.38 | 1.018 | 247.95 | 0.728 | 0.0435 | 0.0079 |
+| 94 | 125 | bf | 43.24 | 44.13 | 0.980 | 52.67 | 0.821 | 0.0435 | 0.0079 |
+
+These figures come from `bin/sourb gmid sky130` at commit 4bb1d4c, run with SOURB_JOBS=2 on two cores, which also left the five device entries of build/sky130/mismatch.tcl as they were. The step writes them into the pnp entry of that file (keys sigma_is, sigma_bf, draws, nf, xti, tnom_c, ise, ne, eg, xtb, model, card, subcircuit, global, check_columns and check, among others).
+
+Read the table as follows. IB/IE is 4 to 11%, a beta of only 8 to 24 at these currents, so the beta draw alone gives a pair sigma of 44 to 66 uV, against 79 to 177 uV for the IS draw alone. At 94 nA the ise current carries 18% of the base current, and at 750 nA 9%. Under joint draws the IS part would nearly vanish at -40 C, since the factor 1 + 5 ln(T/303.15 K) is 0 at -25 C, and the factor would be 2.36 at 125 C. Under ngspice's separate draws it is 101 uV at -40 C instead of 19 uV, and 177 uV at 125 C instead of 248 uV. A budget built on the joint form therefore misjudges what signoff's mismatch samples see by these factors.
+
+The 18 decks add about 7 s of ngspice on one core (6.8 and 7.8 s in two runs of their job list with `parallel -j1` held to one core), and their reduction about 0.2 s, against about 105 s of core time for the other 175 decks of the job list.
+
 ## What the tables do not cover
 
 - Every sweep holds the source at the bulk (VSB = 0). A cascode device or the upper unit of a stack sits above its bulk; the stack's Vdsat carries its source voltage, but no table gives gm/ID with body effect.
 - One width, 4 um. The sizing scales ID with W, which leaves out narrow-width effects below 4 um per finger.
-- Mismatch is measured at tt 27 C only, as the kit's mismatch models are written for the typical corner.
+- MOS and resistor mismatch is measured at tt 27 C only, as the kit's mismatch models are written for the typical corner. The PNP is measured at tt only, at -40, 27 and 125 C.
 - Only 13 VDS are swept. Between two of them the reading is an interpolation, and below 0.1 V or above 1.8 V there is none.
 
 ## Tests
 
-tests/gmid.test, tests/transistor.test and tests/mismatch.test run under `make test`. They cover the second source (a table at the true gm/ID passes, at twice or half fails), a table with VGS and ID swapped, a missing, garbled or truncated table, a truncated, missing, garbled or old-format sweep, the kit name nokit, the budget reached and a table that stops at L = 8 um failing it, a failed job named by its deck, two run folders turned into tables and a garbled sweep among them, the sigma, pair and resistor formulas against worked-out values, the scaling and stated bounds just inside and just past on both sides, a missing, garbled or short run, and one short ngspice run in which a fixed seed repeats its draw and another seed does not.
+tests/gmid.test, tests/transistor.test and tests/mismatch.test run under `make test`. They cover the second source (a table at the true gm/ID passes, at twice or half fails), a table with VGS and ID swapped, a missing, garbled or truncated table, a truncated, missing, garbled or old-format sweep, the kit name nokit, the budget reached and a table that stops at L = 8 um failing it, a failed job named by its deck, two run folders turned into tables and a garbled sweep among them, the sigma, pair and resistor formulas against worked-out values, the scaling and stated bounds just inside and just past on both sides, a missing, garbled or short run, and one short ngspice run in which a fixed seed repeats its draw and another seed does not. For the PNP, tests/mismatch.test reads the card of tests/cases/mismatch/, fails on a constant, card value or mismatch variable that is missing, garbled or stated twice, holds is_shift, beta_shift, the ise share and the expected sigmas against worked-out values, and takes a run just inside and just past its bound, measured high and low, for the IS and the beta variant. Its two short ngspice runs show the override of the global constants and the draw at each use.
 
 For the reads between sweeps, tests/transistor.test uses the small tables of tests/cases/transistor/. Each holds two or three sweeps with unequal values, once in rising and once in falling order of VDS. The cases cover an exact VDS, the midpoint and the quarter point against values worked out from the two rows, the bracket among three sweeps, a VDS just below and just above the span, a VDS that is not a number, a row whose VDS is garbled or not in the header, a garbled or repeated VDS in the header and a gds/ID of zero, and the MP1 comparison above. The comparison runs three ngspice decks in about 1 s and fails when ngspice is missing.
