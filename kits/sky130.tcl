@@ -74,6 +74,9 @@ dict set kit design {
 # source. A switch drops under 0.1 mV in the block, and at ss_cold_lowv a drop of 1 mV reads
 # 7% less than 10 mV, so the figure errs high. The off current must stay under leakage times
 # the branch current.
+# The sampled figure is the ratio of the end slope's sigma over signoff's tt samples to the
+# budget's, with the run that gave it; the budget prints the odds of count of count samples
+# passing at its own sigma and at the sigma raised by that ratio.
 dict set kit size {
     current 1.6e-6
     window 0.15
@@ -109,6 +112,7 @@ dict set kit size {
     cox {pfet_01v8 8.16e-3 nfet_01v8 8.33e-3 nfet_01v8_lvt 8.33e-3}
     capacitor {device sky130_fd_pr__cap_mim_m3_1 density 2e-3 minimum 1e-12 unit {20 20}}
     switch {device nfet_01v8 length 0.5 vds 0.1 corner ss_cold_lowv body 0.155 vsb 0.80 limit 0.005 margin 2 least 0.42 on_vds 0.01 leakage 5e-4}
+    sampled {ratio 1.135 count 40 run {signoff sim of the 40 tt samples at a91fe10, end slope sigma 22.58 ppm/K against the budget's 19.89 ppm/K}}
 }
 
 # Device fit

@@ -733,4 +733,160 @@ foreach {label celsius} {m40 -40 125 125} {
     } -result 1
 }
 
+# Budget as the kit draws it
+
+# Return terms {name {tc T slope T intercept 0}} with a PNP term of the given size
+proc drawn_terms {pnp} {
+    dict create input {tc 6.0 slope -6.0 intercept 0.001} e21 {tc 8.0 slope 8.0 intercept -0.001} \
+        q1_is [list tc $pnp slope [expr {-$pnp}] intercept 0.002]
+}
+
+# Return the PNP term at which fixed + 3.3 sigma meets the limit plus a margin
+proc drawn_edge {fixed margin} {
+    expr {sqrt(((50.0 + $margin - $fixed) / 3.3) ** 2 - 36.0 - 64.0)}
+}
+
+test size-drawn-pnp-under "a PNP term that leaves the budget at 49.99 ppm/K closes" -body {
+    set budget [sourb::budget::close [drawn_terms [drawn_edge 16.28 -0.01]] 16.28 50 3.3 40 1.0]
+    puts [format "size: budget %.3f ppm/K, %s" [dict get $budget total] [dict get $budget verdict]]
+    list [format %.2f [dict get $budget total]] [dict get $budget verdict]
+} -result {49.99 closes}
+
+test size-drawn-pnp-past "a PNP term that pushes the budget to 50.01 ppm/K misses" -body {
+    set budget [sourb::budget::close [drawn_terms [drawn_edge 16.28 0.01]] 16.28 50 3.3 40 1.0]
+    list [format %.2f [dict get $budget total]] [dict get $budget verdict]
+} -result {50.01 misses}
+
+test size-drawn-sigmas "the slope and intercept sigmas are root sums of squares of the terms" -body {
+    set budget [sourb::budget::close [drawn_terms 12.0] 16.28 50 3.3 40 1.0]
+    list [format %.4f [dict get $budget slope_sigma]] [format %.6f [dict get $budget intercept_sigma]]
+} -result [list [format %.4f [expr {sqrt(36 + 64 + 144)}]] [format %.6f [expr {sqrt(6e-6)}]]]
+
+test size-drawn-garbled "a garbled term fails" -body {
+    failure {sourb::budget::close [dict create input {tc 6.0 slope x intercept 0}] 16.28 50 3.3 40 1.0}
+} -result "term input has slope 'x', not a number"
+
+test size-drawn-odds "the odds of 40 of 40 are erf(room / (sigma sqrt 2)) to the 40th, by hand at one point" -body {
+    # A room of exactly two sigmas passes one sample with 0.954500, and 40 with 0.954500^40 = 0.15527
+    set odds [sourb::budget::odds 10.0 20.0 50.0 40]
+    puts [format "size: odds %.5f" $odds]
+    list [format %.4f [sourb::budget::odds 10.0 20.0 50.0 1]] [format %.4f $odds] \
+        [format %.4f [sourb::budget::odds 10.0 40.0 50.0 40]]
+} -result {0.9545 0.1553 0.0000}
+
+test size-drawn-no-room "a fixed part past the limit leaves odds of 0" -body {
+    sourb::budget::odds 50.5 20.0 50.0 40
+} -result 0.0
+
+test size-parabola "the parabola through three points is found in any order" -body {
+    set points {{-1 6.0} {0 3.0} {2 9.0}}
+    set forward [sourb::budget::parabola $points]
+    set backward [sourb::budget::parabola [lreverse $points]]
+    list [lmap value $forward {format %.6f $value}] [lmap value $backward {format %.6f $value}]
+} -result {{3.000000 -1.000000 2.000000} {3.000000 -1.000000 2.000000}}
+
+test size-parabola-shared "a parabola through two points at one abscissa fails" -body {
+    failure {sourb::budget::parabola {{1 1.0} {1 2.0} {3 1.0}}}
+} -result "the parabola's points share an abscissa"
+
+test size-three-line "a straight line of 10 uV/K gives 27.778 ppm/K and its own 0 K intercept" -body {
+    set values [lmap celsius {-40 27 125} {expr {0.597 + 10e-6 * ($celsius + 273.15)}}]
+    set three [sourb::budget::three $values 0.6]
+    list [format %.3f [dict get $three slope]] [format %.6f [dict get $three intercept]]
+} -result {16.667 0.597000}
+
+test size-is-offset "an IS and XTI move of 1% drawn jointly shifts VBE by -NF kT/q delta (1 + XTI ln(T/Tnom)) at -40 and 125 C" -body {
+    set constants {nf 1.0009 xti 5.0 tnom 303.15 draws joint}
+    set design [dict create junction [dict create kq $kq] pnp [dict create tnom 303.15 \
+        q1 [sourb::budget::coefficients is 0.01 $constants]]]
+    lmap celsius {-40 125} {
+        set temp [expr {$celsius + 273.15}]
+        set hand [expr {-1.0009 * $kq * $temp * 0.01 * (1 + 5.0 * log($temp / 303.15))}]
+        format %.4f [expr {[sourb::core::offset $design q1 $temp] / $hand}]
+    }
+} -result {1.0000 1.0000}
+
+test size-is-offset-separate "drawn apart, IS moves VBE by -NF kT/q delta and XTI by -NF kT/q delta XTI ln(T/Tnom)" -body {
+    set constants {nf 1.0009 xti 5.0 tnom 303.15 draws separate}
+    set design [dict create junction [dict create kq $kq] pnp [dict create tnom 303.15 \
+        q1 [sourb::budget::coefficients is 0.01 $constants] q3 [sourb::budget::coefficients xti 0.01 $constants]]]
+    lmap celsius {-40 125} {
+        set temp [expr {$celsius + 273.15}]
+        set plain [expr {-1.0009 * $kq * $temp * 0.01}]
+        list [format %.4f [expr {[sourb::core::offset $design q1 $temp] / $plain}]] \
+            [format %.4f [expr {[sourb::core::offset $design q3 $temp] / ($plain * 5.0 * log($temp / 303.15))}]]
+    }
+} -result {{1.0000 1.0000} {1.0000 1.0000}}
+
+test size-beta-offset "a beta move follows NF kT/q delta IB/IE through the three tabled temperatures" -body {
+    set constants {nf 1.0 xti 5.0 tnom 303.15 draws joint}
+    set table {-40 {5e-7 0.79 0.102 0.011} 27 {6e-7 0.67 0.066 0.006} 125 {8e-7 0.48 0.040 0.003}}
+    set design [dict create junction [dict create kq $kq] pnp [dict create tnom 303.15 \
+        q3 [sourb::budget::coefficients beta 0.025 $constants $table]]]
+    lmap {celsius entry} $table {
+        set temp [expr {$celsius + 273.15}]
+        format %.4f [expr {[sourb::core::offset $design q3 $temp] / ($kq * $temp * 0.025 * [lindex $entry 2])}]
+    }
+} -result {1.0000 1.0000 1.0000}
+
+test size-bf-ise-offset "drawn apart, BF moves the part of IB/IE that is not ISE's and ISE its own part" -body {
+    set constants {nf 1.0 xti 5.0 tnom 303.15 draws separate}
+    set table {-40 {5e-7 0.79 0.102 0.011} 27 {6e-7 0.67 0.066 0.006} 125 {8e-7 0.48 0.040 0.003}}
+    set design [dict create junction [dict create kq $kq] pnp [dict create tnom 303.15 \
+        q1 [sourb::budget::coefficients bf 0.025 $constants $table] q2 [sourb::budget::coefficients ise 0.025 $constants $table]]]
+    lmap {celsius entry} $table {
+        set temp [expr {$celsius + 273.15}]
+        set unit [expr {$kq * $temp * 0.025}]
+        list [format %.4f [expr {[sourb::core::offset $design q1 $temp] / ($unit * ([lindex $entry 2] - [lindex $entry 3]))}]] \
+            [format %.4f [expr {[sourb::core::offset $design q2 $temp] / ($unit * [lindex $entry 3])}]]
+    }
+} -result {{1.0000 1.0000} {1.0000 1.0000} {1.0000 1.0000}}
+
+test size-pnp-kinds "drawn apart the budget takes IS, XTI, BF and ISE, drawn jointly IS and beta" -body {
+    list [dict keys [sourb::budget::kinds {draws separate}]] [dict keys [sourb::budget::kinds {draws joint}]]
+} -result {{is xti bf ise} {is beta}}
+
+test size-offset-none "a device with no offset reads 0 V" -body {
+    sourb::core::offset [dict create junction [dict create kq $kq] pnp {tnom 303.15}] q2 300.0
+} -result 0.0
+
+test size-pnp-constants-garbled "a garbled PNP sigma in the mismatch file fails" -body {
+    failure {sourb::budget::constants [dict create kit sky130 mismatch [dict create pnp \
+        {sigma_is 0.2% sigma_bf 0.0249 nf 1.0 xti 5.0 tnom_c 30 ise 1e-15 ne 1.64 eg 1.125 xtb 1.692 draws separate}]]}
+} -result "mismatch file: pnp sigma_is is missing or not a number"
+
+test size-pnp-constants-missing "a mismatch file with no PNP entry fails naming the step" -body {
+    failure {sourb::budget::constants [dict create kit sky130 mismatch {}]}
+} -result "mismatch file has no pnp entry: run bin/sourb gmid sky130"
+
+test size-nominal-read "the simulated nominal is read from the draft's run" -body {
+    dict get [sourb::budget::figures [file join $cases size nominal good] flat] tc_ppm
+} -result 16.2828
+
+test size-nominal-missing "a simulated nominal with no slope fails" -body {
+    string match "ngspice printed no value for 'slope_ppm'*" \
+        [failure {sourb::budget::figures [file join $cases size nominal missing] flat}]
+} -result 1
+
+test size-nominal-garbled "a garbled simulated nominal fails" -body {
+    string match "ngspice printed tc_ppm = 'nan'*" \
+        [failure {sourb::budget::figures [file join $cases size nominal garbled] flat}]
+} -result 1
+
+foreach {label tool} {inside-high 11.98 past-high 12.02 inside-low 8.02 past-low 7.98} {
+    test size-sensitivity-$label "a sensitivity of $tool against 10.0 ppm/K of its second run" -body {
+        set status [catch {sourb::budget::compare q1_is $tool 10.0} message]
+        puts "size: $message"
+        set status
+    } -result [expr {[string match inside* $label] ? 0 : 1}]
+}
+
+test size-sensitivity-sign "a sensitivity of the other sign fails" -body {
+    catch {sourb::budget::compare e21 -10.0 10.0}
+} -result 1
+
+test size-sensitivity-garbled "a garbled second run fails" -body {
+    failure {sourb::budget::compare e21 10.0 nan}
+} -result "e21: the second run's sensitivity 'nan' is not a number"
+
 cleanupTests

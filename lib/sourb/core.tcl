@@ -191,9 +191,24 @@ proc sourb::core::ohms {resistor celsius} {
     return [expr {$r27 * (1 + $tc1 * $delta + $tc2 * $delta * $delta)}]
 }
 
+# Return the VBE offset of one PNP of a design at an absolute temperature. A design's key pnp
+# holds, per device q1, q2 (the group) or q3, the coefficients {a b c d} of
+# kq T (a + b ln(T/tnom) + c (T - Tr) + d (T - Tr)^2), with tnom in kelvin beside them.
+proc sourb::core::offset {design device temp} {
+    variable tr
+    set pnp [dict get $design pnp]
+    if {![dict exists $pnp $device]} {
+        return 0.0
+    }
+    lassign [dict get $pnp $device] a b c d
+    set delta [expr {$temp - $tr}]
+    return [expr {[dict get $design junction kq] * $temp * ($a + $b * log($temp / [dict get $pnp tnom])
+        + $c * $delta + $d * $delta * $delta)}]
+}
+
 # Return a design with its defaults filled in: no mismatch, no gds term, no VBE shift
 proc sourb::core::complete {design} {
-    set defaults {lambda 0.0 vos 0.0 e21 0.0 e31 0.0 e41 0.0 shift 0.0 scale 1.0}
+    set defaults {lambda 0.0 vos 0.0 e21 0.0 e31 0.0 e41 0.0 shift 0.0 scale 1.0 pnp {tnom 303.15}}
     set design [dict merge $defaults $design]
     foreach key {n junction r1a r1b r4a r4b rout ptat} {
         if {![dict exists $design $key]} {
@@ -272,14 +287,16 @@ proc sourb::core::solve {design celsius} {
 proc sourb::core::residual {design celsius temp iq1 ga gb g4a g4b gp} {
     dict with design {}
     set va [vbe $junction $iq1 $temp]
-    set va [expr {$va + $shift}]
+    set va [expr {$va + $shift + [offset $design q1 $temp]}]
+    set shift2 [expr {$shift + [offset $design q2 $temp]}]
+    set shift3 [expr {$shift + [offset $design q3 $temp]}]
     set vb [expr {$va + $vos}]
 
     # Solve Q2's current through the PTAT conductance by Newton steps
     set thermal [expr {[dict get $junction kq] * $temp}]
     set iq2 $iq1
     for {set step 0} {$step < 60} {incr step} {
-        set v2 [expr {[vbe $junction [expr {$iq2 / $n}] $temp] + $shift}]
+        set v2 [expr {[vbe $junction [expr {$iq2 / $n}] $temp] + $shift2}]
         set h [expr {$iq2 - ($vb - $v2) * $gp}]
         set next [expr {$iq2 - $h / (1 + $gp * $thermal / $iq2)}]
         if {$next <= 0} {
@@ -302,7 +319,7 @@ proc sourb::core::residual {design celsius temp iq1 ga gb g4a g4b gp} {
         if {$iq3 <= 0} {
             error "Q3 carries no current at $celsius C"
         }
-        set f [expr {$v3 - [vbe $junction $iq3 $temp] - $shift}]
+        set f [expr {$v3 - [vbe $junction $iq3 $temp] - $shift3}]
         set slope [expr {1 + $thermal / $iq3 * ($load + $g4a / (1 - $lambda * $va) * (1 + $e41) * (1 - $lambda * $v3) \
             + $gate * (1 + $e41) * $lambda)}]
         set move [expr {$f / $slope}]

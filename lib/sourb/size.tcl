@@ -3,7 +3,8 @@
 namespace eval sourb::size {
     # Keys of the kit's sizing input
     variable keys {current window units a2_error tc_limit sigma bits corners settle phase_margin
-        amplifier devices finger width_grid length_grid saturation cox capacitor resistor_mismatch spare switch narrowest}
+        amplifier devices finger width_grid length_grid saturation cox capacitor resistor_mismatch spare switch narrowest
+        sampled}
 
     # Relative steps of the mismatch terms for their sensitivities
     variable steps {vos 1e-3 e21 1e-3 e31 1e-3 e41 1e-3 rout 1e-3 r1 1e-3 r4 1e-3}
@@ -1439,8 +1440,8 @@ proc sourb::size::report_parts {parts} {
     return $report
 }
 
-# Write the values for the netlist step into build/KIT/size.tcl
-proc sourb::size::save {inputs result checks forecast parts line} {
+# Return the lines of build/KIT/size.tcl, the values for the netlist step
+proc sourb::size::content {inputs result checks forecast parts line} {
     set name [dict get $inputs kit]
     set settings [dict get $inputs settings]
     set compensation [dict get $checks compensation]
@@ -1464,6 +1465,11 @@ proc sourb::size::save {inputs result checks forecast parts line} {
         lappend lines [list dict set size prediction $set [dict remove $prediction curve trimmed_curve]]
         lappend lines [list dict set size prediction $set curve [dict get $prediction curve]]
     }
+    return $lines
+}
+
+# Write the lines of the sizing into build/KIT/size.tcl
+proc sourb::size::save {name lines} {
     set file [file join [sourb::kit::build $name] size.tcl]
     sourb::write $file [join $lines \n]\n
     return $file
@@ -1498,7 +1504,17 @@ proc sourb::size::run {kit line} {
     if {[llength $failing]} {
         error "[join $report \n]\nsize fails: [join $failing {; }]"
     }
-    set file [save $inputs $result $checks $forecast $parts $line]
+    # Hold the budget as the kit draws it against the draft's own simulated nominal
+    set lines [content $inputs $result $checks $forecast $parts $line]
+    set drawn [sourb::budget::run $kit $inputs $result [sourb::evaluate [join $lines \n] size] $line]
+    lappend report {*}[sourb::budget::report $drawn $forecast $settings]
+    dict for {set budget} [dict get $drawn sets] {
+        lappend lines [list dict set size drawn $set [dict remove $budget terms samples]]
+        lappend lines [list dict set size drawn $set terms [dict get $budget terms]]
+        lappend lines [list dict set size samples $set [dict get $budget samples]]
+    }
+    lappend lines [list dict set size simulated [dict get $drawn nominal]]
+    save [dict get $inputs kit] $lines
     lappend report "size: [file join build [dict get $inputs kit] size.tcl]"
     return [join $report \n]
 }
