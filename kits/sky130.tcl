@@ -292,3 +292,12 @@ dict set kit netlist {
 dict set kit study {
     rotation {shift 0.02 reference 300 ratio 1.02 trim 27 hot 125 corner tt hand 0.2 rotation 10 resistors micro}
 }
+
+# Sensitivity runs
+# The deck trims two neighbouring codes at 27 C on the corner and walks from there to 125 C
+# and -40 C in steps of step kelvin, each point from its neighbour's solution. A first step
+# of 40 K down from 27 C no longer converges directly at tt, so the step is kept at half that.
+dict set kit sensitivity {
+    corner tt
+    step 20
+}
