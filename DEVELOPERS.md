@@ -60,6 +60,46 @@ Until the start-up exists, the bench also sinks current from the mirror gate thr
 
 Every node of the bench has a shunt of 1e14 Ohm (`rshunt`), without which some operating points end on a singular matrix. A point can still settle at a Vref of kilovolts, where the voltage coefficient of the continuous res_xhigh_po body lets the chain hold any voltage, and an operating point can fail, which the bench records as 1e3 V. Such a point is solved again from the same start at a tolerance of 1e-5 and then 0.01 K higher and lower before the check sees it. The bench tries both ends of the trim first, and when both miss 0.600 V by more than 1% on one side it tries no other code and skips the sweep, which keeps a broken block's run (for example under a fault) to two operating points. The bench prints each point of the sweep as `tempco: T C V V`, a line that signoff does not read as a figure.
 
+## Sensitivity runs
+
+Each sensitivity of the TC budget (the change of the trimmed end slope per sigma of one matched group) can be checked in ngspice with sourb::sensitivity. You pass the moves and the sizing, and the package runs the schematic at tt once unmoved and once per move, each trimmed exactly at 27 C.
+
+| proc | result |
+| --- | --- |
+| `copy text move` | the bandgap netlist text with one group moved |
+| `deck kit size netlist codes` | the run deck of one netlist at two neighbouring trim codes |
+| `trimmed values codes nominal` | the figures of one run's printout after an exact trim |
+| `run kit size netlist codes moves folder` | `{unmoved FIGURES moves {NAME FIGURES ...}}`, each move with `slope_change_ppm` and `intercept_change_v` |
+
+A move is a dictionary `{kind K instances {PATTERN ...} value V ?terminal NET?}`. The patterns are globs of instance names, matched without regard to case, and every pattern must match an instance. The terminal of a series or emitter move is named by the net that the instance connects to it.
+
+| kind | instances | what the copy holds |
+| --- | --- | --- |
+| gate | one or more MOS instances | each gate on the net OLD_move, with `vmove_OLD OLD_move OLD dc V`, so V(new) = V(old) + V |
+| width | one or more instances with w= | w= scaled by (1 + V), every other parameter kept |
+| series | exactly one, for a string its first unit | `rmove_NAME NET NET_name V`, V in Ohm between the net and the instance's terminal |
+| emitter | exactly one instance of pnp_array (XQ, with Q1 on a, the Q2 group on e2 and Q3 on e3) | the port on NET_xq and a unity E source from it to NET, driven by a B source of V, an expression of `temper` in C |
+
+A B source in series with the emitter takes hundreds of Newton iterations a point below 27 C, so the emitter move drives the series E source from a B source on a node of its own (`move_xq`), which converges as the unmoved block does. Every added element is written before the `.ends` of its subcircuit, in the copy only. The runner writes each copy beside its deck as folder/NAME/bandgap.spice.
+
+The deck loads the models of the kit's sensitivity corner as the tempco bench does, with the kit's PNP array unless the netlist defines one, and takes the tempco bench's set-up (sourb::netlist::setup). For each code it solves 27 C from the sizing's predicted start with the 16 tied nets free, then walks to 125 C and to -40 C in steps of the kit's sensitivity `step`, each point from its neighbour's solution. It prints `vref_CODE_m40`, `vref_CODE_27` and `vref_CODE_125` for each code and `void`, the count of points that failed or lay outside 10% of 0.600 V. A void point stops the walk, and the reduction fails on a void count other than 0. The figures are printed by `print`, since `echo` gives six digits.
+
+The reduction interpolates linearly between the two codes so that Vref at 27 C is exactly the nominal output, and fails when the nominal lies more than one code step outside them. The slope is (V(125 C) - V(-40 C)) / (nominal x 165 K), and the intercept is taken at 0 K on the tangent at 27 C of the parabola through the three points.
+
+The step was chosen on the unmoved block at tt, codes 18 and 19, each deck on one core:
+
+| step | iterations a point | time of one deck |
+| --- | --- | --- |
+| 5 K | 10 to 18 | 24.2 s |
+| 10 K | 11 to 18 | 13.3 s |
+| 15 K | 11 to 18 | 8.8 s |
+| 20 K | 11 to 18 | 7.4 s |
+| 30 K | 11 to 18 | 6.3 s |
+| 40 K | 13 to 756 (27 C to -13 C) | 15.6 s |
+| direct | 18 to 367 (27 C to -40 C) | 6.9 s |
+
+Every step printed the same Vref within 0.4 uV, and with 5, 20 and 30 K the changes of four moves agreed within 0.0001 ppm/K. The kit keeps 20 K, half the step at which the first point below 27 C stops converging directly.
+
 ## Layout
 
 A leaf cell is one Magic Tcl file of explicit `box` and `paint` commands. No kit layout is copied and Magic's device generators are not used. The tile plan carries every position, wire, via and port label in um on the 0.005 um grid, so the tiler only paints what the plan lists. The same plan will drive the KLayout placement on SG13G2.
