@@ -141,7 +141,7 @@ proc sourb::sensitivity::copy {text move} {
                     error "the emitter move names instance $label of $model, not of pnp_array"
                 }
                 set new [string tolower ${net}_$base]
-                foreach word [list $new move_$base] {
+                foreach word [expr {$kind eq "emitter" ? [list $new move_$base] : [list $new]}] {
                     if {[dict exists $words $word]} {
                         error "the $kind move's new net $word is already a word of the netlist"
                     }
@@ -149,8 +149,8 @@ proc sourb::sensitivity::copy {text move} {
                 lset nodes [lindex $places 0] $new
 
                 # Drive the emitter's series source from a B source on a node of its own. A B
-                # source in series with the emitter takes hundreds of iterations a point below
-                # 27 C, a unity E source in its place as few as the unmoved block.
+                # source in series with the emitter takes hundreds of Newton iterations a point
+                # below 27 C, while a unity E source in its place takes as few as the unmoved block.
                 if {$kind eq "series"} {
                     lappend added "rmove_$base $net $new $value"
                 } else {
