@@ -112,7 +112,7 @@ dict set kit size {
     cox {pfet_01v8 8.16e-3 nfet_01v8 8.33e-3 nfet_01v8_lvt 8.33e-3}
     capacitor {device sky130_fd_pr__cap_mim_m3_1 density 2e-3 minimum 1e-12 unit {20 20}}
     switch {device nfet_01v8 length 0.5 vds 0.1 corner ss_cold_lowv body 0.155 vsb 0.80 limit 0.005 margin 2 least 0.42 on_vds 0.01 leakage 5e-4}
-    sampled {ratio 1.135 count 40 run {signoff sim of the 40 tt samples at a91fe10, end slope sigma 22.58 ppm/K against the budget's 19.89 ppm/K}}
+    sampled {ratio 1.130 count 40 run {signoff sim of the 40 tt samples at a91fe10, end slope sigma 22.58 ppm/K against the budget's 19.99 ppm/K}}
 }
 
 # Device fit
@@ -294,10 +294,13 @@ dict set kit study {
 }
 
 # Sensitivity runs
-# The deck trims two neighbouring codes at 27 C on the corner and walks from there to 125 C
-# and -40 C in steps of step kelvin, each point from its neighbour's solution. A first step
-# of 40 K down from 27 C no longer converges directly at tt, so the step is kept at half that.
+# The deck solves two trim codes at 27 C on the corner and walks from there to 125 C and
+# -40 C in steps of step kelvin, each point from its neighbour's solution. A first step of
+# 40 K down from 27 C no longer converges directly at tt, so the step is kept at half that.
+# The two codes lie spread codes either side of the nominal run's code, because a move of one
+# sigma shifts the trim by up to two codes and the exact trim must lie between them.
 dict set kit sensitivity {
     corner tt
     step 20
+    spread 3
 }

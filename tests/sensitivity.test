@@ -150,7 +150,7 @@ test sensitivity-trim-void "a void run fails, and so does a run without its void
 test sensitivity-trim-far "a nominal output more than one code step outside the two codes fails, one step inside holds" -body {
     list [failure {sourb::sensitivity::trimmed [printout unmoved] {18 19} 0.59885}] \
         [format %.4f [dict get [sourb::sensitivity::trimmed [printout unmoved] {18 19} 0.59905] code]]
-} -result {{the nominal output lies -1.19 code steps from code 18, more than one step outside codes 18 and 19} 17.0625}
+} -result {{the nominal output lies at -1.19 of the way from code 18 to code 19, more than their span outside them} 17.0625}
 
 test sensitivity-trim-codes "one code twice fails" -body {
     failure {sourb::sensitivity::trimmed [printout unmoved] {18 18} 0.6}
@@ -192,9 +192,9 @@ test sensitivity-deck-array "the deck writes the kit's PNP array ahead of the ne
         [llength [lsearch -all [split [sourb::sensitivity::deck $kit $size $own $codes] \n] {.subckt pnp_array *}]]
 } -result {1 1}
 
-test sensitivity-deck-codes "codes that are not two neighbours of 0 to 31 fail" -body {
-    lmap list {{18 20} 18 {31 32} {x 1}} {failure {sourb::sensitivity::deck $kit $size $block $list}}
-} -result {{the trim codes '18 20' are not two neighbouring codes of 0 to 31} {the trim codes '18' are not two neighbouring codes of 0 to 31} {the trim codes '31 32' are not two neighbouring codes of 0 to 31} {the trim codes 'x 1' are not two neighbouring codes of 0 to 31}}
+test sensitivity-deck-codes "codes that are not two different codes of 0 to 31 fail" -body {
+    lmap list {{18 18} 18 {31 32} {x 1}} {failure {sourb::sensitivity::deck $kit $size $block $list}}
+} -result {{the trim codes '18 18' are not two different codes of 0 to 31} {the trim codes '18' are not two different codes of 0 to 31} {the trim codes '31 32' are not two different codes of 0 to 31} {the trim codes 'x 1' are not two different codes of 0 to 31}}
 
 # Runner, with a fake ngspice that prints a canned output for each run folder
 proc run_fake {moves folder} {

@@ -889,4 +889,41 @@ test size-sensitivity-garbled "a garbled second run fails" -body {
     failure {sourb::budget::compare e21 10.0 nan}
 } -result "e21: the second run's sensitivity 'nan' is not a number"
 
+test size-verdict-agrees "a sensitivity within 20% of its second run agrees, and one past it misses" -body {
+    list [lindex [sourb::budget::verdict e21 6.42 5.74 1 1.0] 0] [lindex [sourb::budget::verdict fold 0.51 1.36 0 1.0] 0]
+} -result {agrees misses}
+
+test size-verdict-magnitude "a referred term of the other sign agrees in magnitude, a signed one misses" -body {
+    list [lindex [sourb::budget::verdict c21 1.2 -1.27 0 1.0] 0] [lindex [sourb::budget::verdict e21 1.2 -1.27 1 1.0] 0]
+} -result {agrees misses}
+
+test size-verdict-floor "two figures under the floor are not compared, one over it is" -body {
+    list [lindex [sourb::budget::verdict c31 -0.36 0.72 1 1.0] 0] [lindex [sourb::budget::verdict c31 -0.36 1.01 1 1.0] 0]
+} -result {{both under 1.0} misses}
+
+test size-verdict-left-out "a group with no term passes under the floor and fails over it" -body {
+    list [sourb::budget::verdict bias "" -0.99 0 1.0] [sourb::budget::verdict bias "" 1.01 0 1.0]
+} -result {{{under 1.0} {} {}} {{over 1.0} {} {bias: the budget has no term, and its second run moves the slope by +1.010 ppm/K}}}
+
+test size-verdict-garbled "a garbled second run fails" -body {
+    failure {sourb::budget::verdict e21 6.42 x 1 1.0}
+} -result "e21: the second run's sensitivity 'x' is not a number"
+
+test size-codes "the second runs' codes lie spread codes either side of the chosen code, inside the trim" -body {
+    list [sourb::budget::codes {trim_code 18} 3 5] [sourb::budget::codes {trim_code 1} 3 5] [sourb::budget::codes {trim_code 30} 3 5]
+} -result {{15 21} {0 6} {25 31}}
+
+# The sizing's own checks of each sensitivity against its second run, as the last build wrote them
+set built [file join $root build sky130 size.tcl]
+foreach term {input source load fold e21 e31 e41 c21 c31 c41 rout r1 r4 q1_is q1_xti q1_bf q1_ise q2_is q2_xti q2_bf q2_ise
+        q3_is q3_xti q3_bf q3_ise bias tail_copy cascode_bias source_bias switches} {
+    test size-sensitivity-check-$term "the sizing's $term sensitivity agrees with its second run, or both lie under 1 ppm/K" -body {
+        set checks [dict get [sourb::size::load $built size "sizing file"] checks]
+        set row [dict get $checks $term]
+        puts [format "size: %s tool %s, second run %+.3f ppm/K, %s" $term [dict get $row tool] [dict get $row simulated] \
+            [dict get $row verdict]]
+        expr {[dict get $row verdict] in {agrees "both under 1.0" "under 1.0"}}
+    } -result 1
+}
+
 cleanupTests

@@ -12,6 +12,9 @@ namespace eval sourb::budget {
     # Greatest relative difference of a sensitivity from its second run
     variable agreement 0.2
 
+    # Sensitivity in ppm/K per sigma under which a term and its second run are not compared
+    variable floor 1.0
+
     # Labels of the budget's terms
     variable labels {input "MI1 to MI2" source "MS1 to MS2" load "ML1 to ML2" fold "MF1 to MF2" e21 "MP1 to MP2"
         e31 "MP3 to MP1" e41 "MP4 to MP1" c21 "MC1 to MC2" c31 "MC3 to MC1" c41 "MC4 to MC1" rout "R_OUT to R1"
@@ -378,25 +381,59 @@ proc sourb::budget::run {kit inputs result size command} {
     set draft [draft $kit $size $command [file join $base draft]]
     set simulated [nominal $kit $draft [file join $base nominal]]
     set constants [constants $inputs]
-    set budgets {}
+    set designs {}
     set tables {}
+    set terms {}
     foreach set $sets {
         set design [sourb::size::design $inputs [sourb::size::units $inputs $set] [dict get $result counts] \
             [dict get $result mid] [list lambda [dict get $result lambda]]]
         set table [ratios $kit [file join $base pnp_$set] [points $design] $constants]
-        set terms [terms $design $nominal [dict get $result sigmas] $constants $table]
+        dict set designs $set $design
+        dict set tables $set $table
+        dict set terms $set [terms $design $nominal [dict get $result sigmas] $constants $table]
+    }
+
+    # Hold every sensitivity against a second run of the flat draft at tt
+    variable floor
+    set design [dict get $designs flat]
+    set moves [moves $inputs $result $size $design $constants [dict get $tables flat]]
+    sourb::need [dict get $kit sensitivity] {spread} "the kit's sensitivity settings"
+    set codes [codes [dict get $simulated flat] [dict get $kit sensitivity spread] [dict get $settings bits]]
+    set runs [sourb::sensitivity::run $kit $size [lindex [dict get $draft cells] 1] $codes \
+        [dict map {term entry} $moves {dict get $entry move}] [file join $base sensitivity]]
+    lassign [checks $moves $runs [sourb::core::trim $design $nominal] $nominal $floor] checks failing
+
+    # Take a term that misses its second run at the second run's size in both sets, since the
+    # budget must describe the kit's own simulation
+    set taken {}
+    dict for {term row} $checks {
+        if {[dict get $row verdict] eq "misses"} {
+            set scale [expr {abs([dict get $row simulated] / [dict get $row tool])}]
+            lappend taken $term
+            foreach set $sets {
+                foreach key {tc slope intercept three_slope three_intercept} {
+                    dict set terms $set $term $key [expr {$scale * [dict get $terms $set $term $key]}]
+                }
+                dict set terms $set $term scale $scale
+            }
+        }
+    }
+
+    # Close the budget of each set on its simulated nominal
+    set budgets {}
+    foreach set $sets {
         set figures [dict get $simulated $set]
-        set budget [close $terms [dict get $figures tc_ppm] [dict get $settings tc_limit] [dict get $settings sigma] \
-            [dict get $sampled count] [dict get $sampled ratio]]
-        dict set budget terms $terms
+        set budget [close [dict get $terms $set] [dict get $figures tc_ppm] [dict get $settings tc_limit] \
+            [dict get $settings sigma] [dict get $sampled count] [dict get $sampled ratio]]
+        dict set budget terms [dict get $terms $set]
         dict set budget samples [dict create slope_mean [dict get $figures slope_ppm] \
             slope_sigma [dict get $budget slope_sigma] intercept_mean [dict get $figures intercept_v] \
             intercept_sigma [dict get $budget intercept_sigma] fixed [dict get $budget fixed] \
             limit [dict get $settings tc_limit] factor [dict get $settings sigma]]
         dict set budgets $set $budget
-        dict set tables $set $table
     }
-    return [dict create sets $budgets nominal $simulated table $tables constants $constants draft $draft]
+    return [dict create sets $budgets nominal $simulated table $tables constants $constants draft $draft \
+        codes $codes checks $checks failing $failing taken $taken unmoved [dict get $runs unmoved] moves $moves]
 }
 
 # Return the report lines of the budget as the kit draws it
@@ -431,6 +468,27 @@ proc sourb::budget::report {drawn forecast settings} {
             [dict get $figures intercept_v] [dict get $prediction trimmed_intercept]]
     }
 
+    # Print each sensitivity beside its second run
+    set unmoved [dict get $drawn unmoved]
+    lappend report [format "sensitivities against second runs of the flat draft at tt, each moved by one sigma, codes %s, trimmed exactly at 27 C (unmoved: code %.3f, slope %+.3f ppm/K), end slope change over -40, 27 and 125 C in ppm/K:" \
+        [join [dict get $drawn codes] " and "] [dict get $unmoved code] [dict get $unmoved slope_ppm]]
+    lappend report [format "  %-15s %-8s %10s %10s %7s  %s" term move tool "2nd run" ratio verdict]
+    set names [dict merge $labels {bias "MN0 bias diode" tail_copy "MP5 tail copy" cascode_bias "MPB cascode bias"
+        source_bias "MSB source bias" switches "trim switches"}]
+    dict for {term row} [dict get $drawn checks] {
+        set tool [dict get $row tool]
+        set ratio [dict get $row ratio]
+        lappend report [format "  %-15s %-8s %10s %+10.3f %7s  %s" [dict get $names $term] \
+            [dict get $drawn moves $term move kind] [expr {$tool eq "" ? "no term" : [format %+.3f $tool]}] \
+            [dict get $row simulated] [expr {$ratio eq "" ? "" : [format %.3f $ratio]}] [dict get $row verdict]]
+    }
+
+    # Name the terms that the budget takes from their second runs
+    foreach term [dict get $drawn taken] {
+        lappend report [format "  %s misses its second run, so the budget takes it %.3f times the tool's figure, the second run's size" \
+            [dict get $names $term] [dict get $drawn sets flat terms $term scale]]
+    }
+
     # Tabulate every term of both sets
     lappend report "TC budget as the kit draws it, per sigma after an exact trim at 27 C (box TC, signed end slope in ppm/K, 0 K intercept in mV):"
     lappend report [format "  %-15s %11s %8s %8s %9s %8s %8s %9s" term sigma "flat TC" slope "V0/mV" "micro TC" slope "V0/mV"]
@@ -451,6 +509,8 @@ proc sourb::budget::report {drawn forecast settings} {
             [dict get $budget limit] [dict get $budget verdict] [dict get $budget slope_sigma] \
             [expr {1e3 * [dict get $budget intercept_sigma]}]]
     }
+
+    # Print the odds of every sample passing at both sigmas
     set sampled [dict get $settings sampled]
     foreach set $sets {
         set budget [dict get $drawn sets $set]
@@ -459,4 +519,427 @@ proc sourb::budget::report {drawn forecast settings} {
             [dict get $budget odds_sampled] [dict get $sampled ratio] [dict get $sampled run]]
     }
     return $report
+}
+
+# Return the ngspice expression of a PNP offset {a b c d} over temper, in volts
+proc sourb::budget::expression {coefficients kq tnom} {
+    set tr $sourb::core::tr
+    lassign $coefficients a b c d
+    set temp "(temper+273.15)"
+    return [format "%.10g*%s*(%.10g+%.10g*ln(%s/%.10g)+%.10g*(%s-%.10g)+%.10g*(%s-%.10g)*(%s-%.10g))" \
+        $kq $temp $a $b $temp $tnom $c $temp $tr $d $temp $tr $temp $tr]
+}
+
+# Return the pair sigma of VT of one sized device role, V
+proc sourb::budget::threshold {inputs result role} {
+    set device [dict get $result devices $role]
+    return [expr {[sourb::size::coefficient $inputs [dict get $device device]] / sqrt([dict get $device area])}]
+}
+
+# Return the second runs of the budget: for each term {move MOVE model CHANGED signed 0|1},
+# the move of the schematic's copy, the design that the tool moves the same way (or none for
+# a group that the budget leaves out), and whether the two are compared with their signs. The
+# amplifier's sources, loads and folded cascodes and the core cascodes reach the output through
+# a referral that carries no sign, so only their magnitudes are compared.
+proc sourb::budget::moves {inputs result size design constants table} {
+    set sigmas [dict get $result sigmas]
+    set counts [dict get $result counts]
+    set units [sourb::size::units $inputs flat]
+    set body [lindex [dict get $units body] 0]
+    set moves {}
+
+    # Move the amplifier and the mirrors
+    dict set moves input [dict create move [dict create kind gate instances XMI2 value [dict get $sigmas input]] \
+        model [sourb::size::perturb $design vos [dict get $sigmas input]] signed 1]
+    foreach {term role instances} {source source XMS2_* load load XML2_* fold fold XMF2} {
+        dict set moves $term [dict create move [dict create kind gate instances $instances \
+            value [threshold $inputs $result $role]] model [sourb::size::perturb $design vos [dict get $sigmas $term]] signed 0]
+    }
+    foreach {term instances} {e21 XMP2_* e31 XMP3_* e41 XMP4} {
+        dict set moves $term [dict create move [dict create kind width instances $instances value [dict get $sigmas $term]] \
+            model [sourb::size::perturb $design $term [dict get $sigmas $term]] signed 1]
+    }
+    foreach {term sense instance} {c21 e21 XMC2 c31 e31 XMC3 c41 e41 XMC4} {
+        dict set moves $term [dict create move [dict create kind gate instances $instance \
+            value [threshold $inputs $result cascode]] model [sourb::size::perturb $design $sense [dict get $sigmas $term]] signed 0]
+    }
+
+    # Move one end of each resistor pair by its sigma, which the tool moves the same way
+    foreach {term key instance terminal count} {rout rout XROUT_1 vref rout r1 r1b XR1B_1 b r1 r4 r4b XR4B_1 b r4} {
+        set sigma [dict get $sigmas $term]
+        dict set moves $term [dict create move [dict create kind series instances $instance terminal $terminal \
+            value [expr {$sigma * $body * [dict get $counts $count]}]] \
+            model [sourb::size::stretch $design $key [expr {1 + $sigma}]] signed 1]
+    }
+
+    # Move each PNP by a source in series with its emitter
+    set kq [dict get $design junction kq]
+    set tnom [dict get $constants tnom]
+    set n [dict get $design n]
+    foreach {device port} {q1 a q2 e2 q3 e3} {
+        set share [expr {$device eq "q2" ? 1.0 / sqrt($n) : 1.0}]
+        foreach {kind key} [kinds $constants] {
+            set coefficients [coefficients $kind [expr {[dict get $constants $key] * $share}] $constants [dict get $table $device]]
+            set changed $design
+            dict set changed pnp tnom $tnom
+            dict set changed pnp $device $coefficients
+            dict set moves ${device}_$kind [dict create move [dict create kind emitter instances XQ terminal $port \
+                value [expression $coefficients $kq $tnom]] model $changed signed 1]
+        }
+    }
+
+    # Move the groups that the budget leaves out, each by its sigma of VT
+    foreach {term role instances} {bias bias XMN0 tail_copy reference XMP5_* cascode_bias diode XMPB_* source_bias source_diode XMSB_*} {
+        dict set moves $term [dict create move [dict create kind gate instances $instances \
+            value [threshold $inputs $result $role]] model {} signed 0]
+    }
+
+    # Move every trim switch by the sigma of VT of the narrowest one
+    set narrowest [lindex [lsort -real -index 1 [lmap {bit entry} [dict get $size switches bits] {
+        list [dict get $entry device] [expr {[dict get $entry w] * [dict get $entry l]}]
+    }]] 0]
+    dict set moves switches [dict create move [dict create kind gate instances XMSW* \
+        value [expr {[sourb::size::coefficient $inputs [lindex $narrowest 0]] / sqrt([lindex $narrowest 1])}]] \
+        model {} signed 0]
+    return $moves
+}
+
+# Return the two trim codes of the second runs, spread codes either side of the code that
+# the nominal run chose and inside the trim
+proc sourb::budget::codes {figures spread bits} {
+    set code [expr {int([dict get $figures trim_code])}]
+    set low [expr {max(0, min($code - $spread, (1 << $bits) - 1 - 2 * $spread))}]
+    return [list $low [expr {$low + 2 * $spread}]]
+}
+
+# Return {verdict ratio reason} of one term against its second run: with no tool figure the
+# run must stay under the floor; else the two must agree where either reaches the floor, with
+# their signs or, where signed is 0, in magnitude
+proc sourb::budget::verdict {term tool simulated signed floor} {
+    if {![sourb::finite $simulated]} {
+        error "$term: the second run's sensitivity '$simulated' is not a number"
+    }
+    if {$tool eq ""} {
+        if {abs($simulated) < $floor} {
+            return [list "under $floor" "" ""]
+        }
+        return [list "over $floor" "" [format "%s: the budget has no term, and its second run moves the slope by %+.3f ppm/K" \
+            $term $simulated]]
+    }
+    if {![sourb::finite $tool]} {
+        error "$term: the tool's sensitivity '$tool' is not a number"
+    }
+    if {abs($tool) < $floor && abs($simulated) < $floor} {
+        return [list "both under $floor" "" ""]
+    }
+    set pair [expr {$signed ? [list $tool $simulated] : [list [expr {abs($tool)}] [expr {abs($simulated)}]]}]
+    if {[catch {compare $term {*}$pair} ratio]} {
+        set shown [expr {[lindex $pair 1] != 0 ? [lindex $pair 0] / [lindex $pair 1] : ""}]
+        return [list misses $shown $ratio]
+    }
+    return [list agrees $ratio ""]
+}
+
+# Hold each term's sensitivity against its second run. Return {TERM {tool T simulated S ratio
+# R verdict V}} and the reasons for failing.
+proc sourb::budget::checks {moves runs trimmed nominal floor} {
+    set table {}
+    set failing {}
+    dict for {term entry} $moves {
+        set simulated [dict get $runs moves $term slope_change_ppm]
+        set tool {}
+        if {[dict get $entry model] ne ""} {
+            set tool [dict get [effect $trimmed [dict get $entry model] $nominal] three_slope]
+        }
+        lassign [verdict $term $tool $simulated [dict get $entry signed] $floor] verdict ratio reason
+        if {$reason ne ""} {
+            lappend failing $reason
+        }
+        dict set table $term [dict create tool $tool simulated $simulated ratio $ratio verdict $verdict]
+    }
+    return [list $table $failing]
+}
+
+# Simulate the draft's nominal with each resistor set, take every term of the budget and
+# return {sets {SET {...}} nominal {...} table {...}}
+proc sourb::budget::run {kit inputs result size command} {
+    variable sets
+    set name [dict get $inputs kit]
+    set settings [dict get $inputs settings]
+    set nominal [dict get $settings vref]
+    set sampled [dict get $settings sampled]
+    sourb::need $sampled {ratio count run} "the sizing input's sampled figure"
+    set base [sourb::kit::build $name size]
+    set draft [draft $kit $size $command [file join $base draft]]
+    set simulated [nominal $kit $draft [file join $base nominal]]
+    set constants [constants $inputs]
+    set designs {}
+    set tables {}
+    set terms {}
+    foreach set $sets {
+        set design [sourb::size::design $inputs [sourb::size::units $inputs $set] [dict get $result counts] \
+            [dict get $result mid] [list lambda [dict get $result lambda]]]
+        set table [ratios $kit [file join $base pnp_$set] [points $design] $constants]
+        dict set designs $set $design
+        dict set tables $set $table
+        dict set terms $set [terms $design $nominal [dict get $result sigmas] $constants $table]
+    }
+
+    # Hold every sensitivity against a second run of the flat draft at tt
+    variable floor
+    set design [dict get $designs flat]
+    set moves [moves $inputs $result $size $design $constants [dict get $tables flat]]
+    sourb::need [dict get $kit sensitivity] {spread} "the kit's sensitivity settings"
+    set codes [codes [dict get $simulated flat] [dict get $kit sensitivity spread] [dict get $settings bits]]
+    set runs [sourb::sensitivity::run $kit $size [lindex [dict get $draft cells] 1] $codes \
+        [dict map {term entry} $moves {dict get $entry move}] [file join $base sensitivity]]
+    lassign [checks $moves $runs [sourb::core::trim $design $nominal] $nominal $floor] checks failing
+
+    # Take a term that misses its second run at the second run's size in both sets, since the
+    # budget must describe the kit's own simulation
+    set taken {}
+    dict for {term row} $checks {
+        if {[dict get $row verdict] eq "misses"} {
+            set scale [expr {abs([dict get $row simulated] / [dict get $row tool])}]
+            lappend taken $term
+            foreach set $sets {
+                foreach key {tc slope intercept three_slope three_intercept} {
+                    dict set terms $set $term $key [expr {$scale * [dict get $terms $set $term $key]}]
+                }
+                dict set terms $set $term scale $scale
+            }
+        }
+    }
+
+    # Close the budget of each set on its simulated nominal
+    set budgets {}
+    foreach set $sets {
+        set figures [dict get $simulated $set]
+        set budget [close [dict get $terms $set] [dict get $figures tc_ppm] [dict get $settings tc_limit] \
+            [dict get $settings sigma] [dict get $sampled count] [dict get $sampled ratio]]
+        dict set budget terms [dict get $terms $set]
+        dict set budget samples [dict create slope_mean [dict get $figures slope_ppm] \
+            slope_sigma [dict get $budget slope_sigma] intercept_mean [dict get $figures intercept_v] \
+            intercept_sigma [dict get $budget intercept_sigma] fixed [dict get $budget fixed] \
+            limit [dict get $settings tc_limit] factor [dict get $settings sigma]]
+        dict set budgets $set $budget
+    }
+    return [dict create sets $budgets nominal $simulated table $tables constants $constants draft $draft \
+        codes $codes checks $checks failing $failing taken $taken unmoved [dict get $runs unmoved] moves $moves]
+}
+
+# Return the report lines of the budget as the kit draws it
+proc sourb::budget::report {drawn forecast settings} {
+    variable labels
+    variable sets
+    set report {}
+    set constants [dict get $drawn constants]
+    lappend report [format "PNP mismatch in the kit's model: IS and XTI %.4f%%, BF, ISE and VAF %.3f%% per unit, drawn %s (NF %.4f, XTI %.2f, tnom %.1f C)" \
+        [expr {100 * [dict get $constants sigma_is]}] [expr {100 * [dict get $constants sigma_bf]}] \
+        [dict get $constants draws] [dict get $constants nf] [dict get $constants xti] [dict get $constants tnom_c]]
+    lappend report "PNP units at the design's emitter currents, tt, IB/IE for the beta term:"
+    lappend report [format "  %-5s %4s %10s %10s %8s %8s" set T/C device I/uA IB/IE ISE/IE]
+    foreach set $sets {
+        dict for {device entry} [dict get $drawn table $set] {
+            dict for {celsius row} $entry {
+                lassign $row current vbe ratio share
+                lappend report [format "  %-5s %4d %10s %10.4f %8.4f %8.4f" $set $celsius $device [expr {1e6 * $current}] \
+                    $ratio $share]
+            }
+        }
+    }
+
+    # Print the predicted and the simulated nominal side by side
+    lappend report "nominal at tt, the draft's tempco bench at its own code against the prediction after an exact trim:"
+    lappend report [format "  %-6s %5s %13s %13s %13s %15s %15s" set code "simulated TC" "predicted TC" "sim slope" "sim intercept" "pred intercept"]
+    foreach set $sets {
+        set figures [dict get $drawn nominal $set]
+        set prediction [dict get $forecast predictions $set]
+        lappend report [format "  %-6s %5d %13.2f %13.2f %+13.2f %15.5f %15.5f" $set [dict get $figures trim_code] \
+            [dict get $figures tc_ppm] [dict get $prediction trimmed_tc] [dict get $figures slope_ppm] \
+            [dict get $figures intercept_v] [dict get $prediction trimmed_intercept]]
+    }
+
+    # Print each sensitivity beside its second run
+    set unmoved [dict get $drawn unmoved]
+    lappend report [format "sensitivities against second runs of the flat draft at tt, each moved by one sigma, codes %s, trimmed exactly at 27 C (unmoved: code %.3f, slope %+.3f ppm/K), end slope change over -40, 27 and 125 C in ppm/K:" \
+        [join [dict get $drawn codes] " and "] [dict get $unmoved code] [dict get $unmoved slope_ppm]]
+    lappend report [format "  %-15s %-8s %10s %10s %7s  %s" term move tool "2nd run" ratio verdict]
+    set names [dict merge $labels {bias "MN0 bias diode" tail_copy "MP5 tail copy" cascode_bias "MPB cascode bias"
+        source_bias "MSB source bias" switches "trim switches"}]
+    dict for {term row} [dict get $drawn checks] {
+        set tool [dict get $row tool]
+        set ratio [dict get $row ratio]
+        lappend report [format "  %-15s %-8s %10s %+10.3f %7s  %s" [dict get $names $term] \
+            [dict get $drawn moves $term move kind] [expr {$tool eq "" ? "no term" : [format %+.3f $tool]}] \
+            [dict get $row simulated] [expr {$ratio eq "" ? "" : [format %.3f $ratio]}] [dict get $row verdict]]
+    }
+
+    # Name the terms that the budget takes from their second runs
+    foreach term [dict get $drawn taken] {
+        lappend report [format "  %s misses its second run, so the budget takes it %.3f times the tool's figure, the second run's size" \
+            [dict get $names $term] [dict get $drawn sets flat terms $term scale]]
+    }
+
+    # Tabulate every term of both sets
+    lappend report "TC budget as the kit draws it, per sigma after an exact trim at 27 C (box TC, signed end slope in ppm/K, 0 K intercept in mV):"
+    lappend report [format "  %-15s %11s %8s %8s %9s %8s %8s %9s" term sigma "flat TC" slope "V0/mV" "micro TC" slope "V0/mV"]
+    set first [dict get $drawn sets [lindex $sets 0] terms]
+    dict for {term entry} $first {
+        set line [format "  %-15s %11.4g" [dict get $labels $term] [dict get $entry sigma]]
+        foreach set $sets {
+            set value [dict get $drawn sets $set terms $term]
+            append line [format " %8.2f %+8.2f %+9.3f" [dict get $value tc] [dict get $value slope] \
+                [expr {1e3 * [dict get $value intercept]}]]
+        }
+        lappend report $line
+    }
+    foreach set $sets {
+        set budget [dict get $drawn sets $set]
+        lappend report [format "  %s: simulated nominal %.2f + %g x %.2f = %.2f ppm/K against %g, the budget %s; sigma of the end slope %.2f ppm/K, of the intercept %.3f mV" \
+            $set [dict get $budget fixed] [dict get $budget factor] [dict get $budget rss] [dict get $budget total] \
+            [dict get $budget limit] [dict get $budget verdict] [dict get $budget slope_sigma] \
+            [expr {1e3 * [dict get $budget intercept_sigma]}]]
+    }
+
+    # Print the odds of every sample passing at both sigmas
+    set sampled [dict get $settings sampled]
+    foreach set $sets {
+        set budget [dict get $drawn sets $set]
+        lappend report [format "  %s: odds that %d of %d samples pass %g ppm/K: %.3f at the budget's sigma, %.3f at %.3f times it (%s)" \
+            $set [dict get $sampled count] [dict get $sampled count] [dict get $budget limit] [dict get $budget odds] \
+            [dict get $budget odds_sampled] [dict get $sampled ratio] [dict get $sampled run]]
+    }
+    return $report
+}
+
+# Return the ngspice expression of a PNP offset {a b c d} over temper, in volts
+proc sourb::budget::expression {coefficients kq tnom} {
+    set tr $sourb::core::tr
+    lassign $coefficients a b c d
+    set temp "(temper+273.15)"
+    return [format "%.10g*%s*(%.10g+%.10g*ln(%s/%.10g)+%.10g*(%s-%.10g)+%.10g*(%s-%.10g)*(%s-%.10g))" \
+        $kq $temp $a $b $temp $tnom $c $temp $tr $d $temp $tr $temp $tr]
+}
+
+# Return the pair sigma of VT of one sized device role, V
+proc sourb::budget::threshold {inputs result role} {
+    set device [dict get $result devices $role]
+    return [expr {[sourb::size::coefficient $inputs [dict get $device device]] / sqrt([dict get $device area])}]
+}
+
+# Return the second runs of the budget: for each term {move MOVE model CHANGED signed 0|1},
+# the move of the schematic's copy, the design that the tool moves the same way (or none for
+# a group that the budget leaves out), and whether the two are compared with their signs. The
+# amplifier's sources, loads and folded cascodes and the core cascodes reach the output through
+# a referral that carries no sign, so only their magnitudes are compared.
+proc sourb::budget::moves {inputs result size design constants table} {
+    set sigmas [dict get $result sigmas]
+    set counts [dict get $result counts]
+    set units [sourb::size::units $inputs flat]
+    set body [lindex [dict get $units body] 0]
+    set moves {}
+
+    # Move the amplifier and the mirrors
+    dict set moves input [dict create move [dict create kind gate instances XMI2 value [dict get $sigmas input]] \
+        model [sourb::size::perturb $design vos [dict get $sigmas input]] signed 1]
+    foreach {term role instances} {source source XMS2_* load load XML2_* fold fold XMF2} {
+        dict set moves $term [dict create move [dict create kind gate instances $instances \
+            value [threshold $inputs $result $role]] model [sourb::size::perturb $design vos [dict get $sigmas $term]] signed 0]
+    }
+    foreach {term instances} {e21 XMP2_* e31 XMP3_* e41 XMP4} {
+        dict set moves $term [dict create move [dict create kind width instances $instances value [dict get $sigmas $term]] \
+            model [sourb::size::perturb $design $term [dict get $sigmas $term]] signed 1]
+    }
+    foreach {term sense instance} {c21 e21 XMC2 c31 e31 XMC3 c41 e41 XMC4} {
+        dict set moves $term [dict create move [dict create kind gate instances $instance \
+            value [threshold $inputs $result cascode]] model [sourb::size::perturb $design $sense [dict get $sigmas $term]] signed 0]
+    }
+
+    # Move one end of each resistor pair by its sigma, which the tool moves the same way
+    foreach {term key instance terminal count} {rout rout XROUT_1 vref rout r1 r1b XR1B_1 b r1 r4 r4b XR4B_1 b r4} {
+        set sigma [dict get $sigmas $term]
+        dict set moves $term [dict create move [dict create kind series instances $instance terminal $terminal \
+            value [expr {$sigma * $body * [dict get $counts $count]}]] \
+            model [sourb::size::stretch $design $key [expr {1 + $sigma}]] signed 1]
+    }
+
+    # Move each PNP by a source in series with its emitter
+    set kq [dict get $design junction kq]
+    set tnom [dict get $constants tnom]
+    set n [dict get $design n]
+    foreach {device port} {q1 a q2 e2 q3 e3} {
+        set share [expr {$device eq "q2" ? 1.0 / sqrt($n) : 1.0}]
+        foreach {kind key} [kinds $constants] {
+            set coefficients [coefficients $kind [expr {[dict get $constants $key] * $share}] $constants [dict get $table $device]]
+            set changed $design
+            dict set changed pnp tnom $tnom
+            dict set changed pnp $device $coefficients
+            dict set moves ${device}_$kind [dict create move [dict create kind emitter instances XQ terminal $port \
+                value [expression $coefficients $kq $tnom]] model $changed signed 1]
+        }
+    }
+
+    # Move the groups that the budget leaves out, each by its sigma of VT
+    foreach {term role instances} {bias bias XMN0 tail_copy reference XMP5_* cascode_bias diode XMPB_* source_bias source_diode XMSB_*} {
+        dict set moves $term [dict create move [dict create kind gate instances $instances \
+            value [threshold $inputs $result $role]] model {} signed 0]
+    }
+
+    # Move every trim switch by the sigma of VT of the narrowest one
+    set narrowest [lindex [lsort -real -index 1 [lmap {bit entry} [dict get $size switches bits] {
+        list [dict get $entry device] [expr {[dict get $entry w] * [dict get $entry l]}]
+    }]] 0]
+    dict set moves switches [dict create move [dict create kind gate instances XMSW* \
+        value [expr {[sourb::size::coefficient $inputs [lindex $narrowest 0]] / sqrt([lindex $narrowest 1])}]] \
+        model {} signed 0]
+    return $moves
+}
+
+# Return the two trim codes of the second runs, spread codes either side of the code that
+# the nominal run chose and inside the trim
+proc sourb::budget::codes {figures spread bits} {
+    set code [expr {int([dict get $figures trim_code])}]
+    set low [expr {max(0, min($code - $spread, (1 << $bits) - 1 - 2 * $spread))}]
+    return [list $low [expr {$low + 2 * $spread}]]
+}
+
+# Hold each term's sensitivity against its second run: within the agreement where either
+# reaches the floor, else both under it. Return {TERM {tool T simulated S ratio R verdict V}}
+# and the reasons for failing.
+proc sourb::budget::checks {moves runs trimmed nominal floor} {
+    set table {}
+    set failing {}
+    dict for {term entry} $moves {
+        set simulated [dict get $runs moves $term slope_change_ppm]
+        set row [dict create simulated $simulated tool {} ratio {}]
+        if {[dict get $entry model] eq ""} {
+            dict set row verdict [expr {abs($simulated) < $floor ? "under $floor" : "over $floor"}]
+            if {abs($simulated) >= $floor} {
+                lappend failing [format "%s: the budget has no term, and its second run moves the slope by %+.3f ppm/K" $term $simulated]
+            }
+            dict set table $term $row
+            continue
+        }
+        set tool [dict get [effect $trimmed [dict get $entry model] $nominal] three_slope]
+        dict set row tool $tool
+        if {abs($tool) < $floor && abs($simulated) < $floor} {
+            dict set row verdict "both under $floor"
+        } else {
+            set signed [dict get $entry signed]
+            set pair [expr {$signed ? [list $tool $simulated] : [list [expr {abs($tool)}] [expr {abs($simulated)}]]}]
+            if {[catch {compare $term {*}$pair} ratio]} {
+                lappend failing $ratio
+                dict set row verdict misses
+                if {$simulated != 0} {
+                    dict set row ratio [expr {[lindex $pair 0] / [lindex $pair 1]}]
+                }
+            } else {
+                dict set row ratio $ratio
+                dict set row verdict agrees
+            }
+        }
+        dict set table $term $row
+    }
+    return [list $table $failing]
 }

@@ -190,7 +190,7 @@ proc sourb::sensitivity::point {nets settings nominal code from} {
         "  let void = void + 1" "end"]
 }
 
-# Return the run deck that solves each of two neighbouring trim codes at the trim
+# Return the run deck that solves each of two trim codes at the trim
 # temperature from the tempco bench's predicted start, walks from there to the hot and the
 # cold temperature in steps, each point from its neighbour's solution, and prints Vref at
 # the three temperatures of each code and the count of void points
@@ -211,8 +211,8 @@ proc sourb::sensitivity::deck {kit size netlist codes} {
         error "the kit trims at [dict get $settings trim] C, and the sensitivity deck at $trim C"
     }
     set valid [lmap code $codes {expr {[string is integer -strict $code] && $code >= 0 && $code <= $last}}]
-    if {[llength $codes] != 2 || 0 in $valid || abs([lindex $codes 0] - [lindex $codes 1]) != 1} {
-        error "the trim codes '$codes' are not two neighbouring codes of 0 to $last"
+    if {[llength $codes] != 2 || 0 in $valid || [lindex $codes 0] == [lindex $codes 1]} {
+        error "the trim codes '$codes' are not two different codes of 0 to $last"
     }
     set nets [sourb::netlist::nets $bits]
     set predicted [sourb::netlist::predicted $size $trim $bits]
@@ -316,8 +316,8 @@ proc sourb::sensitivity::trimmed {values codes nominal} {
     }
     set fraction [expr {($nominal - $low) / ($high - $low)}]
     if {$fraction < -1 || $fraction > 2} {
-        error [format "the nominal output lies %.2f code steps from code %d, more than one step outside codes %d and %d" \
-            $fraction $first $first $second]
+        error [format "the nominal output lies at %.2f of the way from code %d to code %d, more than their span outside them" \
+            $fraction $first $second]
     }
     set vref {}
     foreach celsius $temps {

@@ -1514,6 +1514,7 @@ proc sourb::size::run {kit line} {
         lappend lines [list dict set size samples $set [dict get $budget samples]]
     }
     lappend lines [list dict set size simulated [dict get $drawn nominal]]
+    lappend lines [list dict set size checks [dict get $drawn checks]]
     save [dict get $inputs kit] $lines
     lappend report "size: [file join build [dict get $inputs kit] size.tcl]"
     return [join $report \n]
