@@ -391,3 +391,44 @@ The review of the mismatch budget and the repairs raised DR-34 to DR-39. The ste
      - medium
      - The neighbour's start takes 10 to 19 iterations a point where a fresh point took hundreds. One tt run takes 18.63 to 25.43 s on one core with the bench of commit 21cad96, 34 to 39% of the old bench's time beside it, and past the goal of 15 s: the 34 resets alone take about 8.5 s. The miss stands in ``sourb:bench:tempco`` with its figure, and the trials in section Tempco bench of Sizing on SKY130.
      - ``signoff sim`` of tt on one core with the benches of commits 578e77b and 21cad96 side by side, and ``.ci/run`` on two cores at 578e77b (1863 s, spec check 866 s) and at 21cad96 (1145 s, spec check 441 s), README section CI. The parts of DR-38 that belong to the budget step stay open there.
+
+
+Review of the mismatch budget and the repairs: the budget against the kit's Monte Carlo
+---------------------------------------------------------------------------------------
+
+The budget step takes DR-32, DR-33, DR-35, DR-39 and the part of DR-38 that the budget's own runs set. It sizes nothing again, so the core still misses tc_mismatch, and DR-36 stays with the core sized again after the start-up step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - The budget held every MOS and resistor pair but no PNP, while the kit's continuous pnp_05v5_W3p40L3p40 card draws a mismatch of IS and XTI (0.216%) and one of BF, ISE and VAF (2.49%) for every unit, and Q1 and Q3 are single units. Its sigma of 13.34 ppm/K stood against an end slope sigma of 22.6 ppm/K over signoff's 40 tt samples. The device step's Monte Carlo then showed that ngspice draws each use of a subcircuit parameter that holds AGAUSS afresh, so IS and XTI, and BF and ISE, move apart and not together as the card's text suggests: at -40 C the IS draw alone gives a pair sigma of 108 uV, where the joint form predicts 19 uV.
+     - high
+     - The budget takes four terms for Q1, the Q2 group (at 1/sqrt(8) of a unit's sigma) and Q3: IS alone, XTI alone, and the shares of IB/IE that BF and ISE carry, read at each device's own emitter current and temperature from an ngspice operating point of the kit's unit. The sigmas and NF, XTI and tref are read from the card. XTI alone shifts VBE by -NF (kT/q) delta XTI ln(T/Tnom), a slope and curvature that one trim at 27 C leaves, and Q1's XTI is the largest term of the budget at 13.41 ppm/K per sigma. The PNP terms come to 14.60 ppm/K per sigma and the rest to 13.65, 19.99 ppm/K in all.
+     - The PNP Monte Carlo of ``bin/sourb gmid sky130`` (18 runs of 200 pairs at Q1's and a Q2 unit's current, -40, 27 and 125 C, both draws, IS alone, BF alone, each within 3 standard errors of the separate-draw form; Device tables on SKY130, section PNP mismatch), ``size-is-shift-ngspice-m40`` and ``size-is-shift-ngspice-125`` (the IS and XTI shift against a plain PNP card in ngspice within 2%), ``size-is-offset``, ``size-is-offset-separate``, ``size-beta-offset``, ``size-bf-ise-offset``, ``size-pnp-kinds``, ``size-drawn-pnp-under`` and ``size-drawn-pnp-past`` of tests/size.test, and the second runs of every PNP term in ``bin/sourb size sky130`` (Sizing on SKY130, section TC budget as the kit draws it).
+   * - DR-33
+     - The budget's fixed part was the predicted trimmed TC, 5.60 ppm/K, while the tempco bench reads 16.28 ppm/K with signoff's flat resistors and 14.22 ppm/K with the micro-binned ones at tt.
+     - high
+     - ``bin/sourb size sky130`` writes its own draft netlist and tempco bench into build/sky130/size/draft/, runs the bench at tt with each resistor set, and takes the simulated TC at the bench's own code as the fixed part of that set's budget. It prints the predicted and the simulated nominal side by side, and fails on a missing or garbled figure of either run. Every term of the budget is also held against a second run of the flat draft at tt with only that group moved by one sigma and trimmed exactly at 27 C, within 20% where either reaches 1 ppm/K per sigma. The folded cascode's term (0.51 against 1.36 ppm/K) and MC1 to MC2 (0.68 against 1.27 ppm/K) miss, so the budget takes those two at their second runs' size, and both misses stand in signoff/pending.
+     - ``size-nominal-read``, ``size-nominal-missing``, ``size-nominal-garbled``, ``size-sensitivity-inside-high``, ``size-sensitivity-past-high``, ``size-sensitivity-inside-low``, ``size-sensitivity-past-low``, ``size-sensitivity-sign``, ``size-sensitivity-garbled``, the ``size-verdict-*`` cases and one ``size-sensitivity-check-*`` case per term of tests/size.test, which read the checks of the last build; ``size-sensitivity-check-fold`` and ``size-sensitivity-check-c21`` fail and are listed misses. tests/sensitivity.test covers the copies, the deck and the exact trim.
+   * - DR-35
+     - A sizing step that read its nominal or the samples from a signoff run would fail on a clean clone, where CI builds before it judges, and in a fault's copy, whose build runs after signoff has emptied build/signoff/.
+     - high
+     - The sizing step simulates its own nominal and reads nothing from signoff. The comparison with the samples is its own command, ``bin/sourb samples sky130``, which CI runs after ``signoff run`` on that run's report.json and the run logs of its tt samples. The fault input_device_half_width now halves MI1 in the sizing file after the sizing's own draft has run, so its build still succeeds and signoff's accuracy row still sees the halved device.
+     - The samples stage of ``.ci/run`` and tests/samples.test (a missing report, one with no spec check, no tt samples, a missing sample and a garbled value each fail); the faults check of the signoff stage of ``.ci/run``.
+   * - DR-38
+     - One sensitivity run per group on the whole tempco bench would add about 40 runs of 20 s to every build and to the fault that rebuilds the sizing.
+     - medium
+     - The second runs use a deck of two trim codes at 27 C walked to 125 and -40 C in 20 K steps, about 7 s a run on one core, and the two nominal runs are full tempco benches. The sizing step takes about 2 minutes on three cores with these 33 runs. Resistor area by unit size rather than count belongs to the core sized again (DR-36).
+     - The build stage of ``.ci/run`` and section TC budget as the kit draws it of Sizing on SKY130.
+   * - DR-39
+     - A sigma from 40 samples carries about 11% of error, so agreement within 25% does not make 40 of 40 likely.
+     - medium
+     - The sizing input holds the sampled-to-budgeted ratio with the run that gave it (1.130, signoff's 40 tt samples at a91fe10), and the sizing prints the odds of 40 of 40 at the budget's sigma and at the raised one for both resistor sets. ``bin/sourb samples sky130`` prints the same odds from each signoff run. Closing the budget at 3.3 times the raised sigma belongs to the core sized again.
+     - ``size-drawn-odds`` and ``size-drawn-no-room`` of tests/size.test, and the odds cases of tests/samples.test.

@@ -46,6 +46,8 @@ sourb::transistor reads the gm/ID tables once per run and interpolates a length 
 
 sourb::switch checks the drawn trim switches after the sizing, one deck per corner in build/KIT/size/switch/, with the node voltages of the sizing's own state at that corner. Each deck reads Ron with the gate at VDD and the drain a small drop above V(e2), then alters every source for the off state, since a second copy of the switches would not be the drawn instances. ngspice places its gmin of 1e-12 S across each junction, so at tt and the cold corners the off current is mostly that 1 pS times V(B), 0.7 to 0.8 pA, and the figure errs high.
 
+sourb::budget holds the budget as the kit draws it after the sizing, in build/KIT/size/. It writes the draft cells and tempco bench from the sizing file's lines before they are saved, runs the bench at tt with signoff's flat resistors and with the micro-binned ones (sourb::check::deck), and takes each run's tc_ppm as the fixed part of that set. A design's key pnp holds a VBE offset per device (q1, q2 for the group, q3) as the coefficients {a b c d} of kq T (a + b ln(T/Tnom) + c (T - Tr) + d (T - Tr)^2), which sourb::core::offset adds inside the solver; the IS and XTI moves fill a and b, and the BF and ISE moves a parabola through the shares of IB/IE that sourb::budget::ratios reads from ngspice at each device's current and -40, 27 and 125 C. The mismatch file's pnp `draws` says whether the card's variables move together (joint) or apart (separate); ngspice re-draws every use of a subcircuit parameter that holds AGAUSS, so the SKY130 kit says separate. sourb::budget::moves pairs each term with its move of the schematic for sourb::sensitivity, and sourb::budget::checks records each verdict in the sizing file under `checks`, which the `size-sensitivity-check-*` cases of tests/size.test read. A term that misses its second run enters the budget at the second run's size.
+
 ## Netlist and benches
 
 sourb::netlist::bandgap writes the block from the sizing's instance table (`instances` in build/KIT/size.tcl), which holds every MOS instance with its own size, so a fault of the sizing can change one instance. Each resistor is a chain of unit instances and each capacitor an array of unit instances. A stacked device is a chain of equal units from the drain down, its inner nets named after the instance.
@@ -67,7 +69,7 @@ Each sensitivity of the TC budget (the change of the trimmed end slope per sigma
 | proc | result |
 | --- | --- |
 | `copy text move` | the bandgap netlist text with one group moved |
-| `deck kit size netlist codes` | the run deck of one netlist at two neighbouring trim codes |
+| `deck kit size netlist codes` | the run deck of one netlist at two trim codes |
 | `trimmed values codes nominal` | the figures of one run's printout after an exact trim |
 | `run kit size netlist codes moves folder` | `{unmoved FIGURES moves {NAME FIGURES ...}}`, each move with `slope_change_ppm` and `intercept_change_v` |
 
@@ -84,7 +86,7 @@ A B source in series with the emitter takes hundreds of Newton iterations a poin
 
 The deck loads the models of the kit's sensitivity corner as the tempco bench does, with the kit's PNP array unless the netlist defines one, and takes the tempco bench's set-up (sourb::netlist::setup). For each code it solves 27 C from the sizing's predicted start with the 16 tied nets free, then walks to 125 C and to -40 C in steps of the kit's sensitivity `step`, each point from its neighbour's solution. It prints `vref_CODE_m40`, `vref_CODE_27` and `vref_CODE_125` for each code and `void`, the count of points that failed or lay outside 10% of 0.600 V. A void point stops the walk, and the reduction fails on a void count other than 0. The figures are printed by `print`, since `echo` gives six digits.
 
-The reduction interpolates linearly between the two codes so that Vref at 27 C is exactly the nominal output, and fails when the nominal lies more than one code step outside them. The slope is (V(125 C) - V(-40 C)) / (nominal x 165 K), and the intercept is taken at 0 K on the tangent at 27 C of the parabola through the three points.
+The reduction interpolates linearly between the two codes so that Vref at 27 C is exactly the nominal output, and fails when the nominal lies further outside them than their own span. The sizing step takes the codes `spread` either side of the code that its nominal run chose (kit setting of the sensitivity section), because a move of one sigma shifts the trim by up to two codes; the trim is binary in conductance, so Vref is close to linear in the code over that span. The slope is (V(125 C) - V(-40 C)) / (nominal x 165 K), and the intercept is taken at 0 K on the tangent at 27 C of the parabola through the three points.
 
 The step was chosen on the unmoved block at tt, codes 18 and 19, each deck on one core:
 

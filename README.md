@@ -26,7 +26,7 @@ The first step of the tool reproduces the junction model of the reference paper 
 
 The device step extracts gm/ID tables of the SKY130 MOS devices from the kit's own models and measures the kit's mismatch by a fixed-seed Monte Carlo, for the sizing step that follows. Its figures are in doc/device_tables_sky130.md.
 
-The sizing step derives every value of the SKY130 core, its trim shunts, the folded-cascode amplifier and the cascoded mirrors from these figures. It solves the core with the junction at each PNP's own emitter current, reads every mirror, cascode, source and load at the VDS where it works at each of the five corners, and holds every matched device whose mismatch reaches the output in a TC budget that must close at 50 ppm/K and 3.3 sigma. It predicts the output curve before any netlist exists. Its figures are in doc/sizing_sky130.md.
+The sizing step derives every value of the SKY130 core, its trim shunts, the folded-cascode amplifier and the cascoded mirrors from these figures. It solves the core with the junction at each PNP's own emitter current, reads every mirror, cascode, source and load at the VDS where it works at each of the five corners, and holds every matched device whose mismatch reaches the output in a TC budget that must close at 50 ppm/K and 3.3 sigma. It predicts the output curve before any netlist exists. It then holds a second budget that describes the kit's own Monte Carlo, with terms for the PNP array and its fixed part simulated on the sizing's own draft, checks every term against a second ngspice run, and prints the odds that all 40 mismatch samples pass. Its figures are in doc/sizing_sky130.md.
 
 The netlist step writes the schematic of the whole reference except the start-up, the cell `bandgap`, with its 5-bit trim network, and the tempco bench. Signoff holds the schematic to the TC and accuracy rows at the five corners and over 40 mismatch samples. Its figures are in doc/sizing_sky130.md.
 
@@ -83,7 +83,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends i
 | `bin/sourb fit sky130` | build/sky130/fit.tcl, Vg0 and eta of the PNP, the correction table of its VBE from 10 nA to 10 uA (fails when the corrected VBE misses ngspice by more than 0.1 mV), and tc1 and tc2 of each res_xhigh_po width; the current sweeps run as one job list for GNU parallel |
 | `bin/sourb fit sg13g2` | build/sg13g2/fit.tcl, Vg0 and eta of npn13G2, the correction table of its VBE from 10 nA to 10 uA, and tc1 and tc2 of each rhigh width |
 | `bin/sourb gmid sky130` | build/sky130/gmid/*.tab, one gm/ID table per device, L and corner, and build/sky130/mismatch.tcl, the Pelgrom coefficients from the Monte Carlo |
-| `bin/sourb size sky130` | build/sky130/size.tcl, every value of the core, trim, amplifier and mirrors, the trim switches and capacitor units, the margins and working VDS at the five corners, the TC budget, VBE1 - VBE2 against (kT/q) ln N and an ngspice operating point, and the predicted curve; fails when A2 is off by more than 0.05%, the budget passes 50 ppm/K, a margin falls below zero, the loop misses its bandwidth or phase margin, the pair differs from ngspice by more than 20 uV or a PNP unit's current leaves the junction table |
+| `bin/sourb size sky130` | build/sky130/size.tcl, every value of the core, trim, amplifier and mirrors, the trim switches and capacitor units, the margins and working VDS at the five corners, the TC budget, VBE1 - VBE2 against (kT/q) ln N and an ngspice operating point, the predicted curve, and the budget as the kit draws it in build/sky130/size/ (the draft's simulated nominal with both resistor sets, the PNP terms, each term against its second run, the odds of 40 of 40); fails when a run of the draft fails or prints a garbled figure, A2 is off by more than 0.05%, the budget passes 50 ppm/K, a margin falls below zero, the loop misses its bandwidth or phase margin, the pair differs from ngspice by more than 20 uV or a PNP unit's current leaves the junction table |
 | `bin/sourb plan sky130` | build/sky130/plan.tcl, the tile plan of the PNP array |
 | `bin/sourb layout sky130` | build/sky130/mag/*.mag and pnp_array.gds, tiled by Magic |
 | `bin/sourb netlist sky130` | build/sky130/cells/pnp_array.spice and bandgap.spice, the schematics that LVS compares and signoff simulates, and build/sky130/benches/tempco.sp, the tempco bench |

@@ -4,7 +4,7 @@
 
 Every figure on this page comes from `bin/sourb size sky130` at commit 4bd00ea. It ran after `bin/sourb fit sky130` at commit dbf7e05, whose fit code and kit fit section are those of 4bd00ea, and after `bin/sourb gmid sky130` was run again at 4bd00ea, which wrote the same tables as the run before it. The kit is sky130A of open_pdks 1.0.493 with sky130_fd_pr afc63d29f811, simulated with ngspice-45.
 
-The step fails, and `make` with it, when A2 is off by more than 0.05%, when the fixed TC terms alone leave no room or the budget passes 50 ppm/K, when a device leaves its inversion level, when any VDS falls below its saturation voltage at a corner, when the loop misses its bandwidth or phase margin, when the junction model's VBE1 - VBE2 differs from an ngspice operating point by more than 20 uV, when a PNP unit's current at any corner leaves the range of the junction table, or when a trim switch reaches either limit of the switch check below. It prints the whole report before it fails, so you can see which value moved.
+The step fails, and `make` with it, when A2 is off by more than 0.05%, when the fixed TC terms alone leave no room or the budget passes 50 ppm/K, when a device leaves its inversion level, when any VDS falls below its saturation voltage at a corner, when the loop misses its bandwidth or phase margin, when the junction model's VBE1 - VBE2 differs from an ngspice operating point by more than 20 uV, when a PNP unit's current at any corner leaves the range of the junction table, when a trim switch reaches either limit of the switch check below, or when a run of its own draft (the nominal tempco runs, the PNP operating points and the sensitivity runs of section TC budget as the kit draws it) fails or prints a garbled figure. A budget as the kit draws it that misses 50 ppm/K, and a sensitivity that misses its second run, are printed and do not stop the step. It prints the whole report before it fails, so you can see which value moved.
 
 ## Core
 
@@ -231,6 +231,117 @@ The budget is taken after one trim at 27 C. The fixed terms come first: the A2 e
 
 The amplifier's devices are referred to its input: the sources and the loads by their gm over the input pair's, and a folded cascode's VT difference by the current it moves in its source, gds/ID of the source times the source's current over the input pair's gm. A cascode's VT difference moves its mirror's drain, so the mirror's current moves by the mirror's gds/ID times that difference. MP4 biases Q3 and reaches the output through R4. The Pelgrom coefficients are the sizing coefficients of build/sky130/mismatch.tcl, the greatest of the two measured ones and the stated one ("Device tables on SKY130", section "Mismatch"). A difference between R1A and R1B splits the current between Q1 and Q2 as an offset does, and at 47 ppm/K per % it weighs nearly as much as MP1 to MP2.
 
+## TC budget as the kit draws it
+
+The budget above shares the room among the devices that it sizes. After the sizing, the step holds a second budget that describes the kit's own Monte Carlo and sizes nothing: every term of the first one, a term for each mismatch variable of the PNP array, and as its fixed part the TC that the tempco bench gives on the sizing's own draft. It does this for signoff's flat resistors and for the micro-binned ones of the own check. The figures in this section are the printout of `bin/sourb size sky130` in the build stage of `.ci/run` at commit 7825e3b, which printed the same figures as the run before it at commit ba00b22.
+
+### Simulated nominal
+
+The step writes its draft netlist and tempco bench into build/sky130/size/draft/ and runs the bench at tt with each resistor set. It reads nothing from a signoff run, so it builds on a clean clone and in a fault's copy, and it fails on a missing or garbled figure.
+
+| set | code | simulated TC (ppm/K) | predicted TC (ppm/K) | simulated end slope (ppm/K) | simulated 0 K intercept (V) | predicted 0 K intercept (V) |
+| --- | --- | --- | --- | --- | --- | --- |
+| flat | 18 | 16.28 | 34.16 | -16.28 | 0.60224 | 0.60534 |
+| micro-binned | 11 | 14.22 | 1.29 | +14.22 | 0.59724 | 0.59960 |
+
+The prediction still misses the simulation by more than the acceptance allows, so the budget takes the simulated figure as its fixed part for each set until the prediction agrees.
+
+### PNP terms
+
+The kit's continuous card of sky130_fd_pr__pnp_05v5_W3p40L3p40 scales IS and XTI by one mismatch parameter (sigma 0.2161% for this size) and BF, ISE and VAF by another (2.492%). ngspice draws each use of such a parameter afresh, so in signoff's samples IS and XTI, and BF and ISE, move apart (Device tables on SKY130, section PNP mismatch). The budget therefore takes four terms for Q1, for the Q2 group at 1/sqrt(8) of a unit's sigma, and for Q3. At a fixed emitter current they shift VBE by:
+
+| variable | shift of VBE per relative move delta |
+| --- | --- |
+| IS | -NF (kT/q) delta |
+| XTI | -NF (kT/q) delta XTI ln(T/Tnom), with Tnom the card's tref of 30 C |
+| BF | +NF (kT/q) delta (IB - I_ISE)/IE |
+| ISE | +NF (kT/q) delta I_ISE/IE |
+
+VAF has no effect, because base and collector are both at VSS. The shares of IB/IE come from an ngspice operating point of one kit unit at each device's emitter current in the design at -40, 27 and 125 C, with the ISE current computed from the card, and a parabola in T between them:
+
+| device | I at -40 / 27 / 125 C (uA) | IB/IE | ISE current / IE |
+| --- | --- | --- | --- |
+| Q1 | 0.4927 / 0.6339 / 0.8433 | 0.1022 / 0.0664 / 0.0399 | 0.0106 / 0.0063 / 0.0034 |
+| Q2 unit | 0.0616 / 0.0792 / 0.1054 | 0.1128 / 0.0727 / 0.0432 | 0.0234 / 0.0140 / 0.0076 |
+| Q3 | 1.1227 / 1.1397 / 1.1872 | 0.1001 / 0.0655 / 0.0396 | 0.0077 / 0.0050 / 0.0030 |
+
+These are the flat set's currents; the micro-binned set's differ by up to 17% at 125 C and give the same shares within 0.0008. A move of IS alone is PTAT and the trim takes it up, so Q1's IS term is 0.13 ppm/K. XTI alone tilts VBE by a slope and a curvature that one trim leaves, and Q1's XTI term, 13.41 ppm/K per sigma, is the largest of the whole budget, because Q1's VBE reaches the output through R1, R_PTAT and R4 together.
+
+### Second runs
+
+Each term is held once against a second ngspice run of the flat draft at tt in which only that group moves by one sigma, trimmed exactly at 27 C. The runs use the sensitivity deck of Working on SOURB, section Sensitivity runs: codes 15 and 21, three either side of the nominal's code, each solved at 27 C and walked to -40 and 125 C, and the exact trim interpolated between them. A MOS pair moves by a source in series with one gate (the sigma of VT of that device), a mirror by its width, a resistor pair by a series resistor at one end, and a PNP by a behavioural source in series with its emitter that follows the shift above. Where the tool's figure and the second run's agree in sign only through a referral that carries none (the amplifier's sources, loads and folded cascodes, and the core cascodes), their magnitudes are compared. A term and its run agree within 20%, or both stay under 1 ppm/K per sigma.
+
+| term | move | tool (ppm/K) | second run (ppm/K) | ratio | verdict |
+| --- | --- | --- | --- | --- | --- |
+| MI1 to MI2 | gate of MI2 | -7.430 | -7.409 | 1.003 | agrees |
+| MS1 to MS2 | gates of MS2 | -4.712 | -4.374 | 1.077 | agrees |
+| ML1 to ML2 | gates of ML2 | -1.535 | -1.748 | 0.878 | agrees |
+| MF1 to MF2 | gate of MF2 | -0.507 | -1.356 | 0.374 | misses |
+| MP1 to MP2 | width of MP2 | +6.416 | +5.743 | 1.117 | agrees |
+| MP3 to MP1 | width of MP3 | -3.407 | -3.054 | 1.115 | agrees |
+| MP4 to MP1 | width of MP4 | +0.468 | +0.497 | | both under 1 |
+| MC1 to MC2 | gate of MC2 | +0.682 | -1.273 | 0.535 | misses |
+| MC3 to MC1 | gate of MC3 | -0.362 | +0.721 | | both under 1 |
+| MC4 to MC1 | gate of MC4 | +0.014 | -0.148 | | both under 1 |
+| R_OUT to R1 | series at R_OUT | -3.886 | -3.794 | 1.024 | agrees |
+| R1A to R1B | series at R1B | +7.683 | +7.641 | 1.006 | agrees |
+| R4A to R4B | series at R4B | -2.001 | -2.051 | 0.976 | agrees |
+| Q1 IS, XTI, BF, ISE | emitter | +0.131, -13.41, -3.137, -0.398 | +0.126, -13.392, -3.131, -0.398 | -, 1.001, 1.002, - | XTI and BF agree, the others under 1 |
+| Q2 IS, XTI, BF, ISE | emitter | -0.001, +3.279, +0.727, +0.211 | +0.000, +3.276, +0.726, +0.210 | -, 1.001, -, - | XTI agrees, the others under 1 |
+| Q3 IS, XTI, BF, ISE | emitter | -0.133, +3.350, +0.867, +0.073 | -0.132, +3.343, +0.865, +0.073 | -, 1.002, -, - | XTI agrees, the others under 1 |
+| MN0 bias diode | gate | no term | -0.360 | | under 1 |
+| MP5 tail copy | gates | no term | -0.062 | | under 1 |
+| MPB cascode bias | gates | no term | +0.022 | | under 1 |
+| MSB source bias | gates | no term | +0.134 | | under 1 |
+| trim switches | gates of all five | no term | -0.000 | | under 1 |
+
+The tool's figure for a resistor pair is that of the same move, one end stretched by its sigma, which also changes the pair's mean. The budget's own term splits the sigma between both ends, so R1A to R1B reads 5.70 ppm/K there against 7.68 here. The groups that the kit draws and the budget leaves out, the bias branch, the cascode bias and the trim switches, each move the slope by under 1 ppm/K.
+
+Two terms miss. The folded cascode's VT difference reaches the input through the sources' gds, and a core cascode's through the mirror's gds, both from the gm/ID tables: the mirror's figure of 0.0672 /V, the greatest over the corners, against about 0.13 /V that MC2's second run implies at tt, where the tables give 0.034 /V at the mirror's working VDS of 0.326 V (ngspice reads 0.305 V). The tables' gds of long stacked devices near saturation is therefore too low by a factor of about 4. The budget takes both terms at their second runs' size (2.674 and 1.868 times the tool's), and the misses stand in signoff/pending as `miss:size-sensitivity-check-fold` and `miss:size-sensitivity-check-c21`. Together they move the budget's sigma from 19.92 to 19.99 ppm/K.
+
+### Budget
+
+| term | sigma | flat: TC (ppm/K) | flat: V0 (mV) | micro-binned: TC (ppm/K) |
+| --- | --- | --- | --- | --- |
+| MI1 to MI2 | 0.1121 mV | 7.43 | +1.348 | 7.43 |
+| MS1 to MS2 | 0.0710 mV at the input | 4.71 | +0.855 | 4.71 |
+| ML1 to ML2 | 0.0231 mV at the input | 1.53 | +0.278 | 1.54 |
+| MF1 to MF2 (second run) | 0.0076 mV at the input | 1.36 | +0.246 | 1.36 |
+| MP1 to MP2 | 0.114% | 6.42 | -1.162 | 6.36 |
+| MP3 to MP1 | 0.114% | 3.41 | +0.615 | 3.38 |
+| MP4 to MP1 | 0.404% | 0.47 | -0.079 | 0.46 |
+| MC1 to MC2 (second run) | 0.0121% | 1.27 | -0.231 | 1.26 |
+| MC3 to MC1 | 0.0121% | 0.36 | +0.065 | 0.36 |
+| MC4 to MC1 | 0.0121% | 0.01 | -0.002 | 0.01 |
+| R_OUT to R1 | 0.130% | 3.89 | +0.701 | 3.85 |
+| R1A to R1B | 0.121% | 5.70 | -1.031 | 5.65 |
+| R4A to R4B | 0.292% | 1.55 | +0.276 | 1.53 |
+| Q1 IS / XTI / BF / ISE | 0.216% / 0.216% / 2.49% / 2.49% | 0.13 / 13.41 / 3.14 / 0.40 | -0.023 / +2.362 / +0.632 / +0.083 | 0.13 / 13.41 / 3.13 / 0.42 |
+| Q2 IS / XTI / BF / ISE | 0.076% / 0.076% / 0.88% / 0.88% | 0.00 / 3.28 / 0.73 / 0.21 | 0.000 / -0.575 / -0.146 / -0.044 | 0.00 / 3.28 / 0.73 / 0.22 |
+| Q3 IS / XTI / BF / ISE | 0.216% / 0.216% / 2.49% / 2.49% | 0.13 / 3.35 / 0.87 / 0.07 | +0.023 / -0.599 / -0.174 / -0.015 | 0.13 / 3.35 / 0.86 / 0.08 |
+| root sum of squares | | 19.99 | 3.583 | 19.95 |
+| simulated nominal (fixed) | | 16.28 | | 14.22 |
+| nominal + 3.3 x sigma | | 82.24, misses 50 | | 80.04, misses 50 |
+
+The PNP terms come to 14.60 ppm/K per sigma and the others to 13.65. With either resistor set the budget misses 50 ppm/K by about 30 ppm/K, so the core must be sized again for tc_mismatch, which the step on the core sized again under the start-up's settling budget does.
+
+### Against the samples
+
+`bin/sourb samples sky130` compares the budget's mean and sigma of the trimmed end slope and of the 0 K intercept with signoff's 40 tt samples after every signoff run of CI (see README section Commands); the budget's mean is the simulated nominal. The samples of the micro-binned set come from `bin/sourb check tempco sky130 samples`, run outside CI (section Mismatch samples with the micro-binned resistor).
+
+| figure | flat: budget | flat: 40 samples | micro-binned: budget | micro-binned: 40 samples |
+| --- | --- | --- | --- | --- |
+| end slope, mean (ppm/K) | -16.28 | -16.44 | +14.22 | +9.02 |
+| end slope, sigma (ppm/K) | 19.99 | 22.58 | 19.95 | 22.89 |
+| sampled over budgeted sigma | | 1.130 | | 1.147 |
+| 0 K intercept, mean (V) | 0.60224 | 0.602147 | 0.59724 | 0.597669 |
+| 0 K intercept, sigma (mV) | 3.583 | 4.092 | 3.574 | 4.001 |
+| odds of 40 of 40 within 50 ppm/K | 0.021 at 19.99 | 0.003 at 1.130 x 19.99 | 0.049 at 19.95 | 0.008 at 1.130 x 19.95 |
+
+The flat samples are those of `signoff sim signoff/bandgap_sky130.toml tempco --corner tt --samples 40` at commit a91fe10, whose schematic and bench are those of this commit; the micro-binned ones are from commit 921e071, with the same schematic. Both sigmas lie within 25% of the budget's and both means within one budget sigma of its nominal. The ratio 1.130 is kept in the sizing input (kits/sky130.tcl, `sampled`) with the run that gave it, and the odds use it. A sigma from 40 samples carries about 11% of error, so the samples' excess of 13 to 15% is about one standard error.
+
+The step takes about 2 minutes on three cores: two full tempco runs, six operating-point decks of the PNP units and 31 sensitivity decks of about 7 s each on one core.
+
 ## Supply current and area
 
 The supply current at 27 C is 13.30 uA against the 20 uA row: MP1 to MP4 1.364 uA each, MP5, MPB and MSB 0.341 uA each, and MS1 and MS2 3.410 uA each.
@@ -370,7 +481,7 @@ The run at commit 921e071 took 458 s on two cores (`taskset -c 3,4`, two jobs), 
 | worst TC | 68.52 ppm/K at sample 10 |
 | within 50 ppm/K | 38 of 40 (sample 7 misses at 52.54 ppm/K) |
 
-The sigma of the end slope is 1.7 times the 13.34 ppm/K per sigma of the TC budget. To see which draws set signoff's worst sample, signoff's own deck of sample 9 was run again with a copy of one model file in which that group's mismatch terms are multiplied by zero, so every other group keeps its draws. The run repeats signoff's 63.74 ppm/K.
+The sigma of the end slope lies within 15% of the 19.95 ppm/K per sigma of the budget as the kit draws it for this resistor set (section TC budget as the kit draws it). To see which draws set signoff's worst sample, signoff's own deck of sample 9 was run again with a copy of one model file in which that group's mismatch terms are multiplied by zero, so every other group keeps its draws. The run repeats signoff's 63.74 ppm/K.
 
 | mismatch terms set to zero | code | TC (ppm/K) | end slope (ppm/K) |
 | --- | --- | --- | --- |
@@ -379,7 +490,7 @@ The sigma of the end slope is 1.7 times the 13.34 ppm/K per sigma of the TC budg
 | resistors | 15 | 58.16 | -58.16 |
 | MOS devices | 16 | 50.45 | -50.45 |
 
-That deck prints no slope_ppm, so the end slope is taken from its printed points at -40 and 125 C as the bench takes it. The PNP draws move sample 9 by about 24 ppm/K, the MOS draws by 13 ppm/K and the resistor draws by 6 ppm/K, of its 47 ppm/K above the nominal 16.28 ppm/K. The TC budget holds no PNP term.
+That deck prints no slope_ppm, so the end slope is taken from its printed points at -40 and 125 C as the bench takes it. The PNP draws move sample 9 by about 24 ppm/K, the MOS draws by 13 ppm/K and the resistor draws by 6 ppm/K, of its 47 ppm/K above the nominal 16.28 ppm/K. The budget as the kit draws it puts the PNP terms at 14.60 ppm/K per sigma against 13.65 ppm/K for the others.
 
 ### Cost of CI
 
