@@ -49,7 +49,7 @@ test samples-statistics "slope_ppm -20, -5 and 10 give a mean of -5 and a sigma 
 
 test samples-statistics-one "one value gives no sigma" -body {
     failure {sourb::samples::statistics {1.0}}
-} -result "a sigma needs two values or more, not 1"
+} -result "a standard deviation needs two values or more, not 1"
 
 # Hold the sigma ratio just inside and just past each bound, with the budget high (ratio below
 # 1) and low (ratio above 1)
@@ -88,7 +88,7 @@ test samples-mean-reason "an intercept mean past one sigma is named with its off
 # Check the odds at one point by hand: with limit - fixed at 2 sigma one sample passes with
 # P(|x| < 2 sigma) = 0.9545 from the normal table, and 40 of 40 with 0.9545^40 = 0.15525
 test samples-odds "limit 50, fixed 30 and sigma 10 ppm/K give odds of 0.15525 for 40 of 40" -body {
-    set odds [sourb::samples::odds 30.0 50 10.0 40]
+    set odds [sourb::budget::odds 30.0 10.0 50 40]
     puts "samples: odds $odds, by hand 0.15525"
     expr {abs($odds - 0.15525) < 1e-4}
 } -result 1

@@ -335,16 +335,9 @@ proc sourb::check::reduce {figures samples limit} {
     set count [llength $samples]
     set result [dict create count $count limit $limit]
     foreach name {slope_ppm intercept_v} {
-        set sum 0.0
-        foreach sample $samples {
-            set sum [expr {$sum + [dict get $figures $sample $name]}]
-        }
-        set mean [expr {$sum / $count}]
-        set squares 0.0
-        foreach sample $samples {
-            set squares [expr {$squares + ([dict get $figures $sample $name] - $mean) ** 2}]
-        }
-        dict set result $name [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}]]
+        set values [lmap sample $samples {dict get $figures $sample $name}]
+        dict set result $name [dict create mean [expr {[tcl::mathop::+ {*}$values] / double($count)}] \
+            sigma [sourb::mismatch::sigma $values]]
     }
 
     # Find the worst tc and count the samples within the limit

@@ -98,20 +98,8 @@ proc sourb::samples::values {run count} {
 
 # Return the mean and the sample sigma of a list of two or more values
 proc sourb::samples::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "a sigma needs two values or more, not $count"
-    }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+    set sigma [sourb::mismatch::sigma $values]
+    return [list [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}] $sigma]
 }
 
 # Read the budget's figures for the mismatch samples from a sizing file
@@ -178,14 +166,6 @@ proc sourb::samples::compare {budget sampled} {
         dict set reasons $figure $list
     }
     return $reasons
-}
-
-# Return the odds that count of count samples pass the limit when one passes at
-# fixed + |x| <= limit, with x normal of mean 0 and the given sigma
-proc sourb::samples::odds {fixed limit sigma count} {
-    package require math::special
-    set single [math::special::erf [expr {($limit - $fixed) / ($sigma * sqrt(2.0))}]]
-    return [expr {$single ** $count}]
 }
 
 # Return the reason of the pending row miss:budget-samples, or "" when the list has no such row
@@ -255,7 +235,7 @@ proc sourb::samples::judge {run size pending command {hint ""}} {
         lappend lines [format "TC at %g sigma: %.2f + %g x %.2f = %.2f ppm/K at the budget's sigma, %.2f ppm/K at the samples' sigma, limit %g ppm/K" \
             $factor $fixed $factor $slope_sigma [expr {$fixed + $factor * $slope_sigma}] [expr {$fixed + $factor * $sigma}] $limit]
         lappend lines [format "odds that %d of %d samples pass %g ppm/K: %.6g at the budget's sigma, %.6g at the samples' sigma" \
-            $count $count $limit [odds $fixed $limit $slope_sigma $count] [odds $fixed $limit $sigma $count]]
+            $count $count $limit [sourb::budget::odds $fixed $slope_sigma $limit $count] [sourb::budget::odds $fixed $sigma $limit $count]]
     }
 
     # Decide, with the pending row
