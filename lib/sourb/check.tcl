@@ -198,17 +198,23 @@ proc sourb::check::show {values name format} {
     return [format $format $value]
 }
 
-# Run the built tempco bench at every corner of the specification with the micro-binned
-# resistor, print the table and fail when a corner misses a limit or cannot be read
-proc sourb::check::tempco {kit command} {
-    variable rows
+# Return the built cells and the built tempco bench of a kit
+proc sourb::check::built {kit} {
     set name [dict get $kit name]
     set build [file join $sourb::build $name]
     set hint "run bin/sourb netlist $name"
     set cells [lmap cell {pnp_array bandgap} {
         sourb::text [file join $build cells $cell.spice] "netlist (${hint})"
     }]
-    set bench [sourb::text [file join $build benches tempco.sp] "tempco bench (${hint})"]
+    return [list $cells [sourb::text [file join $build benches tempco.sp] "tempco bench (${hint})"]]
+}
+
+# Run the built tempco bench at every corner of the specification with the micro-binned
+# resistor, print the table and fail when a corner misses a limit or cannot be read
+proc sourb::check::tempco {kit command} {
+    variable rows
+    set name [dict get $kit name]
+    lassign [built $kit] cells bench
 
     # Read the limits before anything runs
     set limits [dict create]
@@ -380,12 +386,7 @@ proc sourb::check::samples {kit command} {
     variable sampled
     variable sample_figures
     set name [dict get $kit name]
-    set build [file join $sourb::build $name]
-    set hint "run bin/sourb netlist $name"
-    set cells [lmap cell {pnp_array bandgap} {
-        sourb::text [file join $build cells $cell.spice] "netlist (${hint})"
-    }]
-    set bench [sourb::text [file join $build benches tempco.sp] "tempco bench (${hint})"]
+    lassign [built $kit] cells bench
 
     # Read the row's limit and count before anything runs
     set limit [limit $kit $mismatch_row tc_ppm]
@@ -444,7 +445,7 @@ proc sourb::check::samples {kit command} {
     if {[llength $failing]} {
         error "[join $report \n]\ncheck fails: [join $failing {; }]"
     }
-    set file [save [file join $build check samples.tcl] $command $sampled $figures $reduction]
+    set file [save [file join $sourb::build $name check samples.tcl] $command $sampled $figures $reduction]
     foreach key {slope_ppm intercept_v} unit {ppm/K V} digits {%.3f %.6f} {
         lappend report [format "%s: mean $digits %s, sample sigma $digits %s" $key \
             [dict get $reduction $key mean] $unit [dict get $reduction $key sigma] $unit]
