@@ -425,7 +425,7 @@ The budget step takes DR-32, DR-33, DR-35, DR-39 and the part of DR-38 that the 
    * - DR-38
      - One sensitivity run per group on the whole tempco bench would add about 40 runs of 20 s to every build and to the fault that rebuilds the sizing.
      - medium
-     - The second runs use a deck of two trim codes at 27 C walked to 125 and -40 C in 20 K steps, about 7 s a run on one core, and the two nominal runs are full tempco benches. The sizing step takes about 2 minutes on three cores with these 33 runs. Resistor area by unit size rather than count belongs to the core sized again (DR-36).
+     - The second runs use a deck of two trim codes at 27 C walked to 125 and -40 C in 20 K steps, about 7 s a run on one core, and the two nominal runs are full tempco benches. The sizing step takes about 2 minutes on three cores with its 35 runs (two nominal tempco runs, two PNP operating-point decks and 31 sensitivity decks), and the 2-core CI took 1300 s at commit d3289b2 against 1145 s at 21cad96. Resistor area by unit size rather than count belongs to the core sized again (DR-36).
      - The build stage of ``.ci/run`` and section TC budget as the kit draws it of Sizing on SKY130.
    * - DR-39
      - A sigma from 40 samples carries about 11% of error, so agreement within 25% does not make 40 of 40 likely.

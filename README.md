@@ -127,6 +127,6 @@ The rows tc, tc_mismatch and accuracy stay open until the block is laid out and 
 
 ## CI
 
-`.ci/run` prints the time of each stage. On two cores, held there by taskset while other work ran on the other cores, it took 1863 s (31.1 minutes) at commit 578e77b and 1145 s (19.1 minutes) at commit 21cad96, where the tempco bench starts every point from its neighbour's solution. Its spec check, 45 tempco runs, fell from 866 s to 441 s. The earlier runs took 1674 s at commit d2d24ad and 1879 s at commit 482692b. The stage times are in the section Cost of CI of Sizing on SKY130, and they move with the load of the machine.
+`.ci/run` prints the time of each stage. On two cores, held there by taskset while other work ran on the other cores, it took 1863 s (31.1 minutes) at commit 578e77b, 1145 s (19.1 minutes) at commit 21cad96, where the tempco bench starts every point from its neighbour's solution, and 1300 s (21.7 minutes) at commit d3289b2, whose sizing step runs its own draft and the budget's second runs. Its spec check, 45 tempco runs, fell from 866 s to 441 s. The earlier runs took 1674 s at commit d2d24ad and 1879 s at commit 482692b. The stage times are in the section Cost of CI of Sizing on SKY130, and they move with the load of the machine.
 
 One tempco run at tt, `signoff sim signoff/bandgap_sky130.toml tempco --corner tt --samples 0 -j 1` held to one core, took 55.04 s with the bench of commit 578e77b and 18.63 s with that of commit 21cad96, the two run side by side on two cores; a second such pair took 64.47 s and 25.43 s, and two more runs of the new bench 24.62 and 24.59 s, so the machine's speed moved by about a third between them. The goal of 15 s is missed in every run and stays in signoff/pending as `sourb:bench:tempco`; the section Tempco bench of Sizing on SKY130 gives where the time goes.

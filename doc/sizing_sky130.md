@@ -340,7 +340,7 @@ The PNP terms come to 14.60 ppm/K per sigma and the others to 13.65. With either
 
 The flat samples are those of `signoff sim signoff/bandgap_sky130.toml tempco --corner tt --samples 40` at commit a91fe10, whose schematic and bench are those of this commit; the micro-binned ones are from commit 921e071, with the same schematic. Both sigmas lie within 25% of the budget's and both means within one budget sigma of its nominal. The ratio 1.130 is kept in the sizing input (kits/sky130.tcl, `sampled`) with the run that gave it, and the odds use it. A sigma from 40 samples carries about 11% of error, so the samples' excess of 13 to 15% is about one standard error.
 
-The step takes about 2 minutes on three cores: two full tempco runs, six operating-point decks of the PNP units and 31 sensitivity decks of about 7 s each on one core.
+The step takes about 2 minutes on three cores: two full tempco runs, two operating-point decks of the PNP units (nine points each) and 31 sensitivity decks of about 7 s each on one core.
 
 ## Supply current and area
 
@@ -496,19 +496,19 @@ That deck prints no slope_ppm, so the end slope is taken from its printed points
 
 `.ci/run` prints the time of each stage. The run above took 1145 s on two cores, held there by `taskset -c 4,5`. The run at commit 578e77b, the last before this step's bench, took 1863 s on `taskset -c 6,7`; the two overlapped for their first minutes, and other work ran on the other cores during the earlier one. The earlier runs are kept beside them. The run at commit f88f3d0 had 8 cores, and those at commits 482692b and d2d24ad two, held the same way. Signoff runs its checks side by side, so its parts add up to more than its own time.
 
-| stage | 8 cores, f88f3d0 (s) | 2 cores, 482692b (s) | 2 cores, d2d24ad (s) | 2 cores, 578e77b (s) | 2 cores, 21cad96 (s) |
-| --- | --- | --- | --- | --- | --- |
-| install and tools | 0 | 0 | 0 | 0 | 0 |
-| build (`make clean all`, with the switch check and the rotation study, and from d2d24ad on the own tempco check at five corners) | 91 | 154 | 265 | 301 | 227 |
-| fit of SG13G2 | 2 | 5 | 4 | 5 | 4 |
-| test (`make test`) | 70 | 90 | 97 | 94 | 118 |
-| signoff | 530 | 1630 | 1308 | 1463 | 796 |
-| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 | 996 | 772 | 866 | 441 |
-| of which faults (the rotation study and the guard ring rule, each clean and patched, and 80 sample runs of two faults) | 278 | 634 | 536 | 597 | 354 |
-| of which drc, lvs and pex of the PNP array | 101 | 120 | 118 | 113 | 64 |
-| total | 693 | 1879 | 1674 | 1863 | 1145 |
+| stage | 8 cores, f88f3d0 (s) | 2 cores, 482692b (s) | 2 cores, d2d24ad (s) | 2 cores, 578e77b (s) | 2 cores, 21cad96 (s) | 2 cores, d3289b2 (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| install and tools | 0 | 0 | 0 | 0 | 0 | 0 |
+| build (`make clean all`, with the switch check and the rotation study, and from d2d24ad on the own tempco check at five corners) | 91 | 154 | 265 | 301 | 227 | 320 |
+| fit of SG13G2 | 2 | 5 | 4 | 5 | 4 | 3 |
+| test (`make test`) | 70 | 90 | 97 | 94 | 118 | 102 |
+| signoff | 530 | 1630 | 1308 | 1463 | 796 | 875 |
+| of which spec (45 tempco runs: 5 corners and 40 samples) | 250 | 996 | 772 | 866 | 441 | 378 |
+| of which faults (the rotation study and the guard ring rule, each clean and patched, and 80 sample runs of two faults) | 278 | 634 | 536 | 597 | 354 | 496 |
+| of which drc, lvs and pex of the PNP array | 101 | 120 | 118 | 113 | 64 | 54 |
+| total | 693 | 1879 | 1674 | 1863 | 1145 | 1300 |
 
-On two cores CI takes 19.1 minutes at commit 21cad96, inside the 45 minutes that finding DR-19 of the design review sets. The spec check halved with the bench; the test stage grew by the bench's new fixture cases. The time of a stage moves with the load of the machine, which is why the drc, lvs and pex checks, which this step did not touch, took 64 s against 113 s. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
+On two cores CI takes 19.1 minutes at commit 21cad96 and 21.7 minutes at commit d3289b2, inside the 45 minutes that finding DR-19 of the design review sets. The run at d3289b2 ran on `taskset -c 6,7` on a fresh clone with an empty HOME and closed with `1065 passed, 0 failed`; its build stage grew by the sizing's own runs of section TC budget as the kit draws it, and its faults check by the same runs, because the fault input_device_half_width rebuilds the sizing. It adds the samples stage, which takes under a second. At commit 21cad96 the spec check halved with the new bench, and the test stage grew by the bench's fixture cases. The time of a stage moves with the load of the machine, which is why the drc, lvs and pex checks, which neither step touched, took 64 s at 21cad96 against 113 s at 578e77b. The SG13G2 block, the other benches and the extracted netlist will each add runs of the same kind, so the budget must be measured again when each lands.
 
 In the run at commit 21cad96 no point of the 45 signoff runs lay outside the supply or was solved again. In the runs at commits 747eeb9 and d2d24ad, whose bench solved every point afresh, seven operating points in six of the 45 runs settled outside the supply at first and were solved again, and none was left out.
 
