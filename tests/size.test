@@ -795,16 +795,18 @@ test size-three-line "a straight line of 10 uV/K gives 27.778 ppm/K and its own 
     list [format %.3f [dict get $three slope]] [format %.6f [dict get $three intercept]]
 } -result {16.667 0.597000}
 
-test size-is-offset "an IS and XTI move of 1% drawn jointly shifts VBE by -NF kT/q delta (1 + XTI ln(T/Tnom)) at -40 and 125 C" -body {
+test size-is-offset "an IS and XTI move of 1% drawn jointly shifts VBE in the solver as is_shift does, which ngspice holds, at -40 and 125 C" -body {
     set constants {nf 1.0009 xti 5.0 tnom 303.15 draws joint}
     set design [dict create junction [dict create kq $kq] pnp [dict create tnom 303.15 \
         q1 [sourb::budget::coefficients is 0.01 $constants]]]
     lmap celsius {-40 125} {
         set temp [expr {$celsius + 273.15}]
         set hand [expr {-1.0009 * $kq * $temp * 0.01 * (1 + 5.0 * log($temp / 303.15))}]
-        format %.4f [expr {[sourb::core::offset $design q1 $temp] / $hand}]
+        set shift [sourb::mismatch::is_shift 0.01 1.0009 5.0 303.15 $temp]
+        list [format %.4f [expr {[sourb::core::offset $design q1 $temp] / $hand}]] \
+            [format %.4f [expr {[sourb::core::offset $design q1 $temp] / $shift}]]
     }
-} -result {1.0000 1.0000}
+} -result {{1.0000 1.0000} {1.0000 1.0000}}
 
 test size-is-offset-separate "drawn apart, IS moves VBE by -NF kT/q delta and XTI by -NF kT/q delta XTI ln(T/Tnom)" -body {
     set constants {nf 1.0009 xti 5.0 tnom 303.15 draws separate}
@@ -836,9 +838,10 @@ test size-bf-ise-offset "drawn apart, BF moves the part of IB/IE that is not ISE
         q1 [sourb::budget::coefficients bf 0.025 $constants $table] q2 [sourb::budget::coefficients ise 0.025 $constants $table]]]
     lmap {celsius entry} $table {
         set temp [expr {$celsius + 273.15}]
-        set unit [expr {$kq * $temp * 0.025}]
-        list [format %.4f [expr {[sourb::core::offset $design q1 $temp] / ($unit * ([lindex $entry 2] - [lindex $entry 3]))}]] \
-            [format %.4f [expr {[sourb::core::offset $design q2 $temp] / ($unit * [lindex $entry 3])}]]
+        set bf [sourb::mismatch::beta_shift 0.025 1.0 [expr {[lindex $entry 2] - [lindex $entry 3]}] $temp]
+        set ise [sourb::mismatch::beta_shift 0.025 1.0 [lindex $entry 3] $temp]
+        list [format %.4f [expr {[sourb::core::offset $design q1 $temp] / $bf}]] \
+            [format %.4f [expr {[sourb::core::offset $design q2 $temp] / $ise}]]
     }
 } -result {{1.0000 1.0000} {1.0000 1.0000} {1.0000 1.0000}}
 
