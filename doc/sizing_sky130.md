@@ -233,7 +233,7 @@ The amplifier's devices are referred to its input: the sources and the loads by 
 
 ## TC budget as the kit draws it
 
-The budget above shares the room among the devices that it sizes. After the sizing, the step holds a second budget that describes the kit's own Monte Carlo and sizes nothing: every term of the first one, a term for each mismatch variable of the PNP array, and as its fixed part the TC that the tempco bench gives on the sizing's own draft. It does this for signoff's flat resistors and for the micro-binned ones of the own check. The figures in this section are the printout of `bin/sourb size sky130` in the build stage of `.ci/run` at commit 7825e3b, which printed the same figures as the run before it at commit ba00b22.
+The budget above shares the room among the devices that it sizes. After the sizing, the step holds a second budget that describes the kit's own Monte Carlo and sizes nothing: every term of the first one, a term for each mismatch variable of the PNP array, and as its fixed part the TC that the tempco bench gives on the sizing's own draft. It does this for signoff's flat resistors and for the micro-binned ones of the own check. The figures in this section are the printout of `bin/sourb size sky130` in the build stage of `.ci/run` at commit 7825e3b, which printed the same figures as `bin/sourb size sky130` run alone at commit 22f2bdf.
 
 ### Simulated nominal
 
