@@ -432,3 +432,21 @@ The budget step takes DR-32, DR-33, DR-35, DR-39 and the part of DR-38 that the 
      - medium
      - The sizing input holds the sampled-to-budgeted ratio with the run that gave it (1.130, signoff's 40 tt samples at a91fe10), and the sizing prints the odds of 40 of 40 at the budget's sigma and at the raised one for both resistor sets. ``bin/sourb samples sky130`` prints the same odds from each signoff run. Closing the budget at 3.3 times the raised sigma belongs to the core sized again.
      - ``size-drawn-odds`` and ``size-drawn-no-room`` of tests/size.test, and the odds cases of tests/samples.test.
+
+Review of the start-up against the built core
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-40
+     - The cascode bias (MC5, MN0, MNB, MPB) holds its own zero-current state, so a sink at the mirror gate alone leaves the core off from a supply ramp.
+     - high
+     - The start-up must also start the cascode bias.
+     - ``sourb:size:startup``.

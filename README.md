@@ -39,7 +39,7 @@ Two runs judge the tc row, and they simulate different resistors. Signoff loads 
 | vref | output, 0.600 V after trim, for a load of 1 pF and no DC current |
 | trim4 to trim0 | trim code, trim4 the top bit, high at VDD; mid-code 16 is nominal |
 
-The start-up, the layout of `bandgap` (its resistor string, matched MOS groups and capacitors) and the other benches are not built yet. Until the start-up exists, the tempco bench starts its first operating point from the node voltages that the sizing predicts and every later one from a neighbouring solution, and sinks current from the mirror gate while Vref lies below 0.45 V. Every part that is missing is listed in signoff/pending.
+The start-up, the layout of `bandgap` (its resistor string, matched MOS groups and capacitors) and the other benches are not built yet. The core does not start without it, and a sink at the mirror gate alone does not start it, because the cascode bias (cbias, nbias) holds a zero-current state of its own that keeps every cascode off. Until the start-up exists, the tempco bench starts its first operating point from the node voltages that the sizing predicts and every later one from a neighbouring solution, and sinks current from the mirror gate while Vref lies below 0.45 V. Every part that is missing is listed in signoff/pending.
 
 ## Tools
 

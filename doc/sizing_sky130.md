@@ -196,7 +196,7 @@ The input gates load node B, whose time constant is twice node A's, and the diff
 | ss_reslow_hot_highv | 40.3 | 22.7 | 45.6 | 332.8 | 78.7 |
 | ff_reshigh_cold_highv | 57.2 | 38.5 | 77.4 | 374.6 | 67.2 |
 
-This is an estimate. It leaves out the junction capacitance of the PNPs and the drain capacitance of the cascodes and the folding nodes. The loop bench measures the phase margin and fails when the low-frequency loop gain is positive feedback.
+This is an estimate. It leaves out the junction capacitance of the PNPs and the drain capacitance of the cascodes and the folding nodes. It reads the phase margin high: the built block has less than 45 degrees at tt and at both corners at -40 C. No loop bench exists yet.
 
 Each capacitor is drawn as the nearest whole count of 20 x 20 um units of sky130_fd_pr__cap_mim_m3_1, 0.80 pF each at 2 fF/um2. The 40 units cover 16,000 um2.
 
